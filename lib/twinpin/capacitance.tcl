@@ -1,0 +1,233 @@
+namespace eval ::twinpin::capacitance {
+    variable delay 1e-10
+    variable tail 5e-10
+    variable extensions 4
+    variable settle 1e-3
+}
+
+# run list of one pin: switching vectors, then held ones
+proc ::twinpin::capacitance::plan {context pin} {
+    lassign [::twinpin::deck::function_output $context] output function
+    set inputs [dict get $context inputs]
+    set sides [::twinpin::logic::sides $function $inputs $pin]
+    set info [dict get $context info]
+    set slews {}
+    foreach slew [dict get $info index_1] {
+        lappend slews [expr {$slew * [dict get $context time_unit]}]
+    }
+    set loads [dict get $info index_2]
+    if {[llength $loads] < 4 || [llength $slews] < 4} {
+        ::twinpin::fail [dict get $context cell] "the kit grid has fewer than four points an axis"
+    }
+    set load [expr {[lindex $loads 3] * [dict get $context capacitance_unit]}]
+    set vdd [dict get $context vdd]
+
+    set states {}
+    foreach entry [dict get $sides switching] {
+        lappend states [list kind switching method output side [dict get $entry side]]
+    }
+    if {[llength [dict get $sides held]] > 0} {
+        foreach entry [dict get $sides held] {
+            lappend states [list kind held method side side [dict get $entry side]]
+        }
+    } else {
+        foreach entry [dict get $sides switching] {
+            lappend states [list kind held method source side [dict get $entry side]]
+        }
+    }
+
+    set runs {}
+    foreach state $states {
+        foreach edge {rise fall} {
+            set start [expr {$edge eq "rise" ? 0 : 1}]
+            set before [::twinpin::logic::evaluate $function [dict merge [dict get $state side] [list $pin $start]]]
+            set after [::twinpin::logic::evaluate $function [dict merge [dict get $state side] [list $pin [expr {1 - $start}]]]]
+            foreach slew $slews {
+                lappend runs [dict merge $state [dict create \
+                    pin $pin output $output edge $edge slew $slew \
+                    ramp [::twinpin::deck::ramp [dict get $context header] $slew] \
+                    load $load start [expr {$start * $vdd}] end [expr {(1 - $start) * $vdd}] \
+                    out_before $before out_after $after]]
+            }
+        }
+    }
+    return $runs
+}
+
+proc ::twinpin::capacitance::deck {context pin runs} {
+    variable delay
+    variable tail
+    variable extensions
+    variable settle
+    set vdd [dict get $context vdd]
+    set output [dict get [lindex $runs 0] output]
+    set others [lsearch -all -inline -not -exact [dict get $context inputs] $pin]
+
+    set vectors [::twinpin::deck::run_vectors $runs {run_start start run_end end run_ramp ramp}]
+    set hold {}
+    set level {}
+    foreach run $runs {
+        lappend hold [expr {[dict get $run kind] eq "held" && [dict get $run method] eq "source"}]
+        lappend level [expr {[dict get $run out_before] * $vdd}]
+    }
+    lappend vectors [::twinpin::deck::compose run_hold $hold]
+    lappend vectors [::twinpin::deck::compose run_hold_level $level]
+    foreach other $others {
+        set values {}
+        foreach run $runs {
+            lappend values [expr {[dict get $run side $other] * $vdd}]
+        }
+        lappend vectors [::twinpin::deck::compose run_side_$other $values]
+    }
+
+    set map [concat [::twinpin::deck::common_map $context] [list \
+        @PIN@ $pin @OUTPUT@ $output \
+        @LOAD@ [::twinpin::deck::number [dict get [lindex $runs 0] load]] \
+        @SIDES@ [::twinpin::deck::side_sources $others] \
+        @SIDE_ALTERS@ [::twinpin::deck::side_alters $others] \
+        @VECTORS@ [join $vectors "\n"] \
+        @DELAY@ [::twinpin::deck::number $delay] \
+        @TAIL@ [::twinpin::deck::number $tail] \
+        @SETTLE@ [::twinpin::deck::number $settle] \
+        @EXTENSIONS@ $extensions \
+        @RAW@ capacitance.raw]]
+    return [::twinpin::deck::fill capacitance $map]
+}
+
+# charge over swing of one run, in both windows
+proc ::twinpin::capacitance::measure {folder index run plot} {
+    variable delay
+    variable settle
+    set pin [string tolower [dict get $run pin]]
+    set output [string tolower [dict get $run output]]
+    set time [::twinpin::raw::vector $plot time]
+    set current [::twinpin::raw::vector $plot i(vpin)]
+    set outv [::twinpin::raw::vector $plot v($output)]
+    set where "$folder (run $index)"
+
+    # ngspice's source current flows into the + node, so the pin takes the negative
+    set into {}
+    set peak 0.0
+    foreach value $current {
+        lappend into [expr {-$value}]
+        set peak [expr {max($peak, abs($value))}]
+    }
+    set swing [expr {[dict get $run end] - [dict get $run start]}]
+    set t0 $delay
+    set t1 [expr {$delay + [dict get $run ramp]}]
+    if {[lindex $time end] < $t1} {
+        ::twinpin::fail $where "the run ends before the ramp does"
+    }
+    if {[catch {::twinpin::num::settle $time $current [expr {$settle * $peak}] $t1} settled]} {
+        ::twinpin::fail $where "pin current has not settled by the end of the run: $settled"
+    }
+    set ramp [expr {[::twinpin::num::integrate $time $into $t0 $t1] / $swing}]
+    set whole [expr {[::twinpin::num::integrate $time $into $t0 $settled] / $swing}]
+
+    # the output must end where the state says
+    set vdd [expr {abs($swing)}]
+    set expected [expr {[dict get $run kind] eq "switching" ? [dict get $run out_after] : [dict get $run out_before]}]
+    set last [lindex $outv end]
+    if {abs($last - $expected * $vdd) > 0.1 * $vdd} {
+        ::twinpin::fail $where "output [dict get $run output] ends at $last V, expected [expr {$expected * $vdd}] V"
+    }
+
+    set records {}
+    foreach {window value} [list ramp $ramp settled $whole] {
+        if {!($value > 0.0 && $value < 1e-12)} {
+            ::twinpin::fail $where "$window capacitance $value F is outside 0 to 1 pF"
+        }
+        lappend records [dict merge $run [dict create \
+            quantity capacitance window $window value $value unit F \
+            settled_at $settled run $folder index $index]]
+    }
+    return $records
+}
+
+proc ::twinpin::capacitance::job {kit corner cell pin} {
+    set context [::twinpin::deck::context $kit $corner $cell]
+    set name [dict get $context cell]
+    if {$pin ni [dict get $context inputs]} {
+        ::twinpin::fail $name "no input pin $pin"
+    }
+    set runs [plan $context $pin]
+    set folder [::twinpin::run::folder $kit $corner $name capacitance_$pin]
+    set seconds [::twinpin::run::ngspice $folder [deck $context $pin $runs]]
+    set plots [::twinpin::run::plots $folder capacitance.raw [llength $runs]]
+
+    set records {}
+    set index 0
+    foreach run $runs plot $plots {
+        lappend records {*}[measure $folder $index $run $plot]
+        incr index
+    }
+    set path [::twinpin::records::path $kit $corner $name capacitance_$pin]
+    ::twinpin::records::save $path $records [list sessions 1 transients [llength $runs] seconds $seconds]
+    return $path
+}
+
+proc ::twinpin::capacitance::same_slew {a b} {
+    return [expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}]
+}
+
+# figures of one pin in farads: written rise and fall, ranges, miller part per edge
+proc ::twinpin::capacitance::summary {records pin slew} {
+    set mine [::twinpin::records::select $records quantity capacitance pin $pin]
+    if {[llength $mine] == 0} {
+        ::twinpin::fail $pin "no capacitance records"
+    }
+    set figures [dict create]
+    foreach edge {rise fall} {
+        set written {}
+        set low {}
+        set high {}
+        foreach record [::twinpin::records::select $mine edge $edge window ramp] {
+            set value [dict get $record value]
+            set low [expr {$low eq "" ? $value : min($low, $value)}]
+            set high [expr {$high eq "" ? $value : max($high, $value)}]
+            if {[dict get $record kind] eq "switching" && [same_slew [dict get $record slew] $slew]
+                    && ($written eq "" || $value > [dict get $written value])} {
+                set written $record
+            }
+        }
+        if {$written eq ""} {
+            ::twinpin::fail $pin "no switching $edge capacitance at slew $slew s"
+        }
+
+        # miller part: settled switching less settled held, same side vector and slew
+        set side [dict get $written side]
+        set switching [settled $mine $edge switching $side $slew]
+        set held [settled $mine $edge held {} $slew]
+        set held_method [dict get [lindex $held 0] method]
+        if {$held_method eq "source"} {
+            set held [settled $mine $edge held $side $slew]
+            set held_value [dict get [lindex $held 0] value]
+        } else {
+            set held_value [dict get [lindex $held 0] value]
+            foreach record $held {
+                set held_value [expr {max($held_value, [dict get $record value])}]
+            }
+        }
+        dict set figures $edge [dict get $written value]
+        dict set figures ${edge}_side $side
+        dict set figures ${edge}_range [list $low $high]
+        dict set figures ${edge}_settled [dict get [lindex $switching 0] value]
+        dict set figures ${edge}_held $held_value
+        dict set figures ${edge}_miller [expr {[dict get [lindex $switching 0] value] - $held_value}]
+        dict set figures held_method $held_method
+    }
+    return $figures
+}
+
+proc ::twinpin::capacitance::settled {records edge kind side slew} {
+    set found {}
+    foreach record [::twinpin::records::select $records edge $edge kind $kind window settled] {
+        if {($side eq "" || [dict get $record side] eq $side) && [same_slew [dict get $record slew] $slew]} {
+            lappend found $record
+        }
+    }
+    if {[llength $found] == 0} {
+        ::twinpin::fail "capacitance" "no settled $kind $edge record for side {$side} at slew $slew s"
+    }
+    return $found
+}

@@ -1,0 +1,850 @@
+namespace eval ::twinpin::paths {
+    variable bound 0.10
+    variable stage_tolerance 0.005
+    variable delay 1e-10
+    variable tail 1e-9
+    variable extensions 5
+    variable sequential {ff latch ff_bank latch_bank statetable bus bundle}
+    variable trees {}
+}
+
+proc ::twinpin::paths::folder {} {
+    return [file join $::twinpin::home build paths]
+}
+
+proc ::twinpin::paths::library_path {kit corner} {
+    set path [file join $::twinpin::home build lib $kit $corner twinpin_${kit}_$corner.lib]
+    if {![file readable $path]} {
+        ::twinpin::fail $path "the written library is missing, run make lib"
+    }
+    return $path
+}
+
+# path selection
+
+# cells a path can pass: combinational, one output with a function, a first input that switches it
+proc ::twinpin::paths::cells {tree} {
+    variable sequential
+    set found {}
+    foreach cell [::twinpin::liberty::children $tree cell] {
+        set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
+        set usable 1
+        foreach type $sequential {
+            if {[llength [::twinpin::liberty::children $cell $type]]} {
+                set usable 0
+            }
+        }
+        set inputs {}
+        set outputs {}
+        foreach pin [::twinpin::liberty::children $cell pin] {
+            set pin_name [::twinpin::liberty::unquote [lindex [dict get $pin names] 0]]
+            set direction [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin direction {}]]
+            set function [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin function {}]]
+            set clock [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin clock false]]
+            if {$clock eq "true"} {
+                set usable 0
+            }
+            switch -- $direction {
+                input {lappend inputs $pin_name}
+                output {
+                    if {$function ne ""} {
+                        lappend outputs [list $pin_name $function $pin]
+                    }
+                }
+                default {set usable 0}
+            }
+        }
+        if {!$usable || [llength $inputs] == 0 || [llength $outputs] != 1} {
+            continue
+        }
+        lassign [lindex $outputs 0] output function group
+        set first [lindex $inputs 0]
+        set timed 0
+        foreach timing [::twinpin::liberty::children $group timing] {
+            if {[::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing related_pin {}]] eq $first} {
+                set timed 1
+            }
+        }
+        set switching [dict get [::twinpin::logic::sides $function $inputs $first] switching]
+        if {!$timed || [llength $switching] == 0} {
+            continue
+        }
+        lappend found [dict create name $name inputs $inputs first $first output $output \
+            function $function switching $switching]
+    }
+    return $found
+}
+
+# chains of 3 to 6 stages, one path per cell but three at least; cells are taken in name
+# order and rotated by one per path, and every further use of a cell takes its next
+# switching side vector, so that a non-unate cell is timed in both senses
+proc ::twinpin::paths::plan {cells} {
+    if {[llength $cells] == 0} {
+        ::twinpin::fail paths "no cell of the library can carry a path"
+    }
+    set byname [dict create]
+    foreach cell $cells {
+        dict set byname [dict get $cell name] $cell
+    }
+    set names [lsort -dictionary [dict keys $byname]]
+    set count [llength $names]
+
+    set paths {}
+    set uses [dict create]
+    for {set index 0} {$index < max(3, $count)} {incr index} {
+        set stages {}
+        for {set position 0} {$position < 3 + $index % 4} {incr position} {
+            set cell [dict get $byname [lindex $names [expr {($index + $position) % $count}]]]
+            set switching [dict get $cell switching]
+            dict incr uses [dict get $cell name]
+            set choice [lindex $switching [expr {([dict get $uses [dict get $cell name]] - 1) % [llength $switching]}]]
+            lappend stages [dict create instance u$position cell [dict get $cell name] \
+                pin [dict get $cell first] output [dict get $cell output] \
+                side [dict get $choice side] sense [dict get $choice sense]]
+        }
+        lappend paths [dict create name path$index stages $stages]
+    }
+
+    # one path at least must invert, so turn a non-unate stage round when none does
+    foreach path $paths {
+        if {[inversions $path] % 2} {
+            return $paths
+        }
+    }
+    for {set index 0} {$index < [llength $paths]} {incr index} {
+        set stages [dict get [lindex $paths $index] stages]
+        for {set position 0} {$position < [llength $stages]} {incr position} {
+            set stage [lindex $stages $position]
+            foreach choice [dict get $byname [dict get $stage cell] switching] {
+                if {[dict get $choice sense] ne [dict get $stage sense]} {
+                    dict set stage side [dict get $choice side]
+                    dict set stage sense [dict get $choice sense]
+                    lset stages $position $stage
+                    lset paths $index [dict replace [lindex $paths $index] stages $stages]
+                    return $paths
+                }
+            }
+        }
+    }
+    ::twinpin::fail paths "no path inverts an odd number of times and no stage can be turned round"
+}
+
+proc ::twinpin::paths::inversions {path} {
+    set count 0
+    foreach stage [dict get $path stages] {
+        if {[dict get $stage sense] eq "negative_unate"} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc ::twinpin::paths::opposite {edge} {
+    return [dict get {rise fall fall rise} $edge]
+}
+
+# output edge of every stage for an input edge
+proc ::twinpin::paths::stage_edges {path edge} {
+    set edges {}
+    foreach stage [dict get $path stages] {
+        if {[dict get $stage sense] eq "negative_unate"} {
+            set edge [opposite $edge]
+        }
+        lappend edges $edge
+    }
+    return $edges
+}
+
+proc ::twinpin::paths::output_edge {path edge} {
+    return [lindex [stage_edges $path $edge] end]
+}
+
+proc ::twinpin::paths::cell_names {path} {
+    set names {}
+    foreach stage [dict get $path stages] {
+        lappend names [dict get $stage cell]
+    }
+    return $names
+}
+
+proc ::twinpin::paths::net {path position} {
+    set last [llength [dict get $path stages]]
+    if {$position == 0} {
+        return path_in
+    }
+    if {$position == $last} {
+        return path_out
+    }
+    return n$position
+}
+
+proc ::twinpin::paths::side_port {stage pin} {
+    return [dict get $stage instance]_$pin
+}
+
+# the OpenSTA side
+
+proc ::twinpin::paths::verilog {path} {
+    set ports {path_in path_out}
+    set declarations {"  input path_in;" "  output path_out;"}
+    set wires {}
+    set instances {}
+    set position 0
+    foreach stage [dict get $path stages] {
+        set connections [list ".[dict get $stage pin]([net $path $position])"]
+        dict for {pin level} [dict get $stage side] {
+            set port [side_port $stage $pin]
+            lappend ports $port
+            lappend declarations "  input $port;"
+            lappend connections ".$pin\($port\)"
+        }
+        incr position
+        lappend connections ".[dict get $stage output]([net $path $position])"
+        if {$position < [llength [dict get $path stages]]} {
+            lappend wires "  wire [net $path $position];"
+        }
+        lappend instances "  [dict get $stage cell] [dict get $stage instance] ([join $connections {, }]);"
+    }
+    return "module [dict get $path name] ([join $ports {, }]);\n[join [concat $declarations $wires] \n]\n\n[join $instances \n]\nendmodule\n"
+}
+
+# slews are {label seconds ...}, the load is in farads
+proc ::twinpin::paths::sta_script {path library verilog slews load} {
+    set cases {}
+    foreach stage [dict get $path stages] {
+        dict for {pin level} [dict get $stage side] {
+            lappend cases "set_case_analysis $level \[get_ports [side_port $stage $pin]\]"
+        }
+    }
+    set picoseconds {}
+    foreach {label seconds} $slews {
+        lappend picoseconds $label [::twinpin::deck::number [expr {$seconds * 1e12}]]
+    }
+    set edges {}
+    foreach edge {rise fall} {
+        lappend edges $edge [output_edge $path $edge]
+    }
+    set map [list @LIBRARY@ $library @VERILOG@ $verilog @TOP@ [dict get $path name] \
+        @CASES@ [join $cases \n] @LOAD@ [::twinpin::deck::number [expr {$load * 1e15}]] \
+        @SLEWS@ $picoseconds @EDGES@ $edges]
+    set template [file join $::twinpin::home sta paths.tcl]
+    set text [string map $map [::twinpin::read_file $template]]
+    if {[regexp {@[A-Z][A-Z0-9_]*@} $text placeholder]} {
+        ::twinpin::fail $template "placeholder $placeholder is not filled"
+    }
+    return $text
+}
+
+proc ::twinpin::paths::sta_command {} {
+    global env
+    set command sta
+    if {[info exists env(STA)] && [string trim $env(STA)] ne ""} {
+        set command $env(STA)
+    }
+    if {[auto_execok [lindex $command 0]] eq ""} {
+        ::twinpin::fail paths "OpenSTA ([lindex $command 0]) is not on PATH"
+    }
+    return $command
+}
+
+# runs the script in FOLDER and returns the path of its log
+proc ::twinpin::paths::run_sta {folder script} {
+    set command [sta_command]
+    set file [file join $folder sta.tcl]
+    set log [file join $folder sta.log]
+    ::twinpin::write_file $file $script
+    file delete $log
+    set status [catch {exec {*}$command -no_init -no_splash -exit $file 2>@1} output]
+    ::twinpin::write_file $log $output\n
+    if {$status} {
+        set first [lsearch -inline -regexp [split $output \n] {^(Error|Warning)}]
+        if {$first eq ""} {
+            set first [lindex [split [string trim $output] \n] end]
+        }
+        ::twinpin::fail $log "OpenSTA failed: $first"
+    }
+    return $log
+}
+
+# strict reader of the log of sta/paths.tcl: every line must be known, so a warning, an
+# error, "No paths found." or a cut report all stop the check; times and loads come back
+# in seconds and farads, scaled by the units block at the end of the log
+proc ::twinpin::paths::parse_report {text source} {
+    set lines [split [string trimright $text] \n]
+    set count [llength $lines]
+    set number 0
+    set reports {}
+    set units {}
+    while {$number < $count} {
+        set line [lindex $lines $number]
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        check_line $source $number $line
+        if {[regexp {^twinpin path (\S+) (\S+) (rise|fall) (rise|fall)$} $line - top label edge out]} {
+            set report [parse_path $lines number $source]
+            lappend reports [dict merge [dict create top $top label $label edge $edge out $out line $number] $report]
+        } elseif {$line eq "twinpin units"} {
+            set units [parse_units $lines number $source]
+        } else {
+            ::twinpin::fail $source:$number "unexpected line in the OpenSTA log: [string trim $line]"
+        }
+    }
+    if {![dict exists $units time] || ![dict exists $units capacitance]} {
+        ::twinpin::fail $source:$count "the OpenSTA log ends without its time and capacitance units"
+    }
+    set scaled {}
+    foreach report $reports {
+        dict set report delay [expr {[dict get $report delay] * [dict get $units time]}]
+        set stages {}
+        foreach stage [dict get $report stages] {
+            foreach key {slew delay out_slew} {
+                dict set stage $key [expr {[dict get $stage $key] * [dict get $units time]}]
+            }
+            dict set stage load [expr {[dict get $stage load] * [dict get $units capacitance]}]
+            lappend stages $stage
+        }
+        dict set report stages $stages
+        lappend scaled $report
+    }
+    return $scaled
+}
+
+proc ::twinpin::paths::check_line {source number line} {
+    if {[regexp -nocase {^\s*(warning|error)\M} $line]} {
+        ::twinpin::fail $source:$number "OpenSTA: [string trim $line]"
+    }
+}
+
+proc ::twinpin::paths::next_line {lines numberName source what} {
+    upvar 1 $numberName number
+    if {$number >= [llength $lines]} {
+        ::twinpin::fail $source:$number "the OpenSTA log ends where $what was expected"
+    }
+    set line [lindex $lines $number]
+    incr number
+    check_line $source $number $line
+    return $line
+}
+
+proc ::twinpin::paths::expect {lines numberName source pattern what} {
+    upvar 1 $numberName number
+    set line [next_line $lines number $source $what]
+    if {![regexp $pattern $line]} {
+        ::twinpin::fail $source:$number "expected $what, found: [string trim $line]"
+    }
+    return $line
+}
+
+proc ::twinpin::paths::parse_path {lines numberName source} {
+    upvar 1 $numberName number
+    set line [expect $lines number $source {^Startpoint: \S+ \(input port\)$} "the start point"]
+    regexp {^Startpoint: (\S+)} $line - start
+    set line [expect $lines number $source {^Endpoint: \S+ \(output port\)$} "the end point"]
+    regexp {^Endpoint: (\S+)} $line - end
+    expect $lines number $source {^Path Group: unconstrained$} "the unconstrained path group"
+    expect $lines number $source {^Path Type: max$} "the max path type"
+    expect $lines number $source {^\s*$} "a blank line"
+    expect $lines number $source {^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$} "the column titles"
+    expect $lines number $source {^-+$} "a rule"
+
+    set rows {}
+    set arrival {}
+    while {$arrival eq ""} {
+        set line [next_line $lines number $source "a path row"]
+        if {[regexp {^\s+(-?[0-9]+\.[0-9]+)\s+data arrival time$} $line - arrival]} {
+            break
+        }
+        if {![regexp {^((?:\s+-?[0-9]+\.[0-9]+){2,4})\s+([v^])\s+(\S.*)$} $line - numbers mark description]} {
+            ::twinpin::fail $source:$number "unparsed path row: [string trim $line]"
+        }
+        set values [regexp -all -inline {\S+} $numbers]
+        set row [dict create line $number edge [expr {$mark eq "^" ? "rise" : "fall"}] \
+            description $description decimals [string length [lindex [split [lindex $values end] .] 1]]]
+        foreach key [lrange {cap slew delay time} end-[expr {[llength $values] - 1}] end] value $values {
+            dict set row $key $value
+        }
+        lappend rows $row
+    }
+    expect $lines number $source {^-+$} "a rule"
+    expect $lines number $source {^\(Path is unconstrained\)$} "the unconstrained path note"
+
+    # running times must add up, which also catches a garbled number
+    set previous {}
+    foreach row $rows {
+        if {$previous ne ""} {
+            set allowed [expr {2.0 * 10.0 ** -[dict get $row decimals]}]
+            if {abs($previous + [dict get $row delay] - [dict get $row time]) > $allowed} {
+                ::twinpin::fail $source:[dict get $row line] "time [dict get $row time] is not [dict get $row delay] after $previous"
+            }
+        }
+        set previous [dict get $row time]
+    }
+    if {![llength $rows] || abs($previous - $arrival) > 1e-9} {
+        ::twinpin::fail $source:$number "arrival time $arrival is not the time of the last row"
+    }
+
+    lassign [stages $rows $start $end $source] begin stages
+    return [dict create start $start end $end delay [expr {$arrival - $begin}] stages $stages]
+}
+
+# rows to {start time, stages}: an input pin row and an output pin row per instance
+proc ::twinpin::paths::stages {rows start end source} {
+    set begin {}
+    set stages {}
+    set stage {}
+    set finished 0
+    foreach row $rows {
+        set where $source:[dict get $row line]
+        set description [dict get $row description]
+        if {$description eq "input external delay"} {
+            continue
+        }
+        if {![regexp {^(\S+) \((\S+)\)$} $description - name reference] || ![dict exists $row slew]} {
+            ::twinpin::fail $where "unparsed pin in a path row: $description"
+        }
+        if {$finished} {
+            ::twinpin::fail $where "row after the end point $end"
+        }
+        if {$name eq $start && $begin eq ""} {
+            set begin [dict get $row time]
+            continue
+        }
+        if {$begin eq ""} {
+            ::twinpin::fail $where "path row before the start point $start"
+        }
+        if {$name eq $end} {
+            if {$stage ne ""} {
+                ::twinpin::fail $where "instance [dict get $stage instance] has no output row"
+            }
+            set finished 1
+            continue
+        }
+        if {![regexp {^(.+)/([^/]+)$} $name - instance pin]} {
+            ::twinpin::fail $where "pin $name belongs to no instance"
+        }
+        if {$stage eq ""} {
+            if {[dict exists $row cap]} {
+                ::twinpin::fail $where "instance $instance starts with an output row"
+            }
+            set stage [dict create instance $instance cell $reference pin $pin \
+                in_edge [dict get $row edge] slew [dict get $row slew]]
+        } else {
+            if {![dict exists $row cap] || $instance ne [dict get $stage instance]} {
+                ::twinpin::fail $where "instance [dict get $stage instance] has no output row"
+            }
+            dict set stage output $pin
+            dict set stage out_edge [dict get $row edge]
+            dict set stage load [dict get $row cap]
+            dict set stage delay [dict get $row delay]
+            dict set stage out_slew [dict get $row slew]
+            lappend stages $stage
+            set stage {}
+        }
+    }
+    if {$begin eq "" || !$finished} {
+        ::twinpin::fail $source "path from $start to $end is incomplete"
+    }
+    return [list $begin $stages]
+}
+
+proc ::twinpin::paths::parse_units {lines numberName source} {
+    upvar 1 $numberName number
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0}
+    set units {}
+    while {$number < [llength $lines]} {
+        set line [next_line $lines number $source "a unit"]
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s+([0-9.]+)([fpnum]?)([A-Za-z]+)\s*$} $line - quantity factor prefix base]} {
+            ::twinpin::fail $source:$number "unparsed unit line: [string trim $line]"
+        }
+        if {$quantity eq "time" && $base eq "s" || $quantity eq "capacitance" && [string tolower $base] eq "f"} {
+            dict set units $quantity [expr {$factor * [dict get $scales $prefix]}]
+        }
+    }
+    return $units
+}
+
+proc ::twinpin::paths::tree {library} {
+    variable trees
+    if {![dict exists $trees $library]} {
+        dict set trees $library [lindex [::twinpin::liberty::parse_file $library] 0]
+    }
+    return [dict get $trees $library]
+}
+
+# the written library's own table for one stage, in seconds
+proc ::twinpin::paths::table_delay {library stage slew load} {
+    set header [::twinpin::kit::header $library]
+    set cell [::twinpin::liberty::child [tree $library] cell [dict get $stage cell]]
+    set output [::twinpin::liberty::child $cell pin [dict get $stage output]]
+    set found {}
+    foreach timing [::twinpin::liberty::children $output timing] {
+        set related [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing related_pin {}]]
+        set sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing timing_sense {}]]
+        if {$related eq [dict get $stage pin] && $sense in [list [dict get $stage sense] non_unate]} {
+            lappend found $timing
+        }
+    }
+    set where "$library [dict get $stage cell] [dict get $stage pin] to [dict get $stage output]"
+    if {[llength $found] != 1} {
+        ::twinpin::fail $where "expected one [dict get $stage sense] timing group, found [llength $found]"
+    }
+    set table [lindex [::twinpin::liberty::children [lindex $found 0] cell_[dict get $stage out_edge]] 0]
+    if {$table eq ""} {
+        ::twinpin::fail $where "no cell_[dict get $stage out_edge] table"
+    }
+    set rows {}
+    foreach text [lindex [::twinpin::liberty::complexes $table values] 0] {
+        lappend rows [::twinpin::liberty::numbers $text]
+    }
+    set index_1 [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_1] 0 0]]
+    set index_2 [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_2] 0 0]]
+    set time [dict get $header time_unit]
+    set value [::twinpin::num::interpolate $index_1 $index_2 $rows \
+        [expr {$slew / $time}] [expr {$load / [dict get $header capacitance_unit]}]]
+    return [expr {$value * $time}]
+}
+
+# the ngspice side
+
+proc ::twinpin::paths::runs {context slews edges_out} {
+    set vdd [dict get $context vdd]
+    set runs {}
+    foreach {label seconds} $slews {
+        foreach {edge out} $edges_out {
+            set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+            lappend runs [dict create label $label slew $seconds edge $edge out $out \
+                ramp [::twinpin::deck::ramp [dict get $context header] $seconds] \
+                start $start end [expr {$vdd - $start}]]
+        }
+    }
+    return $runs
+}
+
+# contexts is a dict cell -> deck context
+proc ::twinpin::paths::deck {path contexts load runs} {
+    variable delay
+    variable tail
+    variable extensions
+    set context [dict get $contexts [dict get [lindex [dict get $path stages] 0] cell]]
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+
+    set includes {}
+    set supplies [dict create]
+    set sides {}
+    set instances {}
+    set saves [list v(path_in)]
+    set position 0
+    foreach stage [dict get $path stages] {
+        set cell [dict get $stage cell]
+        set own [dict get $contexts $cell]
+        set include ".include \"[dict get $own netlist]\""
+        if {$include ni $includes} {
+            lappend includes $include
+        }
+        foreach line [split [::twinpin::deck::supplies [dict get $own info] $header] \n] {
+            set name [lindex $line 0]
+            if {[dict exists $supplies $name] && [dict get $supplies $name] ne $line} {
+                ::twinpin::fail [dict get $path name] "$cell needs '$line' but another cell has '[dict get $supplies $name]'"
+            }
+            dict set supplies $name $line
+        }
+        set nodes {}
+        foreach port [dict get $own ports] {
+            if {$port eq [dict get $stage pin]} {
+                lappend nodes [net $path $position]
+            } elseif {$port eq [dict get $stage output]} {
+                lappend nodes [net $path [expr {$position + 1}]]
+            } elseif {[dict exists $own info pg_pins $port]} {
+                lappend nodes $port
+            } else {
+                set node [side_port $stage $port]
+                if {[dict exists $stage side $port]} {
+                    set level [expr {[dict get $stage side $port] * $vdd}]
+                    lappend sides "vside_$node $node 0 dc [::twinpin::deck::number $level]"
+                }
+                lappend nodes $node
+            }
+        }
+        lappend instances "x[dict get $stage instance] [join $nodes { }] $cell"
+        incr position
+        lappend saves v([net $path $position])
+    }
+
+    set vectors {}
+    foreach {name key} {run_start start run_end end run_ramp ramp} {
+        set values {}
+        foreach run $runs {
+            lappend values [dict get $run $key]
+        }
+        lappend vectors [::twinpin::deck::compose $name $values]
+    }
+    set rises {}
+    foreach run $runs {
+        lappend rises [expr {[dict get $run out] eq "rise"}]
+    }
+    lappend vectors [::twinpin::deck::compose run_out_rise $rises]
+    set high [expr {$vdd * ([dict get $header slew_upper_threshold_pct_rise] + 100.0) / 200.0}]
+    set low [expr {$vdd * [dict get $header slew_lower_threshold_pct_fall] / 200.0}]
+
+    set map [list \
+        @PATH@ [dict get $path name] \
+        @CELLS@ [join [cell_names $path] " "] \
+        @CORNER@ [dict get $context corner] \
+        @MODELS@ [dict get $context models] \
+        @SECTION@ [dict get $context section] \
+        @INCLUDES@ [join $includes \n] \
+        @TEMP@ [::twinpin::deck::number [dict get $context temperature]] \
+        @SUPPLIES@ [join [dict values $supplies] \n] \
+        @INPUT@ path_in \
+        @SIDES@ [join $sides \n] \
+        @INSTANCES@ [join $instances \n] \
+        @OUTPUT@ path_out \
+        @LOAD@ [::twinpin::deck::number $load] \
+        @SAVES@ [join $saves " "] \
+        @VECTORS@ [join $vectors \n] \
+        @DELAY@ [::twinpin::deck::number $delay] \
+        @TAIL@ [::twinpin::deck::number $tail] \
+        @EXTENSIONS@ $extensions \
+        @OUT_HIGH@ [::twinpin::deck::number $high] \
+        @OUT_LOW@ [::twinpin::deck::number $low] \
+        @RAW@ path.raw]
+    return [::twinpin::deck::fill path $map]
+}
+
+proc ::twinpin::paths::measure {context folder index run plot} {
+    variable delay
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+    set where "$folder (run $index)"
+    set time [::twinpin::raw::vector $plot time]
+    set input [::twinpin::raw::vector $plot v(path_in)]
+    set output [::twinpin::raw::vector $plot v(path_out)]
+    set edge [dict get $run edge]
+    set out [dict get $run out]
+    set in_level [expr {$vdd * [dict get $header input_threshold_pct_$edge] / 100.0}]
+    set out_level [expr {$vdd * [dict get $header output_threshold_pct_$out] / 100.0}]
+    if {[catch {
+        set t_in [::twinpin::num::crossing $time $input $in_level $edge]
+        set t_out [::twinpin::num::crossing $time $output $out_level $out $delay]
+    } message]} {
+        ::twinpin::fail $where "path output did not complete its $out edge: $message"
+    }
+    set seconds [expr {$t_out - $t_in}]
+    if {!($seconds > 0.0 && $seconds < 1e-7)} {
+        ::twinpin::fail $where "path delay $seconds s is out of range"
+    }
+    return $seconds
+}
+
+# comparison
+
+proc ::twinpin::paths::relative_error {sta spice} {
+    if {![::twinpin::finite $sta] || ![::twinpin::finite $spice] || $spice <= 0.0} {
+        ::twinpin::fail paths "cannot compare OpenSTA delay $sta with ngspice delay $spice"
+    }
+    return [expr {($sta - $spice) / $spice}]
+}
+
+# the row of the largest error magnitude, the first one on a tie
+proc ::twinpin::paths::worst {rows} {
+    if {[llength $rows] == 0} {
+        ::twinpin::fail paths "no path was timed"
+    }
+    set worst {}
+    foreach row $rows {
+        set error [dict get $row error]
+        if {![::twinpin::finite $error]} {
+            ::twinpin::fail paths "error of [dict get $row path] is not a number: $error"
+        }
+        if {$worst eq "" || abs($error) > abs([dict get $worst error])} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
+proc ::twinpin::paths::describe {row} {
+    return [format "%s %s at slew %.1f ps" [dict get $row path] [dict get $row edge] [expr {[dict get $row slew] * 1e12}]]
+}
+
+proc ::twinpin::paths::judge {rows {limit {}}} {
+    variable bound
+    if {$limit eq ""} {
+        set limit $bound
+    }
+    set worst [worst $rows]
+    if {abs([dict get $worst error]) > $limit} {
+        ::twinpin::fail [describe $worst] [format "OpenSTA is off ngspice by %+.2f %%, more than %g %%, on the path %s" \
+            [expr {100.0 * [dict get $worst error]}] [expr {100.0 * $limit}] [dict get $worst cells]]
+    }
+    return $worst
+}
+
+proc ::twinpin::paths::line {row} {
+    return [format "%-8s %-4s slew %7.1f ps   sta %8.2f ps   ngspice %8.2f ps   error %+6.2f %%" \
+        [dict get $row path] [dict get $row edge] [expr {[dict get $row slew] * 1e12}] \
+        [expr {[dict get $row sta] * 1e12}] [expr {[dict get $row spice] * 1e12}] \
+        [expr {100.0 * [dict get $row error]}]]
+}
+
+proc ::twinpin::paths::markdown {kit corner library rows worst} {
+    variable bound
+    set lines [list "# Timed paths, $kit $corner" "" \
+        "Whole paths through the written library [file tail $library] are timed by OpenSTA and\
+        compared with a transistor-level ngspice simulation of the same chain of kit subcircuits.\
+        The error is (OpenSTA - ngspice) / ngspice, and its magnitude must not exceed\
+        [format %g [expr {100.0 * $bound}]] % on any path, edge and slew." "" \
+        "| Path | Cells | Input edge | Output edge | Input slew (ps) | OpenSTA (ps) | ngspice (ps) | Error (%) |" \
+        "|---|---|---|---|---:|---:|---:|---:|"]
+    foreach row $rows {
+        lappend lines [format "| %s | %s | %s | %s | %.1f | %.2f | %.2f | %+.2f |" \
+            [dict get $row path] [dict get $row cells] [dict get $row edge] [dict get $row out] \
+            [expr {[dict get $row slew] * 1e12}] [expr {[dict get $row sta] * 1e12}] \
+            [expr {[dict get $row spice] * 1e12}] [expr {100.0 * [dict get $row error]}]]
+    }
+    set verdict [expr {abs([dict get $worst error]) > $bound ? "fails" : "passes"}]
+    lappend lines "" [format "The largest error is %+.2f %% (%s), so the check %s." \
+        [expr {100.0 * [dict get $worst error]}] [describe $worst] $verdict]
+    return [join $lines \n]\n
+}
+
+# the gate
+
+# a stage delay of OpenSTA against the library table, with 1 fs for rounding
+proc ::twinpin::paths::stage_check {where instance delay expected} {
+    variable stage_tolerance
+    if {abs($delay - $expected) > $stage_tolerance * abs($expected) + 1e-15} {
+        ::twinpin::fail $where [format "stage %s delay %.4f ps is not the library table value %.4f ps" \
+            $instance [expr {$delay * 1e12}] [expr {$expected * 1e12}]]
+    }
+}
+
+# delays of one path from OpenSTA: {label edge} -> seconds, every stage held to the library table
+proc ::twinpin::paths::sta_delays {path library folder slews load} {
+    set verilog [file join $folder [dict get $path name].v]
+    ::twinpin::write_file $verilog [verilog $path]
+    set log [run_sta $folder [sta_script $path $library $verilog $slews $load]]
+    set reports [parse_report [::twinpin::read_file $log] $log]
+
+    set delays [dict create]
+    foreach report $reports {
+        set where $log:[dict get $report line]
+        set key [list [dict get $report label] [dict get $report edge]]
+        if {[dict exists $delays $key] || [dict get $report top] ne [dict get $path name]
+                || [dict get $report out] ne [output_edge $path [dict get $report edge]]} {
+            ::twinpin::fail $where "report of $key is not one the script asked for"
+        }
+        set stages [dict get $path stages]
+        set found [dict get $report stages]
+        if {[llength $found] != [llength $stages]} {
+            ::twinpin::fail $where "path has [llength $found] stages, expected [llength $stages]"
+        }
+        foreach stage $stages timed $found out [stage_edges $path [dict get $report edge]] {
+            foreach field {instance cell pin output} {
+                if {[dict get $timed $field] ne [dict get $stage $field]} {
+                    ::twinpin::fail $where "stage [dict get $stage instance] has $field [dict get $timed $field], expected [dict get $stage $field]"
+                }
+            }
+            if {[dict get $timed out_edge] ne $out} {
+                ::twinpin::fail $where "stage [dict get $stage instance] output edge is [dict get $timed out_edge], expected $out"
+            }
+            dict set stage out_edge $out
+            stage_check $where [dict get $stage instance] [dict get $timed delay] \
+                [table_delay $library $stage [dict get $timed slew] [dict get $timed load]]
+        }
+        dict set delays $key [dict get $report delay]
+    }
+    foreach {label seconds} $slews {
+        foreach edge {rise fall} {
+            if {![dict exists $delays [list $label $edge]]} {
+                ::twinpin::fail $log "no report of the $label slew $edge edge"
+            }
+        }
+    }
+    return $delays
+}
+
+proc ::twinpin::paths::spice_delays {path contexts folder slews load} {
+    set context [dict get $contexts [dict get [lindex [dict get $path stages] 0] cell]]
+    set edges {}
+    foreach edge {rise fall} {
+        lappend edges $edge [output_edge $path $edge]
+    }
+    set runs [runs $context $slews $edges]
+    ::twinpin::run::ngspice $folder [deck $path $contexts $load $runs]
+    set plots [::twinpin::run::plots $folder path.raw [llength $runs]]
+    set delays [dict create]
+    set index 0
+    foreach run $runs plot $plots {
+        dict set delays [list [dict get $run label] [dict get $run edge]] [measure $context $folder $index $run $plot]
+        incr index
+    }
+    return $delays
+}
+
+# input slews are the second and the second-to-last kit index_1 entries of the first cell,
+# the output load is the fourth kit index_2 entry of the last cell
+proc ::twinpin::paths::stimulus {path contexts} {
+    set names [cell_names $path]
+    set first [dict get $contexts [lindex $names 0]]
+    set last [dict get $contexts [lindex $names end]]
+    set index_1 [dict get $first info index_1]
+    set index_2 [dict get $last info index_2]
+    if {[llength $index_1] < 4} {
+        ::twinpin::fail [dict get $path name] "kit index_1 of [lindex $names 0] has [llength $index_1] entries, four at least are needed"
+    }
+    if {[llength $index_2] < 4} {
+        ::twinpin::fail [dict get $path name] "kit index_2 of [lindex $names end] has [llength $index_2] entries, four at least are needed"
+    }
+    set time [dict get $first time_unit]
+    set slews [list small [expr {[lindex $index_1 1] * $time}] large [expr {[lindex $index_1 end-1] * $time}]]
+    return [list $slews [expr {[lindex $index_2 3] * [dict get $last capacitance_unit]}]]
+}
+
+proc ::twinpin::paths::check {kit corner} {
+    set written [library_path $kit $corner]
+
+    # OpenSTA and the stage checks read one copy, since make lib can rewrite the library meanwhile
+    set library [file join [folder] [file tail $written]]
+    ::twinpin::write_file $library [::twinpin::read_file $written]
+    set paths [plan [cells [tree $library]]]
+    set contexts [dict create]
+    foreach path $paths {
+        foreach cell [cell_names $path] {
+            if {![dict exists $contexts $cell]} {
+                dict set contexts $cell [::twinpin::deck::context $kit $corner $cell]
+            }
+        }
+    }
+
+    set rows {}
+    foreach path $paths {
+        set name [dict get $path name]
+        set folder [file join [folder] $name]
+
+        lassign [stimulus $path $contexts] slews load
+        set sta [sta_delays $path $library $folder $slews $load]
+        set spice [spice_delays $path $contexts $folder $slews $load]
+        foreach {label seconds} $slews {
+            foreach edge {rise fall} {
+                set key [list $label $edge]
+                set row [dict create path $name cells [join [cell_names $path] " "] edge $edge \
+                    out [output_edge $path $edge] slew $seconds sta [dict get $sta $key] spice [dict get $spice $key]]
+                dict set row error [relative_error [dict get $row sta] [dict get $row spice]]
+                lappend rows $row
+                puts [line $row]
+            }
+        }
+    }
+
+    set worst [worst $rows]
+    ::twinpin::write_file [file join [folder] report.md] [markdown $kit $corner $written $rows $worst]
+    judge $rows
+    puts "check-paths: pass"
+}

@@ -1,0 +1,574 @@
+namespace eval ::twinpin::report {
+    variable median_limit 25.0
+    variable second_limit 5.0
+    variable edges {0 5 10 15 20 25 30 40 50 75 100 1e9}
+    variable axis_title "absolute error against the kit (%)"
+    variable attributes {rise rise_capacitance fall fall_capacitance capacitance capacitance}
+
+    # pins whose second simulation must exist before the gate can pass
+    variable required_seconds {
+        sky130_fd_sc_hd {{sky130_fd_sc_hd__inv_8 A}}
+    }
+}
+
+proc ::twinpin::report::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < 1e300}} small] && $small}]
+}
+
+proc ::twinpin::report::median {values} {
+    if {[llength $values] == 0} {
+        ::twinpin::fail median "no values"
+    }
+    foreach value $values {
+        if {![finite $value]} {
+            ::twinpin::fail median "'$value' is not a number"
+        }
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [expr {double([lindex $sorted $middle])}]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+proc ::twinpin::report::check_edges {edges} {
+    if {[llength $edges] < 2} {
+        ::twinpin::fail histogram "at least two bin edges are needed, got '$edges'"
+    }
+    set previous {}
+    foreach edge $edges {
+        if {![finite $edge]} {
+            ::twinpin::fail histogram "bin edge '$edge' is not a number"
+        }
+        if {$previous ne "" && $edge <= $previous} {
+            ::twinpin::fail histogram "bin edges must increase, $edge follows $previous"
+        }
+        set previous $edge
+    }
+}
+
+proc ::twinpin::report::histogram {values edges} {
+    check_edges $edges
+    set counts [lrepeat [expr {[llength $edges] - 1}] 0]
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    foreach value $values {
+        if {![finite $value]} {
+            ::twinpin::fail histogram "'$value' is not a number"
+        }
+        if {$value < $first || $value >= $last} {
+            ::twinpin::fail histogram "value $value is outside the bins \[$first, $last)"
+        }
+        for {set index 0} {$index < [llength $counts]} {incr index} {
+            if {$value < [lindex $edges $index+1]} {
+                lset counts $index [expr {[lindex $counts $index] + 1}]
+                break
+            }
+        }
+    }
+    return $counts
+}
+
+# an upper edge of 1e9 or more stands for an open last bin
+proc ::twinpin::report::bin_label {low high} {
+    if {$high >= 1e9} {
+        return "[format %g $low]+"
+    }
+    return "[format %g $low]-[format %g $high]"
+}
+
+proc ::twinpin::report::xml {text} {
+    return [string map {& &amp; < &lt; > &gt; \" &quot;} $text]
+}
+
+proc ::twinpin::report::svg_histogram {edges counts title} {
+    variable axis_title
+    check_edges $edges
+    set bins [expr {[llength $edges] - 1}]
+    if {[llength $counts] != $bins} {
+        ::twinpin::fail svg_histogram "[llength $counts] counts for $bins bins"
+    }
+    set highest 1
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count < 0} {
+            ::twinpin::fail svg_histogram "count '$count' is not a whole number"
+        }
+        set highest [expr {max($highest, $count)}]
+    }
+
+    # geometry in pixels
+    set left 40
+    set top 50
+    set bar 48
+    set gap 6
+    set plot 200
+    set width [expr {$left * 2 + $bins * ($bar + $gap)}]
+    set height [expr {$top + $plot + 70}]
+    set base [expr {$top + $plot}]
+
+    set lines [list \
+        "<?xml version=\"1.0\" encoding=\"UTF-8\"?>" \
+        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\" viewBox=\"0 0 $width $height\" font-family=\"sans-serif\" font-size=\"12\">" \
+        "<text x=\"[expr {$width / 2}]\" y=\"24\" text-anchor=\"middle\" font-size=\"14\">[xml $title]</text>"]
+    for {set index 0} {$index < $bins} {incr index} {
+        set count [lindex $counts $index]
+        set x [expr {$left + $index * ($bar + $gap)}]
+        set tall [expr {round(double($count) / $highest * $plot)}]
+        set y [expr {$base - $tall}]
+        set middle [expr {$x + $bar / 2}]
+        set label [bin_label [lindex $edges $index] [lindex $edges $index+1]]
+        lappend lines \
+            "<rect x=\"$x\" y=\"$y\" width=\"$bar\" height=\"$tall\" fill=\"#4a74a8\"/>" \
+            "<text x=\"$middle\" y=\"[expr {$y - 4}]\" text-anchor=\"middle\">$count</text>" \
+            "<text x=\"$middle\" y=\"[expr {$base + 16}]\" text-anchor=\"middle\">[xml $label]</text>"
+    }
+    lappend lines \
+        "<line x1=\"$left\" y1=\"$base\" x2=\"[expr {$width - $left}]\" y2=\"$base\" stroke=\"black\"/>" \
+        "<text x=\"[expr {$width / 2}]\" y=\"[expr {$base + 48}]\" text-anchor=\"middle\">[xml $axis_title]</text>" \
+        "</svg>"
+    return [join $lines "\n"]\n
+}
+
+# written library and its rows
+
+proc ::twinpin::report::library_path {kit corner} {
+    return [file join $::twinpin::home build lib $kit $corner [::twinpin::write::library_name $kit $corner].lib]
+}
+
+proc ::twinpin::report::library_unit {library path} {
+    set loads [::twinpin::liberty::complexes $library capacitive_load_unit]
+    if {[llength $loads] != 1 || [llength [lindex $loads 0]] != 2} {
+        ::twinpin::fail $path "the library needs exactly one capacitive_load_unit (factor, unit)"
+    }
+    lassign [lindex $loads 0] factor scale
+    set factor [::twinpin::liberty::unquote $factor]
+    set scale [string tolower [::twinpin::liberty::unquote $scale]]
+    if {![finite $factor] || $factor <= 0 || ![dict exists $::twinpin::kit::capacitance_scales $scale]} {
+        ::twinpin::fail $path "capacitive_load_unit ($factor, $scale) is not understood"
+    }
+    return [expr {$factor * [dict get $::twinpin::kit::capacitance_scales $scale]}]
+}
+
+# file and line of a pin group, or of one of its attributes, in the written text
+proc ::twinpin::report::place {path text cell pin {attribute {}}} {
+    set patterns [list \
+        "cell\\s*\\(\\s*\"?[regsub -all {\W} $cell {\\&}]\"?\\s*\\)" \
+        "pin\\s*\\(\\s*\"?[regsub -all {\W} $pin {\\&}]\"?\\s*\\)"]
+    if {$attribute ne ""} {
+        lappend patterns "\\m$attribute\\s*\[:(\]"
+    }
+    set offset 0
+    foreach pattern $patterns {
+        if {![regexp -indices -start $offset $pattern $text found]} {
+            break
+        }
+        set offset [lindex $found 0]
+    }
+    return "$path:[::twinpin::kit::line_of $text $offset]"
+}
+
+proc ::twinpin::report::pin_number {locator group name} {
+    set value [::twinpin::liberty::attribute_or $group $name {}]
+    if {$value eq ""} {
+        lassign $locator path text cell pin
+        ::twinpin::fail [place {*}$locator] "cell $cell pin $pin has no $name"
+    }
+    set value [::twinpin::liberty::unquote $value]
+    if {![finite $value]} {
+        ::twinpin::fail [place {*}$locator $name] "$name '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+proc ::twinpin::report::pin_range {locator group name} {
+    set found [::twinpin::liberty::complexes $group $name]
+    if {[llength $found] != 1 || [llength [lindex $found 0]] != 2} {
+        lassign $locator path text cell pin
+        ::twinpin::fail [place {*}$locator] "cell $cell pin $pin needs exactly one $name (low, high)"
+    }
+    set range {}
+    foreach value [lindex $found 0] {
+        set value [::twinpin::liberty::unquote $value]
+        if {![finite $value]} {
+            ::twinpin::fail [place {*}$locator $name] "$name value '$value' is not a number"
+        }
+        lappend range [expr {double($value)}]
+    }
+    return $range
+}
+
+proc ::twinpin::report::percent {ours kit where} {
+    if {![finite $kit] || $kit == 0} {
+        ::twinpin::fail $where "kit value '$kit' cannot serve as a reference"
+    }
+    return [expr {($ours - $kit) / double($kit) * 100.0}]
+}
+
+proc ::twinpin::report::pin_rows {kit corner} {
+    variable attributes
+    set path [library_path $kit $corner]
+    set text [::twinpin::read_file $path]
+    set library [lindex [::twinpin::liberty::parse_text $text $path] 0]
+    if {[dict get $library type] ne "library"} {
+        ::twinpin::fail $path "first group is [::twinpin::liberty::label $library], not a library"
+    }
+    set unit [library_unit $library $path]
+
+    set kit_path [dict get [::twinpin::kit::paths $kit $corner] liberty]
+    set kit_header [::twinpin::kit::header $kit_path]
+    set kit_unit [dict get $kit_header capacitance_unit]
+
+    set rows {}
+    foreach cell [::twinpin::liberty::children $library cell] {
+        set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
+        set kit_cell [::twinpin::kit::cell $kit_path $name]
+        set slews [dict get $kit_cell index_1]
+        if {[llength $slews] < 4} {
+            ::twinpin::fail $kit_path "cell $name has fewer than four slews"
+        }
+        set slew [expr {[lindex $slews 3] * [dict get $kit_header time_unit]}]
+        set kit_pins [dict get $kit_cell kit_capacitance]
+
+        foreach pin [::twinpin::liberty::children $cell pin] {
+            if {[::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin direction {}]] ne "input"} {
+                continue
+            }
+            set pin_name [::twinpin::liberty::unquote [lindex [dict get $pin names] 0]]
+            set locator [list $path $text $name $pin_name]
+            set row [dict create cell $name pin $pin_name unit $unit library $path]
+
+            # as written
+            foreach attribute {rise_capacitance fall_capacitance capacitance} key {rise fall capacitance} {
+                dict set row $key [pin_number $locator $pin $attribute]
+            }
+            foreach edge {rise fall} {
+                dict set row ${edge}_range [pin_range $locator $pin ${edge}_capacitance_range]
+            }
+
+            # kit reference
+            if {![dict exists $kit_pins $pin_name]} {
+                ::twinpin::fail $kit_path "cell $name pin $pin_name has no capacitance in the kit"
+            }
+            foreach {key attribute} $attributes {
+                if {![dict exists $kit_pins $pin_name $attribute]} {
+                    ::twinpin::fail $kit_path "cell $name pin $pin_name has no $attribute in the kit"
+                }
+                set reference [expr {[dict get $kit_pins $pin_name $attribute] * $kit_unit / $unit}]
+                dict set row kit_$key $reference
+                dict set row ${key}_error [percent [dict get $row $key] $reference "$kit_path: cell $name pin $pin_name $attribute"]
+            }
+
+            # from the records
+            set records_path [::twinpin::records::path $kit $corner $name capacitance_$pin_name]
+            if {![file exists $records_path]} {
+                ::twinpin::fail $records_path "no capacitance records for $name pin $pin_name"
+            }
+            lassign [::twinpin::records::load $records_path] meta records
+            if {[catch {::twinpin::capacitance::summary $records $pin_name $slew} summary]} {
+                ::twinpin::fail $records_path $summary
+            }
+            foreach edge {rise fall} {
+                dict set row ${edge}_miller [expr {[dict get $summary ${edge}_miller] / $unit}]
+            }
+            dict set row held_method [dict get $summary held_method]
+            lappend rows $row
+        }
+    }
+    if {[llength $rows] == 0} {
+        ::twinpin::fail $path "no input pins"
+    }
+    return $rows
+}
+
+# second simulation
+
+proc ::twinpin::report::second_path {kit corner cell pin} {
+    return [file join $::twinpin::home build check $kit $corner $cell second_$pin.tcl]
+}
+
+# every second simulation present, {cell pin path records} each
+proc ::twinpin::report::seconds {kit corner} {
+    set found {}
+    set folder [file join $::twinpin::home build check $kit $corner]
+    foreach path [lsort [glob -nocomplain -directory $folder -type f */second_*.tcl]] {
+        set cell [file tail [file dirname $path]]
+        if {![regexp {^second_(.+)\.tcl$} [file tail $path] - pin]} {
+            ::twinpin::fail $path "the file name gives no pin"
+        }
+        lassign [::twinpin::records::load $path] meta records
+        lappend found [dict create cell $cell pin $pin path $path records $records]
+    }
+    return $found
+}
+
+proc ::twinpin::report::require_seconds {kit corner seconds} {
+    variable required_seconds
+    if {![dict exists $required_seconds $kit]} {
+        return
+    }
+    foreach pair [dict get $required_seconds $kit] {
+        lassign $pair cell pin
+        set present 0
+        foreach second $seconds {
+            if {[dict get $second cell] eq $cell && [dict get $second pin] eq $pin} {
+                set present 1
+            }
+        }
+        if {!$present} {
+            ::twinpin::fail [second_path $kit $corner $cell $pin] "is missing and the check cannot run without it (bin/twinpin second $kit $corner $cell $pin)"
+        }
+    }
+}
+
+# gate
+
+proc ::twinpin::report::figures {rows seconds} {
+    variable attributes
+    variable median_limit
+    variable second_limit
+    if {[llength $rows] == 0} {
+        ::twinpin::fail check-capacitance "no pin rows to check"
+    }
+
+    set results {}
+    foreach {key attribute} $attributes {
+        set errors {}
+        foreach row $rows {
+            if {![dict exists $row ${key}_error]} {
+                ::twinpin::fail check-capacitance "row of [dict get $row cell] [dict get $row pin] has no ${key}_error"
+            }
+            lappend errors [expr {abs([dict get $row ${key}_error])}]
+        }
+        set value [median $errors]
+        lappend results [dict create kind median attribute $attribute value $value limit $median_limit \
+            passed [expr {$value <= $median_limit}] \
+            name "$attribute median absolute error"]
+    }
+
+    foreach second $seconds {
+        set path [dict get $second path]
+        set cell [dict get $second cell]
+        set pin [dict get $second pin]
+        set row {}
+        foreach candidate $rows {
+            if {[dict get $candidate cell] eq $cell && [dict get $candidate pin] eq $pin} {
+                set row $candidate
+            }
+        }
+        if {$row eq ""} {
+            ::twinpin::fail $path "$cell pin $pin is not an input pin of the written library"
+        }
+        foreach edge {rise fall} {
+            set chosen [::twinpin::records::select [dict get $second records] \
+                quantity capacitance method constant_current edge $edge]
+            if {[llength $chosen] == 0} {
+                ::twinpin::fail $path "no constant-current $edge figure"
+            }
+            set written [expr {[dict get $row $edge] * [dict get $row unit]}]
+            foreach record $chosen {
+                set constant [dict get $record value]
+                if {$constant <= 0} {
+                    ::twinpin::fail $path "constant-current $edge figure $constant F is not positive"
+                }
+                set difference [expr {($written - $constant) / $constant * 100.0}]
+                set current [expr {[dict exists $record current] ? [dict get $record current] : ""}]
+                set threshold [expr {[dict exists $record threshold_figure] ? [dict get $record threshold_figure] : ""}]
+                lappend results [dict create kind second cell $cell pin $pin edge $edge path $path \
+                    constant $constant written $written current $current threshold $threshold \
+                    value $difference limit $second_limit passed [expr {abs($difference) <= $second_limit}] \
+                    name "$cell $pin ${edge}_capacitance against the constant-current figure"]
+            }
+        }
+    }
+    return $results
+}
+
+proc ::twinpin::report::figure_line {figure} {
+    set verdict [expr {[dict get $figure passed] ? "pass" : "fail"}]
+    set limit [format %g [dict get $figure limit]]
+    if {[dict get $figure kind] eq "median"} {
+        return [format "%s: %.2f %% (limit %s %%) %s" [dict get $figure name] [dict get $figure value] $limit $verdict]
+    }
+    return [format "%s: %.4f fF constant-current, %.4f fF written, %+.2f %% (limit %s %%) %s" \
+        [dict get $figure name] [expr {[dict get $figure constant] / 1e-15}] \
+        [expr {[dict get $figure written] / 1e-15}] [dict get $figure value] $limit $verdict]
+}
+
+proc ::twinpin::report::gate {rows seconds} {
+    set failed {}
+    foreach figure [figures $rows $seconds] {
+        puts [figure_line $figure]
+        if {![dict get $figure passed]} {
+            set shown [format [expr {[dict get $figure kind] eq "median" ? "%.2f" : "%+.2f"}] [dict get $figure value]]
+            lappend failed [format "%s is %s %% against a limit of %g %%" [dict get $figure name] \
+                $shown [dict get $figure limit]]
+        }
+    }
+    if {[llength $failed]} {
+        ::twinpin::fail check-capacitance [join $failed "; "]
+    }
+    puts "check-capacitance: pass"
+}
+
+proc ::twinpin::report::check_capacitance {kit corner} {
+    set seconds [seconds $kit $corner]
+    require_seconds $kit $corner $seconds
+    gate [pin_rows $kit $corner] $seconds
+}
+
+# markdown report
+
+proc ::twinpin::report::revision {} {
+    set home $::twinpin::home
+    if {[catch {exec git -C $home rev-parse --short HEAD} commit]} {
+        return "at an unknown commit, because git rev-parse failed ([lindex [split $commit \n] 0])"
+    }
+    if {[catch {exec git -C $home status --porcelain --untracked-files=no} status]} {
+        return "at commit $commit, whose status git could not give ([lindex [split $status \n] 0])"
+    }
+    if {[string trim $status] ne ""} {
+        return "at commit $commit with uncommitted changes"
+    }
+    return "at commit $commit"
+}
+
+proc ::twinpin::report::femto {value unit} {
+    return [format %.3f [expr {$value * $unit / 1e-15}]]
+}
+
+proc ::twinpin::report::table_row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc ::twinpin::report::capacitance_file {kit corner} {
+    variable edges
+    variable median_limit
+    variable second_limit
+    set rows [pin_rows $kit $corner]
+    set seconds [seconds $kit $corner]
+    set results [figures $rows $seconds]
+    set kit_path [dict get [::twinpin::kit::paths $kit $corner] liberty]
+    set folder [file join $::twinpin::home reports]
+    set name capacitance_${kit}_$corner
+    set library [library_path $kit $corner]
+    set relative [file join build lib $kit $corner [file tail $library]]
+
+    set lines [list \
+        "Generated by `make check-capacitance` (`bin/twinpin report capacitance $kit $corner`) [revision]." \
+        "" \
+        "# Input capacitance of $kit $corner" \
+        "" \
+        "The written library `$relative` is compared with the kit library `[file tail $kit_path]`.\
+         Capacitance is in fF. Errors are (twinpin - kit) / kit in percent." \
+        ""]
+
+    # pin table
+    lappend lines "## Pins" ""
+    lappend lines [table_row {Cell Pin Rise Fall Capacitance {Rise range} {Fall range} {Miller rise} {Miller fall} Held {Kit rise} {Kit fall} {Kit capacitance} {Rise error (%)} {Fall error (%)} {Capacitance error (%)}}]
+    lappend lines [table_row [lrepeat 16 ---]]
+    set pooled {}
+    foreach row $rows {
+        set unit [dict get $row unit]
+        set cells [list [dict get $row cell] [dict get $row pin]]
+        foreach key {rise fall capacitance} {
+            lappend cells [femto [dict get $row $key] $unit]
+        }
+        foreach key {rise_range fall_range} {
+            lassign [dict get $row $key] low high
+            lappend cells "[femto $low $unit] to [femto $high $unit]"
+        }
+        foreach key {rise_miller fall_miller} {
+            lappend cells [femto [dict get $row $key] $unit]
+        }
+        lappend cells [dict get $row held_method]
+        foreach key {kit_rise kit_fall kit_capacitance} {
+            lappend cells [femto [dict get $row $key] $unit]
+        }
+        foreach key {rise_error fall_error capacitance_error} {
+            lappend cells [format %+.1f [dict get $row $key]]
+            lappend pooled [expr {abs([dict get $row $key])}]
+        }
+        lappend lines [table_row $cells]
+    }
+    lappend lines ""
+
+    # medians
+    lappend lines "## Median error" "" \
+        "The gate takes the median absolute error of each attribute over the [llength $rows] input pins of the library." ""
+    lappend lines [table_row {Attribute {Median absolute error (%)} {Limit (%)} Result}]
+    lappend lines [table_row [lrepeat 4 ---]]
+    foreach result $results {
+        if {[dict get $result kind] eq "median"} {
+            lappend lines [table_row [list [dict get $result attribute] [format %.2f [dict get $result value]] \
+                [format %g $median_limit] [expr {[dict get $result passed] ? "pass" : "fail"}]]]
+        }
+    }
+    lappend lines ""
+
+    # histogram
+    set counts [histogram $pooled $edges]
+    set title "$kit $corner input capacitance, [llength $pooled] values"
+    ::twinpin::write_file [file join $folder $name.svg] [svg_histogram $edges $counts $title]
+    lappend lines "## Error histogram" "" \
+        "The absolute errors of the three attributes of every pin are counted together." ""
+    lappend lines [table_row {{Error (%)} Count}] [table_row {--- ---}]
+    foreach count $counts low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
+        lappend lines [table_row [list [bin_label $low $high] $count]]
+    }
+    lappend lines "" "!\[Histogram of absolute errors\]($name.svg)" ""
+
+    # second simulation
+    lappend lines "## Second simulation" ""
+    set compared {}
+    foreach result $results {
+        if {[dict get $result kind] eq "second"} {
+            lappend compared $result
+        }
+    }
+    if {[llength $compared] == 0} {
+        lappend lines "No second simulation was found under `build/check/$kit/$corner`." ""
+    } else {
+        lappend lines "A second simulation drives the pin with a constant current.\
+            The charge it delivers until the pin reaches the far rail, over the swing, must agree with\
+            the written figure of the same edge within [format %g $second_limit] %, relative to the constant-current figure.\
+            The figure between the slew thresholds (I dt / dV from 20 % to 80 %) is shown beside it.\
+            It is not compared, because the Miller charge falls mostly inside that window\
+            and lifts the figure above the whole-swing charge on an inverting pin." ""
+        lappend lines [table_row {Cell Pin Edge {Current (uA)} {Constant-current C (fF)} {Between thresholds C (fF)} {Charge C (fF)} {Difference (%)} {Limit (%)} Result}]
+        lappend lines [table_row [lrepeat 10 ---]]
+        foreach result $compared {
+            set current [dict get $result current]
+            if {[finite $current]} {
+                set current [format %.3f [expr {$current / 1e-6}]]
+            }
+            set threshold [dict get $result threshold]
+            if {[finite $threshold]} {
+                set threshold [femto $threshold 1.0]
+            } else {
+                set threshold "not recorded"
+            }
+            lappend lines [table_row [list [dict get $result cell] [dict get $result pin] [dict get $result edge] $current \
+                [femto [dict get $result constant] 1.0] $threshold [femto [dict get $result written] 1.0] \
+                [format %+.2f [dict get $result value]] [format %g $second_limit] \
+                [expr {[dict get $result passed] ? "pass" : "fail"}]]]
+        }
+        lappend lines ""
+    }
+
+    # method
+    lappend lines "## Method" "" \
+        "Rise and fall are the charge into the pin over the input ramp, divided by the swing,\
+        at the fourth kit slew and the fourth kit load. The largest figure over the side vectors\
+        that switch the output is written. The ranges span every slew and every switching or held run of the edge." "" \
+        "Settled figures integrate the pin current until it has died away.\
+        They differ from the ramp figures only through the charge still outstanding when the ramp ends.\
+        The Miller columns are the settled switching figure less the settled figure with the output held." "" \
+        "The held column names how the output was held: `side` where a side vector holds it,\
+        `source` where no side vector does and an ideal source keeps it at its starting level."
+
+    set path [file join $folder $name.md]
+    ::twinpin::write_file $path [join $lines \n]\n
+    return $path
+}

@@ -1,0 +1,277 @@
+namespace eval ::twinpin::timing {
+    variable delay 1e-10
+    variable tail 2e-10
+    variable tail_per_farad 5e3
+    variable extensions 6
+}
+
+# grid of a cell: committed refined values where they exist, else the kit's own
+proc ::twinpin::timing::grid {context} {
+    set info [dict get $context info]
+    set path [file join $::twinpin::home grids [dict get $context kit] [dict get $context corner] [dict get $context cell].tcl]
+    if {[file exists $path]} {
+        set grid [::twinpin::grid::load $path]
+    } else {
+        set grid [dict create index_1 [dict get $info index_1] index_2 [dict get $info index_2] source kit]
+    }
+    return $grid
+}
+
+proc ::twinpin::timing::arcs {context} {
+    lassign [::twinpin::deck::function_output $context] output function
+    set arcs {}
+    foreach pin [dict get $context inputs] {
+        set sides [::twinpin::logic::sides $function [dict get $context inputs] $pin]
+        set index 0
+        foreach entry [dict get $sides switching] {
+            lappend arcs [dict create pin $pin output $output side [dict get $entry side] \
+                sense [dict get $entry sense] job timing_${pin}_$index]
+            incr index
+        }
+    }
+    return $arcs
+}
+
+proc ::twinpin::timing::points {grid} {
+    set points {}
+    foreach slew [dict get $grid index_1] {
+        foreach load [dict get $grid index_2] {
+            lappend points [list $slew $load]
+        }
+    }
+    return $points
+}
+
+# points are {slew load} pairs in library units
+proc ::twinpin::timing::plan {context arc points} {
+    set vdd [dict get $context vdd]
+    set runs {}
+    foreach point $points {
+        lassign $point slew load
+        set seconds [expr {$slew * [dict get $context time_unit]}]
+        foreach edge {rise fall} {
+            set start [expr {$edge eq "rise" ? 0 : 1}]
+            set rises [expr {($edge eq "rise") == ([dict get $arc sense] eq "positive_unate")}]
+            lappend runs [dict merge $arc [dict create \
+                edge $edge output_edge [expr {$rises ? "rise" : "fall"}] \
+                slew $seconds table_slew $slew table_load $load \
+                load [expr {$load * [dict get $context capacitance_unit]}] \
+                ramp [::twinpin::deck::ramp [dict get $context header] $seconds] \
+                start [expr {$start * $vdd}] end [expr {(1 - $start) * $vdd}]]]
+        }
+    }
+    return $runs
+}
+
+proc ::twinpin::timing::deck {context arc runs} {
+    variable delay
+    variable tail
+    variable tail_per_farad
+    variable extensions
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+    set pin [dict get $arc pin]
+    set others [lsearch -all -inline -not -exact [dict get $context inputs] $pin]
+
+    set vectors [::twinpin::deck::run_vectors $runs {run_start start run_end end run_ramp ramp run_load load}]
+    set rises {}
+    foreach run $runs {
+        lappend rises [expr {[dict get $run output_edge] eq "rise"}]
+    }
+    lappend vectors [::twinpin::deck::compose run_out_rise $rises]
+
+    # side inputs stay at the arc's levels for the whole job
+    set sides {}
+    set text {}
+    foreach other $others {
+        lappend sides "vside_$other $other 0 dc [::twinpin::deck::number [expr {[dict get $arc side $other] * $vdd}]]"
+        lappend text "$other=[dict get $arc side $other]"
+    }
+    set high [expr {$vdd * ([dict get $header slew_upper_threshold_pct_rise] + 100.0) / 200.0}]
+    set low [expr {$vdd * [dict get $header slew_lower_threshold_pct_fall] / 200.0}]
+
+    set map [concat [::twinpin::deck::common_map $context] [list \
+        @PIN@ $pin @OUTPUT@ [dict get $arc output] \
+        @SIDE_TEXT@ [expr {[llength $text] ? [join $text " "] : "no side inputs"}] \
+        @SIDES@ [join $sides "\n"] \
+        @VECTORS@ [join $vectors "\n"] \
+        @DELAY@ [::twinpin::deck::number $delay] \
+        @TAIL@ [::twinpin::deck::number $tail] \
+        @TAIL_PER_FARAD@ [::twinpin::deck::number $tail_per_farad] \
+        @EXTENSIONS@ $extensions \
+        @OUT_HIGH@ [::twinpin::deck::number $high] \
+        @OUT_LOW@ [::twinpin::deck::number $low] \
+        @RAW@ timing.raw]]
+    return [::twinpin::deck::fill timing $map]
+}
+
+proc ::twinpin::timing::measure {context folder index run plot} {
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+    set where "$folder (run $index)"
+    set time [::twinpin::raw::vector $plot time]
+    set input [::twinpin::raw::vector $plot v([string tolower [dict get $run pin]])]
+    set output [::twinpin::raw::vector $plot v([string tolower [dict get $run output]])]
+    set edge [dict get $run edge]
+    set out [dict get $run output_edge]
+
+    set in_level [expr {$vdd * [dict get $header input_threshold_pct_$edge] / 100.0}]
+    set out_level [expr {$vdd * [dict get $header output_threshold_pct_$out] / 100.0}]
+    set lower [expr {$vdd * [dict get $header slew_lower_threshold_pct_$out] / 100.0}]
+    set upper [expr {$vdd * [dict get $header slew_upper_threshold_pct_$out] / 100.0}]
+    if {[catch {
+        set t_in [::twinpin::num::crossing $time $input $in_level $edge]
+        set t_out [::twinpin::num::crossing $time $output $out_level $out]
+        set t_lower [::twinpin::num::crossing $time $output $lower $out]
+        set t_upper [::twinpin::num::crossing $time $output $upper $out]
+    } message]} {
+        ::twinpin::fail $where "output [dict get $run output] did not complete its $out edge: $message"
+    }
+    set delay [expr {$t_out - $t_in}]
+    set transition [::twinpin::deck::transition $header [expr {abs($t_upper - $t_lower)}]]
+    if {!($transition > 0.0 && $transition < 1e-7) || !(abs($delay) < 1e-7)} {
+        ::twinpin::fail $where "delay $delay s or transition $transition s is out of range"
+    }
+    set records {}
+    foreach {quantity value} [list delay $delay transition $transition] {
+        lappend records [dict merge $run [dict create quantity $quantity value $value unit s run $folder index $index]]
+    }
+    return $records
+}
+
+# a part of a job sweeps a block of slew rows, so that large grids spread over the cores
+proc ::twinpin::timing::job {kit corner cell job {part 1} {parts 1}} {
+    set context [::twinpin::deck::context $kit $corner $cell]
+    set name [dict get $context cell]
+    set chosen [job_arc $context $job]
+    set grid [grid $context]
+    set slews [part_rows [dict get $grid index_1] $part $parts]
+    set folder [::twinpin::run::folder $kit $corner $name [part_name $job $part $parts]]
+    lassign [sweep $context $chosen [points [dict replace $grid index_1 $slews]] $folder] records seconds transients
+    set path [::twinpin::records::path $kit $corner $name [part_name $job $part $parts]]
+    ::twinpin::records::save $path $records [list sessions 1 transients $transients seconds $seconds grid [dict get $grid source]]
+    return $path
+}
+
+proc ::twinpin::timing::part_name {job part parts} {
+    if {$parts == 1} {
+        return $job
+    }
+    return ${job}_part${part}of$parts
+}
+
+proc ::twinpin::timing::part_rows {rows part parts} {
+    if {![string is integer -strict $part] || ![string is integer -strict $parts] || $part < 1 || $part > $parts} {
+        ::twinpin::fail timing "part $part of $parts is not a part"
+    }
+    set size [expr {int(ceil(double([llength $rows]) / $parts))}]
+    set chosen [lrange $rows [expr {($part - 1) * $size}] [expr {$part * $size - 1}]]
+    if {[llength $chosen] == 0} {
+        ::twinpin::fail timing "part $part of $parts holds no slew row"
+    }
+    return $chosen
+}
+
+# parts of a job: one for every three slew rows
+proc ::twinpin::timing::parts {context} {
+    return [expr {int(ceil([llength [dict get [grid $context] index_1]] / 3.0))}]
+}
+
+# one ngspice session over a list of points, returns {records seconds transients}
+proc ::twinpin::timing::sweep {context arc points folder} {
+    set runs [plan $context $arc $points]
+    set seconds [::twinpin::run::ngspice $folder [deck $context $arc $runs]]
+    set plots [::twinpin::run::plots $folder timing.raw [llength $runs]]
+    set records {}
+    set index 0
+    foreach run $runs plot $plots {
+        lappend records {*}[measure $context $folder $index $run $plot]
+        incr index
+    }
+    return [list $records $seconds [llength $runs]]
+}
+
+proc ::twinpin::timing::job_arc {context job} {
+    foreach arc [arcs $context] {
+        if {[dict get $arc job] eq $job} {
+            return $arc
+        }
+    }
+    ::twinpin::fail [dict get $context cell] "no timing job $job"
+}
+
+proc ::twinpin::timing::point_key {pin sense out slew load} {
+    return [list $pin $sense $out [format %.10g $slew] [format %.10g $load]]
+}
+
+# slowest side vector at every point: key -> {delay transition} of the run with the largest delay
+proc ::twinpin::timing::index {records} {
+    set transitions [dict create]
+    foreach record $records {
+        if {[dict get $record quantity] eq "transition"} {
+            dict set transitions [list [dict get $record run] [dict get $record index]] [dict get $record value]
+        }
+    }
+    set index [dict create]
+    foreach record $records {
+        if {[dict get $record quantity] ne "delay"} {
+            continue
+        }
+        set key [point_key [dict get $record pin] [dict get $record sense] [dict get $record output_edge] \
+            [dict get $record table_slew] [dict get $record table_load]]
+        set delay [dict get $record value]
+        if {[dict exists $index $key] && [lindex [dict get $index $key] 0] >= $delay} {
+            continue
+        }
+        set run [list [dict get $record run] [dict get $record index]]
+        if {![dict exists $transitions $run]} {
+            ::twinpin::fail [dict get $record run] "run [dict get $record index] has no transition"
+        }
+        dict set index $key [list $delay [dict get $transitions $run]]
+    }
+    return $index
+}
+
+proc ::twinpin::timing::lookup {index pin sense out slew load} {
+    set key [point_key $pin $sense $out $slew $load]
+    if {![dict exists $index $key]} {
+        ::twinpin::fail timing "no $out delay of $pin ($sense) at slew $slew and load $load"
+    }
+    return [dict get $index $key]
+}
+
+# the one point of records that all belong to one arc
+proc ::twinpin::timing::worst {records out slew load} {
+    set index [index $records]
+    foreach key [dict keys $index] {
+        lassign $key pin sense
+        return [lookup $index $pin $sense $out $slew $load]
+    }
+    ::twinpin::fail timing "no $out delay at slew $slew and load $load"
+}
+
+# tables of one arc (pin and sense), slowest side vector at every point
+proc ::twinpin::timing::tables {records pin sense grid {index {}}} {
+    if {$index eq ""} {
+        set index [index [::twinpin::records::select $records pin $pin sense $sense]]
+    }
+    set tables {}
+    foreach out {rise fall} {
+        set delays {}
+        set transitions {}
+        foreach slew [dict get $grid index_1] {
+            set delay_row {}
+            set transition_row {}
+            foreach load [dict get $grid index_2] {
+                lassign [lookup $index $pin $sense $out $slew $load] delay transition
+                lappend delay_row $delay
+                lappend transition_row $transition
+            }
+            lappend delays $delay_row
+            lappend transitions $transition_row
+        }
+        dict set tables cell_$out $delays
+        dict set tables ${out}_transition $transitions
+    }
+    return $tables
+}

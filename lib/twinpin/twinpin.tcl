@@ -1,0 +1,15 @@
+package require Tcl 8.6
+
+namespace eval ::twinpin {
+    variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable libdir [file dirname [file normalize [info script]]]
+}
+
+foreach part {util records numeric raw liberty kit logic netlist deck run capacitance timing grid second write report jobs unseen paths} {
+    set path [file join $::twinpin::libdir $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+
+package provide twinpin 0.1

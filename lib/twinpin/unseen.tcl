@@ -1,0 +1,156 @@
+namespace eval ::twinpin::unseen {
+    variable seed 1219
+    variable count 6
+}
+
+# one third into chosen intervals: a few drawn by a fixed seed, and the last interval of each axis
+proc ::twinpin::unseen::points {first second} {
+    variable seed
+    variable count
+    set rows [expr {[llength $first] - 1}]
+    set columns [expr {[llength $second] - 1}]
+    if {$rows < 1 || $columns < 1} {
+        ::twinpin::fail unseen "a table needs two points an axis"
+    }
+    expr {srand($seed)}
+    set cells [list [list [expr {$rows - 1}] [expr {$columns - 1}]] \
+        [list [expr {$rows - 1}] [expr {int(rand() * $columns)}]] \
+        [list [expr {int(rand() * $rows)}] [expr {$columns - 1}]]]
+    while {[llength $cells] < $count + 3} {
+        lappend cells [list [expr {int(rand() * $rows)}] [expr {int(rand() * $columns)}]]
+    }
+    set points {}
+    foreach cell [lsort -unique $cells] {
+        lassign $cell i j
+        set slew [third [lindex $first $i] [lindex $first $i+1]]
+        set load [third [lindex $second $j] [lindex $second $j+1]]
+        lappend points [list $slew $load]
+    }
+    return $points
+}
+
+proc ::twinpin::unseen::third {low high} {
+    return [::twinpin::write::number [expr {$low + ($high - $low) / 3.0}]]
+}
+
+# timing groups of one written cell: pin, sense, index and the four tables
+proc ::twinpin::unseen::arcs {cell} {
+    set arcs {}
+    foreach pin [::twinpin::liberty::children $cell pin] {
+        foreach timing [::twinpin::liberty::children $pin timing] {
+            set arc [dict create \
+                pin [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]] \
+                sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]]]
+            foreach type {cell_rise cell_fall rise_transition fall_transition} {
+                set table [lindex [::twinpin::liberty::children $timing $type] 0]
+                if {$table eq ""} {
+                    ::twinpin::fail [::twinpin::liberty::label $timing] "no $type table"
+                }
+                set first [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_1] 0 0]]
+                set second [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_2] 0 0]]
+                set values [lmap row [lindex [::twinpin::liberty::complexes $table values] 0] {::twinpin::liberty::numbers $row}]
+                if {[llength $values] != [llength $first]} {
+                    ::twinpin::fail [::twinpin::liberty::label $table] "values rows do not match index_1"
+                }
+                dict set arc $type [list $first $second $values]
+            }
+            lappend arcs $arc
+        }
+    }
+    return $arcs
+}
+
+# worst error of every table of the written library at points no refinement checked
+proc ::twinpin::unseen::check {kit corner} {
+    set library_path [file join $::twinpin::home build lib $kit $corner [::twinpin::write::library_name $kit $corner].lib]
+    set library [lindex [::twinpin::liberty::parse_file $library_path] 0]
+    set time_unit [::twinpin::kit::unit_seconds [::twinpin::liberty::unquote [::twinpin::liberty::attribute $library time_unit]]]
+    set base [file join $::twinpin::home build unseen $kit $corner]
+    file delete -force $base
+
+    # sweep every job of every cell at its points
+    set commands {}
+    set plan {}
+    foreach cell [::twinpin::liberty::children $library cell] {
+        set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
+        set context [::twinpin::deck::context $kit $corner $name]
+        set arcs [arcs $cell]
+        foreach job [::twinpin::timing::arcs $context] {
+            set points {}
+            foreach arc $arcs {
+                if {[dict get $arc pin] eq [dict get $job pin] && [dict get $arc sense] eq [dict get $job sense]} {
+                    lassign [dict get $arc cell_rise] first second
+                    foreach point [points $first $second] {
+                        if {$point ni $points} {
+                            lappend points $point
+                        }
+                    }
+                }
+            }
+            if {[llength $points] == 0} {
+                ::twinpin::fail $library_path "$name has no table for [dict get $job pin] ([dict get $job sense])"
+            }
+            set folder [file join $base $name [dict get $job job]]
+            ::twinpin::write_file [file join $folder points.tcl] $points\n
+            lappend commands [list [info nameofexecutable] [file join $::twinpin::home bin twinpin] points $kit $corner $name [dict get $job job] $folder]
+            lappend plan $name $folder
+        }
+    }
+    ::twinpin::run::parallel $commands [::twinpin::run::workers]
+
+    set records [dict create]
+    foreach {name folder} $plan {
+        lassign [::twinpin::records::load [file join $folder records.tcl]] meta found
+        dict lappend records $name {*}$found
+    }
+
+    # compare the tables as written with the slowest side vector simulated
+    set rows {}
+    foreach cell [::twinpin::liberty::children $library cell] {
+        set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
+        set index [::twinpin::timing::index [dict get $records $name]]
+        foreach arc [arcs $cell] {
+            lassign [dict get $arc cell_rise] first second
+            foreach point [points $first $second] {
+                lassign $point slew load
+                foreach out {rise fall} {
+                    lassign [::twinpin::timing::lookup $index [dict get $arc pin] [dict get $arc sense] $out $slew $load] delay transition
+                    foreach {type value} [list cell_$out $delay ${out}_transition $transition] {
+                        lassign [dict get $arc $type] first second values
+                        set table [expr {[::twinpin::num::interpolate $first $second $values $slew $load] * $time_unit}]
+                        lappend rows [dict create cell $name pin [dict get $arc pin] sense [dict get $arc sense] \
+                            table_type $type slew $slew load $load table $table ngspice $value]
+                    }
+                }
+            }
+        }
+    }
+    return [judge $rows]
+}
+
+# each row against 5 % or 2 ps; the worst decides
+proc ::twinpin::unseen::judge {rows} {
+    if {[llength $rows] == 0} {
+        ::twinpin::fail unseen "no point was compared"
+    }
+    set worst {}
+    set worst_ratio -1.0
+    foreach row $rows {
+        set ngspice [dict get $row ngspice]
+        set ratio [expr {abs([dict get $row table] - $ngspice) / [::twinpin::grid::bound $ngspice]}]
+        if {$ratio > $worst_ratio} {
+            set worst_ratio $ratio
+            set worst $row
+        }
+    }
+    set text [format "%s %s (%s) %s at slew %s, load %s: table %.4g ps, ngspice %.4g ps, %.0f %% of the bound" \
+        [dict get $worst cell] [dict get $worst pin] [dict get $worst sense] [dict get $worst table_type] \
+        [dict get $worst slew] [dict get $worst load] [expr {[dict get $worst table] * 1e12}] \
+        [expr {[dict get $worst ngspice] * 1e12}] [expr {100.0 * $worst_ratio}]]
+    puts "check-unseen: [llength $rows] figures, worst $text"
+    if {$worst_ratio > 1.0} {
+        ::twinpin::fail check-unseen "worst error exceeds 5 % or 2 ps: $text"
+    }
+    puts "check-unseen: pass"
+    return $worst_ratio
+}

@@ -1,0 +1,37 @@
+namespace eval ::twinpin {}
+
+# error with a location prefix, so that bad input names its file, line or run folder
+proc ::twinpin::fail {where message} {
+    return -code error -errorcode [list TWINPIN $where] "$where: $message"
+}
+
+# write through a temporary name so that an interrupted run leaves no half file
+proc ::twinpin::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::twinpin::read_file {path} {
+    if {![file readable $path]} {
+        ::twinpin::fail $path "cannot read file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::twinpin::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < 1e300}} result]} {
+        return 0
+    }
+    return $result
+}

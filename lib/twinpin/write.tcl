@@ -1,0 +1,191 @@
+namespace eval ::twinpin::write {
+    variable header_attributes {
+        technology delay_model time_unit voltage_unit leakage_power_unit current_unit
+        pulling_resistance_unit capacitive_load_unit nom_process nom_temperature nom_voltage
+        default_operating_conditions voltage_map input_threshold_pct_fall input_threshold_pct_rise
+        output_threshold_pct_fall output_threshold_pct_rise slew_derate_from_library
+        slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
+    }
+}
+
+proc ::twinpin::write::number {value} {
+    if {![::twinpin::finite $value]} {
+        ::twinpin::fail write "not a finite number: $value"
+    }
+    set text [format %.7g $value]
+    if {$text eq "-0"} {
+        set text 0
+    }
+    return $text
+}
+
+proc ::twinpin::write::row {values} {
+    set texts {}
+    foreach value $values {
+        lappend texts [number $value]
+    }
+    return [::twinpin::liberty::quote [join $texts ", "]]
+}
+
+proc ::twinpin::write::library_name {kit corner} {
+    return twinpin_${kit}_$corner
+}
+
+# units, thresholds and conditions as the kit's header states them
+proc ::twinpin::write::header {context} {
+    variable header_attributes
+    set tree [dict get $context header tree]
+    set items {}
+    foreach item [dict get $tree items] {
+        lassign $item kind name
+        if {$kind eq "group" && [dict get $name type] eq "operating_conditions"} {
+            lappend items $item
+        } elseif {$kind in {simple complex} && $name in $header_attributes} {
+            lappend items $item
+        }
+    }
+    return $items
+}
+
+proc ::twinpin::write::template {rows columns} {
+    set name twinpin_delay_${rows}x$columns
+    set first {}
+    for {set i 1} {$i <= $rows} {incr i} {
+        lappend first $i
+    }
+    set second {}
+    for {set i 1} {$i <= $columns} {incr i} {
+        lappend second $i
+    }
+    return [::twinpin::liberty::group lu_table_template [list $name] [list \
+        [::twinpin::liberty::simple variable_1 input_net_transition] \
+        [::twinpin::liberty::simple variable_2 total_output_net_capacitance] \
+        [::twinpin::liberty::complex index_1 [list [::twinpin::liberty::quote [join $first ", "]]]] \
+        [::twinpin::liberty::complex index_2 [list [::twinpin::liberty::quote [join $second ", "]]]]]]
+}
+
+proc ::twinpin::write::table {type template grid values scale} {
+    set rows {}
+    foreach row $values {
+        set scaled {}
+        foreach value $row {
+            lappend scaled [expr {$value / $scale}]
+        }
+        lappend rows [row $scaled]
+    }
+    return [::twinpin::liberty::group $type [list $template] [list \
+        [::twinpin::liberty::complex index_1 [list [row [dict get $grid index_1]]]] \
+        [::twinpin::liberty::complex index_2 [list [row [dict get $grid index_2]]]] \
+        [::twinpin::liberty::complex values $rows]]]
+}
+
+proc ::twinpin::write::pin_capacitance {context records pin} {
+    set unit [dict get $context capacitance_unit]
+    set fourth [expr {[lindex [dict get $context info index_1] 3] * [dict get $context time_unit]}]
+    set summary [::twinpin::capacitance::summary $records $pin $fourth]
+    set figures {}
+    foreach edge {rise fall} {
+        dict set figures $edge [expr {[dict get $summary $edge] / $unit}]
+        dict set figures ${edge}_range [lmap value [dict get $summary ${edge}_range] {expr {$value / $unit}}]
+    }
+    return $figures
+}
+
+proc ::twinpin::write::cell {context records grid area} {
+    set info [dict get $context info]
+    set unit_time [dict get $context time_unit]
+    set unit_cap [dict get $context capacitance_unit]
+    set template [lindex [dict get [template [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]] names] 0]
+
+    set items [list [::twinpin::liberty::simple area [number $area]]]
+    dict for {name pg} [dict get $info pg_pins] {
+        lappend items [list group [::twinpin::liberty::group pg_pin [list [::twinpin::liberty::quote $name]] [list \
+            [::twinpin::liberty::simple pg_type [dict get $pg pg_type]] \
+            [::twinpin::liberty::simple voltage_name [::twinpin::liberty::quote [dict get $pg voltage_name]]]]]]
+    }
+
+    dict for {pin pinfo} [dict get $info pins] {
+        set pin_items [list [::twinpin::liberty::simple direction [dict get $pinfo direction]]]
+        if {[dict get $pinfo direction] eq "input"} {
+            set figures [pin_capacitance $context $records $pin]
+            set rise [dict get $figures rise]
+            set fall [dict get $figures fall]
+            lappend pin_items \
+                [::twinpin::liberty::simple capacitance [number [expr {($rise + $fall) / 2.0}]]] \
+                [::twinpin::liberty::simple rise_capacitance [number $rise]] \
+                [::twinpin::liberty::simple fall_capacitance [number $fall]] \
+                [::twinpin::liberty::complex rise_capacitance_range [lmap value [dict get $figures rise_range] {number $value}]] \
+                [::twinpin::liberty::complex fall_capacitance_range [lmap value [dict get $figures fall_range] {number $value}]]
+        } else {
+            lappend pin_items [::twinpin::liberty::simple function [::twinpin::liberty::quote [::twinpin::liberty::unquote [dict get $pinfo function]]]]
+            lappend pin_items [::twinpin::liberty::simple max_capacitance [number [lindex [dict get $grid index_2] end]]]
+        }
+        foreach key {related_power_pin related_ground_pin} {
+            if {[dict exists $pinfo $key]} {
+                lappend pin_items [::twinpin::liberty::simple $key [::twinpin::liberty::quote [::twinpin::liberty::unquote [dict get $pinfo $key]]]]
+            }
+        }
+        if {[dict get $pinfo direction] eq "output"} {
+            foreach arc [arcs_of $records $pin] {
+                lassign $arc related sense
+                set tables [::twinpin::timing::tables $records $related $sense $grid]
+                set timing_items [list \
+                    [::twinpin::liberty::simple related_pin [::twinpin::liberty::quote $related]] \
+                    [::twinpin::liberty::simple timing_sense $sense] \
+                    [::twinpin::liberty::simple timing_type combinational]]
+                foreach type {cell_rise rise_transition cell_fall fall_transition} {
+                    lappend timing_items [list group [table $type $template $grid [dict get $tables $type] $unit_time]]
+                }
+                lappend pin_items [list group [::twinpin::liberty::group timing {} $timing_items]]
+            }
+        }
+        lappend items [list group [::twinpin::liberty::group pin [list [::twinpin::liberty::quote $pin]] $pin_items]]
+    }
+    return [::twinpin::liberty::group cell [list [::twinpin::liberty::quote [dict get $context cell]]] $items]
+}
+
+# arcs present in the records, in input order, negative sense first
+proc ::twinpin::write::arcs_of {records output} {
+    set arcs {}
+    foreach record [::twinpin::records::select $records quantity delay output $output] {
+        set arc [list [dict get $record pin] [dict get $record sense]]
+        if {$arc ni $arcs} {
+            lappend arcs $arc
+        }
+    }
+    return [lsort -index 1 [lsort -index 0 $arcs]]
+}
+
+proc ::twinpin::write::library {context cells templates} {
+    set name [library_name [dict get $context kit] [dict get $context corner]]
+    set items [header $context]
+    foreach template $templates {
+        lappend items [list group $template]
+    }
+    foreach cell $cells {
+        lappend items [list group $cell]
+    }
+    return [::twinpin::liberty::group library [list $name] $items]
+}
+
+# the record files are named, so that files left by an older grid are never read
+proc ::twinpin::write::cell_file {kit corner cell files} {
+    set context [::twinpin::deck::context $kit $corner $cell]
+    set name [dict get $context cell]
+    set records {}
+    if {[llength $files] == 0} {
+        ::twinpin::fail $name "no record files"
+    }
+    foreach path $files {
+        lassign [::twinpin::records::load $path] meta found
+        lappend records {*}$found
+    }
+    set grid [::twinpin::timing::grid $context]
+    set area [::twinpin::kit::area [dict get [::twinpin::kit::paths $kit $corner] lef] $name]
+    set template [template [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
+    set library [library $context [list [cell $context $records $grid $area]] [list $template]]
+    set path [file join $::twinpin::home build lib $kit $corner $name.lib]
+    ::twinpin::write_file $path [::twinpin::liberty::write_text $library]
+    return $path
+}

@@ -1,0 +1,23 @@
+read_liberty {@LIBRARY@}
+
+# the first library sets the command units, so they are overridden only after it is read
+set_cmd_units -time ps -capacitance fF
+
+read_verilog {@VERILOG@}
+link_design @TOP@
+
+@CASES@
+set_load @LOAD@ [get_ports path_out]
+
+# both edges are named, so an arc of the wrong sense leaves no path instead of another one
+foreach {label slew} {@SLEWS@} {
+    set_input_transition $slew [get_ports path_in]
+    foreach {edge out} {@EDGES@} {
+        puts "twinpin path @TOP@ $label $edge $out"
+        report_checks -unconstrained -${edge}_from [get_ports path_in] -${out}_to [get_ports path_out] \
+            -format full -fields {slew cap input_pins} -digits 4
+    }
+}
+
+puts "twinpin units"
+report_units

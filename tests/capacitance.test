@@ -1,0 +1,113 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require twinpin
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc near {x y} {
+    expr {abs($x - $y) <= 1e-9 * abs($y)}
+}
+
+# one record in farads, fourth slew 1e-10 unless given
+proc record {kind side edge window value {slew 1e-10} {method output}} {
+    dict create quantity capacitance pin A kind $kind method $method side $side edge $edge \
+        window $window slew $slew value $value unit F run case index 0
+}
+
+proc pair {kind side edge ramp settled {slew 1e-10} {method output}} {
+    list [record $kind $side $edge ramp $ramp $slew $method] [record $kind $side $edge settled $settled $slew $method]
+}
+
+set records [concat \
+    [pair switching {B 0} rise 3.0e-15 3.4e-15] \
+    [pair switching {B 1} rise 3.2e-15 3.5e-15] \
+    [pair switching {B 0} fall 2.9e-15 3.3e-15] \
+    [pair switching {B 1} fall 2.7e-15 3.1e-15] \
+    [pair switching {B 0} rise 1.0e-15 3.3e-15 1e-11] \
+    [pair switching {B 0} rise 3.9e-15 3.4e-15 1e-9] \
+    [pair held {B 0} rise 2.5e-15 2.6e-15 1e-10 source] \
+    [pair held {B 1} rise 2.4e-15 2.45e-15 1e-10 source] \
+    [pair held {B 0} fall 2.2e-15 2.3e-15 1e-10 source] \
+    [pair held {B 1} fall 2.1e-15 2.2e-15 1e-10 source]]
+
+test capacitance-summary-1 {largest switching figure at the fourth slew, and its side vector} -body {
+    set summary [::twinpin::capacitance::summary $records A 1e-10]
+    list [dict get $summary rise] [dict get $summary rise_side] [dict get $summary fall] [dict get $summary fall_side]
+} -result {3.2e-15 {B 1} 2.9e-15 {B 0}}
+
+test capacitance-summary-2 {the same choice with the records in the other order} -body {
+    set summary [::twinpin::capacitance::summary [lreverse $records] A 1e-10]
+    list [dict get $summary rise] [dict get $summary rise_side] [dict get $summary fall] [dict get $summary fall_side]
+} -result {3.2e-15 {B 1} 2.9e-15 {B 0}}
+
+test capacitance-summary-3 {ranges run over every slew and state, held ones too} -body {
+    set summary [::twinpin::capacitance::summary $records A 1e-10]
+    list [dict get $summary rise_range] [dict get $summary fall_range]
+} -result {{1e-15 3.9e-15} {2.1e-15 2.9e-15}}
+
+test capacitance-summary-4 {miller part is settled switching less settled held of the same side vector} -body {
+    set summary [::twinpin::capacitance::summary $records A 1e-10]
+    list [near [dict get $summary rise_miller] [expr {3.5e-15 - 2.45e-15}]] \
+        [near [dict get $summary fall_miller] [expr {3.3e-15 - 2.3e-15}]] [dict get $summary held_method]
+} -result {1 1 source}
+
+test capacitance-summary-5 {a negative miller part is kept with its sign} -body {
+    set flipped [concat [pair switching {} rise 1e-15 1.0e-15] [pair held {} rise 1e-15 1.2e-15 1e-10 source] \
+        [pair switching {} fall 1e-15 1.0e-15] [pair held {} fall 1e-15 1.1e-15 1e-10 source]]
+    set summary [::twinpin::capacitance::summary $flipped A 1e-10]
+    list [expr {[dict get $summary rise_miller] < 0}] [near [dict get $summary fall_miller] -1e-16]
+} -result {1 1}
+
+test capacitance-summary-6 {no switching run at the fourth slew is an error, never a default} -body {
+    failure {::twinpin::capacitance::summary $records A 2e-10}
+} -match glob -result {A: no switching rise capacitance at slew 2e-10 s}
+
+test capacitance-summary-7 {a missing held run is an error} -body {
+    failure {::twinpin::capacitance::summary [concat [pair switching {} rise 1e-15 1e-15] [pair switching {} fall 1e-15 1e-15]] A 1e-10}
+} -match glob -result {*no settled held rise record*}
+
+# a 10 fF pin charged over a 1 ns ramp, current as ngspice reports it (negative into the pin)
+proc plot {capacitance {last 0.0}} {
+    set current [expr {-$capacitance * 1.8 / 1e-9}]
+    dict create plotname case variables {time i(vpin) v(y)} vectors [dict create \
+        time {0.0 1e-10 1.1e-9 2e-9 3e-9} \
+        i(vpin) [list 0.0 $current $current 0.0 0.0] \
+        v(y) [list 1.8 1.8 0.9 $last $last]]
+}
+
+set run [dict create pin A output Y kind switching method output side {} edge rise slew 6e-10 \
+    ramp 1e-9 load 2e-14 start 0.0 end 1.8 out_before 1 out_after 0]
+
+# the ramp window holds 10 fF; the settled window adds the tail, 0.5 x 0.9 ns x 18 uA / 1.8 V = 4.5 fF
+test capacitance-measure-1 {charge over swing of a known current, both windows} -body {
+    set found [::twinpin::capacitance::measure case 0 $run [plot 10e-15]]
+    lmap record $found {format %.4g [dict get $record value]}
+} -result {1e-14 1.45e-14}
+
+test capacitance-measure-2 {a figure above 1 pF is outside the physical range} -body {
+    failure {::twinpin::capacitance::measure case 0 $run [plot 2e-12]}
+} -match glob -result {case (run 0): ramp capacitance * F is outside 0 to 1 pF}
+
+test capacitance-measure-3 {an output that did not switch stops the job} -body {
+    failure {::twinpin::capacitance::measure case 0 $run [plot 10e-15 1.8]}
+} -match glob -result {case (run 0): output Y ends at 1.8 V, expected 0* V}
+
+test capacitance-measure-4 {a run whose pin current never settles stops the job} -body {
+    set unsettled [plot 10e-15]
+    dict set unsettled vectors i(vpin) {0.0 -1.8e-5 -1.8e-5 -1.8e-5 -1.8e-5}
+    failure {::twinpin::capacitance::measure case 0 $run $unsettled}
+} -match glob -result {case (run 0): pin current has not settled*}
+
+test capacitance-measure-5 {a missing vector names the plot} -body {
+    set broken [plot 10e-15]
+    dict unset broken vectors i(vpin)
+    failure {::twinpin::capacitance::measure case 0 $run $broken}
+} -match glob -result {*no vector i(vpin)*}
+
+cleanupTests

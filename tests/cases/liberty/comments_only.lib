@@ -1,0 +1,2 @@
+/* comments only */
+// nothing else

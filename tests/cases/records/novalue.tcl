@@ -1,0 +1,2 @@
+meta {sessions 1}
+record {quantity capacitance unit F run case}

@@ -1,0 +1,333 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require twinpin
+
+set cases [file join [file dirname [file normalize [info script]]] cases paths]
+set library [file join $cases twinpin_sky130_fd_sc_hd_tt.lib]
+set scratch [file join $::twinpin::home build tests paths]
+
+proc paths_failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc paths_near {x y tolerance} {
+    expr {abs($x - $y) <= $tolerance * abs($y)}
+}
+
+proc paths_row {path error} {
+    dict create path $path cells "a b c" edge rise slew 23.05e-12 sta 1e-10 spice 1e-10 error $error
+}
+
+proc paths_report_of {reports label edge} {
+    foreach report $reports {
+        if {[dict get $report label] eq $label && [dict get $report edge] eq $edge} {
+            return $report
+        }
+    }
+    error "no $label $edge report"
+}
+
+# comparison
+
+test paths-judge-1 {9.9 % passes} -body {
+    dict get [::twinpin::paths::judge [list [paths_row path0 0.099]]] path
+} -result path0
+
+test paths-judge-2 {10.1 % fails and names the path} -body {
+    paths_failure {::twinpin::paths::judge [list [paths_row path0 0.02] [paths_row path4 0.101]]}
+} -match glob -result {path4 rise at slew 23.1 ps: OpenSTA is off ngspice by +10.10 %, more than 10 %*}
+
+test paths-judge-3 {-10.1 % fails as well} -body {
+    paths_failure {::twinpin::paths::judge [list [paths_row path1 -0.101] [paths_row path2 0.05]]}
+} -match glob -result {path1 rise at slew 23.1 ps: OpenSTA is off ngspice by -10.10 %*}
+
+test paths-worst-1 {the largest magnitude wins, rows in one order} -body {
+    dict get [::twinpin::paths::worst [list [paths_row path0 0.02] [paths_row path1 -0.07] [paths_row path2 0.05]]] path
+} -result path1
+
+test paths-worst-2 {the same rows in the other order} -body {
+    dict get [::twinpin::paths::worst [list [paths_row path2 0.05] [paths_row path1 -0.07] [paths_row path0 0.02]]] path
+} -result path1
+
+test paths-worst-3 {no rows is an error} -body {
+    paths_failure {::twinpin::paths::worst {}}
+} -result {paths: no path was timed}
+
+test paths-error-1 {error is relative to ngspice} -body {
+    list [format %.6f [::twinpin::paths::relative_error 95e-12 100e-12]] \
+        [format %.6f [::twinpin::paths::relative_error 100e-12 95e-12]]
+} -result {-0.050000 0.052632}
+
+test paths-error-2 {a zero ngspice delay cannot be compared} -body {
+    paths_failure {::twinpin::paths::relative_error 1e-10 0.0}
+} -result {paths: cannot compare OpenSTA delay 1e-10 with ngspice delay 0.0}
+
+test paths-stage-1 {a stage 0.49 % off its table passes} -body {
+    ::twinpin::paths::stage_check here u1 100.49e-12 100e-12
+} -result {}
+
+test paths-stage-2 {a stage 0.51 % off its table fails} -body {
+    paths_failure {::twinpin::paths::stage_check here u1 99.49e-12 100e-12}
+} -result {here: stage u1 delay 99.4900 ps is not the library table value 100.0000 ps}
+
+# stimulus from the kit grids
+
+proc paths_grid_context {index_1 index_2} {
+    dict create info [dict create index_1 $index_1 index_2 $index_2] time_unit 1e-9 capacitance_unit 1e-12
+}
+set three_stages [dict create name path9 stages {{cell first} {cell middle} {cell last}}]
+
+test paths-stimulus-1 {small and large slew, fourth load} -body {
+    set contexts [dict create first [paths_grid_context {0.01 0.02 0.5 1.5} {0.1}] middle {} \
+        last [paths_grid_context {0.01} {0.0005 0.001 0.002 0.004}]]
+    lassign [::twinpin::paths::stimulus $three_stages $contexts] slews load
+    list [lmap {label value} $slews {list $label [format %.3g $value]}] [format %.3g $load]
+} -result {{{small 2e-11} {large 5e-10}} 4e-15}
+
+test paths-stimulus-2 {three slews are one too few} -body {
+    set contexts [dict create first [paths_grid_context {0.01 0.02 0.5} {0.1}] \
+        last [paths_grid_context {0.01} {0.0005 0.001 0.002 0.004}]]
+    paths_failure {::twinpin::paths::stimulus $three_stages $contexts}
+} -result {path9: kit index_1 of first has 3 entries, four at least are needed}
+
+test paths-stimulus-3 {three loads are one too few} -body {
+    set contexts [dict create first [paths_grid_context {0.01 0.02 0.5 1.5} {0.1}] \
+        last [paths_grid_context {0.01} {0.0005 0.001 0.002}]]
+    paths_failure {::twinpin::paths::stimulus $three_stages $contexts}
+} -result {path9: kit index_2 of last has 3 entries, four at least are needed}
+
+# OpenSTA report
+
+test paths-parse-1 {captured report gives four delays in seconds} -body {
+    set reports [::twinpin::paths::parse_report [::twinpin::read_file [file join $cases path0.log]] path0.log]
+    set delays {}
+    foreach label {small large} {
+        foreach edge {rise fall} {
+            lappend delays [format %.4f [expr {[dict get [paths_report_of $reports $label $edge] delay] * 1e12}]]
+        }
+    }
+    list [llength $reports] $delays
+} -result {4 {382.8887 227.5182 392.8517 363.3292}}
+
+test paths-parse-2 {stages carry edge, slew, load and delay} -body {
+    set reports [::twinpin::paths::parse_report [::twinpin::read_file [file join $cases path0.log]] path0.log]
+    set stage [lindex [dict get [paths_report_of $reports small fall] stages] 1]
+    list [dict get $stage instance] [dict get $stage cell] [dict get $stage pin] [dict get $stage output] \
+        [dict get $stage in_edge] [dict get $stage out_edge] \
+        [format %.4f [expr {[dict get $stage slew] * 1e12}]] [format %.4f [expr {[dict get $stage load] * 1e15}]] \
+        [format %.4f [expr {[dict get $stage delay] * 1e12}]]
+} -result {u1 sky130_fd_sc_hd__xnor2_1 A Y rise fall 11.5699 16.4432 116.7140}
+
+test paths-parse-3 {a truncated report fails} -body {
+    paths_failure {::twinpin::paths::parse_report [::twinpin::read_file [file join $cases truncated.log]] truncated.log}
+} -result {truncated.log:55: the OpenSTA log ends where a path row was expected}
+
+test paths-parse-4 {a garbled number fails with its line} -body {
+    paths_failure {::twinpin::paths::parse_report [::twinpin::read_file [file join $cases garbled.log]] garbled.log}
+} -result {garbled.log:36: unparsed path row: 16.4432  131.8318  116.7l40  139.4856 v u1/Y (sky130_fd_sc_hd__xnor2_1)}
+
+test paths-parse-5 {a library warning fails} -body {
+    paths_failure {::twinpin::paths::parse_report [::twinpin::read_file [file join $cases warning.log]] warning.log}
+} -result {warning.log:1: OpenSTA: Warning 1245: twinpin_sky130_fd_sc_hd_tt.lib line 83, unknown timing_sense negative_unat.}
+
+test paths-parse-6 {times that do not add up fail} -body {
+    set text [string map {"22.7716   22.7716 ^" "22.7716   22.7816 ^"} [::twinpin::read_file [file join $cases path0.log]]]
+    paths_failure {::twinpin::paths::parse_report $text changed.log}
+} -result {changed.log:34: time 22.7816 is not 22.7716 after 0.0000}
+
+test paths-parse-7 {a report without paths fails} -body {
+    set text [::twinpin::read_file [file join $cases path0.log]]
+    set cut [string first "Startpoint" $text]
+    set text "[string range $text 0 [expr {$cut - 1}]]No paths found.\n\ntwinpin units\n time 1ps\n capacitance 1fF\n"
+    paths_failure {::twinpin::paths::parse_report $text empty.log}
+} -result {empty.log:2: expected the start point, found: No paths found.}
+
+test paths-parse-8 {a log without units fails} -body {
+    set text [::twinpin::read_file [file join $cases path0.log]]
+    set text [string range $text 0 [expr {[string first "twinpin units" $text] - 1}]]
+    paths_failure {::twinpin::paths::parse_report $text nounits.log}
+} -result {nounits.log:86: the OpenSTA log ends without its time and capacitance units}
+
+# hand calculation: xnor2_1 A to Y falling with B at 0, slew 11.5699 ps and load 16.4432 fF
+# lie inside the first slew interval and the sixth load interval, off both grids
+
+test paths-table-1 {OpenSTA stage delay is the library table value within 0.5 %} -body {
+    set reports [::twinpin::paths::parse_report [::twinpin::read_file [file join $cases path0.log]] path0.log]
+    set timed [lindex [dict get [paths_report_of $reports small fall] stages] 1]
+    set stage [dict create cell sky130_fd_sc_hd__xnor2_1 pin A output Y sense negative_unate out_edge fall]
+    set table [::twinpin::paths::table_delay $library $stage [dict get $timed slew] [dict get $timed load]]
+    dict set stage out_edge rise
+    set swapped [::twinpin::paths::table_delay $library $stage [dict get $timed slew] [dict get $timed load]]
+    list [paths_near [dict get $timed delay] $table 0.005] [paths_near [dict get $timed delay] $swapped 0.05] \
+        [paths_near [expr {2.0 * [dict get $timed delay]}] $table 0.05]
+} -result {1 0 0}
+
+test paths-table-2 {last interval in both axes, four corners that all differ} -body {
+    set stage [dict create cell sky130_fd_sc_hd__xnor2_1 pin A output Y sense negative_unate out_edge fall]
+    set x [expr {(1.2 - 1.075371) / (1.5 - 1.075371)}]
+    set y [expr {(0.05 - 0.0305692) / (0.0695901 - 0.0305692)}]
+    set hand [expr {(1 - $x) * (1 - $y) * 0.4523371 + $x * (1 - $y) * 0.5137008
+        + $x * $y * 0.8113878 + (1 - $x) * $y * 0.7117717}]
+    set value [::twinpin::paths::table_delay $library $stage 1.2e-9 0.05e-12]
+    list [format %.5f $hand] [paths_near $value [expr {$hand * 1e-9}] 1e-9]
+} -result {0.60513 1}
+
+test paths-table-3 {a sense the library lacks fails} -body {
+    set stage [dict create cell sky130_fd_sc_hd__inv_8 pin A output Y sense positive_unate out_edge fall]
+    paths_failure {::twinpin::paths::table_delay $library $stage 1e-11 1e-15}
+} -match glob -result {* sky130_fd_sc_hd__inv_8 A to Y: expected one positive_unate timing group, found 0}
+
+# path selection
+
+set cells [::twinpin::paths::cells [::twinpin::paths::tree $library]]
+set plan [::twinpin::paths::plan $cells]
+
+test paths-plan-1 {three paths of three to six stages, each mixing cells} -body {
+    set shape {}
+    foreach path $plan {
+        set names [::twinpin::paths::cell_names $path]
+        lappend shape [llength $names] [llength [lsort -unique $names]]
+    }
+    set shape
+} -result {3 2 4 2 5 2}
+
+test paths-plan-2 {one path at least inverts an odd number of times} -body {
+    lmap path $plan {expr {[::twinpin::paths::inversions $path] % 2}}
+} -result {1 1 0}
+
+test paths-plan-3 {every stage takes its first input, with sides that let it switch} -body {
+    set bad {}
+    foreach path $plan {
+        foreach stage [dict get $path stages] {
+            foreach cell $cells {
+                if {[dict get $cell name] eq [dict get $stage cell]} break
+            }
+            set low [::twinpin::logic::evaluate [dict get $cell function] [dict merge [dict get $stage side] {A 0}]]
+            set high [::twinpin::logic::evaluate [dict get $cell function] [dict merge [dict get $stage side] {A 1}]]
+            if {[dict get $stage pin] ne [lindex [dict get $cell inputs] 0] || $low == $high
+                    || ($high ? "positive_unate" : "negative_unate") ne [dict get $stage sense]} {
+                lappend bad [dict get $path name]/[dict get $stage instance]
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test paths-plan-4 {cells in the other order give the same paths} -body {
+    expr {[::twinpin::paths::plan [lreverse $cells]] eq $plan}
+} -result 1
+
+test paths-plan-5 {more cells give more paths} -body {
+    set many {}
+    foreach name {c1 c2 c3 c4 c5} {
+        lappend many [dict create name $name first A output Y switching {{side {} sense negative_unate}}]
+    }
+    lmap path [::twinpin::paths::plan $many] {llength [dict get $path stages]}
+} -result {3 4 5 6 3}
+
+test paths-plan-6 {a library with no inverting cell cannot give an odd path} -body {
+    set buffer [dict create name buf first A output X switching {{side {} sense positive_unate}}]
+    paths_failure {::twinpin::paths::plan [list $buffer]}
+} -result {paths: no path inverts an odd number of times and no stage can be turned round}
+
+test paths-plan-7 {a library with no usable cell fails} -body {
+    paths_failure {::twinpin::paths::plan {}}
+} -result {paths: no cell of the library can carry a path}
+
+test paths-verilog-1 {side inputs become ports} -body {
+    ::twinpin::paths::verilog [lindex $plan 0]
+} -result {module path0 (path_in, path_out, u1_B);
+  input path_in;
+  output path_out;
+  input u1_B;
+  wire n1;
+  wire n2;
+
+  sky130_fd_sc_hd__inv_8 u0 (.A(path_in), .Y(n1));
+  sky130_fd_sc_hd__xnor2_1 u1 (.A(n1), .B(u1_B), .Y(n2));
+  sky130_fd_sc_hd__inv_8 u2 (.A(n2), .Y(path_out));
+endmodule
+}
+
+# OpenSTA runs
+
+set slews {small 23.0506e-12 large 650.743e-12}
+
+test paths-sta-1 {a live OpenSTA run repeats the captured report} -body {
+    set delays [::twinpin::paths::sta_delays [lindex $plan 0] $library [file join $scratch path0] $slews 22.7538e-15]
+    set captured [::twinpin::paths::parse_report [::twinpin::read_file [file join $cases path0.log]] path0.log]
+    set same {}
+    dict for {key value} $delays {
+        lappend same [paths_near $value [dict get [paths_report_of $captured {*}$key] delay] 1e-9]
+    }
+    set same
+} -result {1 1 1 1}
+
+test paths-sta-2 {a library that draws a warning fails} -body {
+    set broken [file join $scratch warning twinpin_sky130_fd_sc_hd_tt.lib]
+    set text [::twinpin::read_file $library]
+    set at [string first "timing_sense : negative_unate" $text]
+    ::twinpin::write_file $broken [string replace $text $at [expr {$at + 28}] "timing_sense : negative_unat"]
+    paths_failure {::twinpin::paths::sta_delays [lindex $plan 0] $broken [file join $scratch warning] $slews 22.7538e-15}
+} -match glob -result {*/sta.log:1: OpenSTA: Warning 1245: * unknown timing_sense negative_unat.}
+
+test paths-sta-3 {a missing OpenSTA fails} -setup {
+    set saved [expr {[info exists ::env(STA)] ? $::env(STA) : ""}]
+    set ::env(STA) nosuch_sta_binary
+} -body {
+    paths_failure {::twinpin::paths::sta_delays [lindex $plan 0] $library [file join $scratch path0] $slews 22.7538e-15}
+} -cleanup {
+    if {$saved eq ""} {
+        unset ::env(STA)
+    } else {
+        set ::env(STA) $saved
+    }
+} -result {paths: OpenSTA (nosuch_sta_binary) is not on PATH}
+
+test paths-library-1 {a missing library fails with its path} -body {
+    paths_failure {::twinpin::paths::library_path nokit tt}
+} -match glob -result {*/build/lib/nokit/tt/twinpin_nokit_tt.lib: the written library is missing, run make lib}
+
+# ngspice side
+
+test paths-deck-1 {deck holds each cell once, sides at their levels, the load at the output} -body {
+    set contexts [dict create]
+    foreach cell {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xnor2_1} {
+        dict set contexts $cell [::twinpin::deck::context sky130_fd_sc_hd tt $cell]
+    }
+    set path [lindex $plan 0]
+    set runs [::twinpin::paths::runs [dict get $contexts sky130_fd_sc_hd__inv_8] $slews {rise fall fall rise}]
+    set text [::twinpin::paths::deck $path $contexts 22.7538e-15 $runs]
+    list [regexp -all {\n\.include } $text] [regexp -all -inline -line {^vside_\S+ .*$} $text] \
+        [regexp -all -inline -line {^xu\d .*$} $text] [regexp -inline -line {^cload .*$} $text]
+} -result {2 {{vside_u1_B u1_B 0 dc 0}} {{xu0 path_in VGND VNB VPB VPWR n1 sky130_fd_sc_hd__inv_8} {xu1 n1 u1_B VGND VNB VPB VPWR n2 sky130_fd_sc_hd__xnor2_1} {xu2 n2 VGND VNB VPB VPWR path_out sky130_fd_sc_hd__inv_8}} {{cload path_out 0 2.27538e-14}}}
+
+# input rising 0.1 to 0.12 ns, output falling 0.3 to 0.4 ns
+set context [dict create header [::twinpin::kit::header $library] vdd 1.8]
+set plot [dict create plotname case variables {time v(path_in) v(path_out)} vectors [dict create \
+    time {0.0 1e-10 1.2e-10 3e-10 4e-10 1e-9} \
+    v(path_in) {0.0 0.0 1.8 1.8 1.8 1.8} \
+    v(path_out) {1.8 1.8 1.8 1.8 0.0 0.0}]]
+
+test paths-measure-1 {delay from input 50 % to output 50 %} -body {
+    set seconds [::twinpin::paths::measure $context case 0 {edge rise out fall} $plot]
+    paths_near $seconds 2.4e-10 1e-9
+} -result 1
+
+test paths-measure-2 {an output that never falls stops the check} -body {
+    set stuck $plot
+    dict set stuck vectors v(path_out) {1.8 1.8 1.8 1.8 1.8 1.8}
+    paths_failure {::twinpin::paths::measure $context case 0 {edge rise out fall} $stuck}
+} -match glob -result {case (run 0): path output did not complete its fall edge: *}
+
+test paths-measure-3 {an output that switches together with its input has no delay} -body {
+    set early $plot
+    dict set early vectors v(path_out) {1.8 1.8 0.0 0.0 0.0 0.0}
+    paths_failure {::twinpin::paths::measure $context case 0 {edge rise out fall} $early}
+} -result {case (run 0): path delay 0.0 s is out of range}
+
+cleanupTests

@@ -1,0 +1,390 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require twinpin
+
+set cases [file join [file dirname [file normalize [info script]]] cases report]
+set standard_edges {0 5 10 15 20 25 30 40 50 75 100 1e9}
+
+proc same_value {a b} {
+    return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-30)}]
+}
+
+# rows as pin_rows returns them, in pF
+proc gate_row {cell pin rise fall kit_rise kit_fall} {
+    set row [dict create cell $cell pin $pin unit 1e-12 rise $rise fall $fall \
+        capacitance [expr {($rise + $fall) / 2.0}] \
+        kit_rise $kit_rise kit_fall $kit_fall kit_capacitance [expr {($kit_rise + $kit_fall) / 2.0}]]
+    foreach key {rise fall capacitance} {
+        dict set row ${key}_error [::twinpin::report::percent [dict get $row $key] [dict get $row kit_$key] test]
+    }
+    return $row
+}
+
+proc three_pins {middle_rise middle_fall {reverse 0}} {
+    set rows [list \
+        [gate_row c1 A 1.1 1.1 1.0 1.0] \
+        [gate_row c2 A $middle_rise $middle_fall 1.0 1.0] \
+        [gate_row c3 A 1.4 1.4 1.0 1.0]]
+    return [expr {$reverse ? [lreverse $rows] : $rows}]
+}
+
+proc cc_record {edge value} {
+    return [dict create quantity capacitance method constant_current edge $edge value $value unit F current 2e-6 run test]
+}
+
+# written rise 16 fF and fall 15 fF, second figures given as ratios to them
+proc second_case {rise_ratio fall_ratio} {
+    set rows [list [gate_row sky130_fd_sc_hd__inv_8 A 0.016 0.015 0.016 0.015]]
+    set records [list [cc_record rise [expr {16e-15 / $rise_ratio}]] [cc_record fall [expr {15e-15 / $fall_ratio}]]]
+    set seconds [list [dict create cell sky130_fd_sc_hd__inv_8 pin A path second_A.tcl records $records]]
+    return [list $rows $seconds]
+}
+
+proc scratch_home {} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set home [file join $base twinpin_report_[pid]]
+    file delete -force $home
+    file mkdir $home
+    file copy [file join $::cases tree] [file join $home build]
+    set ::saved_home $::twinpin::home
+    set ::twinpin::home $home
+    return $home
+}
+
+proc restore_home {} {
+    file delete -force $::twinpin::home
+    set ::twinpin::home $::saved_home
+}
+
+set written_library [file join build lib sky130_fd_sc_hd tt twinpin_sky130_fd_sc_hd_tt.lib]
+
+# median
+
+test median-1 {odd count, unequal values in both orders} {
+    list [::twinpin::report::median {1 9 4}] [::twinpin::report::median {9 4 1}] [::twinpin::report::median {7}]
+} {4.0 4.0 7.0}
+
+test median-2 {even count averages the two middle values, both orders} {
+    list [::twinpin::report::median {2 10 4 8}] [::twinpin::report::median {8 4 10 2}]
+} {6.0 6.0}
+
+test median-3 {empty list fails} -body {
+    ::twinpin::report::median {}
+} -returnCodes error -result {median: no values}
+
+test median-4 {non-number fails naming it} -body {
+    ::twinpin::report::median {1 x2 3}
+} -returnCodes error -result {median: 'x2' is not a number}
+
+test median-5 {NaN fails} -body {
+    ::twinpin::report::median {1 NaN}
+} -returnCodes error -result {median: 'NaN' is not a number}
+
+# histogram
+
+test histogram-1 {values on bin edges go up, the open last bin takes large values} {
+    ::twinpin::report::histogram {0 4.999 5 10 25 99.999 100 5000 999999999} $standard_edges
+} {2 1 1 0 0 1 0 0 0 1 3}
+
+test histogram-2 {no values, all bins empty} {
+    ::twinpin::report::histogram {} {0 5 10}
+} {0 0}
+
+test histogram-3 {a value at the last edge fails} -body {
+    ::twinpin::report::histogram {3 1e9} $standard_edges
+} -returnCodes error -result {histogram: value 1e9 is outside the bins [0, 1e9)}
+
+test histogram-4 {a negative value fails naming it} -body {
+    ::twinpin::report::histogram {3 -0.001} $standard_edges
+} -returnCodes error -result {histogram: value -0.001 is outside the bins [0, 1e9)}
+
+test histogram-5 {a garbled value fails} -body {
+    ::twinpin::report::histogram {3 1,5} $standard_edges
+} -returnCodes error -result {histogram: '1,5' is not a number}
+
+test histogram-6 {edges that do not increase fail} -body {
+    ::twinpin::report::histogram {3} {0 5 5 10}
+} -returnCodes error -result {histogram: bin edges must increase, 5 follows 5}
+
+test histogram-7 {a single edge fails} -body {
+    ::twinpin::report::histogram {3} {0}
+} -returnCodes error -result {histogram: at least two bin edges are needed, got '0'}
+
+# svg
+
+test svg-1 {one rect per bin, escaped title, balanced text elements} {
+    set counts {3 0 1 0 0 0 0 0 0 0 2}
+    set svg [::twinpin::report::svg_histogram $standard_edges $counts {pins <A & B>}]
+    list [regexp {^<\?xml[^>]*\?>\n<svg [^>]*>} $svg] \
+        [regexp {</svg>\n$} $svg] \
+        [regexp -all {<rect } $svg] \
+        [expr {[regexp -all {<text } $svg] == [regexp -all {</text>} $svg]}] \
+        [regexp {>pins &lt;A &amp; B&gt;</text>} $svg] \
+        [regexp {>100\+</text>} $svg] \
+        [regexp {>absolute error against the kit \(%\)</text>} $svg]
+} {1 1 11 1 1 1 1}
+
+test svg-2 {the tallest bar belongs to the largest count} {
+    set svg [::twinpin::report::svg_histogram {0 5 10 15} {1 4 2} title]
+    set heights [lmap {- h} [regexp -all -inline {<rect [^>]*height="([0-9]+)"} $svg] {set h}]
+    list $heights [lsearch $heights [lindex [lsort -integer $heights] end]]
+} {{50 200 100} 1}
+
+test svg-3 {counts that do not match the bins fail} -body {
+    ::twinpin::report::svg_histogram {0 5 10} {1 2 3} title
+} -returnCodes error -result {svg_histogram: 3 counts for 2 bins}
+
+test svg-4 {a negative count fails} -body {
+    ::twinpin::report::svg_histogram {0 5 10} {1 -2} title
+} -returnCodes error -result {svg_histogram: count '-2' is not a whole number}
+
+# gate, median of the three attributes
+
+test gate-1 {median 24.9 % passes, rows in both orders} -body {
+    ::twinpin::report::gate [three_pins 1.249 1.249] {}
+    ::twinpin::report::gate [three_pins 1.249 1.249 1] {}
+} -match glob -output "rise_capacitance median absolute error: 24.90 % (limit 25 %) pass
+*check-capacitance: pass
+*check-capacitance: pass
+"
+
+test gate-2 {median exactly 25 % passes} -body {
+    ::twinpin::report::gate [list [gate_row c1 A 4.4 4.4 4.0 4.0] [gate_row c2 A 5.0 5.0 4.0 4.0] [gate_row c3 A 5.6 5.6 4.0 4.0]] {}
+} -match glob -output "*capacitance median absolute error: 25.00 % (limit 25 %) pass\ncheck-capacitance: pass\n"
+
+test gate-3 {median 25.1 % fails, rows in both orders} -body {
+    set messages {}
+    foreach reverse {0 1} {
+        catch {::twinpin::report::gate [three_pins 1.251 1.251 $reverse] {}} message
+        lappend messages $message
+    }
+    set messages
+} -match glob -output "*fail*" -result {{check-capacitance: rise_capacitance median absolute error is 25.10 % against a limit of 25 %; fall_capacitance median absolute error is 25.10 % against a limit of 25 %; capacitance median absolute error is 25.10 % against a limit of 25 %} {check-capacitance: rise_capacitance*}}
+
+test gate-4 {an error of -25.1 % counts by its size} -body {
+    ::twinpin::report::gate [three_pins 0.749 0.749] {}
+} -match glob -output "*fail*" -returnCodes error -result {check-capacitance: rise_capacitance median absolute error is 25.10 % against*}
+
+test gate-5 {fall alone over the limit fails on fall} -body {
+    ::twinpin::report::gate [three_pins 1.2 1.26] {}
+} -match glob -output "*" -returnCodes error -result {check-capacitance: fall_capacitance median absolute error is 26.00 % against a limit of 25 %}
+
+test gate-6 {rise alone over the limit fails on rise} -body {
+    ::twinpin::report::gate [three_pins 1.26 1.2] {}
+} -match glob -output "*" -returnCodes error -result {check-capacitance: rise_capacitance median absolute error is 26.00 % against a limit of 25 %}
+
+test gate-7 {no rows cannot be checked} -body {
+    ::twinpin::report::gate {} {}
+} -returnCodes error -result {check-capacitance: no pin rows to check}
+
+test gate-8 {a row without its error cannot be checked} -body {
+    ::twinpin::report::gate [list [dict remove [gate_row c1 A 1.1 1.1 1.0 1.0] fall_error]] {}
+} -returnCodes error -result {check-capacitance: row of c1 A has no fall_error}
+
+# gate, second simulation
+
+test second-1 {4.9 % apart on both edges passes, either sign} -body {
+    ::twinpin::report::gate {*}[second_case 1.049 0.951]
+    ::twinpin::report::gate {*}[second_case 0.951 1.049]
+} -match glob -output "*inv_8 A rise_capacitance against the constant-current figure: * +4.90 % (limit 5 %) pass
+*inv_8 A fall_capacitance against the constant-current figure: * -4.90 % (limit 5 %) pass
+check-capacitance: pass
+*check-capacitance: pass
+"
+
+test second-2 {5.1 % on rise fails} -body {
+    ::twinpin::report::gate {*}[second_case 1.051 1.0]
+} -match glob -output "*" -returnCodes error -result {check-capacitance: sky130_fd_sc_hd__inv_8 A rise_capacitance against the constant-current figure is +5.10 % against a limit of 5 %}
+
+test second-3 {-5.1 % on fall fails} -body {
+    ::twinpin::report::gate {*}[second_case 1.0 0.949]
+} -match glob -output "*" -returnCodes error -result {check-capacitance: sky130_fd_sc_hd__inv_8 A fall_capacitance against the constant-current figure is -5.10 % against a limit of 5 %}
+
+test second-4 {5.1 % on fall fails while rise passes} -body {
+    ::twinpin::report::gate {*}[second_case 0.951 1.051]
+} -match glob -output "*" -returnCodes error -result {check-capacitance: sky130_fd_sc_hd__inv_8 A fall_capacitance against the constant-current figure is +5.10 % against a limit of 5 %}
+
+test second-5 {swapped rise and fall 8.7 % apart fail on both edges} -body {
+    set rows [list [gate_row sky130_fd_sc_hd__inv_8 A 0.01 0.01087 0.01 0.01087]]
+    set records [list [cc_record rise 1.087e-14] [cc_record fall 1.0e-14]]
+    ::twinpin::report::gate $rows [list [dict create cell sky130_fd_sc_hd__inv_8 pin A path second_A.tcl records $records]]
+} -match glob -output "*" -returnCodes error -result {check-capacitance: * rise_capacitance * is -8.00 % *; * fall_capacitance * is +8.70 % against a limit of 5 %}
+
+test second-6 {a missing edge fails naming the file} -body {
+    lassign [second_case 1.0 1.0] rows seconds
+    lset seconds 0 [dict replace [lindex $seconds 0] records [lrange [dict get [lindex $seconds 0] records] 0 0]]
+    ::twinpin::report::gate $rows $seconds
+} -returnCodes error -result {second_A.tcl: no constant-current fall figure}
+
+test second-7 {a second simulation of a pin the library lacks fails} -body {
+    lassign [second_case 1.0 1.0] rows seconds
+    lset seconds 0 [dict replace [lindex $seconds 0] pin B]
+    ::twinpin::report::gate $rows $seconds
+} -returnCodes error -result {second_A.tcl: sky130_fd_sc_hd__inv_8 pin B is not an input pin of the written library}
+
+test second-8 {a figure of zero fails} -body {
+    set rows [list [gate_row sky130_fd_sc_hd__inv_8 A 0.016 0.015 0.016 0.015]]
+    set records [list [cc_record rise 1.6e-14] [cc_record fall 0.0]]
+    ::twinpin::report::gate $rows [list [dict create cell sky130_fd_sc_hd__inv_8 pin A path second_A.tcl records $records]]
+} -returnCodes error -result {second_A.tcl: constant-current fall figure 0.0 F is not positive}
+
+test second-9 {the inv_8 A simulation is required for sky130_fd_sc_hd} -body {
+    ::twinpin::report::require_seconds sky130_fd_sc_hd tt {}
+} -returnCodes error -result {*/build/check/sky130_fd_sc_hd/tt/sky130_fd_sc_hd__inv_8/second_A.tcl: is missing and the check cannot run without it*} -match glob
+
+test percent-1 {a kit value of zero fails} -body {
+    ::twinpin::report::percent 0.01 0 {kit.lib: cell c pin A capacitance}
+} -returnCodes error -result {kit.lib: cell c pin A capacitance: kit value '0' cannot serve as a reference}
+
+# written library against the kit, with tests/cases/report/tree copied to build/ of a scratch home
+
+test rows-1 {pin rows in library order with kit figures and errors} -setup {
+    scratch_home
+} -body {
+    set rows [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
+    set first [lindex $rows 0]
+    list [llength $rows] \
+        [lmap row $rows {list [dict get $row cell] [dict get $row pin]}] \
+        [dict get $first rise] [dict get $first fall] [dict get $first capacitance] \
+        [dict get $first rise_range] [dict get $first fall_range] \
+        [same_value [dict get $first rise_miller] 0.0025] [same_value [dict get $first fall_miller] 0.0022] \
+        [dict get $first held_method] \
+        [same_value [dict get $first kit_rise] 0.018467] [same_value [dict get $first kit_fall] 0.01684] \
+        [same_value [dict get $first kit_capacitance] 0.017653] \
+        [same_value [dict get $first rise_error] [expr {(0.016 - 0.018467) / 0.018467 * 100}]] \
+        [same_value [dict get $first fall_error] [expr {(0.015 - 0.01684) / 0.01684 * 100}]] \
+        [same_value [dict get $first capacitance_error] [expr {(0.0155 - 0.017653) / 0.017653 * 100}]] \
+        [same_value [dict get [lindex $rows 1] rise_error] [expr {(0.0022 - 0.00239) / 0.00239 * 100}]]
+} -cleanup {
+    restore_home
+} -result {2 {{sky130_fd_sc_hd__inv_8 A} {sky130_fd_sc_hd__inv_1 A}} 0.016 0.015 0.0155 {0.0139 0.016} {0.0134 0.015} 1 1 source 1 1 1 1 1 1 1}
+
+test rows-2 {missing library fails naming it} -setup {
+    scratch_home
+} -body {
+    file delete [file join $::twinpin::home $written_library]
+    ::twinpin::report::pin_rows sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/twinpin_sky130_fd_sc_hd_tt.lib: cannot read file}
+
+test rows-3 {garbled number fails naming file and line} -setup {
+    scratch_home
+} -body {
+    file copy -force [file join $cases garbled_number.lib] [file join $::twinpin::home $written_library]
+    ::twinpin::report::pin_rows sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/twinpin_sky130_fd_sc_hd_tt.lib:8: rise_capacitance '0.0l6' is not a number}
+
+test rows-4 {truncated library fails naming file and line} -setup {
+    scratch_home
+} -body {
+    file copy -force [file join $cases truncated.lib] [file join $::twinpin::home $written_library]
+    ::twinpin::report::pin_rows sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/twinpin_sky130_fd_sc_hd_tt.lib:12: file ends inside cell*}
+
+test rows-5 {missing rise_capacitance fails naming file and line} -setup {
+    scratch_home
+} -body {
+    file copy -force [file join $cases no_rise.lib] [file join $::twinpin::home $written_library]
+    ::twinpin::report::pin_rows sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/twinpin_sky130_fd_sc_hd_tt.lib:19: cell sky130_fd_sc_hd__inv_1 pin A has no rise_capacitance}
+
+test rows-6 {a pin the kit lacks fails naming it} -setup {
+    scratch_home
+} -body {
+    file copy -force [file join $cases unknown_pin.lib] [file join $::twinpin::home $written_library]
+    ::twinpin::report::pin_rows sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__tt_025C_1v80.lib: cell sky130_fd_sc_hd__inv_8 pin B has no capacitance in the kit}
+
+test rows-7 {a missing record file fails naming it} -setup {
+    scratch_home
+} -body {
+    file delete [file join $::twinpin::home build records sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_1 capacitance_A.tcl]
+    ::twinpin::report::pin_rows sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/sky130_fd_sc_hd__inv_1/capacitance_A.tcl: no capacitance records for sky130_fd_sc_hd__inv_1 pin A}
+
+test rows-8 {a garbled record file fails naming file and line} -setup {
+    scratch_home
+} -body {
+    file copy -force [file join $cases garbled_records.tcl] \
+        [file join $::twinpin::home build records sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 capacitance_A.tcl]
+    ::twinpin::report::pin_rows sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/sky130_fd_sc_hd__inv_8/capacitance_A.tcl:4: not a record line}
+
+test rows-9 {wrong kit fails} -setup {
+    scratch_home
+} -body {
+    file mkdir [file join $::twinpin::home build lib nokit tt]
+    file copy [file join $::twinpin::home $written_library] [file join $::twinpin::home build lib nokit tt twinpin_nokit_tt.lib]
+    ::twinpin::report::pin_rows nokit tt
+} -cleanup {
+    restore_home
+} -returnCodes error -result {kit nokit: unknown kit, expected sky130_fd_sc_hd or sky130_fd_sc_hdll}
+
+# check and report on the scratch tree
+
+test check-1 {the gate passes on the hand-made tree} -setup {
+    scratch_home
+} -body {
+    ::twinpin::report::check_capacitance sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -match glob -output {rise_capacitance median absolute error: 10.65 % (limit 25 %) pass
+fall_capacitance median absolute error: 10.30 % (limit 25 %) pass
+capacitance median absolute error: 10.49 % (limit 25 %) pass
+sky130_fd_sc_hd__inv_8 A rise_capacitance against the constant-current figure: 16.2000 fF constant-current, 16.0000 fF written, -1.23 % (limit 5 %) pass
+sky130_fd_sc_hd__inv_8 A fall_capacitance against the constant-current figure: 15.3000 fF constant-current, 15.0000 fF written, -1.96 % (limit 5 %) pass
+check-capacitance: pass
+}
+
+test check-2 {without the inv_8 A second simulation the check cannot run} -setup {
+    scratch_home
+} -body {
+    file delete [file join $::twinpin::home build check sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 second_A.tcl]
+    ::twinpin::report::check_capacitance sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/sky130_fd_sc_hd__inv_8/second_A.tcl: is missing and the check cannot run without it*}
+
+test check-3 {a second simulation without its fall figure fails} -setup {
+    scratch_home
+} -body {
+    file copy -force [file join $cases second_rise_only.tcl] \
+        [file join $::twinpin::home build check sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 second_A.tcl]
+    ::twinpin::report::check_capacitance sky130_fd_sc_hd tt
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/second_A.tcl: no constant-current fall figure}
+
+test report-1 {markdown and svg are written} -setup {
+    scratch_home
+} -body {
+    set path [::twinpin::report::capacitance_file sky130_fd_sc_hd tt]
+    set text [::twinpin::read_file $path]
+    set svg [::twinpin::read_file [file join $::twinpin::home reports capacitance_sky130_fd_sc_hd_tt.svg]]
+    list [file tail $path] \
+        [regexp {^Generated by `make check-capacitance` \(`bin/twinpin report capacitance sky130_fd_sc_hd tt`\) at } $text] \
+        [regexp {\n\| sky130_fd_sc_hd__inv_8 \| A \| 16\.000 \| 15\.000 \| 15\.500 \| 13\.900 to 16\.000 \| 13\.400 to 15\.000 \| 2\.500 \| 2\.200 \| source \| 18\.467 \| 16\.840 \| 17\.653 \| -13\.4 \| -10\.9 \| -12\.2 \|\n} $text] \
+        [regexp {\n\| rise_capacitance \| 10\.65 \| 25 \| pass \|\n} $text] \
+        [regexp {\n\| 5-10 \| 3 \|\n\| 10-15 \| 3 \|\n} $text] \
+        [regexp {\(capacitance_sky130_fd_sc_hd_tt\.svg\)} $text] \
+        [regexp {\n\| sky130_fd_sc_hd__inv_8 \| A \| rise \| 2\.000 \| 16\.200 \| not recorded \| 16\.000 \| -1\.23 \| 5 \| pass \|\n} $text] \
+        [regexp -all {<rect } $svg]
+} -cleanup {
+    restore_home
+} -result {capacitance_sky130_fd_sc_hd_tt.md 1 1 1 1 1 1 11}
+
+cleanupTests

@@ -1,0 +1,88 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require twinpin
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+set context [::twinpin::deck::context sky130_fd_sc_hd tt inv_8]
+set fourth [expr {[lindex [dict get $context info index_1] 3] * 1e-9}]
+set grid {index_1 {0.01 0.5} index_2 {0.001 0.01} source case}
+
+# capacitance records of pin A: switching rise 16 fF and fall 15 fF at the fourth slew
+set records {}
+foreach {kind method edge ramp settled slew} [list \
+        switching output rise 16e-15 16.5e-15 $fourth \
+        switching output fall 15e-15 16.4e-15 $fourth \
+        switching output rise 14e-15 16.4e-15 1e-11 \
+        held source rise 13.9e-15 13.95e-15 $fourth \
+        held source fall 13.6e-15 13.6e-15 $fourth] {
+    foreach window {ramp settled} value [list $ramp $settled] {
+        lappend records [dict create quantity capacitance pin A kind $kind method $method side {} \
+            edge $edge window $window slew $slew value $value unit F run case index 0]
+    }
+}
+
+# timing records: delay 10 ps + 1 ps per row and column step, transition 20 ps
+set index 0
+foreach slew {0.01 0.5} row {0 1} {
+    foreach load {0.001 0.01} column {0 1} {
+        foreach out {rise fall} {
+            set common [dict create pin A output Y sense negative_unate side {} output_edge $out \
+                table_slew $slew table_load $load run case index $index unit s]
+            lappend records [dict merge $common [dict create quantity delay value [expr {(10 + $row + 2 * $column) * 1e-12}]]]
+            lappend records [dict merge $common [dict create quantity transition value 20e-12]]
+            incr index
+        }
+    }
+}
+
+set cell [::twinpin::write::cell $context $records $grid 11.2608]
+set library [::twinpin::write::library $context [list $cell] [list [::twinpin::write::template 2 2]]]
+set text [::twinpin::liberty::write_text $library]
+set parsed [lindex [::twinpin::liberty::parse_text $text written] 0]
+set pin [::twinpin::liberty::child [::twinpin::liberty::child $parsed cell sky130_fd_sc_hd__inv_8] pin A]
+
+test write-1 {the header states the kit's units and thresholds} -body {
+    list [::twinpin::liberty::attribute $parsed time_unit] \
+        [::twinpin::liberty::complexes $parsed capacitive_load_unit] \
+        [::twinpin::liberty::attribute $parsed slew_derate_from_library] \
+        [::twinpin::liberty::attribute $parsed slew_lower_threshold_pct_rise] \
+        [lindex [dict get $parsed names] 0]
+} -result {{"1ns"} {{1.0000000000 {"pf"}}} 1.0000000000 20.000000000 twinpin_sky130_fd_sc_hd_tt}
+
+test write-2 {pin capacitance is written in pF: rise 16 fF, fall 15 fF, capacitance their mean} -body {
+    lmap name {rise_capacitance fall_capacitance capacitance} {::twinpin::liberty::attribute $pin $name}
+} -result {0.016 0.015 0.0155}
+
+test write-3 {ranges run from the least to the largest ramp figure of every state and slew} -body {
+    list [::twinpin::liberty::complexes $pin rise_capacitance_range] [::twinpin::liberty::complexes $pin fall_capacitance_range]
+} -result {{{0.0139 0.016}} {{0.0136 0.015}}}
+
+test write-4 {delay tables in ns, rows by slew, and the largest load as max_capacitance} -body {
+    set output [::twinpin::liberty::child [::twinpin::liberty::child $parsed cell sky130_fd_sc_hd__inv_8] pin Y]
+    set timing [lindex [::twinpin::liberty::children $output timing] 0]
+    set table [lindex [::twinpin::liberty::children $timing cell_rise] 0]
+    list [::twinpin::liberty::attribute $output max_capacitance] [::twinpin::liberty::attribute $timing timing_sense] \
+        [::twinpin::liberty::complexes $table values]
+} -result {0.01 negative_unate {{{"0.01, 0.012"} {"0.011, 0.013"}}}}
+
+test write-5 {the written text parses back to the same tree} -body {
+    ::twinpin::liberty::compare $library $parsed
+} -result {}
+
+test write-6 {a pin without a switching figure at the fourth slew is refused} -body {
+    set partial [::twinpin::records::select $records window settled]
+    failure {::twinpin::write::cell $context $partial $grid 11.2608}
+} -match glob -result {*no switching rise capacitance*}
+
+test write-7 {a non-finite value is refused by the number writer} -body {
+    list [failure {::twinpin::write::number NaN}] [::twinpin::write::number -0.0] [::twinpin::write::number 1.23456789e-3]
+} -result {{write: not a finite number: NaN} 0 0.001234568}
+
+cleanupTests

@@ -1,0 +1,39 @@
+# Twinpin
+
+Twinpin characterises the input pins of sky130 standard cells in ngspice and writes the result as Liberty. Pin capacitance is measured by charge, split into rise, fall and Miller parts, and NLDM delay and transition tables come from a plain ngspice sweep. Everything runs under tclsh. The numerics (waveform integration, threshold crossings and table interpolation) sit in a small C++ extension built on tcl-dev stubs and Eigen. The product contains no Python.
+
+The kit's Liberty header supplies units, thresholds, voltages and each cell's index grid, and nothing else is taken from the kit's Liberty. Every table value comes from Twinpin's own ngspice runs on the kit's SPICE netlists with the models of libs.tech/combined.
+
+## Use
+
+On a machine of the project's kind, with `$PDK_ROOT` holding sky130A:
+
+    make lib     # characterise and write build/lib/sky130_fd_sc_hd/tt/twinpin_sky130_fd_sc_hd_tt.lib
+    make test    # the tests; the last line reads 'N passed, N failed'
+
+`make lib` builds the extension, writes one run folder a job under build/run, one record file a job under build/records, one Liberty file a cell, and merges them into one library. It runs jobs in parallel under `make -j`.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| tclsh 8.6, tcllib, tcl-dev, g++, Eigen 3 | the package and its extension |
+| ngspice 45 | every simulation |
+| OpenSTA (`sta`) | reading the written libraries and timing whole paths |
+| `signoff` | the project's sign-off of the written libraries |
+
+`signoff run signoff/twinpin_hd.toml` judges the written library: OpenSTA and Yosys read it, its functions agree with the transistors, its tables agree with fresh ngspice runs on and between grid points, and its delays lie near the kit's own tables. Only a run whose last line is SIGNOFF PASS is signed off. Items that are not built yet stand in signoff/pending, and a run with open items ends SIGNOFF OPEN.
+
+## Checks
+
+| Target | Bound |
+| --- | --- |
+| `make check-capacitance` | median error of rise_capacitance, fall_capacitance and capacitance against the kit at most 25 % for each library; constant-current second simulation of hd inv_8 A within 5 % of the written rise and fall figures |
+| `make check-unseen` | worst delay and transition error at off-grid points within 5 % or 2 ps |
+| `make check-paths` | whole timed paths from OpenSTA within 10 % of transistor-level ngspice |
+
+`make check-capacitance` also writes reports/capacitance_sky130_fd_sc_hd_tt.md with a per-pin error histogram. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
+
+## Benchmark
+
+`make bench` runs `make lib` from empty records and prints its wall time beside the summed ngspice time of its jobs.
