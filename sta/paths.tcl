@@ -9,7 +9,7 @@ link_design @TOP@
 @CASES@
 set_load @LOAD@ [get_ports path_out]
 
-# both edges are named, so an arc of the wrong sense leaves no path instead of another one
+# the output edge is named too, so a path of the wrong parity gives no report
 foreach {label slew} {@SLEWS@} {
     set_input_transition $slew [get_ports path_in]
     foreach {edge out} {@EDGES@} {

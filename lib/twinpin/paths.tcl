@@ -576,19 +576,8 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         lappend saves v([net $path $position])
     }
 
-    set vectors {}
-    foreach {name key} {run_start start run_end end run_ramp ramp} {
-        set values {}
-        foreach run $runs {
-            lappend values [dict get $run $key]
-        }
-        lappend vectors [::twinpin::deck::compose $name $values]
-    }
-    set rises {}
-    foreach run $runs {
-        lappend rises [expr {[dict get $run out] eq "rise"}]
-    }
-    lappend vectors [::twinpin::deck::compose run_out_rise $rises]
+    set vectors [::twinpin::deck::run_vectors $runs {run_start start run_end end run_ramp ramp}]
+    lappend vectors [::twinpin::deck::compose run_out_rise [lmap run $runs {expr {[dict get $run out] eq "rise"}}]]
     set high [expr {$vdd * ([dict get $header slew_upper_threshold_pct_rise] + 100.0) / 200.0}]
     set low [expr {$vdd * [dict get $header slew_lower_threshold_pct_fall] / 200.0}]
 

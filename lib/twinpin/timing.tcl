@@ -74,11 +74,7 @@ proc ::twinpin::timing::deck {context arc runs} {
     set others [lsearch -all -inline -not -exact [dict get $context inputs] $pin]
 
     set vectors [::twinpin::deck::run_vectors $runs {run_start start run_end end run_ramp ramp run_load load}]
-    set rises {}
-    foreach run $runs {
-        lappend rises [expr {[dict get $run output_edge] eq "rise"}]
-    }
-    lappend vectors [::twinpin::deck::compose run_out_rise $rises]
+    lappend vectors [::twinpin::deck::compose run_out_rise [lmap run $runs {expr {[dict get $run output_edge] eq "rise"}}]]
 
     # side inputs stay at the arc's levels for the whole job
     set sides {}
