@@ -36,4 +36,17 @@ On a machine of the project's kind, with `$PDK_ROOT` holding sky130A:
 
 ## Benchmark
 
-`make bench` runs `make lib` from empty records and prints its wall time beside the summed ngspice time of its jobs.
+`make bench` runs `make lib` from empty records and prints its wall time beside the summed ngspice time of its jobs. The goal is a wall time close to the summed ngspice time divided by the cores.
+
+| Figure | `make bench`, 8 cores, inv_8 and xnor2_1 on the committed grids |
+| --- | --- |
+| wall time | 50.3 s |
+| ngspice sessions | 23 |
+| transients | 1068 |
+| summed ngspice time | 350.8 s |
+| ngspice time / cores | 43.9 s |
+| wall / (ngspice / cores) | 1.15 |
+
+The figures are from `make bench` run on commit 62a5d13 on an 8-core machine.
+
+The method, the decks and the checks are described in doc/method.rst. The design review is kept in doc/design_review.rst.
