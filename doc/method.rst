@@ -191,3 +191,15 @@ bug. ``signoff run`` applies it to a copy of the project and its build, rebuilds
      - signoff arcs (delay against the kit netlist)
 
 The Miller sign and fit order faults need the admittance fit and stand in ``signoff/pending``.
+
+Rules for parts not built yet
+-----------------------------
+
+The Liberty round trip of the shipped files will also count every token of the original and
+the written text, ignoring only comments, spacing, line continuations and order, and any
+difference in the counts fails. Comparing the parser's first tree with its second cannot see
+what the parser drops on first reading.
+
+When committed Liberty samples are introduced for cells that CI does not re-simulate, the
+fresh capacitance records of every cell are still written into its per-cell file before the
+merge, and a committed sample whose figure differs from the fresh one by more than 1 % fails.
