@@ -28,21 +28,25 @@ set records [concat \
     [result three {B 0} fall 0.1 0.01 25e-12 10e-12] \
     [result four {B 1} fall 0.1 0.01 22e-12 60e-12]]
 
+proc worst {records out slew load} {
+    ::twinpin::timing::lookup [::twinpin::timing::index $records] A negative_unate $out $slew $load
+}
+
 test timing-worst-1 {slowest side vector wins, with its own transition} -body {
-    list [::twinpin::timing::worst $records rise 0.1 0.01] [::twinpin::timing::worst $records fall 0.1 0.01]
+    list [worst $records rise 0.1 0.01] [worst $records fall 0.1 0.01]
 } -result {{40e-12 20e-12} {25e-12 10e-12}}
 
 test timing-worst-2 {the same with the records in the other order} -body {
     set reversed [lreverse $records]
-    list [::twinpin::timing::worst $reversed rise 0.1 0.01] [::twinpin::timing::worst $reversed fall 0.1 0.01]
+    list [worst $reversed rise 0.1 0.01] [worst $reversed fall 0.1 0.01]
 } -result {{40e-12 20e-12} {25e-12 10e-12}}
 
 test timing-worst-3 {a point with no run is an error, never a default} -body {
-    failure {::twinpin::timing::worst $records rise 0.2 0.01}
+    failure {worst $records rise 0.2 0.01}
 } -result {timing: no rise delay of A (negative_unate) at slew 0.2 and load 0.01}
 
 test timing-worst-4 {a delay without its transition is an error} -body {
-    failure {::twinpin::timing::worst [lrange $records 0 0] rise 0.1 0.01}
+    failure {worst [lrange $records 0 0] rise 0.1 0.01}
 } -result {one: run 0 has no transition}
 
 test timing-tables-1 {tables follow the grid, rows by slew} -body {

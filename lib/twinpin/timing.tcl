@@ -236,16 +236,6 @@ proc ::twinpin::timing::lookup {index pin sense out slew load} {
     return [dict get $index $key]
 }
 
-# the one point of records that all belong to one arc
-proc ::twinpin::timing::worst {records out slew load} {
-    set index [index $records]
-    foreach key [dict keys $index] {
-        lassign $key pin sense
-        return [lookup $index $pin $sense $out $slew $load]
-    }
-    ::twinpin::fail timing "no $out delay at slew $slew and load $load"
-}
-
 # tables of one arc (pin and sense), slowest side vector at every point
 proc ::twinpin::timing::tables {records pin sense grid {index {}}} {
     if {$index eq ""} {
