@@ -113,3 +113,34 @@ run that covers it. A row whose part is not built yet names its line in ``signof
      - None yet. The range is the least and largest figure by its definition, and the path
        error stays inside the 10 % bound with 1.7 % to spare.
      - ``make check-paths`` (worst path +8.29 %)
+
+Review of the changed plan
+--------------------------
+
+The changes above (the whole-swing constant-current figure, the one-interval-an-axis
+refinement with its 12-point stop, and NLDM jobs split into parts of three slew rows) were read
+by a reviewer who had only the request and the changed plan, and who reran the inv_8 and
+xnor2_1 cases in ngspice. The figures were reproduced (rise 16.44 fF against 16.45 fF by charge,
+fall 15.59 fF against 15.08 fF; inv_8 refined to 12 x 12 with a worst miss of 95 %, and 1932
+further off-grid points none above the bound).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A drive current taken from a capacitance written in the wrong unit would need a stop
+       time of 200 ns, so the check would fail on a simulator error instead of on value.
+     - low
+     - None needed. The current comes from the records, in farads, never from the written
+       library, and the stop time is a count of doublings of 1.5 ramp times.
+     - ``[[fault]] pf_under_ff`` fails signoff arcs on value
+   * - With one axis full and no miss on the other, no point can be added and the plan named
+       no stop for it.
+     - low
+     - Refinement stops after any iteration that can add no point, records the worst miss and
+       fails above 100 % of the bound. The log line now says why it stopped.
+     - ``lib/twinpin/grid.tcl``; ``make grid``

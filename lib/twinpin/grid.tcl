@@ -233,7 +233,7 @@ proc ::twinpin::grid::refine {kit corner cell} {
             break
         }
         if {[llength $split_slew] == 0 && [llength $split_load] == 0} {
-            lappend log "both axes hold $most_points points, so refinement stops here"
+            lappend log "no interval can take a point (its axis holds $most_points points), so refinement stops here"
             break
         }
         dict set grid index_1 [split_axis [dict get $grid index_1] $split_slew]

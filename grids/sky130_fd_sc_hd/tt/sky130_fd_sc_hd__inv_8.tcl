@@ -5,7 +5,7 @@
 # iteration 4: 10 x 10 grid, 261 check points, worst 115 % of the bound (slew 1.287686, load 0.03737435, A negative_unate cell_fall: table 78.62 ps, ngspice 83.41 ps)
 # iteration 5: 11 x 11 grid, 320 check points, worst 113 % of the bound (slew 1.287686, load 0.66275, A negative_unate cell_fall: table 669.3 ps, ngspice 709.4 ps)
 # iteration 6: 12 x 12 grid, 385 check points, worst 96 % of the bound (slew 1.287686, load 0.01046838, A negative_unate cell_fall: table -12.21 ps, ngspice -10.29 ps)
-# both axes hold 12 points, so refinement stops here
+# no interval can take a point (its axis holds 12 points), so refinement stops here
 index_1 {0.01 0.0230506 0.0531329 0.08780345 0.122474 0.2023925 0.282311 0.466527 0.650743 0.863057 1.075371 1.5}
 index_2 {0.0005 0.00178511 0.00637323 0.01456352 0.0227538 0.03737435 0.0519949 0.081236 0.185633 0.29003 0.66275 1.03547}
 iterations 6
