@@ -100,15 +100,18 @@ run that covers it. A row whose part is not built yet names its line in ``signof
      - ``tests/grid.test`` grid-checks-1 and grid-errors-1; ``make grid`` logs in ``grids/``
    * - The constant-current second simulation, measured between the slew thresholds, gave
        18.06 fF on hd inv_8 A rising against 16.43 fF by charge (-9.0 %), because the Miller
-       charge falls mostly inside the 20 to 80 % window, so the check failed with no fault.
+       charge falls mostly inside the 20 to 80 % window, so the check failed with no fault
+       (``make check-capacitance``; both figures stand in the capacitance report).
      - high
      - The compared figure is the charge a constant current delivers until the pin reaches
        the far rail, over the swing (16.43 fF rise, 15.57 fF fall). The 20 to 80 % figure is
        reported and not compared.
      - ``make check-capacitance``; ``[[fault]] swap_rise_fall`` (-8.4 % on rise when swapped)
    * - OpenSTA loads a net with the top of the pin's rise or fall capacitance range for a
-       maximum delay. The range spans slow slews and held states, so an xnor2_1 stage driving
-       inv_8 A is timed 16 % slow and a whole path up to +8.3 %.
+       maximum delay. The range spans slow slews and held states, so the xnor2_1 output that
+       drives inv_8 A is loaded with 16.44 fF where the written fall_capacitance is 15.05 fF,
+       and whole paths come out up to +8.3 % slow (``make check-paths`` in the CI run of
+       commit 1ca288e, its OpenSTA log and report).
      - medium
      - None yet. The range is the least and largest figure by its definition, and the path
        error stays inside the 10 % bound with 1.7 % to spare.

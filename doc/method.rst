@@ -104,8 +104,9 @@ after the pin is released from its start level. Its figure is I times the time t
 to reach the far rail, divided by VDD, which is the quantity the ramp-window figure measures.
 The figure between the slew thresholds is reported beside it and not compared, because on an
 inverting pin the Miller charge falls mostly inside that window. On inv_8 A the 20 to 80 %
-figure was 18.06 fF on the rising edge against 16.43 fF by charge (run of
-``make check-capacitance`` on commit 62a5d13).
+figure was 18.06 fF on the rising edge against 16.43 fF by charge
+(``reports/capacitance_sky130_fd_sc_hd_tt.md``, made by ``make check-capacitance`` at commit
+483abde).
 
 Delay tables
 ------------

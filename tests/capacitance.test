@@ -94,6 +94,24 @@ test capacitance-measure-2 {a figure above 1 pF is outside the physical range} -
     failure {::twinpin::capacitance::measure case 0 $run [plot 2e-12]}
 } -match glob -result {case (run 0): ramp capacitance * F is outside 0 to 1 pF}
 
+test capacitance-measure-6 {a settled figure of 0.986 pF is kept and one of 1.015 pF is out of range} -body {
+    list [catch {::twinpin::capacitance::measure case 0 $run [plot 0.68e-12]}] \
+        [catch {::twinpin::capacitance::measure case 0 $run [plot 0.70e-12]}]
+} -result {0 1}
+
+# the tail current is held at a share of the peak to the end of the record
+proc tail_plot {share} {
+    set plot [plot 10e-15]
+    set peak -1.8e-5
+    dict set plot vectors i(vpin) [list 0.0 $peak $peak [expr {$share * $peak}] [expr {$share * $peak}]]
+    return $plot
+}
+
+test capacitance-measure-7 {a tail at 0.9e-3 of the peak has settled and one at 1.1e-3 has not} -body {
+    list [catch {::twinpin::capacitance::measure case 0 $run [tail_plot 0.9e-3]}] \
+        [catch {::twinpin::capacitance::measure case 0 $run [tail_plot 1.1e-3]}]
+} -result {0 1}
+
 test capacitance-measure-3 {an output that did not switch stops the job} -body {
     failure {::twinpin::capacitance::measure case 0 $run [plot 10e-15 1.8]}
 } -match glob -result {case (run 0): output Y ends at 1.8 V, expected 0* V}

@@ -76,4 +76,12 @@ test grid-errors-2 {a missing simulated point is an error} -body {
     failure {::twinpin::grid::errors $index {{A negative_unate}} {index_1 {0.1 0.2} index_2 {0.001 0.01}} 0.15 0.001}
 } -match glob -result {timing: no rise delay of A (negative_unate) at slew 0.15*}
 
+test grid-due-1 {a miss of 79 % of the bound is left alone and one of 81 % asks for a point} -body {
+    list [::twinpin::grid::due 0.79] [::twinpin::grid::due 0.81]
+} -result {0 1}
+
+test grid-accept-1 {a final miss of 99 % of the bound is kept and 101 % fails} -body {
+    list [catch {::twinpin::grid::accept case 0.99 here}] [failure {::twinpin::grid::accept case 1.01 here}]
+} -result {0 {case: the grid misses the bound, 101 % of it at here}}
+
 cleanupTests

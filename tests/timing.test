@@ -80,6 +80,19 @@ test timing-measure-1 {delay at 50 % and transition over the derate (hdll 0.75)}
         [near [dict get [lindex $found 1] value] [expr {0.36e-9 / 0.75}]]
 } -result {1 1}
 
+# the same edge stretched so that the transition lands just inside and just outside 100 ns
+proc stretched {seconds} {
+    set plot $::plot
+    set start 1.5e-9
+    dict set plot vectors time [list 0.0 1e-10 1.1e-9 $start [expr {$start + $seconds}] [expr {$start + 2 * $seconds}]]
+    return $plot
+}
+
+test timing-measure-3 {a transition of 99 ns is kept and one of 101 ns is out of range} -body {
+    list [catch {::twinpin::timing::measure $context case 0 $run [stretched [expr {99e-9 * 0.75 / 0.6}]]}] \
+        [catch {::twinpin::timing::measure $context case 0 $run [stretched [expr {101e-9 * 0.75 / 0.6}]]}]
+} -result {0 1}
+
 test timing-measure-2 {an output that never falls stops the job} -body {
     set stuck $plot
     dict set stuck vectors v(y) {1.8 1.8 1.8 1.8 1.8 1.8}

@@ -209,7 +209,7 @@ proc ::twinpin::grid::refine {kit corner cell} {
                 set worst_text [format "slew %s, load %s, %s %s %s: table %.4g ps, ngspice %.4g ps" \
                     $slew $load $pin $sense $kind [expr {$estimate * 1e12}] [expr {$value * 1e12}]]
             }
-            if {$ratio < $trigger} {
+            if {![due $ratio]} {
                 continue
             }
             if {$type eq "centre"} {
@@ -229,7 +229,7 @@ proc ::twinpin::grid::refine {kit corner cell} {
             $iteration [llength [dict get $grid index_1]] [llength [dict get $grid index_2]] \
             [llength $checks] [expr {100.0 * $worst}] $worst_text]
         puts [lindex $log end]
-        if {$worst < $trigger} {
+        if {![due $worst]} {
             break
         }
         if {[llength $split_slew] == 0 && [llength $split_load] == 0} {
@@ -253,10 +253,21 @@ proc ::twinpin::grid::refine {kit corner cell} {
     append text [list iterations [expr {min($iteration, $iterations)}]]\n
     append text [list worst_percent [format %.1f [expr {100.0 * $worst}]]]\n
     ::twinpin::write_file $path $text
-    if {$worst >= 1.0} {
-        ::twinpin::fail $path "the grid misses the bound by [format %.0f [expr {100.0 * $worst}]] % of it at $worst_text"
-    }
+    accept $path $worst $worst_text
     return $path
+}
+
+# a check point at 80 % of the bound asks for a new point
+proc ::twinpin::grid::due {ratio} {
+    variable trigger
+    return [expr {$ratio >= $trigger}]
+}
+
+# the grid is written either way, so the miss can be read, but one beyond the bound fails
+proc ::twinpin::grid::accept {path worst text} {
+    if {$worst > 1.0} {
+        ::twinpin::fail $path "the grid misses the bound, [format %.0f [expr {100.0 * $worst}]] % of it at $text"
+    }
 }
 
 proc ::twinpin::grid::split_axis {values intervals} {
