@@ -1,6 +1,8 @@
 KIT ?= sky130_fd_sc_hd
 CORNER ?= tt
 CELLS ?= inv_8 xnor2_1
+ROUNDTRIP ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	$(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
 TCLSH ?= tclsh
 TWINPIN = $(TCLSH) bin/twinpin
 LIBRARY = build/lib/$(KIT)/$(CORNER)/twinpin_$(KIT)_$(CORNER).lib
@@ -9,7 +11,7 @@ SIMULATION = build/twinpin_numeric.so bin/twinpin decks/capacitance.sp decks/tim
 	$(addprefix lib/twinpin/,twinpin.tcl util.tcl records.tcl numeric.tcl raw.tcl kit.tcl logic.tcl \
 	netlist.tcl deck.tcl run.tcl capacitance.tcl timing.tcl grid.tcl)
 
-.PHONY: all lib grid test check-capacitance check-unseen check-paths bench clean
+.PHONY: all lib grid test check-capacitance check-unseen check-paths check-roundtrip bench bench-liberty clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -20,7 +22,7 @@ build/jobs/$(KIT)_$(CORNER).mk: lib/twinpin/jobs.tcl Makefile build/twinpin_nume
 	@mkdir -p $(dir $@)
 	$(TWINPIN) jobs $(KIT) $(CORNER) $(CELLS) > $@.tmp && mv $@.tmp $@
 
-ifneq ($(filter all lib check-% build/lib/% build/records/%,$(MAKECMDGOALS))$(if $(MAKECMDGOALS),,all),)
+ifneq ($(filter all lib check-% build/lib/% build/records/%,$(filter-out check-roundtrip,$(MAKECMDGOALS)))$(if $(MAKECMDGOALS),,all),)
 include build/jobs/$(KIT)_$(CORNER).mk
 endif
 
@@ -44,8 +46,15 @@ check-unseen: $(LIBRARY)
 check-paths: $(LIBRARY)
 	$(TWINPIN) paths $(KIT) $(CORNER)
 
+# the shipped files are only read, and the written copies stay in build/roundtrip
+check-roundtrip: build/twinpin_numeric.so
+	$(TWINPIN) lib roundtrip $(ROUNDTRIP)
+
 bench: build/twinpin_numeric.so
 	$(TCLSH) bench/lib.tcl $(KIT) $(CORNER) $(CELLS)
+
+bench-liberty: build/twinpin_numeric.so
+	$(TCLSH) bench/liberty.tcl $(ROUNDTRIP)
 
 clean:
 	rm -rf build

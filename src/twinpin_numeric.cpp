@@ -351,6 +351,8 @@ int run(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 
 } // namespace
 
+void register_liberty_lexer(Tcl_Interp *interp);
+
 extern "C" DLLEXPORT int Twinpin_numeric_Init(Tcl_Interp *interp)
 {
     if (Tcl_InitStubs(interp, "8.6", 0) == nullptr)
@@ -365,5 +367,6 @@ extern "C" DLLEXPORT int Twinpin_numeric_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::twinpin::num::interpolate", run<interpolate>, nullptr, nullptr);
     Tcl_CreateObjCommand(interp, "::twinpin::num::interpolate1", run<interpolate1>, nullptr,
                          nullptr);
+    register_liberty_lexer(interp);
     return Tcl_PkgProvide(interp, "twinpin_numeric", "0.1");
 }

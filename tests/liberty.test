@@ -93,7 +93,7 @@ test liberty-roundtrip-4 {a one-value values table stays on one line} -body {
 # bad input
 
 foreach {name line message} {
-    truncated.lib 6 {file ends inside pin ("A"), its closing brace is missing}
+    truncated.lib 6 {file ends inside pin ("A") opened at line 5, its closing brace is missing}
     unbalanced.lib 7 {closing brace without a group}
     unterminated_string.lib 5 {unterminated string}
     unterminated_comment.lib 3 {unterminated comment}
@@ -146,6 +146,72 @@ test liberty-numbers-1 {the number syntax at its edges} -body {
 test liberty-numbers-2 {index rows are checked like values} -body {
     failure {::twinpin::liberty::parse_text "library (x) \{\n  cell_rise (t) \{\n    index_1 (\"0.01, nan\") ;\n  \}\n\}\n" index.lib}
 } -result {index.lib:3: garbled number 'nan' in index_1}
+
+# lexer
+
+proc lex {text} {
+    lassign [::twinpin::num::liberty_lex $text lex.lib 1] tokens kinds lines
+    return [list $tokens $kinds $lines]
+}
+
+test liberty-lex-1 {kinds of punctuation, numbers, number lists, strings and words} -body {
+    lex "a : 1.5e-3 ; b (\"0.1, -2, .5E+1\", \"x\", w) \{ \} ,"
+} -result {{a : 1.5e-3 {;} b ( {"0.1, -2, .5E+1"} , {"x"} , w ) \{ \} ,} {w:n;w(n,q,w){},} {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
+
+test liberty-lex-2 {number syntax at its edges} -body {
+    lindex [lex {1. .5 -.5 +1 1e5 1e 1.2.3 0x1 "" " 1 , 2 " "1,,2" "1 2" nan}] 1
+} -result nnnnnwwwqnqqw
+
+test liberty-lex-3 {comments and continuations are dropped and lines are counted} -body {
+    lex "a /* one\ntwo */ b // three\n\\\nc \"d\\\ne\" f\r\ng"
+} -result {{a b c {"de"} f g} wwwqww {1 2 4 4 5 6}}
+
+test liberty-lex-4 {escapes stay as written} -body {
+    lindex [lex {"a \"b\" \\ c" 'x'}] 0
+} -result {{"a \"b\" \\ c"} 'x'}
+
+test liberty-lex-5 {a slash joins a word unless a comment starts} -body {
+    lindex [lex {1/2 a/b*c d/*e*/ f//g}] 0
+} -result {1/2 a/b*c d f}
+
+test liberty-lex-6 {lexer errors name the line where the token starts} -body {
+    lmap text [list "a\n\"open\nb\"" "a\n/* open" "a\n/ b" "a\n\\ b" "a \"end\\"] {
+        failure {lex $text}
+    }
+} -result {{lex.lib:2: unterminated string} {lex.lib:2: unterminated comment} {lex.lib:2: stray '/'} {lex.lib:2: stray backslash} {lex.lib:1: unterminated string}}
+
+test liberty-lex-7 {the first line number is taken as given} -body {
+    lindex [::twinpin::num::liberty_lex "a\nb" frag.lib 40] 2
+} -result {40 41}
+
+# statements of unusual shape
+
+test liberty-shape-1 {a closing brace may be followed by a semicolon, a second one fails} -body {
+    list [::twinpin::liberty::parse_text "library (x) \{\n  g () \{\n  \} ;\n\}\n" ok.lib] \
+        [failure {::twinpin::liberty::parse_text "library (x) \{\n  a : 1 ;;\n\}\n" bad.lib}]
+} -result {{{type library names x items {{group {type g names {} items {}}}}}} {bad.lib:2: unexpected ';'}}
+
+test liberty-shape-2 {a value runs up to a closing brace, and a complex attribute may end without a semicolon} -body {
+    ::twinpin::liberty::parse_text "library (x) \{\n  a : 1\n\}\nlibrary (y) \{\n  b (1, 2)\n  c (3) \}\n" shape.lib
+} -result {{type library names x items {{simple a 1}}} {type library names y items {{complex b {1 2}} {complex c 3}}}}
+
+test liberty-shape-3 {arguments of several words, group names of several arguments} -body {
+    ::twinpin::liberty::parse_text "library (x) \{\n  a (b c, \"d\") ;\n  g (1, two) \{ \}\n\}\n" shape.lib
+} -result {{type library names x items {{complex a {{b c} {"d"}}} {group {type g names {1 two} items {}}}}}}
+
+test liberty-shape-4 {a quoted string is no statement name} -body {
+    failure {::twinpin::liberty::parse_text "library (x) \{\n  \"a\" : 1 ;\n\}\n" shape.lib}
+} -result {shape.lib:2: unexpected '"a"'}
+
+test liberty-shape-5 {an unterminated group names the line where it opens} -body {
+    failure {::twinpin::liberty::parse_text "library (x) \{\n  g () \{\n    a : 1 ;\n\n" open.lib}
+} -result {open.lib:3: file ends inside g () opened at line 2, its closing brace is missing}
+
+test liberty-shape-6 {a numeric attribute refuses a quoted word and two words} -body {
+    list [failure {::twinpin::liberty::parse_text "library (x) \{\n  t () \{\n    values (\"1, 2\", \\\n      \"a, 2\") ;\n  \}\n\}\n" v.lib}] \
+        [failure {::twinpin::liberty::parse_text "library (x) \{\n  t () \{\n    index_1 (1 2) ;\n  \}\n\}\n" v.lib}] \
+        [::twinpin::liberty::parse_text "library (x) \{\n  t () \{\n    index_1 (0.5) ;\n  \}\n\}\n" v.lib]
+} -result {{v.lib:4: garbled number 'a' in values} {v.lib:3: garbled number '1 2' in index_1} {{type library names x items {{group {type t names {} items {{complex index_1 0.5}}}}}}}}
 
 # access and editing
 
@@ -240,6 +306,43 @@ test liberty-compare-7 {text compares exactly after unquoting} -body {
 test liberty-compare-8 {a table with one entry fewer} -body {
     ::twinpin::liberty::compare [small_library] [small_library {"0.0005000000, 0.0227538000, 0.2900300000\");\n                    values(\"0.0154135000" "0.0005000000, 0.0227538000\");\n                    values(\"0.0154135000"}]
 } -result {library(twinpin_small)/cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()/cell_fall(del_1_3_3)/index_2: 3 entries against 2}
+
+test liberty-compare-9 {numbers compare as exact decimals, not as doubles} -body {
+    list [::twinpin::liberty::compare_values 0.10000000000000000001 0.1] \
+        [::twinpin::liberty::compare_values 0.1 0.10000000000000000001] \
+        [::twinpin::liberty::compare_values {"1e-02, -0.0"} {"0.0100, 0"}] \
+        [::twinpin::liberty::decimal -1.50e3] [::twinpin::liberty::decimal 5E+008] \
+        [failure {::twinpin::liberty::decimal 1.2.3}]
+} -result {{0.10000000000000000001 against 0.1} {0.1 against 0.10000000000000000001} {} -15e2 5e8 {liberty compare: '1.2.3' is not a number}}
+
+test liberty-compare-10 {two groups of one label swapped show as a value difference} -body {
+    set library [small_library]
+    set text [::twinpin::liberty::write_text $library]
+    set first [string first "cell_fall (" $text]
+    set second [string first "cell_rise (" $text]
+    set end [expr {[string first "\}" $text $second] + 1}]
+    set rise [string range $text $second $end-1]
+    set fall [string range $text $first $second-1]
+    set swapped [lindex [::twinpin::liberty::parse_text "[string range $text 0 $first-1]$rise\n$fall[string range $text $end end]" swapped.lib] 0]
+    ::twinpin::liberty::compare $library $swapped
+} -result {library(twinpin_small)/cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing(): cell_fall(del_1_3_3) and cell_rise(del_1_3_3) are in a different order}
+
+test liberty-compare-cli-1 {lib compare exits 0, 1 on a difference and 2 on a file it cannot read} -setup {
+    set folder [makeDirectory liberty_cli]
+    set changed [file join $folder changed.lib]
+    ::twinpin::write_file $changed [string map {0.0025080000 0.0025080001} $small_text]
+} -body {
+    set twinpin [file join $::twinpin::home bin twinpin]
+    set results {}
+    foreach pair [list [list $small $small] [list $small $changed] [list $small [file join $folder none.lib]]] {
+        set status [catch {exec [info nameofexecutable] $twinpin lib compare {*}$pair} output options]
+        set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+        lappend results $code [string map [list $folder FOLDER] [lindex [split $output \n] 0]]
+    }
+    set results
+} -cleanup {
+    removeDirectory liberty_cli
+} -result {0 equal 1 {library(twinpin_small)/cell(sky130_fd_sc_hd__inv_1)/pin(A)/rise_capacitance: 0.0025080000 against 0.0025080001} 2 {twinpin: FOLDER/none.lib: cannot read file}}
 
 # merge
 

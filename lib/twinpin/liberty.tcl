@@ -2,7 +2,7 @@ namespace eval ::twinpin::liberty {
     namespace export parse_text parse_file write_text write_path group simple complex \
         attribute attribute_or complexes children child unquote quote numbers \
         set_attribute append_item remove_children compare merge
-    variable token_pattern {"(?:[^"\\\n]|\\\r?\n|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/|//[^\n]*|\\\r?\n|[(){}:;,]|[^\s(){}:;,"\\/]+(?:/[^\s(){}:;,"\\/*]+)*|\S}
+
     variable number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable number_list_pattern "^\\s*${number_pattern}(?:\\s*,\\s*${number_pattern})*\\s*\$"
     variable numeric_attributes {values index_1 index_2 index_3}
@@ -34,227 +34,101 @@ proc ::twinpin::liberty::parse_text {text {source text}} {
     return [parse_lines $text $source 1]
 }
 
-# line of token number $index, counted again from the text only when an error is raised
-proc ::twinpin::liberty::token_line {text skipped index firstline} {
-    variable token_pattern
-    foreach position $skipped {
-        if {$position > $index} {
-            break
-        }
-        incr index
-    }
-    set spans [regexp -all -indices -inline $token_pattern $text]
-    if {$index >= [llength $spans]} {
-        set offset [string length $text]
-    } else {
-        set offset [lindex $spans $index 0]
-    }
-    set before [string range $text 0 [expr {$offset - 1}]]
-    set lines [expr {[string length $before] - [string length [string map {\n {}} $before]]}]
-    if {$offset == [string length $text] && [string index $text end] eq "\n"} {
-        incr lines -1
-    }
-    return [expr {$firstline + $lines}]
-}
-
+# The C++ lexer drops comments and continuations and gives each token a line and a kind: the
+# character itself for punctuation, n for a number or a quoted list of numbers, q for another
+# quoted string and w for a word. The string of kinds is split at every semicolon and brace,
+# each piece is one statement in the usual case, and a piece of another shape goes through
+# the general path.
 proc ::twinpin::liberty::parse_lines {text source firstline} {
-    variable token_pattern
-    variable number_list_pattern
     variable numeric_attributes
-    variable number_pattern
 
-    set tokens [regexp -all -inline $token_pattern $text]
-
-    # drop comments and line continuations, keeping their positions for line numbers
-    set noise {^(?:/\*|//|\\\r?\n)}
-    set skipped [lsearch -all -regexp $tokens $noise]
-    if {[llength $skipped]} {
-        set tokens [lsearch -all -inline -not -regexp $tokens $noise]
-    }
-    foreach index [lsearch -all -regexp $tokens {^".*\\\r?\n}] {
-        lset tokens $index [regsub -all {\\\r?\n} [lindex $tokens $index] {}]
-    }
-
-    # a lone quote or comment opener is left over when the closing one is missing
-    set index [lsearch -exact $tokens "\""]
-    if {$index >= 0} {
-        ::twinpin::fail "$source:[token_line $text $skipped $index $firstline]" "unterminated string"
-    }
-    foreach index [lsearch -all -exact $tokens /] {
-        if {[string index [lindex $tokens $index+1] 0] eq "*"} {
-            ::twinpin::fail "$source:[token_line $text $skipped $index $firstline]" "unterminated comment"
-        }
-        ::twinpin::fail "$source:[token_line $text $skipped $index $firstline]" "stray '/'"
-    }
-    set index [lsearch -exact $tokens \\]
-    if {$index >= 0} {
-        ::twinpin::fail "$source:[token_line $text $skipped $index $firstline]" "stray backslash"
-    }
-
+    lassign [::twinpin::num::liberty_lex $text $source $firstline] tokens kinds lines
     set count [llength $tokens]
     set stack {}
+    set depth 0
     set items {}
-    set i 0
-    while {$i < $count} {
-        set word [lindex $tokens $i]
+    set closed 0
+    set position 0
+    set terminators [split [regsub -all {[^;\{\}]+} $kinds {}] {}]
+    foreach shape [split $kinds "\;\{\}"] terminator $terminators {
+        set start $position
+        incr position [string length $shape]
+        set end $position
+        incr position
+        set i $start
 
-        # group end
-        if {$word eq "\}"} {
-            if {![llength $stack]} {
-                set line [token_line $text $skipped $i $firstline]
-                ::twinpin::fail "$source:$line" "closing brace without a group"
+        # simple attribute
+        if {[string match {[nw]:[nqw]} $shape] && $terminator eq ";" && $depth} {
+            lappend items [list simple [lindex $tokens $start] [lindex $tokens [incr i 2]]]
+            set closed 0
+            continue
+        }
+
+        # complex attribute or group start
+        if {[string match {[nw](*)} $shape]} {
+            set name [lindex $tokens $start]
+            if {[string match {??[nqw])} $shape]} {
+                set region [string index $shape 2]
+                set arguments [list [lindex $tokens $start+2]]
+            } else {
+                set region [string range $shape 2 end-1]
+                if {$region eq "" || [regexp {^[nqw](?:,[nqw])*$} $region]} {
+                    set arguments [lsearch -all -inline -exact -not [lrange $tokens $start+2 $end-2] ,]
+                } else {
+                    set region -
+                }
+            }
+            if {$region ne "-" && !($name in $numeric_attributes && [string match {*[qw]*} $region])} {
+                if {$terminator eq "\{"} {
+                    lappend stack [list $name $arguments $items [lindex $lines $start]]
+                    incr depth
+                    set items {}
+                    set closed 0
+                    continue
+                }
+                if {$depth} {
+                    lappend items [list complex $name $arguments]
+                    set closed 0
+                    set i $end
+                    if {$terminator eq ";"} {
+                        continue
+                    }
+                }
+            }
+        }
+
+        # any other shape
+        while {$i < $end} {
+            set i [statement $tokens $kinds $lines $i $source $depth items stack depth]
+            set closed 0
+        }
+        if {$i > $end} {
+            continue
+        }
+
+        # group end, which a semicolon may follow
+        if {$terminator eq "\}"} {
+            if {!$depth} {
+                ::twinpin::fail "$source:[lindex $lines $end]" "closing brace without a group"
             }
             lassign [lindex $stack end] type names parent
             set stack [lrange $stack 0 end-1]
+            incr depth -1
             lappend parent [list group [dict create type $type names $names items $items]]
             set items $parent
-            incr i
-            if {[lindex $tokens $i] eq ";"} {
-                incr i
-            }
-            continue
-        }
-
-        if {[string match {[(){}:;,"/\\]*} $word]} {
-            set line [token_line $text $skipped $i $firstline]
-            if {![llength $stack]} {
-                ::twinpin::fail "$source:$line" "unknown top-level token '$word', only groups may appear here"
-            }
-            ::twinpin::fail "$source:$line" "unexpected '$word'"
-        }
-
-        set next [lindex $tokens [incr i]]
-        if {$next eq ":"} {
-            if {![llength $stack]} {
-                set line [token_line $text $skipped [expr {$i - 1}] $firstline]
-                ::twinpin::fail "$source:$line" "unknown top-level token '$word', only groups may appear here"
-            }
-
-            # simple attribute
-            set value [lindex $tokens [incr i]]
-            if {$i >= $count || [string match {[(){}:;,]} $value]} {
-                set line [token_line $text $skipped $i $firstline]
-                ::twinpin::fail "$source:$line" "attribute $word has no value"
-            }
-            incr i
-            while {$i < $count} {
-                set part [lindex $tokens $i]
-                if {$part eq ";"} {
-                    incr i
-                    break
-                }
-                if {$part eq "\}" || [lindex $tokens $i+1] in {: (}} {
-                    break
-                }
-                if {[string match {[(){}:,]} $part]} {
-                    set line [token_line $text $skipped $i $firstline]
-                    ::twinpin::fail "$source:$line" "unexpected '$part' in the value of $word"
-                }
-                append value " " $part
-                incr i
-            }
-            lappend items [list simple $word $value]
-            continue
-        }
-
-        if {$next ne "("} {
-            set line [token_line $text $skipped [expr {$i - 1}] $firstline]
-            if {$i >= $count} {
-                ::twinpin::fail "$source:$line" "file ends after '$word'"
-            }
-            if {![llength $stack]} {
-                ::twinpin::fail "$source:$line" "unknown top-level token '$word', only groups may appear here"
-            }
-            ::twinpin::fail "$source:$line" "expected ':' or '(' after '$word'"
-        }
-
-        # argument list
-        set values {}
-        set current {}
-        set first [incr i]
-        while 1 {
-            if {$i >= $count} {
-                set line [token_line $text $skipped $first $firstline]
-                ::twinpin::fail "$source:$line" "file ends inside the arguments of $word"
-            }
-            set part [lindex $tokens $i]
-            if {$part eq ")"} {
-                if {$current ne "" || [llength $values]} {
-                    if {$current eq ""} {
-                        set line [token_line $text $skipped $i $firstline]
-                        ::twinpin::fail "$source:$line" "empty argument in $word"
-                    }
-                    lappend values $current
-                }
-                incr i
-                break
-            }
-            if {$part eq ","} {
-                if {$current eq ""} {
-                    set line [token_line $text $skipped $i $firstline]
-                    ::twinpin::fail "$source:$line" "empty argument in $word"
-                }
-                lappend values $current
-                set current {}
-                incr i
-                continue
-            }
-            if {[string match {[(){}:;]} $part]} {
-                set line [token_line $text $skipped $i $firstline]
-                ::twinpin::fail "$source:$line" "unexpected '$part' in the arguments of $word"
-            }
-            if {$current eq ""} {
-                set current $part
-            } else {
-                append current " " $part
-            }
-            incr i
-        }
-
-        # group start
-        set after [lindex $tokens $i]
-        if {$after eq "\{"} {
-            lappend stack [list $word $values $items]
-            set items {}
-            incr i
-            continue
-        }
-
-        if {![llength $stack]} {
-            set line [token_line $text $skipped [expr {$first - 2}] $firstline]
-            ::twinpin::fail "$source:$line" "unknown top-level token '$word', only groups may appear here"
-        }
-
-        # complex attribute, the closing ';' is optional
-        if {$word in $numeric_attributes} {
-            foreach value $values {
-                if {![regexp $number_list_pattern [unquote $value]]} {
-                    set position [lsearch -exact -start $first $tokens $value]
-                    if {$position < 0 || $position > $i} {
-                        set position $first
-                    }
-                    set line [token_line $text $skipped $position $firstline]
-                    foreach entry [split [unquote $value] ,] {
-                        set entry [string trim $entry]
-                        if {![regexp "^$number_pattern\$" $entry]} {
-                            break
-                        }
-                    }
-                    ::twinpin::fail "$source:$line" "garbled number '$entry' in $word"
-                }
-            }
-        }
-        lappend items [list complex $word $values]
-        if {$after eq ";"} {
-            incr i
+            set closed 1
+        } elseif {$terminator ne "" && !($terminator eq ";" && $closed)} {
+            statement $tokens $kinds $lines $end $source $depth items stack depth
+        } else {
+            set closed 0
         }
     }
 
-    if {[llength $stack]} {
-        set line [token_line $text $skipped $count $firstline]
-        set open [lindex $stack end]
-        set label "[lindex $open 0] ([join [lindex $open 1] {, }])"
-        ::twinpin::fail "$source:$line" "file ends inside $label, its closing brace is missing"
+    if {$depth} {
+        lassign [lindex $stack end] type names - opened
+        set last [expr {$count ? [lindex $lines end] : $firstline}]
+        ::twinpin::fail "$source:$last" \
+            "file ends inside $type ([join $names {, }]) opened at line $opened, its closing brace is missing"
     }
     if {![llength $items]} {
         ::twinpin::fail "$source:$firstline" "empty file, no group found"
@@ -264,6 +138,134 @@ proc ::twinpin::liberty::parse_lines {text source firstline} {
         lappend groups [lindex $item 1]
     }
     return $groups
+}
+
+# one statement of any shape at token I, with every error named by its line; returns the
+# index after it
+proc ::twinpin::liberty::statement {tokens kinds lines i source depth itemsName stackName depthName} {
+    variable numeric_attributes
+    upvar 1 $itemsName items $stackName stack $depthName level
+    set count [llength $tokens]
+    set word [lindex $tokens $i]
+    set here "$source:[lindex $lines $i]"
+
+    if {[string index $kinds $i] ni {n w}} {
+        if {!$depth} {
+            ::twinpin::fail $here "unknown top-level token '$word', only groups may appear here"
+        }
+        ::twinpin::fail $here "unexpected '$word'"
+    }
+
+    set next [lindex $tokens [incr i]]
+    if {$i >= $count} {
+        ::twinpin::fail $here "file ends after '$word'"
+    }
+    if {[string index $kinds $i] ni {: (} || !$depth && $next eq ":"} {
+        if {!$depth} {
+            ::twinpin::fail $here "unknown top-level token '$word', only groups may appear here"
+        }
+        ::twinpin::fail $here "expected ':' or '(' after '$word'"
+    }
+
+    # simple attribute, a value of several words ends at a semicolon, a closing brace or the
+    # next statement
+    if {$next eq ":"} {
+        incr i
+        if {$i >= $count || [string index $kinds $i] ni {n q w}} {
+            ::twinpin::fail "$source:[lindex $lines [expr {min($i, $count - 1)}]]" "attribute $word has no value"
+        }
+        set value [lindex $tokens $i]
+        incr i
+        while {$i < $count} {
+            set kind [string index $kinds $i]
+            if {$kind eq ";"} {
+                incr i
+                break
+            }
+            if {$kind eq "\}" || [string index $kinds $i+1] in {: (}} {
+                break
+            }
+            if {$kind ni {n q w}} {
+                ::twinpin::fail "$source:[lindex $lines $i]" "unexpected '[lindex $tokens $i]' in the value of $word"
+            }
+            append value " " [lindex $tokens $i]
+            incr i
+        }
+        lappend items [list simple $word $value]
+        return $i
+    }
+
+    # argument list, an argument of several words is joined by spaces
+    set values {}
+    set current {}
+    set first [incr i]
+    set numeric [expr {$word in $numeric_attributes}]
+    while 1 {
+        if {$i >= $count} {
+            ::twinpin::fail "$source:[lindex $lines $first-1]" "file ends inside the arguments of $word"
+        }
+        set part [lindex $tokens $i]
+        set kind [string index $kinds $i]
+        if {$kind in {) ,}} {
+            if {$kind eq ")" && $current eq "" && ![llength $values]} {
+                incr i
+                break
+            }
+            if {$current eq ""} {
+                ::twinpin::fail "$source:[lindex $lines $i]" "empty argument in $word"
+            }
+            lappend values $current
+            set current {}
+            incr i
+            if {$kind eq ")"} {
+                break
+            }
+            continue
+        }
+        if {$kind ni {n q w}} {
+            ::twinpin::fail "$source:[lindex $lines $i]" "unexpected '$part' in the arguments of $word"
+        }
+        if {$numeric && ($kind ne "n" || $current ne "")} {
+            set entry [garbled_entry [expr {$current eq "" ? $part : "$current $part"}]]
+            ::twinpin::fail "$source:[lindex $lines $i]" "garbled number '$entry' in $word"
+        }
+        if {$current eq ""} {
+            set current $part
+        } else {
+            append current " " $part
+        }
+        incr i
+    }
+
+    # group start
+    if {[string index $kinds $i] eq "\{"} {
+        lappend stack [list $word $values $items [lindex $lines $first-2]]
+        incr level
+        set items {}
+        return [incr i]
+    }
+    if {!$depth} {
+        ::twinpin::fail "$source:[lindex $lines $first-2]" "unknown top-level token '$word', only groups may appear here"
+    }
+
+    # complex attribute, the closing semicolon is optional
+    lappend items [list complex $word $values]
+    if {[string index $kinds $i] eq ";"} {
+        incr i
+    }
+    return $i
+}
+
+# first entry of a numeric argument that is not a number
+proc ::twinpin::liberty::garbled_entry {value} {
+    variable number_pattern
+    foreach entry [split [unquote $value] ,] {
+        set entry [string trim $entry]
+        if {![regexp "^$number_pattern\$" $entry]} {
+            return $entry
+        }
+    }
+    return [unquote $value]
 }
 
 # writing
@@ -450,7 +452,11 @@ proc ::twinpin::liberty::compare {a b} {
     if {[label $a] ne [label $b]} {
         return "[label $a] against [label $b]"
     }
-    return [compare_groups $a $b [label $a]]
+    set difference [compare_groups $a $b]
+    if {$difference eq ""} {
+        return ""
+    }
+    return "[label $a]$difference"
 }
 
 proc ::twinpin::liberty::item_key {item} {
@@ -460,9 +466,60 @@ proc ::twinpin::liberty::item_key {item} {
     return [lrange $item 0 1]
 }
 
-proc ::twinpin::liberty::compare_groups {a b path} {
+# the first difference, with its path below the two groups, or an empty string
+proc ::twinpin::liberty::compare_groups {a b} {
     set left [dict get $a items]
     set right [dict get $b items]
+
+    # lockstep walk, the usual case of two trees of one shape
+    if {[llength $left] == [llength $right]} {
+        set same 1
+        foreach x $left y $right {
+            lassign $x kind name first
+            lassign $y other_kind other_name second
+            if {$kind ne $other_kind} {
+                set same 0
+                break
+            }
+            if {$kind eq "group"} {
+                if {[dict get $name type] ne [dict get $other_name type]
+                        || [dict get $name names] ne [dict get $other_name names]} {
+                    set same 0
+                    break
+                }
+                set difference [compare_groups $name $other_name]
+                if {$difference ne ""} {
+                    return "/[label $name]$difference"
+                }
+                continue
+            }
+            if {$name ne $other_name} {
+                set same 0
+                break
+            }
+            if {$kind eq "complex" && [llength $first] == [llength $second]} {
+                foreach p $first q $second {
+                    if {$p ne $q} {
+                        set difference [compare_items $x $y]
+                        if {$difference ne ""} {
+                            return $difference
+                        }
+                        break
+                    }
+                }
+            } elseif {$first ne $second} {
+                set difference [compare_items $x $y]
+                if {$difference ne ""} {
+                    return $difference
+                }
+            }
+        }
+        if {$same} {
+            return ""
+        }
+    }
+
+    # keyed walk, which names an item that is missing or out of order
     set left_keys [lmap item $left {item_key $item}]
     set right_keys [lmap item $right {item_key $item}]
     set i 0
@@ -471,7 +528,7 @@ proc ::twinpin::liberty::compare_groups {a b path} {
         set left_key [lindex $left_keys $i]
         set right_key [lindex $right_keys $j]
         if {$left_key eq $right_key} {
-            set difference [compare_items [lindex $left $i] [lindex $right $j] $path]
+            set difference [compare_items [lindex $left $i] [lindex $right $j]]
             if {$difference ne ""} {
                 return $difference
             }
@@ -480,35 +537,35 @@ proc ::twinpin::liberty::compare_groups {a b path} {
             continue
         }
         if {[lsearch -exact -start $j $right_keys $left_key] < 0} {
-            return "$path/[lindex $left_key 1]: only in the first"
+            return "/[lindex $left_key 1]: only in the first"
         }
         if {[lsearch -exact -start $i $left_keys $right_key] < 0} {
-            return "$path/[lindex $right_key 1]: only in the second"
+            return "/[lindex $right_key 1]: only in the second"
         }
-        return "$path: [lindex $left_key 1] and [lindex $right_key 1] are in a different order"
+        return ": [lindex $left_key 1] and [lindex $right_key 1] are in a different order"
     }
     if {$i < [llength $left]} {
-        return "$path/[lindex $left_keys $i 1]: only in the first"
+        return "/[lindex $left_keys $i 1]: only in the first"
     }
     if {$j < [llength $right]} {
-        return "$path/[lindex $right_keys $j 1]: only in the second"
+        return "/[lindex $right_keys $j 1]: only in the second"
     }
     return ""
 }
 
-proc ::twinpin::liberty::compare_items {a b path} {
+proc ::twinpin::liberty::compare_items {a b} {
     lassign $a kind name first
     set second [lindex $b 2]
     switch -- $kind {
         simple {
             set difference [compare_values $first $second]
             if {$difference ne ""} {
-                return "$path/$name: $difference"
+                return "/$name: $difference"
             }
         }
         complex {
             if {[llength $first] != [llength $second]} {
-                return "$path/$name: [llength $first] values against [llength $second]"
+                return "/$name: [llength $first] values against [llength $second]"
             }
             set index 0
             foreach x $first y $second {
@@ -518,13 +575,15 @@ proc ::twinpin::liberty::compare_items {a b path} {
                     if {[llength $first] > 1} {
                         append difference " in value $index"
                     }
-                    return "$path/$name: $difference"
+                    return "/$name: $difference"
                 }
             }
         }
         group {
-            set other [lindex $b 1]
-            return [compare_groups $name $other "$path/[label $name]"]
+            set difference [compare_groups $name [lindex $b 1]]
+            if {$difference ne ""} {
+                return "/[label $name]$difference"
+            }
         }
     }
     return ""
@@ -554,7 +613,7 @@ proc ::twinpin::liberty::compare_values {a b} {
         incr index
         set p [string trim $p]
         set q [string trim $q]
-        if {[scan $p %f] != [scan $q %f]} {
+        if {[decimal $p] ne [decimal $q]} {
             if {[llength $xs] > 1} {
                 return "$p against $q at entry $index"
             }
@@ -562,6 +621,23 @@ proc ::twinpin::liberty::compare_values {a b} {
         }
     }
     return ""
+}
+
+# exact decimal form of a number (digits and exponent with no leading or trailing zeros), so
+# that 0.0100 and 1.0e-2 are equal while two texts that round to one double are not
+proc ::twinpin::liberty::decimal {text} {
+    if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $text - sign whole fraction exponent]
+            || "$whole$fraction" eq ""} {
+        ::twinpin::fail "liberty compare" "'$text' is not a number"
+    }
+    set digits [string trimleft $whole$fraction 0]
+    if {$digits eq ""} {
+        return 0
+    }
+    set exponent [expr {($exponent eq "" ? 0 : [scan $exponent %d]) - [string length $fraction]}]
+    set trimmed [string trimright $digits 0]
+    incr exponent [expr {[string length $digits] - [string length $trimmed]}]
+    return "[string map {+ {}} $sign]${trimmed}e$exponent"
 }
 
 # merging
