@@ -7,7 +7,7 @@ if {![llength $argv]} {
     puts stderr "usage: tclsh bench/liberty.tcl LIBERTY..."
     exit 2
 }
-set repeats 3
+set repeats 5
 set folder [file join $home build bench liberty]
 file mkdir $folder
 

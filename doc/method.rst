@@ -139,6 +139,102 @@ counts for the axis whose one-axis estimate misses more. Refinement stops when n
 
 The figures are those written by ``make grid`` into the committed grid files.
 
+Liberty
+-------
+
+A library is held as a tree of groups. A group is a Tcl dictionary of its type, its name
+arguments and an ordered list of items, each a simple attribute, a complex attribute or a
+child group. Values keep the text they were read with, quotes and escapes included, and
+comments are dropped. A value or argument of several words is kept with single spaces.
+
+Reading is split between the extension and Tcl. The lexer (``src/liberty_lexer.cpp``) makes
+one pass over the text and returns the tokens, one kind character a token and the line of each
+token. It drops comments and line continuations, also a continuation inside a quoted string.
+The kinds are the punctuation character itself, ``n`` for a number or a quoted list of numbers,
+``q`` for another quoted string and ``w`` for any other word. A slash stays inside a word when
+a word character other than ``*`` follows it, so ``1/2`` is one word. The grammar is Tcl. It
+splits the string of kinds at every semicolon and brace, takes a piece of the usual shape as
+one statement, and sends a piece of any other shape through a general path that accepts a
+missing semicolon, a value of several words and an argument of several words. The arguments of
+``values`` and ``index_1`` to ``index_3`` must be number lists. Every error names the file and
+line, and a group left open names the line where it starts. A ``.gz`` file is decompressed in
+memory.
+
+The lexer moved into the extension after a measurement on the hd tt file (12.8 MB, 562,387
+tokens), where the Tcl regular expression took 1.8 s and the comment filter 0.25 s of a 4.0 s
+parse, against 0.5 to 0.8 s for OpenSTA's ``read_liberty``.
+
+The writer emits four spaces an indent level, one statement a line, one ``values`` row a line,
+and a semicolon after every statement. ``twinpin lib compare A B`` walks both trees and prints
+the first difference with its path, for example
+``library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance``. Two values are equal when
+their text is equal after one pair of quotes is removed, or when both are number lists of one
+length whose entries are equal as exact decimals (``0.0100`` equals ``1.0e-2``, while
+``0.10000000000000000001`` differs from ``0.1``). Where the groups differ in shape, items are
+matched by kind and name to report an item that is only in one file or two items in a
+different order. Two groups of one label (two ``timing ()`` groups, say) that swap places are
+reported as a value difference. The command exits with 0 when the files are equal, 1 on a
+difference and 2 on a file it cannot read.
+
+Round trip
+----------
+
+``make check-roundtrip`` takes the shipped hd tt file and the hdll tt ``.lib.gz``. Each is
+parsed, written to ``build/roundtrip/``, parsed again and compared. A token count then compares
+the original text with the written one. It uses a Tcl regular expression of its own rather
+than the lexer, so that a token which the parser loses on first reading, and which both trees
+therefore lack, is still seen. Comments, spacing, line continuations, order and semicolons
+are left out of the count. Semicolons are left out because Liberty allows them to be omitted
+after a complex attribute or a closing brace and the writer always writes them.
+
+OpenSTA then reads the original and the written file in two runs of ``sta/arcs.tcl``, which
+differ only in the Liberty path. A warning, an error or any line that the reader does not
+know fails. The netlist holds one instance of each sampled cell with every pin on a port of its
+own, and each sampled arc is reported by ``report_dcalc -digits 10`` at two points off the kit
+grid. The two logs must agree line by line, numbers by value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Input transition
+     - Load
+   * - low
+     - 37.3 ps
+     - 2.71 fF
+   * - high
+     - 413 ps
+     - 41.3 fF
+
+The sample takes cells in dictionary order of name. For each of twelve arc classes
+(combinational, three-state enable and disable, rising and falling edge, clear, preset, setup,
+hold, recovery, removal and minimum pulse width) the cells that have it are cut into four runs
+of equal length, and the first cell of each run gives all its arcs of that class. Every 25th
+cell gives all its arcs. Cells with bus or bundle pins are left out. A class that the library
+lacks, fewer than 60 arcs or fewer than 20 cells fail the check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Arcs
+     - Cells
+     - Tokens counted
+   * - sky130_fd_sc_hd tt
+     - 153
+     - 41
+     - 490,013
+   * - sky130_fd_sc_hdll tt
+     - 113
+     - 34
+     - 579,229
+
+The figures are those printed by ``make check-roundtrip`` at commit cb89fa6. Note that
+``report_dcalc`` shows only the table entries around each point, and OpenSTA holds tables in
+single precision, so a change below about 1e-7 of a value or outside the sampled arcs is seen
+by the tree comparison alone. The shipped files are test input. Their written copies stay in
+``build/`` and are never committed or used as product output.
+
 Checks
 ------
 
@@ -164,6 +260,10 @@ Checks
    * - whole paths timed by OpenSTA against transistor-level ngspice
      - 10 %
      - ``make check-paths``
+   * - parse, write and parse again of the shipped hd and hdll tt files, token count, OpenSTA
+       reads the written copies, arc sample in OpenSTA
+     - equal trees, equal counts, no warning, equal values
+     - ``make check-roundtrip``
 
 The unseen points are drawn with a fixed seed: the last interval of each axis and six drawn
 table cells, each point one third into its intervals on both axes.
@@ -173,7 +273,8 @@ Planted faults
 
 Each fault is a patch in ``tests/faults/`` whose first lines say that it is a deliberate test
 bug. ``signoff run`` applies it to a copy of the project and its build, rebuilds with
-``make -j lib`` and expects the named check to fail on a value.
+``make -j lib`` where the patch touches the characterisation, and expects the named check to
+fail on a value.
 
 .. list-table::
    :header-rows: 1
@@ -190,16 +291,26 @@ bug. ``signoff run`` applies it to a copy of the project and its build, rebuilds
    * - input transistor length doubled (xnor2_1 X3, 0.15 um to 0.30 um)
      - the netlist stage
      - signoff arcs (delay against the kit netlist)
+   * - last digit of the first values row raised by one
+     - the Liberty writer
+     - ``make check-roundtrip`` (tree comparison)
+   * - every area attribute left out
+     - the Liberty writer
+     - ``make check-roundtrip`` (tree comparison)
+   * - first two pin groups of every cell swapped
+     - the Liberty writer
+     - ``make check-roundtrip`` (tree comparison)
+   * - a copy of the last cell added
+     - the Liberty writer
+     - ``make check-roundtrip`` (tree comparison)
+   * - every define statement dropped on reading
+     - the Liberty grammar
+     - ``make check-roundtrip`` (token count)
 
 The Miller sign and fit order faults need the admittance fit and stand in ``signoff/pending``.
 
 Rules for parts not built yet
 -----------------------------
-
-The Liberty round trip of the shipped files will also count every token of the original and
-the written text, ignoring only comments, spacing, line continuations and order, and any
-difference in the counts fails. Comparing the parser's first tree with its second cannot see
-what the parser drops on first reading.
 
 When committed Liberty samples are introduced for cells that CI does not re-simulate, the
 fresh capacitance records of every cell are still written into its per-cell file before the

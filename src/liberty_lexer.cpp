@@ -2,6 +2,7 @@
 
 #include <cstring>
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 namespace {
@@ -168,19 +169,48 @@ public:
         }
     }
 
+    // the fourth part cuts the kinds at every ; { and } into pairs of shape and terminator;
+    // shapes repeat a lot, so equal ones share one object
     Tcl_Obj *result()
     {
-        Tcl_Obj *parts[3];
+        std::vector<Tcl_Obj *> pieces;
+        std::unordered_map<std::string, Tcl_Obj *> shapes;
+        auto shape_object = [&shapes](const std::string &shape) {
+            auto found = shapes.find(shape);
+            if (found != shapes.end())
+                return found->second;
+            Tcl_Obj *object = Tcl_NewStringObj(shape.data(), static_cast<int>(shape.size()));
+            shapes.emplace(shape, object);
+            return object;
+        };
+        Tcl_Obj *terminators[3] = {Tcl_NewStringObj(";", 1), Tcl_NewStringObj("{", 1),
+                                   Tcl_NewStringObj("}", 1)};
+        std::size_t begin = 0;
+        for (std::size_t index = 0; index <= kinds_.size(); ++index) {
+            char kind = index < kinds_.size() ? kinds_[index] : '\0';
+            const char *mark = kind == '\0' ? nullptr : std::strchr(";{}", kind);
+            if (index < kinds_.size() && mark == nullptr)
+                continue;
+            pieces.push_back(shape_object(kinds_.substr(begin, index - begin)));
+            pieces.push_back(mark == nullptr ? Tcl_NewObj() : terminators[mark - ";{}"]);
+            begin = index + 1;
+        }
+
+        Tcl_Obj *parts[4];
         parts[0] = Tcl_NewListObj(static_cast<int>(tokens_.size()), tokens_.data());
         parts[1] = Tcl_NewStringObj(kinds_.data(), static_cast<int>(kinds_.size()));
         parts[2] = Tcl_NewListObj(static_cast<int>(lines_.size()), lines_.data());
+        parts[3] = Tcl_NewListObj(static_cast<int>(pieces.size()), pieces.data());
+        for (Tcl_Obj *object : terminators)
+            if (object->refCount == 0)
+                Tcl_DecrRefCount(object);
         for (Tcl_Obj *object : tokens_)
             Tcl_DecrRefCount(object);
         for (Tcl_Obj *object : lines_)
             Tcl_DecrRefCount(object);
         tokens_.clear();
         lines_.clear();
-        return Tcl_NewListObj(3, parts);
+        return Tcl_NewListObj(4, parts);
     }
 
 private:

@@ -184,6 +184,10 @@ test liberty-lex-7 {the first line number is taken as given} -body {
     lindex [::twinpin::num::liberty_lex "a\nb" frag.lib 40] 2
 } -result {40 41}
 
+test liberty-lex-8 {kinds are cut into shape and terminator pairs, equal shapes sharing one object} -body {
+    lindex [::twinpin::num::liberty_lex "g (x) \{ a : 1 ; b : 2 ; \} ; c" pieces.lib 1] 3
+} -result {w(w) \{ w:n {;} w:n {;} {} \} {} {;} w {}}
+
 # statements of unusual shape
 
 test liberty-shape-1 {a closing brace may be followed by a semicolon, a second one fails} -body {

@@ -36,21 +36,20 @@ proc ::twinpin::liberty::parse_text {text {source text}} {
 
 # The C++ lexer drops comments and continuations and gives each token a line and a kind: the
 # character itself for punctuation, n for a number or a quoted list of numbers, q for another
-# quoted string and w for a word. The string of kinds is split at every semicolon and brace,
-# each piece is one statement in the usual case, and a piece of another shape goes through
-# the general path.
+# quoted string and w for a word. It also cuts the string of kinds at every semicolon and
+# brace. Each piece is one statement in the usual case, and a piece of another shape goes
+# through the general path.
 proc ::twinpin::liberty::parse_lines {text source firstline} {
     variable numeric_attributes
 
-    lassign [::twinpin::num::liberty_lex $text $source $firstline] tokens kinds lines
+    lassign [::twinpin::num::liberty_lex $text $source $firstline] tokens kinds lines pieces
     set count [llength $tokens]
     set stack {}
     set depth 0
     set items {}
     set closed 0
     set position 0
-    set terminators [split [regsub -all {[^;\{\}]+} $kinds {}] {}]
-    foreach shape [split $kinds "\;\{\}"] terminator $terminators {
+    foreach {shape terminator} $pieces {
         set start $position
         incr position [string length $shape]
         set end $position
