@@ -152,13 +152,13 @@ one pass over the text and returns the tokens, one kind character a token and th
 token. It drops comments and line continuations, also a continuation inside a quoted string.
 The kinds are the punctuation character itself, ``n`` for a number or a quoted list of numbers,
 ``q`` for another quoted string and ``w`` for any other word. A slash stays inside a word when
-a word character other than ``*`` follows it, so ``1/2`` is one word. The grammar is Tcl. It
-splits the string of kinds at every semicolon and brace, takes a piece of the usual shape as
-one statement, and sends a piece of any other shape through a general path that accepts a
-missing semicolon, a value of several words and an argument of several words. The arguments of
-``values`` and ``index_1`` to ``index_3`` must be number lists. Every error names the file and
-line, and a group left open names the line where it starts. A ``.gz`` file is decompressed in
-memory.
+a word character other than ``*`` follows it, so ``1/2`` is one word. The lexer also cuts the
+string of kinds at every semicolon and brace. The grammar is Tcl. It takes a piece of the usual
+shape as one statement, and sends a piece of any other shape through a general path that
+accepts a missing semicolon, a value of several words and an argument of several words. The
+arguments of ``values`` and ``index_1`` to ``index_3`` must be number lists. Every error names
+the file and line, and a group left open names the line where it starts. A ``.gz`` file is
+decompressed in memory.
 
 The lexer moved into the extension after a measurement on the hd tt file (12.8 MB, 562,387
 tokens), where the Tcl regular expression took 1.8 s and the comment filter 0.25 s of a 4.0 s
@@ -229,7 +229,7 @@ lacks, fewer than 60 arcs or fewer than 20 cells fail the check.
      - 34
      - 579,229
 
-The figures are those printed by ``make check-roundtrip`` at commit cb89fa6. Note that
+The figures are those printed by ``make check-roundtrip`` at commit 2c6f1e2. Note that
 ``report_dcalc`` shows only the table entries around each point, and OpenSTA holds tables in
 single precision, so a change below about 1e-7 of a value or outside the sampled arcs is seen
 by the tree comparison alone. The shipped files are test input. Their written copies stay in
