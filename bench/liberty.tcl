@@ -41,6 +41,7 @@ proc best {values} {
 
 puts [format "%-36s %8s %8s %8s %8s %8s %8s %8s %6s" file read parse write reparse compare "round" OpenSTA ratio]
 foreach path $argv {
+    set copy [file join $folder [file rootname [file tail $path]].copy]
     set steps {read parse write reparse compare total sta}
     foreach step $steps {
         set times($step) {}
@@ -48,14 +49,14 @@ foreach path $argv {
     for {set run 0} {$run < $repeats} {incr run} {
         set read [seconds {set text [::twinpin::liberty::read_text $path]}]
         set parse [seconds {set tree [lindex [::twinpin::liberty::parse_text $text $path] 0]}]
-        set write [seconds {set written [::twinpin::liberty::write_text $tree]}]
-        set reparse [seconds {set again [lindex [::twinpin::liberty::parse_text $written written] 0]}]
+        set write [seconds {::twinpin::liberty::write_path $tree $copy}]
+        set reparse [seconds {set again [lindex [::twinpin::liberty::parse_file $copy] 0]}]
         set compare [seconds {set difference [::twinpin::liberty::compare $tree $again]}]
         if {$difference ne ""} {
             puts stderr "bench: $path does not survive the round trip: $difference"
             exit 1
         }
-        unset text tree written again
+        unset text tree again
         foreach step {read parse write reparse compare} {
             lappend times($step) [set $step]
         }
@@ -68,4 +69,5 @@ foreach path $argv {
         [best $times(read)] [best $times(parse)] [best $times(write)] [best $times(reparse)] \
         [best $times(compare)] $total $sta [expr {$total / $sta}]]
 }
-puts "times in seconds, best of $repeats; round is read, parse, write, parse again and compare"
+puts "times in seconds, best of $repeats on both sides, each OpenSTA read in a fresh process;"
+puts "round is read, parse, write to disk, parse again from disk and compare"

@@ -81,9 +81,11 @@ run that covers it. A row whose part is not built yet names its line in ``signof
        drops on first reading (a repeated complex attribute, an unknown statement) is never
        seen.
      - high
-     - A separate scan counts every token of the original and the written text, comments,
-       spacing, continuations and order aside, and any difference fails.
-     - not built (``twinpin:roundtrip``)
+     - A separate count of every token of the original and the written text, with a regular
+       expression of its own rather than the lexer, comments, spacing, continuations, order and
+       semicolons aside, and any difference fails.
+     - ``tests/roundtrip.test`` roundtrip-tokens-1 to roundtrip-tokens-4; ``[[fault]]
+       parser_drops_define`` (fails ``make check-roundtrip`` on a token count)
    * - Cells taken from committed samples keep old capacitances when the charge method changes,
        and no check compares them with fresh records.
      - high
@@ -147,3 +149,91 @@ further off-grid points none above the bound).
      - Refinement stops after any iteration that can add no point, records the worst miss and
        fails above 100 % of the bound. The log line now says why it stopped.
      - ``lib/twinpin/grid.tcl``; ``make grid``
+
+Review of the Liberty reader and round trip
+-------------------------------------------
+
+Moving the lexer into the extension, the token count and the OpenSTA arc sample changed the
+plan, so the changed Liberty part was read by a reviewer who had only the request and that
+part of the plan. The reviewer ran each case in OpenSTA 3.1.0 and tclsh on the shipped tt
+files and on small libraries of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A sampled arc that OpenSTA prints nothing for (a hold arc without ``-min``, or an arc
+       both files lost) leaves two empty reports, which compare equal.
+     - high
+     - Hold arcs are reported with ``-min``, and every sampled arc must give the lines of its
+       class in both logs, else the check fails.
+     - ``tests/arcs.test``, a hold arc run with ``-max`` and an arc that both files lack, each in a
+       real OpenSTA run
+   * - In hdll the bare three_state_enable and three_state_disable types occur only on muxb
+       cells, which are left out for their bus pins, and einvp_1 uses the ``_rise`` and
+       ``_fall`` forms.
+     - medium
+     - The class table maps every ``_rise`` and ``_fall`` form to its base class, and the
+       project's own cells are always sampled.
+     - ``make check-roundtrip`` (hdll: 6 three-state enable and 6 disable arcs); ``tests/arcs.test``
+       (an own cell sampled that no other rule picks)
+   * - Two points at 37.3 ps and 413 ps read rows 2, 3, 5 and 6 of a 7-point axis only, and a
+       constraint table only in its corner, with the clock slew equal to the data slew.
+     - medium
+     - Five points with a slew below the grid and one above it, each load placed on the output's
+       own axis (below, above and inside alternate intervals), and clock pins at a slew of
+       their own, above 0.5 ns at one point. Every row and column of every table is read.
+     - ``make check-roundtrip``; the point table in ``doc/method.rst``
+   * - A grammar fault that moves an input pin's rise_capacitance into the group before it
+       passes the tree comparison and the token count, and OpenSTA never prints a pin
+       capacitance.
+     - medium
+     - Every input pin of a sampled cell is loaded on a copy of the cell by a driver, whose
+       report prints the pin's rise and fall capacitance, and the two logs are compared.
+     - ``tests/arcs.test``, a changed rise_capacitance and a capacitance moved into the
+       neighbouring pin group, each naming the cell and pin
+   * - Every planted fault is caught before OpenSTA runs, so a broken log comparison would pass
+       unseen.
+     - medium
+     - A parser fault that sorts the rows of every values table keeps both trees and both
+       counts equal, and only OpenSTA can see it.
+     - ``[[fault]] parser_sorts_rows`` (fails ``make check-roundtrip`` in the OpenSTA step)
+   * - Several unnamed groups of one type (``leakage_power ()``) share one key, so a dropped
+       one cannot be named.
+     - medium
+     - Keys carry the occurrence of each name, and a path names it (``leakage_power()[3]``).
+     - ``tests/liberty.test`` liberty-compare-11
+   * - The decimal rule, read as written, makes 0.5 equal to 5.
+     - low
+     - The rule keeps the exponent of the first digit, and the manual says so.
+     - ``tests/liberty.test`` liberty-compare-12
+   * - OpenSTA warns on a leading plus in a table (``"+0.3, 0.4"``) and reads the row wrongly,
+       while the lexer took it as a number.
+     - low
+     - A leading plus is no number, so such a table is refused with its line. Forms that
+       OpenSTA reads and the lexer refuses (``"0.3,, 0.4"``, ``"0.1 0.2"``) stay refused, and
+       forms that the lexer accepts and OpenSTA refuses (``//`` comments, ``3/2`` as a word)
+       stay accepted, because every written file is read by OpenSTA in CI.
+     - ``tests/liberty.test`` liberty-lex-2 and liberty-shape-7
+   * - A UTF-8 or Latin-1 byte in a comment string is written back as other bytes, and both
+       comparisons read through the same decoding, so neither sees it.
+     - low
+     - Liberty files are read and written as bytes (ISO 8859-1), and a character beyond one
+       byte is refused on writing.
+     - ``tests/liberty.test`` liberty-bytes-1 and liberty-bytes-2
+   * - OpenSTA holds tables in single precision, so a change in the 8th significant digit
+       gives the same report.
+     - low
+     - None in OpenSTA. The manual states the limit, and numeric text is left to the tree
+       comparison, which catches the planted digit fault.
+     - ``[[fault]] roundtrip_digit``
+   * - The benchmark took the best of three runs for Twinpin and one for OpenSTA, and parsed
+       the written copy from memory.
+     - low
+     - Both sides take the best of five, each OpenSTA read in a fresh process, on the same
+       input file, and the copy is written to disk and parsed from disk.
+     - ``make bench-liberty``

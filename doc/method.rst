@@ -190,28 +190,57 @@ after a complex attribute or a closing brace and the writer always writes them.
 OpenSTA then reads the original and the written file in two runs of ``sta/arcs.tcl``, which
 differ only in the Liberty path. A warning, an error or any line that the reader does not
 know fails. The netlist holds one instance of each sampled cell with every pin on a port of its
-own, and each sampled arc is reported by ``report_dcalc -digits 10`` at two points off the kit
-grid. The two logs must agree line by line, numbers by value.
+own, and each sampled arc is reported by ``report_dcalc -digits 10`` at five points, hold arcs
+with ``-min`` and every other arc with ``-max``. Every sampled arc must give its OpenSTA arc
+type at every point, with a delay and a slew for each edge of a delay arc and a value for a
+constraint, so an arc that both files lost fails. Every input pin of a sampled cell is also
+placed on a copy of the cell and driven by the first cell in name order with one input and one
+output, whose report prints the pin's rise capacitance on the rising edge and its fall
+capacitance on the falling edge. The two logs must agree line by line, numbers by value.
+
+Clock pins (the related pins of edge, setup, hold, recovery and removal arcs) take a slew of
+their own. Each output is loaded at a place on its own load axis, because the kits' load axes
+end anywhere from 21 fF to 5 pF. Together the five points read every row and every column of
+every table of the usable cells of both kits.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - Input transition
-     - Load
-   * - low
+     - Data slew
+     - Clock slew
+     - Load on the output's axis
+   * - p1
+     - 6.1 ps
+     - 81 ps
+     - 0.3 into interval 4
+   * - p2
      - 37.3 ps
-     - 2.71 fF
-   * - high
      - 413 ps
-     - 41.3 fF
+     - 1.4 x the last value
+   * - p3
+     - 171 ps
+     - 2230 ps
+     - 0.6 x the first value
+   * - p4
+     - 903 ps
+     - 6.8 ps
+     - 0.3 into interval 2
+   * - p5
+     - 2090 ps
+     - 15.7 ps
+     - 0.3 into interval 6
 
-The sample takes cells in dictionary order of name. For each of twelve arc classes
-(combinational, three-state enable and disable, rising and falling edge, clear, preset, setup,
-hold, recovery, removal and minimum pulse width) the cells that have it are cut into four runs
-of equal length, and the first cell of each run gives all its arcs of that class. Every 25th
-cell gives all its arcs. Cells with bus or bundle pins are left out. A class that the library
-lacks, fewer than 60 arcs or fewer than 20 cells fail the check.
+The sample takes cells in dictionary order of name. Every Liberty timing type maps to one of
+fourteen classes (combinational, three-state enable and disable, rising and falling edge,
+clear, preset, setup, hold, recovery, removal, non-sequential setup and hold, and minimum
+pulse width), the ``_rise`` and ``_fall`` forms to their base class. Types that neither kit
+uses (minimum period, skew, nochange and clock tree path) are not sampled, and a type outside
+the table stops the check. For each class the cells that have it are cut into four runs of
+equal length, and the first cell of each run gives all its arcs of that class. Every 25th
+cell and each of the project's own eight cells give all their arcs. Cells with bus or bundle
+pins are left out. A class that the library lacks, fewer than 60 arcs or fewer than 20 cells
+fail the check.
 
 .. list-table::
    :header-rows: 1
@@ -219,21 +248,26 @@ lacks, fewer than 60 arcs or fewer than 20 cells fail the check.
    * - Library
      - Arcs
      - Cells
+     - Pin loads
      - Tokens counted
    * - sky130_fd_sc_hd tt
+     - 191
+     - 50
      - 153
-     - 41
      - 490,013
    * - sky130_fd_sc_hdll tt
-     - 113
-     - 34
+     - 133
+     - 41
+     - 127
      - 579,229
 
-The figures are those printed by ``make check-roundtrip`` at commit 2c6f1e2. Note that
+The figures are those printed by ``make check-roundtrip`` at commit @COMMIT@. Note that
 ``report_dcalc`` shows only the table entries around each point, and OpenSTA holds tables in
-single precision, so a change below about 1e-7 of a value or outside the sampled arcs is seen
-by the tree comparison alone. The shipped files are test input. Their written copies stay in
-``build/`` and are never committed or used as product output.
+single precision, so a change below about 1e-7 of a value, in a table entry no point reads or
+outside the sampled arcs is seen by the tree comparison alone. The plain ``capacitance`` of a
+pin that also has ``rise_capacitance`` and ``fall_capacitance`` is never used by OpenSTA, and
+output pin capacitance is not loaded. The shipped files are test input. Their written copies
+stay in ``build/`` and are never committed or used as product output.
 
 Checks
 ------
@@ -306,6 +340,9 @@ fail on a value.
    * - every define statement dropped on reading
      - the Liberty grammar
      - ``make check-roundtrip`` (token count)
+   * - the rows of every values table sorted in decreasing order on reading
+     - the Liberty grammar
+     - ``make check-roundtrip`` (OpenSTA arc sample)
 
 The Miller sign and fit order faults need the admittance fit and stand in ``signoff/pending``.
 

@@ -57,11 +57,12 @@ bool is_digit(char c)
     return c >= '0' && c <= '9';
 }
 
-// [-+]?(digits[.digits]|.digits)([eE][-+]?digits)?, advancing position past it
+// -?(digits[.digits]|.digits)([eE][-+]?digits)?, advancing position past it; a leading plus
+// is refused because OpenSTA warns on it and reads the rest of the row wrongly
 bool scan_number(const char *text, std::size_t size, std::size_t &position)
 {
     std::size_t at = position;
-    if (at < size && (text[at] == '-' || text[at] == '+'))
+    if (at < size && text[at] == '-')
         ++at;
     std::size_t integer = at;
     while (at < size && is_digit(text[at]))

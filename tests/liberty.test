@@ -90,6 +90,35 @@ test liberty-roundtrip-4 {a one-value values table stays on one line} -body {
         [::twinpin::liberty::complex values {{"0.1, 0.2"}}]]]
 } -result "fall_power (\"power_inputs_1\") \{\n    values (\"0.1, 0.2\") ;\n\}\n"
 
+test liberty-bytes-1 {UTF-8 and Latin-1 bytes come back unchanged, from a plain and a gzip file} -setup {
+    set folder [makeDirectory liberty_bytes]
+    set bytes "library (x) \{\n  comment : \"1 \xc2\xb5m and \xb5\" ;\n\}\n"
+    set plain [file join $folder plain.lib]
+    set channel [open $plain wb]
+    puts -nonewline $channel $bytes
+    close $channel
+    set channel [open $plain.gz wb]
+    puts -nonewline $channel [zlib gzip $bytes]
+    close $channel
+} -body {
+    set results {}
+    foreach path [list $plain $plain.gz] {
+        set copy [file join $folder copy.lib]
+        ::twinpin::liberty::write_path [lindex [::twinpin::liberty::parse_file $path] 0] $copy
+        set channel [open $copy rb]
+        lappend results [expr {[read $channel] eq [::twinpin::liberty::write_text [lindex [::twinpin::liberty::parse_text $bytes x] 0]]}] \
+            [string length [::twinpin::liberty::attribute [lindex [::twinpin::liberty::parse_file $path] 0] comment]]
+        close $channel
+    }
+    set results
+} -cleanup {
+    removeDirectory liberty_bytes
+} -result {1 13 1 13}
+
+test liberty-bytes-2 {a character beyond one byte is refused on writing} -body {
+    failure {::twinpin::liberty::write_path [::twinpin::liberty::group library x [list [::twinpin::liberty::simple comment "\"\u00b5\u2126\""]]] [file join [temporaryDirectory] never.lib]}
+} -match glob -result "*never.lib: character \u2126 lies beyond one byte and cannot be written"
+
 # bad input
 
 foreach {name line message} {
@@ -158,9 +187,9 @@ test liberty-lex-1 {kinds of punctuation, numbers, number lists, strings and wor
     lex "a : 1.5e-3 ; b (\"0.1, -2, .5E+1\", \"x\", w) \{ \} ,"
 } -result {{a : 1.5e-3 {;} b ( {"0.1, -2, .5E+1"} , {"x"} , w ) \{ \} ,} {w:n;w(n,q,w){},} {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
 
-test liberty-lex-2 {number syntax at its edges} -body {
-    lindex [lex {1. .5 -.5 +1 1e5 1e 1.2.3 0x1 "" " 1 , 2 " "1,,2" "1 2" nan}] 1
-} -result nnnnnwwwqnqqw
+test liberty-lex-2 {number syntax at its edges, a leading plus is no number} -body {
+    lindex [lex {1. .5 -.5 +1 1e+5 1e 1.2.3 0x1 "" " 1 , 2 " "1,,2" "1 2" nan "+0.3, 0.4"}] 1
+} -result nnnwnwwwqnqqwq
 
 test liberty-lex-3 {comments and continuations are dropped and lines are counted} -body {
     lex "a /* one\ntwo */ b // three\n\\\nc \"d\\\ne\" f\r\ng"
@@ -216,6 +245,10 @@ test liberty-shape-6 {a numeric attribute refuses a quoted word and two words} -
         [failure {::twinpin::liberty::parse_text "library (x) \{\n  t () \{\n    index_1 (1 2) ;\n  \}\n\}\n" v.lib}] \
         [::twinpin::liberty::parse_text "library (x) \{\n  t () \{\n    index_1 (0.5) ;\n  \}\n\}\n" v.lib]
 } -result {{v.lib:4: garbled number 'a' in values} {v.lib:3: garbled number '1 2' in index_1} {{type library names x items {{group {type t names {} items {{complex index_1 0.5}}}}}}}}
+
+test liberty-shape-7 {a leading plus in a table is refused, as OpenSTA misreads it} -body {
+    failure {::twinpin::liberty::parse_text "library (x) \{\n  t () \{\n    values (\"+0.3, 0.4\") ;\n  \}\n\}\n" plus.lib}
+} -result {plus.lib:3: garbled number '+0.3' in values}
 
 # access and editing
 
@@ -330,6 +363,20 @@ test liberty-compare-10 {two groups of one label swapped show as a value differe
     set swapped [lindex [::twinpin::liberty::parse_text "[string range $text 0 $first-1]$rise\n$fall[string range $text $end end]" swapped.lib] 0]
     ::twinpin::liberty::compare $library $swapped
 } -result {library(twinpin_small)/cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing(): cell_fall(del_1_3_3) and cell_rise(del_1_3_3) are in a different order}
+
+test liberty-compare-11 {repeated unnamed groups are told apart by their occurrence} -body {
+    set text "library (x) \{\n  cell (c) \{\n    leakage_power () \{ value : 1 ; \}\n    leakage_power () \{ value : 2 ; \}\n    leakage_power () \{ value : 3 ; \}\n  \}\n\}\n"
+    set library [lindex [::twinpin::liberty::parse_text $text full.lib] 0]
+    set changed [lindex [::twinpin::liberty::parse_text [string map {"value : 2" "value : 4"} $text] changed.lib] 0]
+    set dropped [lindex [::twinpin::liberty::parse_text [string map {"    leakage_power () \{ value : 3 ; \}\n" ""} $text] dropped.lib] 0]
+    list [::twinpin::liberty::compare $library $changed] [::twinpin::liberty::compare $library $dropped] \
+        [::twinpin::liberty::compare $dropped $library]
+} -result {{library(x)/cell(c)/leakage_power()[2]/value: 2 against 4} {library(x)/cell(c)/leakage_power()[3]: only in the first} {library(x)/cell(c)/leakage_power()[3]: only in the second}}
+
+test liberty-compare-12 {a shifted decimal point is a different number} -body {
+    list [::twinpin::liberty::compare_values 0.5 5] [::twinpin::liberty::compare_values 100 1] \
+        [::twinpin::liberty::compare_values 100 1e2] [::twinpin::liberty::decimal 0.5] [::twinpin::liberty::decimal 100]
+} -result {{0.5 against 5} {100 against 1} {} 5e-1 1e2}
 
 test liberty-compare-cli-1 {lib compare exits 0, 1 on a difference and 2 on a file it cannot read} -setup {
     set folder [makeDirectory liberty_cli]

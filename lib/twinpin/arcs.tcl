@@ -1,58 +1,184 @@
 namespace eval ::twinpin::arcs {
-    # timing_type to arc class, other types are not sampled
+    # Timing types map to arc classes. An empty class marks a type that neither kit uses, and
+    # a type missing from this list stops the check.
     variable types {
-        combinational combinational combinational_rise combinational combinational_fall combinational
-        three_state_enable three_state_enable three_state_enable_rise three_state_enable
+        combinational combinational
+        combinational_rise combinational
+        combinational_fall combinational
+        three_state_enable three_state_enable
+        three_state_enable_rise three_state_enable
         three_state_enable_fall three_state_enable
-        three_state_disable three_state_disable three_state_disable_rise three_state_disable
+        three_state_disable three_state_disable
+        three_state_disable_rise three_state_disable
         three_state_disable_fall three_state_disable
-        rising_edge rising_edge falling_edge falling_edge clear clear preset preset
-        setup_rising setup setup_falling setup hold_rising hold hold_falling hold
-        recovery_rising recovery recovery_falling recovery removal_rising removal removal_falling removal
+        rising_edge rising_edge
+        falling_edge falling_edge
+        clear clear
+        preset preset
+        setup_rising setup
+        setup_falling setup
+        hold_rising hold
+        hold_falling hold
+        recovery_rising recovery
+        recovery_falling recovery
+        removal_rising removal
+        removal_falling removal
+        non_seq_setup_rising non_seq_setup
+        non_seq_setup_falling non_seq_setup
+        non_seq_hold_rising non_seq_hold
+        non_seq_hold_falling non_seq_hold
         min_pulse_width min_pulse_width
+        minimum_period {}
+        skew_rising {}
+        skew_falling {}
+        nochange_high_high {}
+        nochange_high_low {}
+        nochange_low_high {}
+        nochange_low_low {}
+        max_clock_tree_path {}
+        min_clock_tree_path {}
     }
 
-    # report_dcalc shows hold checks only with -min and setup checks only with -max, every
-    # other arc with both; a latch turns its arcs into the Latch types of OpenSTA
+    # class, then the report_dcalc analysis, the results of every edge and the OpenSTA arc
+    # types. report_dcalc shows hold checks only with -min and setup checks only with -max,
+    # every other arc with both. A latch turns its arcs into the Latch types of OpenSTA.
     variable classes {
-        combinational {max {combinational {Latch D to Q}}}
-        three_state_enable {max {{tristate enable}}}
-        three_state_disable {max {{tristate disable}}}
-        rising_edge {max {{Reg Clk to Q} {Latch En to Q}}}
-        falling_edge {max {{Reg Clk to Q} {Latch En to Q}}}
-        clear {max {{Reg Set/Clr}}}
-        preset {max {{Reg Set/Clr}}}
-        setup {max setup}
-        hold {min hold}
-        recovery {max recovery}
-        removal {max removal}
-        min_pulse_width {max width}
+        combinational {max delay {combinational {Latch D to Q}}}
+        three_state_enable {max delay {{tristate enable}}}
+        three_state_disable {max delay {{tristate disable}}}
+        rising_edge {max delay {{Reg Clk to Q} {Latch En to Q}}}
+        falling_edge {max delay {{Reg Clk to Q} {Latch En to Q}}}
+        clear {max delay {{Reg Set/Clr}}}
+        preset {max delay {{Reg Set/Clr}}}
+        setup {max check setup}
+        hold {min check hold}
+        recovery {max check recovery}
+        removal {max check removal}
+        non_seq_setup {max check {{non-sequential setup}}}
+        non_seq_hold {max check {{non-sequential hold}}}
+        min_pulse_width {max check width}
     }
+
+    variable results {delay {delay slew} check check}
+
+    # the related pins of these classes take the clock slew
+    variable clocked {rising_edge falling_edge setup hold recovery removal}
+
+    # the project's own cells, KIT__NAME in the library
+    variable own {a2bb2oi_1 mux2i_1 xnor2_1 einvp_1 dfrtp_1 inv_8 nand2_1 buf_1}
 
     variable per_class 4
     variable stride 25
     variable least_arcs 60
     variable least_cells 20
 
-    # input slew (ps) and output load (fF) of each point, off the kit grid points so that
-    # every value is interpolated
-    variable points {low 37.3 2.71 high 413.0 41.3}
+    # Each point gives the data slew and the clock slew in ps and a place for the load on the
+    # load axis of the output pin itself, because that axis ends anywhere from 21 fF to 5 pF
+    # across the kits. The place is below the first value, above the last, or 0.3 of the way
+    # through interval N (from value N to N + 1). The slews read every row of the shared hd
+    # and hdll slew axis (10 ps to 1.5 ns, 7 values) and of the 3-value constraint axes.
+    variable points {
+        p1 6.1 81.0 4
+        p2 37.3 413.0 above
+        p3 171.0 2230.0 below
+        p4 903.0 6.8 2
+        p5 2090.0 15.7 6
+    }
+
+    variable below 0.6
+    variable above 1.4
+    variable fraction 0.3
 
     # ten decimals show every bit of the single precision tables of OpenSTA
     variable digits 10
 
     variable numeral {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+
+    # table lines of report_dcalc by their first character (0 for a digit, a space for any
+    # blank), because one pattern with every shape takes twice as long on a kit log
+    variable shapes {}
+    foreach {first shape} {
+        - {-+ \w+ = N|N \|(?:\s+N)+}
+        0 {N \|(?:\s+N)+}
+        | {\|\s+(?:\w+ = N|N(?:\s+N)*)}
+        v {v\s+-+}
+        { } {\s+(?:\w+ = N|N(?:\s+N)*|-+)}
+        T {Table (?:is indexed by|value(?: constant)? = N)}
+        P {PVT scale factor = N}
+    } {
+        dict set shapes $first "^(?:[string map [list N $numeral] $shape])\$"
+    }
+    unset first shape
 }
 
 proc ::twinpin::arcs::identifier {name} {
     return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]
 }
 
+# library tables
+
+# fF per capacitance unit of the library
+proc ::twinpin::arcs::load_unit {library} {
+    set unit [lindex [::twinpin::liberty::complexes $library capacitive_load_unit] 0]
+    set scales {ff 1.0 pf 1000.0}
+    if {[llength $unit] == 2} {
+        lassign $unit scale name
+        set name [string tolower [::twinpin::liberty::unquote $name]]
+        if {[string is double -strict $scale] && [dict exists $scales $name]} {
+            return [expr {$scale * [dict get $scales $name]}]
+        }
+    }
+    ::twinpin::fail [::twinpin::liberty::label $library] "capacitive_load_unit ([join $unit {, }]) is no multiple of ff or pf"
+}
+
+proc ::twinpin::arcs::templates {library} {
+    set templates [dict create]
+    foreach template [::twinpin::liberty::children $library lu_table_template] {
+        set entry [dict create]
+        foreach number {1 2 3} {
+            dict set entry variable_$number [::twinpin::liberty::unquote \
+                [::twinpin::liberty::attribute_or $template variable_$number {}]]
+            dict set entry index_$number [lindex [::twinpin::liberty::complexes $template index_$number] 0]
+        }
+        dict set templates [::twinpin::liberty::unquote [lindex [dict get $template names] 0]] $entry
+    }
+    return $templates
+}
+
+# load values of the first delay table of a timing group that is indexed by load
+proc ::twinpin::arcs::load_axis {timing templates} {
+    foreach table [::twinpin::liberty::children $timing] {
+        if {[dict get $table type] ni {cell_rise cell_fall rise_transition fall_transition}} {
+            continue
+        }
+        set name [::twinpin::liberty::unquote [lindex [dict get $table names] 0]]
+        if {![dict exists $templates $name]} {
+            continue
+        }
+        foreach number {1 2 3} {
+            if {[dict get $templates $name variable_$number] ne "total_output_net_capacitance"} {
+                continue
+            }
+            set values [lindex [::twinpin::liberty::complexes $table index_$number] 0]
+            if {![llength $values]} {
+                set values [dict get $templates $name index_$number]
+            }
+            return [::twinpin::liberty::numbers [join $values ,]]
+        }
+    }
+    return {}
+}
+
 # sample
 
-# cells in name order that a netlist can hold, each with its pins and arcs {from to class}
+# cells in name order that a netlist can hold, each with its pins, its arcs {from to class},
+# its clock pins and the load axis in fF of every output pin that has one
 proc ::twinpin::arcs::cells {library} {
     variable types
+    variable classes
+    variable clocked
+    set templates [templates $library]
+    set unit [load_unit $library]
     set found [dict create]
     foreach cell [::twinpin::liberty::children $library cell] {
         set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
@@ -63,6 +189,7 @@ proc ::twinpin::arcs::cells {library} {
         }
         set pins [dict create]
         set arcs {}
+        set axes [dict create]
         set usable 1
         foreach pin [::twinpin::liberty::children $cell pin] {
             set direction [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin direction {}]]
@@ -77,25 +204,40 @@ proc ::twinpin::arcs::cells {library} {
                 foreach timing [::twinpin::liberty::children $pin timing] {
                     set type [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing timing_type combinational]]
                     if {![dict exists $types $type]} {
+                        ::twinpin::fail [::twinpin::liberty::label $library] "cell $name pin $to has timing_type $type, which has no arc class"
+                    }
+                    set class [dict get $types $type]
+                    if {$class eq ""} {
                         continue
                     }
                     set related [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing related_pin {}]]
                     foreach from [regexp -all -inline {\S+} $related] {
-                        set arc [list $from $to [dict get $types $type]]
+                        set arc [list $from $to $class]
                         if {$arc ni $arcs} {
                             lappend arcs $arc
+                        }
+                    }
+                    if {[lindex [dict get $classes $class] 1] eq "delay" && ![dict exists $axes $to]} {
+                        set axis [load_axis $timing $templates]
+                        if {[llength $axis]} {
+                            dict set axes $to [lmap value $axis {expr {$value * $unit}}]
                         }
                     }
                 }
             }
         }
+        set clocks {}
         foreach arc $arcs {
-            if {![dict exists $pins [lindex $arc 0]]} {
+            lassign $arc from to class
+            if {![dict exists $pins $from]} {
                 set usable 0
+            }
+            if {$class in $clocked && $from ni $clocks} {
+                lappend clocks $from
             }
         }
         if {$usable && [llength $arcs]} {
-            dict set found $name [dict create name $name pins $pins arcs $arcs]
+            dict set found $name [dict create name $name pins $pins arcs $arcs clocks $clocks axes $axes]
         }
     }
     set cells {}
@@ -105,14 +247,32 @@ proc ::twinpin::arcs::cells {library} {
     return $cells
 }
 
+# the first cell in name order with one input, one output and a combinational arc between them
+proc ::twinpin::arcs::driver {cells library} {
+    foreach cell $cells {
+        set inputs [dict keys [dict filter [dict get $cell pins] value input]]
+        set outputs [dict keys [dict filter [dict get $cell pins] value output]]
+        if {[llength $inputs] == 1 && [llength $outputs] == 1
+                && [list {*}$inputs {*}$outputs combinational] in [dict get $cell arcs]} {
+            return [dict create cell [dict get $cell name] from [lindex $inputs 0] to [lindex $outputs 0]]
+        }
+    }
+    ::twinpin::fail [::twinpin::liberty::label $library] "no cell with one input and one output can drive the pin loads"
+}
+
 # Cells are taken in dictionary order of name. For every class, the cells that have it are
 # cut into four runs of equal length and the first cell of each run gives all its arcs of
-# that class. Every 25th cell (the 1st, the 26th and so on) gives all its arcs. Cells with
-# bus or bundle pins or with names that are no plain Verilog identifier are left out.
+# that class. Every 25th cell (the 1st, the 26th and so on) gives all its arcs, and so does
+# each of the project's own cells that the library holds (KIT__inv_8 and the rest, where KIT
+# is the library name up to its first double underscore). Cells with bus or bundle pins or
+# with names that are no plain Verilog identifier are left out. Every input pin of a sampled
+# cell is also loaded on a copy of the cell, which the first cell with one input and one
+# output in name order drives.
 proc ::twinpin::arcs::sample {library} {
     variable classes
     variable per_class
     variable stride
+    variable own
     set cells [cells $library]
 
     set chosen [dict create]
@@ -135,11 +295,16 @@ proc ::twinpin::arcs::sample {library} {
             }
         }
     }
-    for {set index 0} {$index < [llength $cells]} {incr index $stride} {
-        set cell [lindex $cells $index]
-        foreach arc [dict get $cell arcs] {
-            dict set chosen [list [dict get $cell name] {*}$arc] 1
+    set kit [regsub {__.*$} [::twinpin::liberty::unquote [lindex [dict get $library names] 0]] {}]
+    set owned [lmap name $own {string cat $kit __ $name}]
+    set index 0
+    foreach cell $cells {
+        if {$index % $stride == 0 || [dict get $cell name] in $owned} {
+            foreach arc [dict get $cell arcs] {
+                dict set chosen [list [dict get $cell name] {*}$arc] 1
+            }
         }
+        incr index
     }
 
     # instances in name order, arcs in the order of their cell
@@ -155,10 +320,24 @@ proc ::twinpin::arcs::sample {library} {
             }
         }
         if {[llength $arcs] && [dict get [lindex $arcs end] cell] eq [dict get $cell name]} {
-            lappend instances [dict create name $instance cell [dict get $cell name] pins [dict get $cell pins]]
+            lappend instances [dict create name $instance cell [dict get $cell name] pins [dict get $cell pins] \
+                clocks [dict get $cell clocks] axes [dict get $cell axes]]
         }
     }
-    return [dict create library [::twinpin::liberty::label $library] instances $instances arcs $arcs]
+
+    # pin loads
+    set driver [driver $cells $library]
+    set probes {}
+    foreach instance $instances {
+        dict for {pin direction} [dict get $instance pins] {
+            if {$direction eq "input"} {
+                set copy c[string range [dict get $instance name] 1 end]
+                lappend probes [dict create probe $copy cell [dict get $instance cell] pin $pin driver d[llength $probes]]
+            }
+        }
+    }
+    return [dict create library [::twinpin::liberty::label $library] instances $instances arcs $arcs \
+        driver $driver probes $probes]
 }
 
 proc ::twinpin::arcs::enough {plan} {
@@ -186,9 +365,58 @@ proc ::twinpin::arcs::counts {plan} {
     return $counts
 }
 
+# stimulus
+
+proc ::twinpin::arcs::place {axis place} {
+    variable below
+    variable above
+    variable fraction
+    set last [expr {[llength $axis] - 1}]
+    if {$place eq "below"} {
+        return [expr {$below * [lindex $axis 0]}]
+    }
+    if {$place eq "above"} {
+        return [expr {$above * [lindex $axis end]}]
+    }
+    set interval [expr {min($place, $last)}]
+    if {$interval < 1} {
+        return [lindex $axis 0]
+    }
+    set low [lindex $axis [expr {$interval - 1}]]
+    return [expr {$low + $fraction * ([lindex $axis $interval] - $low)}]
+}
+
+# name, data slew, clock slew and {port load} pairs of each point, where an output without a
+# load axis keeps no load
+proc ::twinpin::arcs::stimulus {plan} {
+    variable points
+    set stimulus {}
+    foreach {point slew clock place} $points {
+        set loads {}
+        foreach instance [dict get $plan instances] {
+            dict for {pin axis} [dict get $instance axes] {
+                lappend loads [dict get $instance name]_$pin [format %.4f [place $axis $place]]
+            }
+        }
+        lappend stimulus [list $point $slew $clock $loads]
+    }
+    return $stimulus
+}
+
+proc ::twinpin::arcs::clock_ports {plan} {
+    set ports {}
+    foreach instance [dict get $plan instances] {
+        foreach pin [dict get $instance clocks] {
+            lappend ports [dict get $instance name]_$pin
+        }
+    }
+    return $ports
+}
+
 # the OpenSTA runs
 
-# every pin of an instance on its own port, named after the instance and the pin
+# every pin of a sampled instance on a port named after the instance and the pin, and every
+# input of its copy on the net of a driver of its own
 proc ::twinpin::arcs::verilog {plan} {
     set ports {}
     set declarations {}
@@ -203,6 +431,32 @@ proc ::twinpin::arcs::verilog {plan} {
         }
         lappend instances "  [dict get $instance cell] [dict get $instance name] ([join $connections {, }]);"
     }
+
+    set driver [dict get $plan driver]
+    set nets [dict create]
+    set wires {}
+    set drivers {}
+    foreach probe [dict get $plan probes] {
+        set name [dict get $probe driver]
+        set net n[string range $name 1 end]
+        dict set nets [dict get $probe probe] [dict get $probe pin] $net
+        set port ${name}_[dict get $driver from]
+        lappend ports $port
+        lappend declarations "  input $port;"
+        lappend wires "  wire $net;"
+        lappend drivers "  [dict get $driver cell] $name (.[dict get $driver from]\($port\), .[dict get $driver to]\($net\));"
+    }
+    foreach instance [dict get $plan instances] {
+        set copy c[string range [dict get $instance name] 1 end]
+        set connections {}
+        foreach pin [dict keys [dict get $instance pins]] {
+            set net [expr {[dict exists $nets $copy $pin] ? [dict get $nets $copy $pin] : ""}]
+            lappend connections ".$pin\($net\)"
+        }
+        lappend instances "  [dict get $instance cell] $copy ([join $connections {, }]);"
+    }
+    lappend declarations {*}$wires
+    lappend instances {*}$drivers
     return "module arcs ([join $ports {, }]);\n[join $declarations \n]\n\n[join $instances \n]\nendmodule\n"
 }
 
@@ -218,17 +472,37 @@ proc ::twinpin::arcs::reports {plan} {
     return $reports
 }
 
-proc ::twinpin::arcs::script {plan library verilog} {
-    variable points
-    variable digits
-    set map [list @LIBRARY@ $library @VERILOG@ $verilog @TOP@ arcs @POINTS@ $points \
-        @REPORTS@ [join [reports $plan]] @DIGITS@ $digits]
-    set template [file join $::twinpin::home sta arcs.tcl]
-    set text [string map $map [::twinpin::read_file $template]]
-    if {[regexp {@[A-Z][A-Z0-9_]*@} $text placeholder]} {
-        ::twinpin::fail $template "placeholder $placeholder is not filled"
+proc ::twinpin::arcs::loads {plan} {
+    set driver [dict get $plan driver]
+    set loads {}
+    foreach probe [dict get $plan probes] {
+        lappend loads [list [dict get $probe probe] [dict get $probe cell] [dict get $probe pin] \
+            [dict get $probe driver] [dict get $driver from] [dict get $driver to]]
     }
-    return $text
+    return $loads
+}
+
+# the report headers that the script writes, in order
+proc ::twinpin::arcs::headers {plan} {
+    variable points
+    set headers {}
+    foreach {point slew clock place} $points {
+        foreach report [reports $plan] {
+            lappend headers [list arc $point {*}$report]
+        }
+    }
+    foreach load [loads $plan] {
+        lappend headers [list load {*}$load]
+    }
+    return $headers
+}
+
+proc ::twinpin::arcs::script {plan library verilog} {
+    variable digits
+    set map [list @LIBRARY@ $library @VERILOG@ $verilog @TOP@ arcs @POINTS@ [join [stimulus $plan] "\n    "] \
+        @CLOCKS@ [clock_ports $plan] @REPORTS@ [join [reports $plan]] @LOADS@ [join [loads $plan]] \
+        @DIGITS@ $digits]
+    return [::twinpin::fill_template [file join $::twinpin::home sta arcs.tcl] $map]
 }
 
 # log reader
@@ -247,28 +521,36 @@ proc ::twinpin::arcs::read_log {text source} {
         if {[string trim $line] eq ""} {
             continue
         }
-        ::twinpin::paths::check_line $source $number $line
+        check_line $source $number $line
         if {$ended} {
             ::twinpin::fail $source:$number "line after the end of the run: [string trim $line]"
         }
         if {[regexp {^twinpin arc (\S+) (\S+) (\S+) (\S+) (min|max)$} $line - point instance from to analysis]} {
-            set report [dict create point $point instance $instance from $from to $to analysis $analysis line $number]
-            set rows [parse_report $lines number $source $report]
-            dict set report rows $rows
-            dict set report cell [dict get [lindex $rows end] cell]
-            set types {}
-            foreach row $rows {
-                if {[dict get $row kind] eq "type"} {
-                    lappend types [dict get $row type]
-                }
-            }
-            dict set report types [lsort -unique $types]
-            lappend reports $report
+            set report [dict create kind arc point $point instance $instance from $from to $to \
+                analysis $analysis line $number header [lrange $line 1 end]]
+        } elseif {[regexp {^twinpin load (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line - probe cell pin instance from to]} {
+            set report [dict create kind load probe $probe probe_cell $cell pin $pin instance $instance \
+                from $from to $to analysis max line $number header [lrange $line 1 end]]
         } elseif {$line eq "twinpin end"} {
             set ended 1
+            continue
         } else {
             ::twinpin::fail $source:$number "unexpected line in the OpenSTA log: [string trim $line]"
         }
+        set rows [parse_report $lines number $source $report]
+        dict set report rows $rows
+        dict set report cell [dict get [lindex $rows end] cell]
+        set types {}
+        foreach row $rows {
+            if {[dict get $row kind] eq "type"} {
+                lappend types [dict get $row type]
+            }
+        }
+        dict set report types [lsort -unique $types]
+        if {[dict get $report kind] eq "load"} {
+            dict set report capacitance [capacitance $report $source]
+        }
+        lappend reports $report
     }
     if {!$ended} {
         ::twinpin::fail $source:$count "the OpenSTA log ends before the end of the run"
@@ -278,7 +560,48 @@ proc ::twinpin::arcs::read_log {text source} {
 
 proc ::twinpin::arcs::describe {report} {
     set text "[dict get $report instance] [dict get $report from] to [dict get $report to]"
+    if {[dict get $report kind] eq "load"} {
+        return "$text (load of [dict get $report probe]/[dict get $report pin])"
+    }
     return "$text ([dict get $report point] point, -[dict get $report analysis])"
+}
+
+# rise and fall load of a driver report, which must agree over all its tables
+proc ::twinpin::arcs::capacitance {report source} {
+    variable numeral
+    set found [dict create]
+    foreach row [dict get $report rows] {
+        if {[dict get $row kind] ne "table"
+                || ![regexp "total_output_net_capacitance = ($numeral)\$" [dict get $row text] - value]} {
+            continue
+        }
+        set edge [lindex [dict get $row edge] end]
+        if {$edge ni {^ v}} {
+            ::twinpin::fail $source:[dict get $row line] "[describe $report] has edge [dict get $row edge], a load needs a rising or falling output"
+        }
+        set direction [expr {$edge eq "^" ? "rise" : "fall"}]
+        if {[dict exists $found $direction] && [dict get $found $direction value] != $value} {
+            ::twinpin::fail $source:[dict get $row line] "[describe $report] shows $direction loads\
+                [dict get $found $direction value] and $value"
+        }
+        if {![dict exists $found $direction]} {
+            dict set found $direction [dict create value $value line [dict get $row line]]
+        }
+    }
+    foreach direction {rise fall} {
+        if {![dict exists $found $direction]} {
+            ::twinpin::fail $source:[dict get $report line] "[describe $report] shows no $direction load"
+        }
+    }
+    return [dict create rise [dict get $found rise] fall [dict get $found fall]]
+}
+
+# paths::check_line on the few lines that can be a warning or an error, as its pattern is slow
+proc ::twinpin::arcs::check_line {source number line} {
+    set head [string tolower [string trimleft $line]]
+    if {[string match warning* $head] || [string match error* $head]} {
+        ::twinpin::paths::check_line $source $number $line
+    }
 }
 
 # next line that is not blank, which must not be the next marker
@@ -290,7 +613,7 @@ proc ::twinpin::arcs::next_line {lines numberName source report what} {
         if {[string trim $line] eq ""} {
             continue
         }
-        ::twinpin::paths::check_line $source $number $line
+        check_line $source $number $line
         if {[string match "twinpin *" $line]} {
             break
         }
@@ -313,14 +636,10 @@ proc ::twinpin::arcs::peek {lines number} {
 proc ::twinpin::arcs::parse_report {lines numberName source report} {
     upvar 1 $numberName number
     variable numeral
+    variable shapes
     set edge_pattern {^(\S+) ([v^]|[01XZ]{2}) -> (\S+) ([v^]|[01XZ]{2})$}
-    set table_pattern [string map [list NUMBER $numeral] [join {
-        {-+ \w+ = NUMBER} {\|\s+\w+ = NUMBER} {\|(?:\s+NUMBER)+} {v\s+-+}
-        {NUMBER \|(?:\s+NUMBER)+} {Table is indexed by} {\s+\w+ = NUMBER}
-        {\s+NUMBER(?:\s+NUMBER)*} {\s+-+} {Table value(?: constant)? = NUMBER}
-        {PVT scale factor = NUMBER}
-    } |]]
-    set table_pattern "^(?:$table_pattern)\$"
+    set result_pattern "^(Delay|Slew|Check) = $numeral\$"
+    set driver_pattern "^Driver waveform slew = $numeral\$"
     set rows {}
     set context [dict create cell {} type {} edge {}]
 
@@ -368,26 +687,32 @@ proc ::twinpin::arcs::parse_report {lines numberName source report} {
             # tables, each closed by its result, up to the dotted line
             set pending {}
             set results 0
+            set what "the end of edge [dict get $context edge]"
             while 1 {
-                set line [next_line $lines number $source $report "the end of edge [dict get $context edge]"]
-                if {[regexp {^\.{10,}$} $line]} {
-                    break
+                set line [next_line $lines number $source $report $what]
+                set first [string index $line 0]
+                if {[string is digit $first]} {
+                    set first 0
+                } elseif {[string is space $first]} {
+                    set first " "
                 }
-                if {[regexp "^(Delay|Slew|Check) = $numeral\$" $line - quantity]} {
+                if {[dict exists $shapes $first] && [regexp [dict get $shapes $first] $line]} {
+                    lappend pending $number $line
+                } elseif {[regexp {^\.{10,}$} $line]} {
+                    break
+                } elseif {[regexp $result_pattern $line - quantity]} {
                     set quantity [string tolower $quantity]
-                    foreach row $pending {
-                        lappend rows [dict replace $row quantity "$quantity table"]
+                    foreach {table_line text} $pending {
+                        lappend rows [dict merge $context [dict create line $table_line kind table \
+                            quantity "$quantity table" text $text]]
                     }
                     set pending {}
                     lappend rows [dict merge $context [dict create line $number kind result quantity $quantity text $line]]
                     incr results
-                } elseif {[regexp "^Driver waveform slew = $numeral\$" $line]} {
+                } elseif {[regexp $driver_pattern $line]} {
                     lappend rows [dict merge $context [dict create line $number kind result quantity "driver waveform slew" text $line]]
                 } else {
-                    if {![regexp $table_pattern $line]} {
-                        ::twinpin::fail $source:$number "unparsed line in the report of [describe $report]: [string trim $line]"
-                    }
-                    lappend pending [dict merge $context [dict create line $number kind table quantity table text $line]]
+                    ::twinpin::fail $source:$number "unparsed line in the report of [describe $report]: [string trim $line]"
                 }
             }
             if {!$results || [llength $pending]} {
@@ -404,30 +729,28 @@ proc ::twinpin::arcs::parse_report {lines numberName source report} {
     return $rows
 }
 
-# comparison
+# checks against the sample
 
-# the report headers, cells and arc types against the sample
+# the report headers and cells, and every sampled arc with all the results of its class at
+# every point, so that an arc that both copies lose still fails
 proc ::twinpin::arcs::verify {plan reports log} {
     variable points
     variable classes
+    variable results
     set cells [dict create]
     foreach instance [dict get $plan instances] {
         dict set cells [dict get $instance name] [dict get $instance cell]
     }
-    set expected {}
-    foreach {point slew load} $points {
-        foreach report [reports $plan] {
-            lappend expected [list $point {*}$report]
-        }
+    foreach probe [dict get $plan probes] {
+        dict set cells [dict get $probe driver] [dict get [dict get $plan driver] cell]
     }
+    set expected [headers $plan]
     if {[llength $reports] != [llength $expected]} {
         ::twinpin::fail $log "the log holds [llength $reports] reports, the script asks for [llength $expected]"
     }
     set found [dict create]
     foreach report $reports wanted $expected {
-        set header [list [dict get $report point] [dict get $report instance] [dict get $report from] \
-            [dict get $report to] [dict get $report analysis]]
-        if {$header ne $wanted} {
+        if {[dict get $report header] ne $wanted} {
             ::twinpin::fail $log:[dict get $report line] "report of [describe $report] where $wanted was asked for"
         }
         set cell [dict get $cells [dict get $report instance]]
@@ -436,38 +759,66 @@ proc ::twinpin::arcs::verify {plan reports log} {
                 ::twinpin::fail $log:[dict get $row line] "[describe $report] reports cell [dict get $row cell], the netlist holds $cell"
             }
         }
-        dict set found $header $report
+        dict set found $wanted $report
     }
+
     foreach arc [dict get $plan arcs] {
-        set allowed [lindex [dict get $classes [dict get $arc class]] 1]
-        foreach {point slew load} $points {
-            set report [dict get $found [list $point [dict get $arc instance] [dict get $arc from] \
-                [dict get $arc to] [dict get $arc analysis]]]
-            set shown 0
-            foreach type [dict get $report types] {
-                if {$type in $allowed} {
-                    set shown 1
+        lassign [dict get $classes [dict get $arc class]] analysis kind allowed
+        set name "[dict get $arc cell] [dict get $arc from] to [dict get $arc to]"
+        foreach {point slew clock place} $points {
+            set report [dict get $found [list arc $point [dict get $arc instance] [dict get $arc from] \
+                [dict get $arc to] $analysis]]
+            set edges [dict create]
+            set edge {}
+            foreach row [dict get $report rows] {
+                if {[dict get $row type] ni $allowed} {
+                    continue
+                }
+                if {[dict get $row kind] eq "edge"} {
+                    set edge [list [dict get $row line] [dict get $row text]]
+                    dict set edges $edge {}
+                } elseif {[dict get $row kind] eq "result"} {
+                    dict lappend edges $edge [dict get $row quantity]
                 }
             }
-            if {!$shown} {
-                ::twinpin::fail $log:[dict get $report line] "[dict get $arc cell] [dict get $arc from] to\
-                    [dict get $arc to]: no [dict get $arc class] arc in the report, only [join [dict get $report types] {, }]"
+            if {![dict size $edges]} {
+                ::twinpin::fail $log:[dict get $report line] "$name: no [dict get $arc class] arc in the\
+                    report at $point, only [join [dict get $report types] {, }]"
+            }
+            dict for {edge quantities} $edges {
+                foreach quantity [dict get $results $kind] {
+                    if {$quantity ni $quantities} {
+                        ::twinpin::fail $log:[lindex $edge 0] "$name: edge [lindex $edge 1] of the\
+                            [dict get $arc class] arc gives no $quantity at $point"
+                    }
+                }
             }
         }
     }
 }
 
-# the first row that differs names its arc and quantity
+# comparison
+
+# pin loads first, then the first row that differs names its arc and quantity
 proc ::twinpin::arcs::compare {original written original_log written_log} {
     variable numeral
     if {[llength $original] != [llength $written]} {
         ::twinpin::fail $written_log "the log holds [llength $written] reports, $original_log holds [llength $original]"
     }
     foreach first $original second $written {
-        foreach key {point instance from to analysis} {
-            if {[dict get $first $key] ne [dict get $second $key]} {
-                ::twinpin::fail $written_log:[dict get $second line] "report of [describe $second] where\
-                    $original_log:[dict get $first line] has [describe $first]"
+        if {[dict get $first header] ne [dict get $second header]} {
+            ::twinpin::fail $written_log:[dict get $second line] "report of [describe $second] where\
+                $original_log:[dict get $first line] has [describe $first]"
+        }
+        if {[dict get $first kind] eq "load"} {
+            foreach direction {rise fall} {
+                set ours [dict get $first capacitance $direction]
+                set theirs [dict get $second capacitance $direction]
+                if {[dict get $ours value] != [dict get $theirs value]} {
+                    ::twinpin::fail $written_log:[dict get $theirs line] "[dict get $first probe_cell] pin\
+                        [dict get $first pin]: $direction capacitance is [dict get $theirs value] in the written\
+                        copy and [dict get $ours value] in the original ($original_log:[dict get $ours line])"
+                }
             }
         }
         set rows [dict get $first rows]
@@ -522,9 +873,12 @@ proc ::twinpin::arcs::check {original written folder {library {}}} {
 
     set verilog [file normalize [file join $folder arcs.v]]
     ::twinpin::write_file $verilog [verilog $plan]
-    set results {}
+    set runs {}
     foreach {side path} [list original $original written $written] {
-        set log [::twinpin::paths::run_sta [file join $folder $side] [script $plan [file normalize $path] $verilog]]
+        lappend runs [file join $folder $side] [script $plan [file normalize $path] $verilog]
+    }
+    set results {}
+    foreach log [::twinpin::paths::run_scripts $runs] {
         set reports [read_log [::twinpin::read_file $log] $log]
         verify $plan $reports $log
         lappend results $log $reports
@@ -536,6 +890,7 @@ proc ::twinpin::arcs::check {original written folder {library {}}} {
     dict for {class count} [counts $plan] {
         lappend parts "$count $class"
     }
-    return "[llength [dict get $plan arcs]] arcs over [llength [dict get $plan instances]] cells equal\
-        at [expr {[llength $points] / 3}] points ([join $parts {, }])"
+    return "[llength [dict get $plan arcs]] arcs over [llength [dict get $plan instances]] cells and\
+        [llength [dict get $plan probes]] pin loads equal at [expr {[llength $points] / 4}] points\
+        ([join $parts {, }])"
 }

@@ -10,20 +10,22 @@ namespace eval ::twinpin::liberty {
 
 # reading
 
+# bytes in, bytes out: a Liberty file is read as ISO 8859-1, which maps every byte to one
+# character, so that a UTF-8 or Latin-1 comment or string comes back unchanged
 proc ::twinpin::liberty::read_text {path} {
-    if {![string match *.gz $path]} {
-        return [::twinpin::read_file $path]
-    }
     if {![file readable $path]} {
         ::twinpin::fail $path "cannot read file"
     }
     set channel [open $path rb]
     set data [read $channel]
     close $channel
+    if {![string match *.gz $path]} {
+        return $data
+    }
     if {[catch {zlib gunzip $data} text]} {
         ::twinpin::fail $path "cannot decompress: $text"
     }
-    return [encoding convertfrom utf-8 $text]
+    return $text
 }
 
 proc ::twinpin::liberty::parse_file {path} {
@@ -260,7 +262,7 @@ proc ::twinpin::liberty::garbled_entry {value} {
     variable number_pattern
     foreach entry [split [unquote $value] ,] {
         set entry [string trim $entry]
-        if {![regexp "^$number_pattern\$" $entry]} {
+        if {![regexp "^$number_pattern\$" $entry] || [string index $entry 0] eq "+"} {
             return $entry
         }
     }
@@ -304,7 +306,11 @@ proc ::twinpin::liberty::write_group {group indent variable} {
 }
 
 proc ::twinpin::liberty::write_path {group path} {
-    ::twinpin::write_file $path [write_text $group]
+    set text [write_text $group]
+    if {![string is ascii $text] && [regexp -indices {[^\x00-\xff]} $text place]} {
+        ::twinpin::fail $path "character [string index $text [lindex $place 0]] lies beyond one byte and cannot be written"
+    }
+    ::twinpin::write_file $path $text iso8859-1
 }
 
 # tree access
@@ -465,6 +471,28 @@ proc ::twinpin::liberty::item_key {item} {
     return [lrange $item 0 1]
 }
 
+# keys with the occurrence of each, so that repeated groups such as leakage_power () keep
+# their place
+proc ::twinpin::liberty::item_keys {items} {
+    set seen [dict create]
+    set keys {}
+    foreach item $items {
+        set key [item_key $item]
+        dict incr seen $key
+        lappend keys [list {*}$key [dict get $seen $key]]
+    }
+    return $keys
+}
+
+# name of a key in a path, with its occurrence where the name repeats
+proc ::twinpin::liberty::key_name {key} {
+    lassign $key - name occurrence
+    if {$occurrence > 1} {
+        return "$name\[$occurrence\]"
+    }
+    return $name
+}
+
 # the first difference, with its path below the two groups, or an empty string
 proc ::twinpin::liberty::compare_groups {a b} {
     set left [dict get $a items]
@@ -473,7 +501,9 @@ proc ::twinpin::liberty::compare_groups {a b} {
     # lockstep walk, the usual case of two trees of one shape
     if {[llength $left] == [llength $right]} {
         set same 1
+        set index -1
         foreach x $left y $right {
+            incr index
             lassign $x kind name first
             lassign $y other_kind other_name second
             if {$kind ne $other_kind} {
@@ -488,7 +518,8 @@ proc ::twinpin::liberty::compare_groups {a b} {
                 }
                 set difference [compare_groups $name $other_name]
                 if {$difference ne ""} {
-                    return "/[label $name]$difference"
+                    set key [lindex [item_keys [lrange $left 0 $index]] end]
+                    return "/[key_name $key]$difference"
                 }
                 continue
             }
@@ -519,8 +550,8 @@ proc ::twinpin::liberty::compare_groups {a b} {
     }
 
     # keyed walk, which names an item that is missing or out of order
-    set left_keys [lmap item $left {item_key $item}]
-    set right_keys [lmap item $right {item_key $item}]
+    set left_keys [item_keys $left]
+    set right_keys [item_keys $right]
     set i 0
     set j 0
     while {$i < [llength $left] && $j < [llength $right]} {
@@ -529,6 +560,9 @@ proc ::twinpin::liberty::compare_groups {a b} {
         if {$left_key eq $right_key} {
             set difference [compare_items [lindex $left $i] [lindex $right $j]]
             if {$difference ne ""} {
+                if {[lindex $left_key 0] eq "group"} {
+                    return "/[key_name $left_key][string range $difference [string length /[lindex $left_key 1]] end]"
+                }
                 return $difference
             }
             incr i
@@ -536,18 +570,18 @@ proc ::twinpin::liberty::compare_groups {a b} {
             continue
         }
         if {[lsearch -exact -start $j $right_keys $left_key] < 0} {
-            return "/[lindex $left_key 1]: only in the first"
+            return "/[key_name $left_key]: only in the first"
         }
         if {[lsearch -exact -start $i $left_keys $right_key] < 0} {
-            return "/[lindex $right_key 1]: only in the second"
+            return "/[key_name $right_key]: only in the second"
         }
-        return ": [lindex $left_key 1] and [lindex $right_key 1] are in a different order"
+        return ": [key_name $left_key] and [key_name $right_key] are in a different order"
     }
     if {$i < [llength $left]} {
-        return "/[lindex $left_keys $i 1]: only in the first"
+        return "/[key_name [lindex $left_keys $i]]: only in the first"
     }
     if {$j < [llength $right]} {
-        return "/[lindex $right_keys $j 1]: only in the second"
+        return "/[key_name [lindex $right_keys $j]]: only in the second"
     }
     return ""
 }

@@ -227,12 +227,7 @@ proc ::twinpin::paths::sta_script {path library verilog slews load} {
     set map [list @LIBRARY@ $library @VERILOG@ $verilog @TOP@ [dict get $path name] \
         @CASES@ [join $cases \n] @LOAD@ [::twinpin::deck::number [expr {$load * 1e15}]] \
         @SLEWS@ $picoseconds @EDGES@ $edges]
-    set template [file join $::twinpin::home sta paths.tcl]
-    set text [string map $map [::twinpin::read_file $template]]
-    if {[regexp {@[A-Z][A-Z0-9_]*@} $text placeholder]} {
-        ::twinpin::fail $template "placeholder $placeholder is not filled"
-    }
-    return $text
+    return [::twinpin::fill_template [file join $::twinpin::home sta paths.tcl] $map]
 }
 
 proc ::twinpin::paths::sta_command {} {
@@ -249,21 +244,40 @@ proc ::twinpin::paths::sta_command {} {
 
 # runs the script in FOLDER and returns the path of its log
 proc ::twinpin::paths::run_sta {folder script} {
+    return [lindex [run_scripts [list $folder $script]] 0]
+}
+
+# runs every script of {FOLDER SCRIPT ...} in its folder at once and returns their logs;
+# the first failed run stops the check with its first error or warning line
+proc ::twinpin::paths::run_scripts {runs} {
     set command [sta_command]
-    set file [file join $folder sta.tcl]
-    set log [file join $folder sta.log]
-    ::twinpin::write_file $file $script
-    file delete $log
-    set status [catch {exec {*}$command -no_init -no_splash -exit $file 2>@1} output]
-    ::twinpin::write_file $log $output\n
-    if {$status} {
-        set first [lsearch -inline -regexp [split $output \n] {^(Error|Warning)}]
-        if {$first eq ""} {
-            set first [lindex [split [string trim $output] \n] end]
-        }
-        ::twinpin::fail $log "OpenSTA failed: $first"
+    set started {}
+    foreach {folder script} $runs {
+        set file [file join $folder sta.tcl]
+        set log [file join $folder sta.log]
+        ::twinpin::write_file $file $script
+        file delete $log
+        lappend started $log [open |[list {*}$command -no_init -no_splash -exit $file >$log 2>@1] w]
     }
-    return $log
+    set failed {}
+    foreach {log channel} $started {
+        if {[catch {close $channel}]} {
+            lappend failed $log
+        }
+    }
+    set logs {}
+    foreach {log channel} $started {
+        if {$log in $failed} {
+            set lines [split [string trim [::twinpin::read_file $log]] \n]
+            set first [lsearch -inline -regexp $lines {^(Error|Warning)}]
+            if {$first eq ""} {
+                set first [lindex $lines end]
+            }
+            ::twinpin::fail $log "OpenSTA failed: $first"
+        }
+        lappend logs $log
+    }
+    return $logs
 }
 
 # strict reader of the log of sta/paths.tcl: every line must be known, so a warning, an

@@ -75,7 +75,7 @@ proc ::twinpin::roundtrip::copy {original written} {
     }
 
     set counts [token_counts $text]
-    set difference [compare_counts $counts [token_counts [::twinpin::read_file $written]]]
+    set difference [compare_counts $counts [token_counts [::twinpin::liberty::read_text $written]]]
     if {$difference ne ""} {
         ::twinpin::fail $written "differs from $original: $difference"
     }

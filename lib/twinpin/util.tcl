@@ -6,11 +6,14 @@ proc ::twinpin::fail {where message} {
 }
 
 # write through a temporary name so that an interrupted run leaves no half file
-proc ::twinpin::write_file {path text} {
+proc ::twinpin::write_file {path text {encoding {}}} {
     file mkdir [file dirname $path]
     set temporary $path.tmp[pid]
     set channel [open $temporary w]
     fconfigure $channel -translation lf
+    if {$encoding ne ""} {
+        fconfigure $channel -encoding $encoding
+    }
     puts -nonewline $channel $text
     close $channel
     file rename -force $temporary $path
@@ -34,4 +37,13 @@ proc ::twinpin::finite {value} {
         return 0
     }
     return $result
+}
+
+# a template with @NAME@ placeholders, every one of which must be filled
+proc ::twinpin::fill_template {path map} {
+    set text [string map $map [::twinpin::read_file $path]]
+    if {[regexp {@[A-Z][A-Z0-9_]*@} $text placeholder]} {
+        ::twinpin::fail $path "placeholder $placeholder is not filled"
+    }
+    return $text
 }

@@ -39,6 +39,76 @@ library ("arcs_case") {
         variable_1 : "related_pin_transition";
         index_1 ("0.01, 0.5");
     }
+    cell ("arcs_dfbbp") {
+        area : 26.0;
+        ff ("IQ", "IQ_N") {
+            clear : "!RESET_B";
+            clear_preset_var1 : "L";
+            clear_preset_var2 : "H";
+            clocked_on : "CLK";
+            next_state : "D";
+            preset : "!SET_B";
+        }
+        pin ("CLK") {
+            capacitance : 0.0018;
+            clock : "true";
+            direction : "input";
+        }
+        pin ("D") {
+            capacitance : 0.0017;
+            direction : "input";
+        }
+        pin ("RESET_B") {
+            capacitance : 0.0021;
+            direction : "input";
+            timing () {
+                related_pin : "SET_B";
+                timing_type : "non_seq_setup_rising";
+                rise_constraint ("check_2_2") {
+                    values ("0.142, 0.268", \
+                        "0.087, 0.203");
+                }
+            }
+            timing () {
+                related_pin : "SET_B";
+                timing_type : "non_seq_hold_rising";
+                rise_constraint ("check_2_2") {
+                    values ("-0.106, -0.019", \
+                        "-0.173, -0.088");
+                }
+            }
+        }
+        pin ("SET_B") {
+            capacitance : 0.0020;
+            direction : "input";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.2;
+            timing () {
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_fall ("delay_2_2") {
+                    values ("0.352, 0.627", \
+                        "0.409, 0.684");
+                }
+                cell_rise ("delay_2_2") {
+                    values ("0.311, 0.596", \
+                        "0.362, 0.645");
+                }
+                fall_transition ("delay_2_2") {
+                    values ("0.039, 0.298", \
+                        "0.042, 0.303");
+                }
+                rise_transition ("delay_2_2") {
+                    values ("0.047, 0.454", \
+                        "0.050, 0.457");
+                }
+            }
+        }
+    }
     cell ("arcs_dfrtp") {
         area : 20.0;
         ff ("IQ", "IQ_N") {
@@ -328,6 +398,8 @@ library ("arcs_case") {
         pin ("A") {
             capacitance : 0.0023;
             direction : "input";
+            fall_capacitance : 0.0022;
+            rise_capacitance : 0.0024;
         }
         pin ("Y") {
             direction : "output";

@@ -31,7 +31,7 @@ On a machine of the project's kind, with `$PDK_ROOT` holding sky130A:
 | `make check-capacitance` | median error of rise_capacitance, fall_capacitance and capacitance against the kit at most 25 % for each library; constant-current second simulation of hd inv_8 A within 5 % of the written rise and fall figures |
 | `make check-unseen` | worst delay and transition error at off-grid points within 5 % or 2 ps |
 | `make check-paths` | whole timed paths from OpenSTA within 10 % of transistor-level ngspice |
-| `make check-roundtrip` | the shipped hd and hdll tt Liberty files parse, write and parse again to an equal tree with equal token counts, OpenSTA reads the written copies without a warning, and a fixed sample of arcs reports the same delays and slews in OpenSTA for the original and the copy |
+| `make check-roundtrip` | the shipped hd and hdll tt Liberty files parse, write and parse again to an equal tree with equal token counts, OpenSTA reads the written copies without a warning, and a fixed sample of arcs and input pin loads reports the same delays, slews, constraints and pin capacitances in OpenSTA for the original and the copy at five points |
 
 `tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
 
