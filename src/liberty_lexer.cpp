@@ -2,6 +2,7 @@
 
 #include <cstring>
 #include <string>
+#include <string_view>
 #include <unordered_map>
 #include <vector>
 
@@ -143,6 +144,8 @@ public:
             Tcl_DecrRefCount(object);
         for (Tcl_Obj *object : lines_)
             Tcl_DecrRefCount(object);
+        for (auto &entry : interned_)
+            Tcl_DecrRefCount(entry.second.object);
     }
 
     void run()
@@ -215,6 +218,34 @@ public:
     }
 
 private:
+    struct Interned {
+        Tcl_Obj *object;
+        char kind;
+    };
+
+    // names and short strings repeat thousands of times, so each such text gets one shared
+    // object; the keys point into the text, which outlives the lexer, and long table rows are
+    // left out because they rarely repeat and cost more to hash than to copy
+    static constexpr std::size_t longest_interned = 24;
+
+    Interned interned(const char *token, std::size_t size, bool quoted)
+    {
+        std::string_view key(token, size);
+        if (size <= longest_interned) {
+            auto found = interned_.find(key);
+            if (found != interned_.end())
+                return found->second;
+        }
+        char kind = quoted ? (is_number_list(token + 1, size - 2) ? 'n' : 'q')
+                           : (is_number(token, size) ? 'n' : 'w');
+        Interned entry{Tcl_NewStringObj(token, static_cast<int>(size)), kind};
+        if (size > longest_interned)
+            return entry;
+        Tcl_IncrRefCount(entry.object);
+        interned_.emplace(key, entry);
+        return entry;
+    }
+
     void emit(Tcl_Obj *token, char kind, int line)
     {
         Tcl_IncrRefCount(token);
@@ -287,8 +318,13 @@ private:
             token = joined.data();
             size = joined.size();
         }
-        char kind = is_number_list(token + 1, size - 2) ? 'n' : 'q';
-        emit(Tcl_NewStringObj(token, static_cast<int>(size)), kind, first);
+        if (continued) {
+            char kind = is_number_list(token + 1, size - 2) ? 'n' : 'q';
+            emit(Tcl_NewStringObj(token, static_cast<int>(size)), kind, first);
+        } else {
+            Interned entry = interned(token, size, true);
+            emit(entry.object, entry.kind, first);
+        }
         return end;
     }
 
@@ -342,8 +378,8 @@ private:
             break;
         }
         std::size_t size = position - start;
-        emit(Tcl_NewStringObj(text_ + start, static_cast<int>(size)),
-             is_number(text_ + start, size) ? 'n' : 'w', line_);
+        Interned entry = interned(text_ + start, size, false);
+        emit(entry.object, entry.kind, line_);
         return position;
     }
 
@@ -356,6 +392,7 @@ private:
     std::vector<Tcl_Obj *> lines_;
     Tcl_Obj *line_object_ = nullptr;
     int line_value_ = 0;
+    std::unordered_map<std::string_view, Interned> interned_;
 };
 
 int liberty_lex(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])

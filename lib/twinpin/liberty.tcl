@@ -307,7 +307,9 @@ proc ::twinpin::liberty::write_group {group indent variable} {
 
 proc ::twinpin::liberty::write_path {group path} {
     set text [write_text $group]
-    if {![string is ascii $text] && [regexp -indices {[^\x00-\xff]} $text place]} {
+
+    # lengths first, because the pattern alone takes 0.1 s on a kit file
+    if {[string length $text] != [string bytelength $text] && [regexp -indices {[^\x00-\xff]} $text place]} {
         ::twinpin::fail $path "character [string index $text [lindex $place 0]] lies beyond one byte and cannot be written"
     }
     ::twinpin::write_file $path $text iso8859-1
