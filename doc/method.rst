@@ -261,7 +261,7 @@ fail the check.
      - 127
      - 579,229
 
-The figures are those printed by ``make check-roundtrip`` at commit @COMMIT@. Note that
+The figures are those printed by ``make check-roundtrip`` at commit f64bf5e. Note that
 ``report_dcalc`` shows only the table entries around each point, and OpenSTA holds tables in
 single precision, so a change below about 1e-7 of a value, in a table entry no point reads or
 outside the sampled arcs is seen by the tree comparison alone. The plain ``capacitance`` of a

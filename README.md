@@ -53,3 +53,12 @@ On a machine of the project's kind, with `$PDK_ROOT` holding sky130A:
 The figures are from `make bench` run on commit 62a5d13 on an 8-core machine.
 
 The method, the decks and the checks are described in doc/method.rst. The design review is kept in doc/design_review.rst.
+
+`make bench-liberty` times the Liberty round trip of the shipped hd and hdll tt files against OpenSTA's `read_liberty` of the same file, which is timed inside sta so that its start-up is left out. The round trip is reading, parsing, writing to disk, parsing the copy from disk and comparing the two trees. Each figure is the best of five runs, each OpenSTA read in a fresh process. The goal is a round trip within 3 x OpenSTA's read time.
+
+| File | read | parse | write | parse again | compare | round trip | OpenSTA | ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__tt_025C_1v80.lib | 0.02 s | 0.51 s | 0.33 s | 0.62 s | 0.24 s | 1.84 s | 0.74 s | 2.50 |
+| sky130_fd_sc_hdll__tt_025C_1v80.lib.gz | 0.08 s | 0.60 s | 0.33 s | 0.68 s | 0.29 s | 2.26 s | 0.76 s | 2.97 |
+
+The figures are from `make bench-liberty` run on commit f64bf5e on an 8-core machine. Three further runs of the same commit on the same machine gave ratios from 2.57 to 3.62 (hd) and from 2.57 to 2.91 (hdll), because both sides vary by up to 40 % from run to run, so the goal is met narrowly and not in every run (see signoff/pending). The lexer is C++ in the extension, and the grammar, writer and comparison are Tcl.
