@@ -76,4 +76,16 @@ test roundtrip-copy-3 {two top-level groups, a garbled file and a missing file f
     removeDirectory roundtrip_bad
 } -match glob -result {{*/two.lib: expected one library group, found 2 groups} {*/garbled_values.lib:9: garbled number '0.06x1' in values} {*/none.lib: cannot read file}}
 
+test roundtrip-copy-4 {the token total agrees with a second, plainer count of the small library} -body {
+    set text [::twinpin::read_file $small]
+    set text [regsub -all {/\*.*?\*/} $text { }]
+    set text [regsub -all {//[^\n]*} $text { }]
+    set text [regsub -all {\\\n} $text {}]
+    set plain [llength [regexp -all -inline {"(?:[^"\\]|\\.)*"|[(){}:,]|[^\s(){}:;,"]+} $text]]
+    set folder [makeDirectory roundtrip_total]
+    lassign [::twinpin::roundtrip::copy $small [file join $folder small.lib]] tree total
+    removeDirectory roundtrip_total
+    list $plain $total
+} -result {333 333}
+
 cleanupTests

@@ -1,6 +1,6 @@
 # Twinpin
 
-Twinpin characterises the input pins of sky130 standard cells in ngspice and writes the result as Liberty. Pin capacitance is measured by charge, split into rise, fall and Miller parts, and NLDM delay and transition tables come from a plain ngspice sweep. Everything runs under tclsh. The numerics (waveform integration, threshold crossings and table interpolation) sit in a small C++ extension built on tcl-dev stubs and Eigen. The product contains no Python.
+Twinpin characterises the input pins of sky130 standard cells in ngspice and writes the result as Liberty. Pin capacitance is measured by charge, split into rise, fall and Miller parts, and NLDM delay and transition tables come from a plain ngspice sweep. Everything runs under tclsh. The numerics (waveform integration, threshold crossings and table interpolation) and the Liberty lexer sit in a small C++ extension built on tcl-dev stubs and Eigen. The product contains no Python.
 
 The kit's Liberty header supplies units, thresholds, voltages and each cell's index grid, and nothing else is taken from the kit's Liberty. Every table value comes from Twinpin's own ngspice runs on the kit's SPICE netlists with the models of libs.tech/combined.
 
