@@ -179,14 +179,16 @@ files and on small libraries of its own.
      - medium
      - The class table maps every ``_rise`` and ``_fall`` form to its base class, and the
        project's own cells are always sampled.
-     - ``make check-roundtrip`` (hdll: 6 three-state enable and 6 disable arcs); ``tests/arcs.test``
+     - ``make check-roundtrip`` at commit f64bf5e (hdll: 6 three-state enable and 6 disable
+       arcs); ``tests/arcs.test``
        (an own cell sampled that no other rule picks)
    * - Two points at 37.3 ps and 413 ps read rows 2, 3, 5 and 6 of a 7-point axis only, and a
        constraint table only in its corner, with the clock slew equal to the data slew.
      - medium
      - Five points with a slew below the grid and one above it, each load placed on the output's
        own axis (below, above and inside alternate intervals), and clock pins at a slew of
-       their own, above 0.5 ns at one point. Every row and column of every table is read.
+       their own, above 0.5 ns at one point. A lookup model of the kits' index values, not kept
+       in the repository, found every row and column read.
      - ``make check-roundtrip``; the point table in ``doc/method.rst``
    * - A grammar fault that moves an input pin's rise_capacitance into the group before it
        passes the tree comparison and the token count, and OpenSTA never prints a pin

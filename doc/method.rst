@@ -162,7 +162,9 @@ decompressed in memory.
 
 The lexer moved into the extension after a measurement on the hd tt file (12.8 MB, 562,387
 tokens), where the Tcl regular expression took 1.8 s and the comment filter 0.25 s of a 4.0 s
-parse, against 0.5 to 0.8 s for OpenSTA's ``read_liberty``.
+parse, against 0.5 to 0.8 s for OpenSTA's ``read_liberty``. The figures come from timing
+``parse_text`` and its two steps on the reader of commit f52147c, and ``read_liberty`` inside
+sta, on the 8-core machine of the benchmark.
 
 The writer emits four spaces an indent level, one statement a line, one ``values`` row a line,
 and a semicolon after every statement. ``twinpin lib compare A B`` walks both trees and prints
@@ -200,8 +202,10 @@ capacitance on the falling edge. The two logs must agree line by line, numbers b
 
 Clock pins (the related pins of edge, setup, hold, recovery and removal arcs) take a slew of
 their own. Each output is loaded at a place on its own load axis, because the kits' load axes
-end anywhere from 21 fF to 5 pF. Together the five points read every row and every column of
-every table of the usable cells of both kits.
+end anywhere from 21 fF to 5 pF. The points were chosen with a model of OpenSTA's table lookup,
+run on the index values of both kits and not kept in the repository, which found every row and
+every column read in each of the 6,120 tables (hd) and 8,223 tables (hdll) of the cells that a
+netlist can hold. No check in CI repeats that count.
 
 .. list-table::
    :header-rows: 1

@@ -241,17 +241,19 @@ proc arcs_unit {values} {
 }
 
 test arcs-unit-1 {a library in pF and one in fF} -body {
-    list [::twinpin::arcs::load_unit $library] [::twinpin::arcs::load_unit [arcs_unit {1 ff}]] \
-        [::twinpin::arcs::load_unit [arcs_unit {10 {"fF"}}]]
-} -result {1000.0 1.0 10.0}
+    lmap {unit expected} [list {} 1000.0 {1 ff} 1.0 {10 {"fF"}} 10.0] {
+        set scale [::twinpin::arcs::load_unit [expr {$unit eq "" ? $library : [arcs_unit $unit]}]]
+        expr {abs($scale - $expected) < 1e-12 * $expected}
+    }
+} -result {1 1 1}
 
 test arcs-unit-2 {a library without a capacitance unit fails} -body {
     arcs_failure {::twinpin::arcs::load_unit [arcs_unit {}]}
-} -result {library(arcs_case): capacitive_load_unit () is no multiple of ff or pf}
+} -result {library(arcs_case): the library needs exactly one capacitive_load_unit (factor, unit)}
 
-test arcs-unit-3 {a capacitance unit in nF fails} -body {
-    arcs_failure {::twinpin::arcs::load_unit [arcs_unit {1 nf}]}
-} -result {library(arcs_case): capacitive_load_unit (1, nf) is no multiple of ff or pf}
+test arcs-unit-3 {a capacitance unit in aF fails} -body {
+    arcs_failure {::twinpin::arcs::load_unit [arcs_unit {1 af}]}
+} -result {library(arcs_case): capacitive_load_unit (1, af) is not understood}
 
 set axis {0.5 1.3 3.4 9.0 23.5 61.5 161.0}
 

@@ -85,7 +85,7 @@ test kit-header-5 {units other than ns and pf, and a unit just past what is know
         [failure {::twinpin::kit::header [file join $folder operating.lib]}]
 } -cleanup {
     removeDirectory kit_units
-} -match glob -result {1 1 {*/ks.lib: time_unit 1ks is not understood} {*/af.lib: capacitive_load_unit 1.0, "af" is not understood} {*/operating.lib: default_operating_conditions ss_100C_1v60 has no operating_conditions group}}
+} -match glob -result {1 1 {*/ks.lib: time_unit 1ks is not understood} {*/af.lib: capacitive_load_unit (1.0, af) is not understood} {*/operating.lib: default_operating_conditions ss_100C_1v60 has no operating_conditions group}}
 
 test kit-header-6 {a missing kit file fails} -body {
     failure {::twinpin::kit::header [file join $cases nokit.lib]}

@@ -119,16 +119,7 @@ proc ::twinpin::arcs::identifier {name} {
 
 # fF per capacitance unit of the library
 proc ::twinpin::arcs::load_unit {library} {
-    set unit [lindex [::twinpin::liberty::complexes $library capacitive_load_unit] 0]
-    set scales {ff 1.0 pf 1000.0}
-    if {[llength $unit] == 2} {
-        lassign $unit scale name
-        set name [string tolower [::twinpin::liberty::unquote $name]]
-        if {[string is double -strict $scale] && [dict exists $scales $name]} {
-            return [expr {$scale * [dict get $scales $name]}]
-        }
-    }
-    ::twinpin::fail [::twinpin::liberty::label $library] "capacitive_load_unit ([join $unit {, }]) is no multiple of ff or pf"
+    return [expr {[::twinpin::kit::capacitance_unit $library [::twinpin::liberty::label $library]] * 1e15}]
 }
 
 proc ::twinpin::arcs::templates {library} {

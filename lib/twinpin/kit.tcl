@@ -71,6 +71,22 @@ proc ::twinpin::kit::number {path name text} {
     return [scan $value %f]
 }
 
+# capacitive_load_unit of a library group in farads
+proc ::twinpin::kit::capacitance_unit {library where} {
+    variable capacitance_scales
+    set loads [::twinpin::liberty::complexes $library capacitive_load_unit]
+    if {[llength $loads] != 1 || [llength [lindex $loads 0]] != 2} {
+        ::twinpin::fail $where "the library needs exactly one capacitive_load_unit (factor, unit)"
+    }
+    lassign [lindex $loads 0] factor scale
+    set factor [::twinpin::liberty::unquote $factor]
+    set scale [string tolower [::twinpin::liberty::unquote $scale]]
+    if {![::twinpin::finite $factor] || $factor <= 0 || ![dict exists $capacitance_scales $scale]} {
+        ::twinpin::fail $where "capacitive_load_unit ($factor, $scale) is not understood"
+    }
+    return [expr {$factor * [dict get $capacitance_scales $scale]}]
+}
+
 proc ::twinpin::kit::required {path group name} {
     foreach item [dict get $group items] {
         if {[lindex $item 0] eq "simple" && [lindex $item 1] eq $name} {
@@ -110,16 +126,7 @@ proc ::twinpin::kit::header {path} {
         ::twinpin::fail $path "time_unit $unit is not understood"
     }
     dict set header time_unit [expr {[scan $factor %f] * [dict get $time_scales $scale]}]
-    set loads [::twinpin::liberty::complexes $tree capacitive_load_unit]
-    if {![llength $loads]} {
-        ::twinpin::fail $path "[::twinpin::liberty::label $tree] has no capacitive_load_unit attribute"
-    }
-    lassign [lindex $loads 0] factor scale
-    set scale [string tolower [::twinpin::liberty::unquote $scale]]
-    if {[llength [lindex $loads 0]] != 2 || ![dict exists $capacitance_scales $scale]} {
-        ::twinpin::fail $path "capacitive_load_unit [join [lindex $loads 0] {, }] is not understood"
-    }
-    dict set header capacitance_unit [expr {[number $path capacitive_load_unit $factor] * [dict get $capacitance_scales $scale]}]
+    dict set header capacitance_unit [capacitance_unit $tree $path]
     foreach name {voltage_unit leakage_power_unit current_unit} {
         dict set header $name [::twinpin::liberty::unquote [required $path $tree $name]]
     }

@@ -137,20 +137,6 @@ proc ::twinpin::report::library_path {kit corner} {
     return [file join $::twinpin::home build lib $kit $corner [::twinpin::write::library_name $kit $corner].lib]
 }
 
-proc ::twinpin::report::library_unit {library path} {
-    set loads [::twinpin::liberty::complexes $library capacitive_load_unit]
-    if {[llength $loads] != 1 || [llength [lindex $loads 0]] != 2} {
-        ::twinpin::fail $path "the library needs exactly one capacitive_load_unit (factor, unit)"
-    }
-    lassign [lindex $loads 0] factor scale
-    set factor [::twinpin::liberty::unquote $factor]
-    set scale [string tolower [::twinpin::liberty::unquote $scale]]
-    if {![finite $factor] || $factor <= 0 || ![dict exists $::twinpin::kit::capacitance_scales $scale]} {
-        ::twinpin::fail $path "capacitive_load_unit ($factor, $scale) is not understood"
-    }
-    return [expr {$factor * [dict get $::twinpin::kit::capacitance_scales $scale]}]
-}
-
 # file and line of a pin group, or of one of its attributes, in the written text
 proc ::twinpin::report::place {path text cell pin {attribute {}}} {
     set patterns [list \
@@ -214,7 +200,7 @@ proc ::twinpin::report::pin_rows {kit corner} {
     if {[dict get $library type] ne "library"} {
         ::twinpin::fail $path "first group is [::twinpin::liberty::label $library], not a library"
     }
-    set unit [library_unit $library $path]
+    set unit [::twinpin::kit::capacitance_unit $library $path]
 
     set kit_path [dict get [::twinpin::kit::paths $kit $corner] liberty]
     set kit_header [::twinpin::kit::header $kit_path]

@@ -65,7 +65,8 @@ proc ::twinpin::roundtrip::copy {original written} {
     set tree [lindex $groups 0]
 
     ::twinpin::liberty::write_path $tree $written
-    set again [::twinpin::liberty::parse_file $written]
+    set copy [::twinpin::liberty::read_text $written]
+    set again [::twinpin::liberty::parse_text $copy $written]
     if {[llength $again] != 1} {
         ::twinpin::fail $written "expected one library group, found [llength $again] groups"
     }
@@ -75,7 +76,7 @@ proc ::twinpin::roundtrip::copy {original written} {
     }
 
     set counts [token_counts $text]
-    set difference [compare_counts $counts [token_counts [::twinpin::liberty::read_text $written]]]
+    set difference [compare_counts $counts [token_counts $copy]]
     if {$difference ne ""} {
         ::twinpin::fail $written "differs from $original: $difference"
     }
