@@ -6,27 +6,60 @@ ROUNDTRIP ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 TCLSH ?= tclsh
 TWINPIN = $(TCLSH) bin/twinpin
 LIBRARY = build/lib/$(KIT)/$(CORNER)/twinpin_$(KIT)_$(CORNER).lib
+JOBS = build/jobs/$(KIT)_$(CORNER).mk
+CELL_LIST = build/jobs/$(KIT)_$(CORNER).cells
+PROGRESS = build/jobs/$(KIT)_$(CORNER).progress
 WRITER = lib/twinpin/write.tcl lib/twinpin/liberty.tcl
 SIMULATION = build/twinpin_numeric.so bin/twinpin decks/capacitance.sp decks/timing.sp \
 	$(addprefix lib/twinpin/,twinpin.tcl util.tcl records.tcl numeric.tcl raw.tcl kit.tcl logic.tcl \
 	netlist.tcl deck.tcl run.tcl capacitance.tcl timing.tcl grid.tcl)
+GOALS := $(or $(MAKECMDGOALS),all)
 
 .PHONY: all lib grid test check-capacitance check-unseen check-paths check-roundtrip bench bench-liberty clean
 .DELETE_ON_ERROR:
+
+ifndef TWINPIN_LOCKED
+
+# every goal runs in a second make that holds a lock on build/, so that two builds in one
+# tree cannot overwrite each other's extension, records or run folders
+.PHONY: $(GOALS)
+$(firstword $(GOALS)):
+	@mkdir -p build
+	@exec 9>>build/lock; \
+	if ! flock -n 9; then \
+		echo "make: build/ is in use by $$(cat build/lock.owner 2>/dev/null || echo another build); wait for it to end or stop it" >&2; \
+		exit 1; \
+	fi; \
+	echo "make $(GOALS) in $(CURDIR) (pid $$$$, started $$(date '+%F %T'))" > build/lock.owner; \
+	exec $(MAKE) --no-print-directory TWINPIN_LOCKED=1 $(GOALS)
+
+$(wordlist 2,$(words $(GOALS)),$(GOALS)):
+	@:
+
+else
 
 all: lib
 
 include src/build.mk
 
-build/jobs/$(KIT)_$(CORNER).mk: lib/twinpin/jobs.tcl Makefile build/twinpin_numeric.so
-	@mkdir -p $(dir $@)
-	$(TWINPIN) jobs $(KIT) $(CORNER) $(CELLS) > $@.tmp && mv $@.tmp $@
+# the cell list is kept in a file that changes only with CELLS, so that a new list
+# rebuilds the jobs file and the merged library
+ifneq ($(filter all lib check-% build/lib/% build/records/%,$(filter-out check-roundtrip,$(GOALS))),)
+$(shell mkdir -p build/jobs && { [ "$$(cat $(CELL_LIST) 2>/dev/null)" = "$(CELLS)" ] || echo "$(CELLS)" > $(CELL_LIST); })
 
-ifneq ($(filter all lib check-% build/lib/% build/records/%,$(filter-out check-roundtrip,$(MAKECMDGOALS)))$(if $(MAKECMDGOALS),,all),)
-include build/jobs/$(KIT)_$(CORNER).mk
+$(JOBS): lib/twinpin/jobs.tcl Makefile build/twinpin_numeric.so $(CELL_LIST)
+	@mkdir -p $(dir $@)
+	@$(TWINPIN) jobs $(KIT) $(CORNER) $(CELLS) > $@.tmp && mv $@.tmp $@
+
+include $(JOBS)
 endif
 
-lib: $(LIBRARY)
+# the first make counts the jobs to run, the second runs them and prints one line a job
+lib:
+	@$(TWINPIN) progress start $(PROGRESS) \
+		$$($(MAKE) --no-print-directory -n $(LIBRARY) | grep -c 'bin/twinpin \(capacitance\|timing\) ')
+	@TWINPIN_PROGRESS=$(PROGRESS) exec $(MAKE) --no-print-directory $(LIBRARY)
+	@$(TWINPIN) progress end $(PROGRESS) $(LIBRARY) $(KIT) $(CORNER)
 
 # refined index values are committed, so only a change of method or kit needs this
 grid: build/twinpin_numeric.so
@@ -56,5 +89,8 @@ bench: build/twinpin_numeric.so
 bench-liberty: build/twinpin_numeric.so
 	$(TCLSH) bench/liberty.tcl $(ROUNDTRIP)
 
+# the lock file stays, because the make that holds it is still running
 clean:
-	rm -rf build
+	find build -mindepth 1 -maxdepth 1 ! -name lock ! -name lock.owner -exec rm -rf {} +
+
+endif

@@ -2,8 +2,10 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -singleproc 1 -tmpdir [file join [file dirname $here] build tests]
-file mkdir [file join [file dirname $here] build tests]
+set scratch [file join [file dirname $here] build tests]
+file delete -force $scratch
+file mkdir $scratch
+configure -testdir $here -singleproc 1 -tmpdir $scratch
 
 # count results across files, since runAllTests reports them only as text
 proc ::tcltest::cleanupTestsHook {} {
@@ -27,5 +29,17 @@ if {[llength $failed_files]} {
     puts "files that did not finish: $failed_files"
     incr totals(failed) [llength $failed_files]
 }
-puts "$totals(passed) passed, $totals(failed) failed, $totals(skipped) skipped"
+
+# a skipped test and a file left behind count as failures
+if {$totals(skipped) > 0} {
+    puts "skipped tests, counted as failed: $totals(skipped)"
+    incr totals(failed) $totals(skipped)
+}
+set left [glob -nocomplain -directory $scratch *]
+if {[llength $left]} {
+    puts "left behind in build/tests, counted as failed: [lmap path $left {file tail $path}]"
+    incr totals(failed) [llength $left]
+}
+file delete -force $scratch
+puts "$totals(passed) passed, $totals(failed) failed"
 exit [expr {$totals(failed) > 0}]

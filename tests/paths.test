@@ -330,4 +330,5 @@ test paths-measure-3 {an output that switches together with its input has no del
     paths_failure {::twinpin::paths::measure $context case 0 {edge rise out fall} $early}
 } -result {case (run 0): path delay 0.0 s is out of range}
 
+file delete -force $scratch
 cleanupTests

@@ -73,4 +73,58 @@ test unseen-arcs-1 {a timing group without all four tables fails} -body {
     failure {::twinpin::unseen::arcs $cell}
 } -match glob -result {*no cell_fall table}
 
+# four tables on four grids, values linear in slew and load so that interpolation is exact
+proc grid_arc {} {
+    set grids {
+        cell_rise {{0.1 0.2 0.4} {0.01 0.02 0.04}}
+        cell_fall {{0.1 0.3 0.5} {0.01 0.03}}
+        rise_transition {{0.05 0.2} {0.01 0.02 0.05 0.08}}
+        fall_transition {{0.1 0.6} {0.005 0.05}}
+    }
+    set arc [dict create pin A sense negative_unate]
+    dict for {type grid} $grids {
+        lassign $grid first second
+        set values [lmap slew $first {lmap load $second {expr {0.5 * $slew + 3.0 * $load}}}]
+        dict set arc $type [list $first $second $values]
+    }
+    return $arc
+}
+
+proc grid_index {arc} {
+    set index [dict create]
+    foreach point [::twinpin::unseen::arc_points $arc] {
+        lassign $point slew load
+        set value [expr {(0.5 * $slew + 3.0 * $load) * 1e-9}]
+        foreach out {rise fall} {
+            dict set index [::twinpin::timing::point_key A negative_unate $out $slew $load] [list $value $value]
+        }
+    }
+    return $index
+}
+
+test unseen-grids-1 {each table of an arc is checked at points of its own indices} -body {
+    set arc [grid_arc]
+    set rows [::twinpin::unseen::arc_rows c $arc [grid_index $arc] 1e-9]
+    set result {}
+    foreach type {cell_rise cell_fall rise_transition fall_transition} {
+        lassign [dict get $arc $type] first second
+        set expected [lsort [::twinpin::unseen::points $first $second]]
+        set found [lsort [lmap row $rows {
+            if {[dict get $row table_type] ne $type} continue
+            list [dict get $row slew] [dict get $row load]
+        }]]
+        lappend result [expr {$found eq $expected}]
+    }
+    lappend result [expr {[::twinpin::unseen::judge $rows] < 1e-9}]
+} -result {1 1 1 1 1} -output {*} -match glob
+
+test unseen-grids-2 {a point missing from the simulated index fails, naming the table's point} -body {
+    set arc [grid_arc]
+    set index [grid_index $arc]
+    lassign [dict get $arc fall_transition] first second
+    lassign [lindex [::twinpin::unseen::points $first $second] 0] slew load
+    dict unset index [::twinpin::timing::point_key A negative_unate fall $slew $load]
+    failure {::twinpin::unseen::arc_rows c $arc $index 1e-9}
+} -match glob -result {*no fall delay of A (negative_unate) at slew*}
+
 cleanupTests

@@ -152,15 +152,17 @@ proc ::twinpin::capacitance::job {kit corner cell pin} {
     }
     set runs [plan $context $pin]
     set folder [::twinpin::run::folder $kit $corner $name capacitance_$pin]
-    set seconds [::twinpin::run::ngspice $folder [deck $context $pin $runs]]
-    set plots [::twinpin::run::plots $folder capacitance.raw [llength $runs]]
+    set try [::twinpin::run::attempt $folder]
+    set seconds [::twinpin::run::ngspice $try [deck $context $pin $runs]]
+    set plots [::twinpin::run::plots $try capacitance.raw [llength $runs]]
 
     set records {}
     set index 0
     foreach run $runs plot $plots {
-        lappend records {*}[measure $folder $index $run $plot]
+        lappend records {*}[measure $try $index $run $plot]
         incr index
     }
+    set records [::twinpin::run::keep $try $folder $records]
     set path [::twinpin::records::path $kit $corner $name capacitance_$pin]
     ::twinpin::records::save $path $records [list sessions 1 transients [llength $runs] seconds $seconds]
     return $path

@@ -12,7 +12,7 @@ proc ::twinpin::jobs::makefile {kit corner args} {
         foreach pin [dict get $context inputs] {
             set target [relative [::twinpin::records::path $kit $corner $name capacitance_$pin]]
             lappend records $target
-            lappend lines "$target: \$(SIMULATION)" "\t\$(TWINPIN) capacitance $kit $corner $name $pin" ""
+            lappend lines "$target: \$(SIMULATION)" "\t@\$(TWINPIN) capacitance $kit $corner $name $pin" ""
         }
         set parts [::twinpin::timing::parts $context]
         foreach arc [::twinpin::timing::arcs $context] {
@@ -21,17 +21,17 @@ proc ::twinpin::jobs::makefile {kit corner args} {
                 set target [relative [::twinpin::records::path $kit $corner $name [::twinpin::timing::part_name $job $part $parts]]]
                 lappend records $target
                 lappend lines "$target: \$(SIMULATION) \$(wildcard grids/$kit/$corner/$name.tcl)" \
-                    "\t\$(TWINPIN) timing $kit $corner $name $job $part $parts" ""
+                    "\t@\$(TWINPIN) timing $kit $corner $name $job $part $parts" ""
             }
         }
         set cell_file build/lib/$kit/$corner/$name.lib
         lappend cell_files $cell_file
-        lappend lines "$cell_file: $records \$(WRITER)" "\t\$(TWINPIN) write $kit $corner $name \$(filter build/records/%,\$^)" ""
+        lappend lines "$cell_file: $records \$(WRITER)" "\t@\$(TWINPIN) write $kit $corner $name \$(filter build/records/%,\$^)" ""
         lappend lines "RECORDS_${kit}_$corner += $records"
     }
     set merged build/lib/$kit/$corner/[::twinpin::write::library_name $kit $corner].lib
     lappend lines "CELLS_FILES_${kit}_$corner = $cell_files"
-    lappend lines "$merged: $cell_files" "\t\$(TWINPIN) lib merge \$@ \$^" ""
+    lappend lines "$merged: $cell_files build/jobs/${kit}_$corner.cells" "\t@\$(TWINPIN) lib merge \$@ \$(filter %.lib,\$^)" ""
     return [join $lines "\n"]\n
 }
 

@@ -780,14 +780,16 @@ proc ::twinpin::paths::spice_delays {path contexts folder slews load} {
         lappend edges $edge [output_edge $path $edge]
     }
     set runs [runs $context $slews $edges]
-    ::twinpin::run::ngspice $folder [deck $path $contexts $load $runs]
-    set plots [::twinpin::run::plots $folder path.raw [llength $runs]]
+    set try [::twinpin::run::attempt $folder]
+    ::twinpin::run::ngspice $try [deck $path $contexts $load $runs]
+    set plots [::twinpin::run::plots $try path.raw [llength $runs]]
     set delays [dict create]
     set index 0
     foreach run $runs plot $plots {
-        dict set delays [list [dict get $run label] [dict get $run edge]] [measure $context $folder $index $run $plot]
+        dict set delays [list [dict get $run label] [dict get $run edge]] [measure $context $try $index $run $plot]
         incr index
     }
+    ::twinpin::run::keep $try $folder
     return $delays
 }
 

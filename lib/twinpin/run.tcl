@@ -4,6 +4,28 @@ proc ::twinpin::run::folder {kit corner cell job} {
     return [file join $::twinpin::home build run $kit $corner $cell $job]
 }
 
+# a job simulates in FOLDER.try and renames it to FOLDER once its records are measured, so a
+# failed or stopped try leaves the last good run folder that the old records name
+proc ::twinpin::run::attempt {folder} {
+    set try $folder.try
+    file delete -force $try
+    file mkdir $try
+    return $try
+}
+
+proc ::twinpin::run::keep {try folder {records {}}} {
+    file delete -force $folder
+    file rename $try $folder
+    set kept {}
+    foreach record $records {
+        if {[dict exists $record run] && [dict get $record run] eq $try} {
+            dict set record run $folder
+        }
+        lappend kept $record
+    }
+    return $kept
+}
+
 proc ::twinpin::run::spice_command {} {
     global env
     if {[info exists env(SPICE)] && [string trim $env(SPICE)] ne ""} {
@@ -30,7 +52,8 @@ variable ::twinpin::run::error_patterns {
     {\mfailed\M}
 }
 
-proc ::twinpin::run::check_log {folder log} {
+# first line of a log that matches an error pattern: {number line}, or empty
+proc ::twinpin::run::first_error {log} {
     variable error_patterns
     set number 0
     foreach line [split [::twinpin::read_file $log] "\n"] {
@@ -42,16 +65,37 @@ proc ::twinpin::run::check_log {folder log} {
         }
         foreach pattern $error_patterns {
             if {[regexp -nocase $pattern $line]} {
-                ::twinpin::fail $folder "ngspice: [string trim $line] (run.log line $number)"
+                return [list $number [string trim $line]]
             }
         }
     }
+    return {}
+}
+
+proc ::twinpin::run::check_log {folder log} {
+    set found [first_error $log]
+    if {[llength $found]} {
+        lassign $found number line
+        ::twinpin::fail $folder "ngspice: $line ([file tail $log] line $number)"
+    }
+}
+
+# last lines of a log without ngspice's banner, for a failure that matched no pattern
+proc ::twinpin::run::last_lines {log count} {
+    set lines {}
+    foreach line [split [::twinpin::read_file $log] "\n"] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match {\*\**} $line]} {
+            lappend lines $line
+        }
+    }
+    return [join [lrange $lines end-[expr {$count - 1}] end] " | "]
 }
 
 proc ::twinpin::run::ngspice {folder deck} {
     global env
     file mkdir $folder
-    foreach old [glob -nocomplain -directory $folder *.raw run.log] {
+    foreach old [glob -nocomplain -directory $folder *.raw run.log ngspice.out] {
         file delete $old
     }
 
@@ -61,25 +105,34 @@ proc ::twinpin::run::ngspice {folder deck} {
     ::twinpin::write_file [file join $folder .spiceinit] "$init\nset num_threads=1\n"
     ::twinpin::write_file [file join $folder deck.sp] $deck
 
+    # ngspice is killed with the job that started it, so a stopped build leaves no writer behind
     set started [clock milliseconds]
-    set command [concat [spice_command] -b deck.sp -o run.log]
+    set command [concat setpriv --pdeathsig KILL [spice_command] -b deck.sp -o run.log]
     set status [catch {
         set here [pwd]
         cd $folder
         try {
-            exec {*}$command </dev/null 2>@1
+            exec {*}$command </dev/null >ngspice.out 2>@1
         } finally {
             cd $here
         }
-    } message]
+    } message options]
     set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
     ::twinpin::write_file [file join $folder seconds] "$elapsed\n"
-    if {![file exists [file join $folder run.log]]} {
+    set log [file join $folder run.log]
+    if {![file exists $log]} {
+        set output [file join $folder ngspice.out]
+        if {[file exists $output]} {
+            append message " ([last_lines $output 3])"
+        }
         ::twinpin::fail $folder "ngspice left no log: $message"
     }
-    check_log $folder [file join $folder run.log]
+    check_log $folder $log
     if {$status} {
-        ::twinpin::fail $folder "ngspice failed: [string range $message 0 300]"
+        set code [dict get $options -errorcode]
+        set how [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exited with status [lindex $code 2]"
+            : [lindex $code 0] eq "CHILDKILLED" ? "was killed by [lindex $code 2]" : $message}]
+        ::twinpin::fail $folder "ngspice $how; run.log ends: [last_lines $log 3]"
     }
     return $elapsed
 }

@@ -58,8 +58,9 @@ proc ::twinpin::second::job {kit corner cell pin} {
         @EXTENSIONS@ $extensions \
         @RAW@ second.raw]]
     set folder [::twinpin::run::folder $kit $corner $name second_$pin]
-    set seconds [::twinpin::run::ngspice $folder [::twinpin::deck::fill second $map]]
-    set plots [::twinpin::run::plots $folder second.raw [llength $runs]]
+    set try [::twinpin::run::attempt $folder]
+    set seconds [::twinpin::run::ngspice $try [::twinpin::deck::fill second $map]]
+    set plots [::twinpin::run::plots $try second.raw [llength $runs]]
 
     set results {}
     set index 0
@@ -75,7 +76,7 @@ proc ::twinpin::second::job {kit corner cell pin} {
             set t_high [::twinpin::num::crossing $time $voltage $high_level $edge $t0]
             set t_far [::twinpin::num::crossing $time $voltage $far $edge $t0]
         } message]} {
-            ::twinpin::fail "$folder (run $index)" "pin did not reach the far rail: $message"
+            ::twinpin::fail "$try (run $index)" "pin did not reach the far rail: $message"
         }
 
         # the current ramps up over t0_width, so half of that time carries no charge
@@ -84,9 +85,10 @@ proc ::twinpin::second::job {kit corner cell pin} {
         set middle [expr {$magnitude * abs($t_high - $t_low) / ($high_level - $low_level)}]
         lappend results [dict create quantity capacitance method constant_current cell $name pin $pin \
             edge $edge side [dict get $run side] value $value threshold_figure $middle unit F current [dict get $run current] \
-            slew $slew load $load charge_figure [dict get $summary $edge] run $folder index $index]
+            slew $slew load $load charge_figure [dict get $summary $edge] run $try index $index]
         incr index
     }
+    set results [::twinpin::run::keep $try $folder $results]
     set path [file join $::twinpin::home build check $kit $corner $name second_$pin.tcl]
     ::twinpin::records::save $path $results [list sessions 1 transients [llength $runs] seconds $seconds]
     return $path

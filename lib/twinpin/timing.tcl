@@ -143,10 +143,34 @@ proc ::twinpin::timing::job {kit corner cell job {part 1} {parts 1}} {
     set grid [grid $context]
     set slews [part_rows [dict get $grid index_1] $part $parts]
     set folder [::twinpin::run::folder $kit $corner $name [part_name $job $part $parts]]
-    lassign [sweep $context $chosen [points [dict replace $grid index_1 $slews]] $folder] records seconds transients
     set path [::twinpin::records::path $kit $corner $name [part_name $job $part $parts]]
+    set notice [::twinpin::progress::notice [label $kit $corner $cell $job $part $parts] \
+        [expr {2 * [llength $slews] * [llength [dict get $grid index_2]]}] $path]
+    if {$notice ne ""} {
+        puts $notice
+        flush stdout
+    }
+    lassign [sweep $context $chosen [points [dict replace $grid index_1 $slews]] $folder] records seconds transients
     ::twinpin::records::save $path $records [list sessions 1 transients $transients seconds $seconds grid [dict get $grid source]]
     return $path
+}
+
+# job as a person reads it: timing sky130_fd_sc_hd__xnor2_1 A to Y (B=0) part 1 of 4
+proc ::twinpin::timing::label {kit corner cell job {part 1} {parts 1}} {
+    set context [::twinpin::deck::context $kit $corner $cell]
+    set arc [job_arc $context $job]
+    set sides {}
+    dict for {pin level} [dict get $arc side] {
+        lappend sides $pin=$level
+    }
+    set text "timing [dict get $context cell] [dict get $arc pin] to [dict get $arc output]"
+    if {[llength $sides]} {
+        append text " ([join $sides { }])"
+    }
+    if {$parts > 1} {
+        append text " part $part of $parts"
+    }
+    return $text
 }
 
 proc ::twinpin::timing::part_name {job part parts} {
@@ -176,15 +200,16 @@ proc ::twinpin::timing::parts {context} {
 # one ngspice session over a list of points, returns {records seconds transients}
 proc ::twinpin::timing::sweep {context arc points folder} {
     set runs [plan $context $arc $points]
-    set seconds [::twinpin::run::ngspice $folder [deck $context $arc $runs]]
-    set plots [::twinpin::run::plots $folder timing.raw [llength $runs]]
+    set try [::twinpin::run::attempt $folder]
+    set seconds [::twinpin::run::ngspice $try [deck $context $arc $runs]]
+    set plots [::twinpin::run::plots $try timing.raw [llength $runs]]
     set records {}
     set index 0
     foreach run $runs plot $plots {
-        lappend records {*}[measure $context $folder $index $run $plot]
+        lappend records {*}[measure $context $try $index $run $plot]
         incr index
     }
-    return [list $records $seconds [llength $runs]]
+    return [list [::twinpin::run::keep $try $folder $records] $seconds [llength $runs]]
 }
 
 proc ::twinpin::timing::job_arc {context job} {

@@ -79,8 +79,7 @@ proc ::twinpin::unseen::check {kit corner} {
             set points {}
             foreach arc $arcs {
                 if {[dict get $arc pin] eq [dict get $job pin] && [dict get $arc sense] eq [dict get $job sense]} {
-                    lassign [dict get $arc cell_rise] first second
-                    foreach point [points $first $second] {
+                    foreach point [arc_points $arc] {
                         if {$point ni $points} {
                             lappend points $point
                         }
@@ -110,22 +109,42 @@ proc ::twinpin::unseen::check {kit corner} {
         set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
         set index [::twinpin::timing::index [dict get $records $name]]
         foreach arc [arcs $cell] {
-            lassign [dict get $arc cell_rise] first second
-            foreach point [points $first $second] {
-                lassign $point slew load
-                foreach out {rise fall} {
-                    lassign [::twinpin::timing::lookup $index [dict get $arc pin] [dict get $arc sense] $out $slew $load] delay transition
-                    foreach {type value} [list cell_$out $delay ${out}_transition $transition] {
-                        lassign [dict get $arc $type] first second values
-                        set table [expr {[::twinpin::num::interpolate $first $second $values $slew $load] * $time_unit}]
-                        lappend rows [dict create cell $name pin [dict get $arc pin] sense [dict get $arc sense] \
-                            table_type $type slew $slew load $load table $table ngspice $value]
-                    }
-                }
-            }
+            lappend rows {*}[arc_rows $name $arc $index $time_unit]
         }
     }
     return [judge $rows]
+}
+
+# points of all four tables, each table's taken from its own indices
+proc ::twinpin::unseen::arc_points {arc} {
+    set points {}
+    foreach type {cell_rise cell_fall rise_transition fall_transition} {
+        lassign [dict get $arc $type] first second
+        foreach point [points $first $second] {
+            if {$point ni $points} {
+                lappend points $point
+            }
+        }
+    }
+    return $points
+}
+
+# every table of one arc at its own points against the simulated index
+proc ::twinpin::unseen::arc_rows {name arc index time_unit} {
+    set rows {}
+    foreach type {cell_rise cell_fall rise_transition fall_transition} {
+        lassign [dict get $arc $type] first second values
+        set out [expr {$type in {cell_rise rise_transition} ? "rise" : "fall"}]
+        foreach point [points $first $second] {
+            lassign $point slew load
+            lassign [::twinpin::timing::lookup $index [dict get $arc pin] [dict get $arc sense] $out $slew $load] delay transition
+            set value [expr {[string match cell_* $type] ? $delay : $transition}]
+            set table [expr {[::twinpin::num::interpolate $first $second $values $slew $load] * $time_unit}]
+            lappend rows [dict create cell $name pin [dict get $arc pin] sense [dict get $arc sense] \
+                table_type $type slew $slew load $load table $table ngspice $value]
+        }
+    }
+    return $rows
 }
 
 # each row against 5 % or 2 ps; the worst decides
