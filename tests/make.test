@@ -51,7 +51,7 @@ test make-4 {a second build in the same tree is refused, naming the first} -body
     after 300
     lassign [make_in_copy -n lib CELLS=inv_8] code output
     catch {exec pkill -P $holder}
-    exec kill $holder
+    catch {exec kill $holder}
     list $code [string match "*build/ is in use by make lib in the test tree (pid 1)*" $output]
 } -result {2 1}
 
