@@ -16,7 +16,7 @@ file mtime [file join $tree build twinpin_numeric.so] [expr {[clock seconds] + 1
 
 # make in the copy, outside any make that runs the tests; returns {exit output}
 proc make_in_copy {args} {
-    set status [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u TWINPIN_PROGRESS \
+    set status [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u TWINPIN_PROGRESS -u TWINPIN_LOCKED \
         make --no-print-directory -C $::tree {*}$args 2>@1} output options]
     set code 0
     if {$status} {
