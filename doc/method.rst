@@ -42,6 +42,33 @@ A record is a flat Tcl dictionary with the figure in SI units, the conditions (p
 vector, slew, load, window) and the run folder and run index that produced it. A missing,
 non-finite or out-of-range figure stops the job with the run folder named.
 
+Builds
+------
+
+make generates ``build/jobs/KIT_CORNER.mk`` with one rule a job. The cell list of the last
+build is kept in ``build/jobs/KIT_CORNER.cells``, which is rewritten only when CELLS changes,
+and both the jobs file and the merged library depend on it. A new list therefore rebuilds the
+jobs and merges only the cells it names. A cell that the kit lacks stops the build with the
+kit's "no cell" error.
+
+Each make runs its goals in a second make that holds ``flock`` on ``build/lock``. A second
+build in the same tree is refused with the owner line of the first (goals, folder, process and
+start time), because two builds would overwrite each other's extension, records and run
+folders.
+
+A job simulates in ``JOB.try`` next to its run folder and renames it over the run folder only
+once its records are measured, so a failed or stopped try leaves the last good run folder that
+the old records name. ngspice is started under ``setpriv --pdeathsig KILL``, so that it ends
+with the job that started it when make is stopped. A failed ngspice session is reported with
+the first log line that matches an error pattern, or with its exit status and the last lines
+of ``run.log``, and the try folder is named.
+
+``make lib`` counts the jobs that are out of date with a dry run of make, prints
+``[N/TOTAL] JOB SECONDS`` as each job finishes, and closes with the library written, its cells
+and the wall time. A timing job that is expected to run over a minute says so when it starts.
+The estimate is the last run's time where a record exists, and otherwise 0.4 s a transient,
+the slowest rate of the timing jobs of ``make -j2 lib`` on commit 45057b2.
+
 Simulation
 ----------
 
@@ -304,7 +331,9 @@ Checks
      - ``make check-roundtrip``
 
 The unseen points are drawn with a fixed seed: the last interval of each axis and six drawn
-table cells, each point one third into its intervals on both axes.
+table cells, each point one third into its intervals on both axes. Each of the four tables of an
+arc takes its points from its own index_1 and index_2, and the arc is simulated at the union of
+those points.
 
 Planted faults
 --------------

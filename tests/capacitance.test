@@ -112,6 +112,11 @@ test capacitance-measure-7 {a tail at 0.9e-3 of the peak has settled and one at 
         [catch {::twinpin::capacitance::measure case 0 $run [tail_plot 1.1e-3]}]
 } -result {0 1}
 
+test capacitance-measure-8 {each record keeps the last pin current, positive into the pin} -body {
+    set found [::twinpin::capacitance::measure case 0 $run [tail_plot 0.9e-3]]
+    lmap record $found {format %.4g [dict get $record last_current]}
+} -result {1.62e-08 1.62e-08}
+
 test capacitance-measure-3 {an output that did not switch stops the job} -body {
     failure {::twinpin::capacitance::measure case 0 $run [plot 10e-15 1.8]}
 } -match glob -result {case (run 0): output Y ends at 1.8 V, expected 0* V}

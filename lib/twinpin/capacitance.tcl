@@ -139,7 +139,7 @@ proc ::twinpin::capacitance::measure {folder index run plot} {
         }
         lappend records [dict merge $run [dict create \
             quantity capacitance window $window value $value unit F \
-            settled_at $settled run $folder index $index]]
+            settled_at $settled last_current [lindex $into end] run $folder index $index]]
     }
     return $records
 }
