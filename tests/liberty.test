@@ -123,7 +123,10 @@ test liberty-bytes-2 {a character beyond one byte is refused on writing} -body {
 
 foreach {name line message} {
     truncated.lib 6 {file ends inside pin ("A") opened at line 5, its closing brace is missing}
-    unbalanced.lib 7 {closing brace without a group}
+    unbalanced.lib 7 {closing brace without a group (indentation first disagrees with nesting at line 6, whose brace would close library ("twinpin_bad") opened at line 1)}
+    dropped_brace.lib 11 {file ends inside library ("twinpin_bad") opened at line 1, its closing brace is missing (indentation first disagrees with nesting at line 7, inside pin ("A") opened at line 5)}
+    extra_brace.lib 6 {unknown top-level token 'time_unit', only groups may appear here (indentation first disagrees with nesting at line 4, whose brace would close cell ("sky130_fd_sc_hd__inv_1") opened at line 2)}
+    garbled_prefix.lib 1 {garbled group name '\x00\x01garbagelibrary'}
     unterminated_string.lib 5 {unterminated string}
     unterminated_comment.lib 3 {unterminated comment}
     garbled_values.lib 9 {garbled number '0.06x1' in values}
@@ -164,6 +167,38 @@ test liberty-bad-gzip {a .gz that is not gzip fails} -setup {
 } -cleanup {
     removeDirectory liberty_gzip
 } -match glob -result "*/plain.lib.gz: cannot decompress: *"
+
+test liberty-bad-garbled-name {a control byte in a group or attribute name is garbled, a printable name is not} -body {
+    list [failure {::twinpin::liberty::parse_text "library (x) \{\n  ce\x7fll (c) \{\n  \}\n\}\n" g.lib}] \
+        [failure {::twinpin::liberty::parse_text "library\x01 (x) \{\n\}\n" g.lib}] \
+        [failure {::twinpin::liberty::parse_text "library (x) \{\n  \x02 : 1 ;\n\}\n" g.lib}] \
+        [failure {::twinpin::liberty::parse_text "library (x) \{\n\n  a\x03 (1) ;\n\}\n" g.lib}] \
+        [failure {::twinpin::liberty::parse_text "library (x) \{\n  \x1b : 1 2 ;\n\}\n" g.lib}] \
+        [failure {::twinpin::liberty::parse_text "library (x) \{\n  \x1b (1, 2 3) ;\n\}\n" g.lib}] \
+        [::twinpin::liberty::parse_text "library (x) \{\n  cell_2 (c) \{\n  \}\n\}\n" g.lib]
+} -result {{g.lib:2: garbled group name 'ce\x7fll'} {g.lib:1: garbled group name 'library\x01'} {g.lib:2: garbled attribute name '\x02'} {g.lib:3: garbled attribute name 'a\x03'} {g.lib:2: garbled attribute name '\x1b'} {g.lib:2: garbled attribute name '\x1b'} {{type library names x items {{group {type cell_2 names c items {}}}}}}}
+
+test liberty-hint-1 {consistent indentation gives no hint, tabs count to the next multiple of eight} -body {
+    list [failure {::twinpin::liberty::parse_text "library (x) \{\n\tcell (c) \{\n\t\tarea : 1 ;\n\t\}\n" tabs.lib}] \
+        [failure {::twinpin::liberty::parse_text "library (x) \{\n\tcell (c) \{\n\t\tarea : 1 ;\n        pin (A) \{\n\t\}\n\}\n" tabs.lib}] \
+        [lmap row [list "\t  x" "   \t x" "" "x" "   "] {::twinpin::liberty::indentation $row}]
+} -result {{tabs.lib:4: file ends inside library (x) opened at line 1, its closing brace is missing} {tabs.lib:6: file ends inside library (x) opened at line 1, its closing brace is missing (indentation first disagrees with nesting at line 4, inside cell (c) opened at line 2)} {10 9 0 0 3}}
+
+test liberty-hint-2 {a continued values row and a statement on its group's line give no hint} -body {
+    failure {::twinpin::liberty::parse_text "library (x) \{\n  t () \{ a : 1 ;\n    values (\"1, 2\", \\\n        \"3, 4\") ;\n    b : 2 ;\n  \}\n" hint.lib}
+} -result {hint.lib:6: file ends inside library (x) opened at line 1, its closing brace is missing}
+
+test liberty-read-library-1 {a library file holds exactly one library group, named by its line} -body {
+    set folder [makeDirectory liberty_read]
+    set results {}
+    foreach text [list "\n\ncell (c) \{\n\}\n" "library (a) \{\n\}\n\nlibrary (b) \{\n\}\n" "library (a) \{\n\}\n"] {
+        ::twinpin::write_file [file join $folder one.lib] $text
+        lappend results [string map [list $folder FOLDER] [failure {::twinpin::liberty::read_library [file join $folder one.lib]}]]
+    }
+    set results
+} -cleanup {
+    removeDirectory liberty_read
+} -result {{FOLDER/one.lib:3: first group is cell(c), not a library} {FOLDER/one.lib:4: a second top-level group library(b), a library file holds one} {no error}}
 
 test liberty-numbers-1 {the number syntax at its edges} -body {
     list [::twinpin::liberty::numbers {"0.0100, 1.0e-2, -5, .5, 2E+1"}] \
@@ -385,15 +420,16 @@ test liberty-compare-cli-1 {lib compare exits 0, 1 on a difference and 2 on a fi
 } -body {
     set twinpin [file join $::twinpin::home bin twinpin]
     set results {}
-    foreach pair [list [list $small $small] [list $small $changed] [list $small [file join $folder none.lib]]] {
+    foreach pair [list [list $small $small] [list $small $changed] [list $small [file join $folder none.lib]] \
+            [list [file join $cases garbled_prefix.lib] $small]] {
         set status [catch {exec [info nameofexecutable] $twinpin lib compare {*}$pair} output options]
         set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
-        lappend results $code [string map [list $folder FOLDER] [lindex [split $output \n] 0]]
+        lappend results $code [string map [list $folder FOLDER $cases CASES] [lindex [split $output \n] 0]]
     }
     set results
 } -cleanup {
     removeDirectory liberty_cli
-} -result {0 equal 1 {library(twinpin_small)/cell(sky130_fd_sc_hd__inv_1)/pin(A)/rise_capacitance: 0.0025080000 against 0.0025080001} 2 {twinpin: FOLDER/none.lib: cannot read file}}
+} -result {0 equal 1 {library(twinpin_small)/cell(sky130_fd_sc_hd__inv_1)/pin(A)/rise_capacitance: 0.0025080000 against 0.0025080001} 2 {twinpin: FOLDER/none.lib: cannot read file} 2 {twinpin: CASES/garbled_prefix.lib:1: garbled group name '\x00\x01garbagelibrary'}}
 
 # merge
 
@@ -425,24 +461,214 @@ test liberty-merge-2 {the first name stays without NAME, and a new template is j
 
 test liberty-merge-3 {a duplicate cell is refused} -body {
     failure {::twinpin::liberty::merge [list [one_cell sky130_fd_sc_hd__inv_1] [small_library]]}
-} -result {liberty merge: cell sky130_fd_sc_hd__inv_1 is in input 1 and again in input 2}
+} -result {input 2: cell sky130_fd_sc_hd__inv_1 is already in input 1}
 
 test liberty-merge-4 {a differing header attribute is refused, both ways} -body {
     set low [one_cell sky130_fd_sc_hd__inv_1 {"nom_voltage : 1.8000000000" "nom_voltage : 1.6000000000"}]
     set high [one_cell sky130_fd_sc_hd__buf_1]
     list [failure {::twinpin::liberty::merge [list $high $low]}] [failure {::twinpin::liberty::merge [list $low $high]}]
-} -result {{liberty merge: header of input 2 differs from input 1: library(twinpin_small)/nom_voltage: 1.8000000000 against 1.6000000000} {liberty merge: header of input 2 differs from input 1: library(twinpin_small)/nom_voltage: 1.6000000000 against 1.8000000000}}
+} -result {{input 2: header differs from input 1: library(twinpin_small)/nom_voltage: 1.8000000000 against 1.6000000000} {input 2: header differs from input 1: library(twinpin_small)/nom_voltage: 1.6000000000 against 1.8000000000}}
 
 test liberty-merge-5 {a template that differs under the same name is refused} -body {
     set other [one_cell sky130_fd_sc_hd__inv_1 {{index_1("1, 2, 3");
         index_2("1, 2, 3");} {index_1("1, 2, 3");
         index_2("1, 2, 4");}}]
     failure {::twinpin::liberty::merge [list [one_cell sky130_fd_sc_hd__buf_1] $other]}
-} -result {liberty merge: template lu_table_template(del_1_3_3) of input 2 differs from input 1: lu_table_template(del_1_3_3)/index_2: 3 against 4 at entry 3}
+} -result {input 2: template lu_table_template(del_1_3_3) differs from input 1: lu_table_template(del_1_3_3)/index_2: 3 against 4 at entry 3}
 
 test liberty-merge-6 {merge needs library groups} -body {
     list [failure {::twinpin::liberty::merge {}}] \
         [failure {::twinpin::liberty::merge [list [::twinpin::liberty::group cell {c} {}]]}]
-} -result {{liberty merge: no library given} {liberty merge: cell(c) is not a library group}}
+} -result {{liberty merge: no library given} {input 1: cell(c) is not a library group}}
+
+# table checks
+
+# a library of one two-axis table under a three-point template, and one power table of one axis
+proc table_library {index_1 index_2 rows {power "0.1, 0.2, 0.3"}} {
+    set lines [list "library (x) \{" \
+        "  lu_table_template (t2) \{" \
+        "    variable_1 : input_net_transition ;" \
+        "    variable_2 : total_output_net_capacitance ;" \
+        "    index_1 (\"1, 2, 3\") ;" \
+        "    index_2 (\"1, 2, 3\") ;" \
+        "  \}" \
+        "  power_lut_template (p1) \{" \
+        "    variable_1 : input_transition_time ;" \
+        "    index_1 (\"1, 2, 3\") ;" \
+        "  \}" \
+        "  cell (c) \{" \
+        "    pin (A) \{" \
+        "      internal_power () \{" \
+        "        rise_power (p1) \{" \
+        "          values (\"$power\") ;" \
+        "        \}" \
+        "      \}" \
+        "    \}" \
+        "    pin (Y) \{" \
+        "      timing () \{" \
+        "        cell_rise (t2) \{"]
+    foreach {name value} [list index_1 $index_1 index_2 $index_2] {
+        if {$value ne ""} {
+            lappend lines "          $name (\"$value\") ;"
+        }
+    }
+    lappend lines "          values ([join [lmap row $rows {string cat \" $row \"}] {, }]) ;" \
+        "        \}" "      \}" "    \}" "  \}" "\}"
+    return [lindex [::twinpin::liberty::parse_text [join $lines \n] tables.lib] 0]
+}
+
+set three {{1, 2, 3} {4, 5, 6} {7, 8, 9}}
+
+test liberty-tables-1 {a table that fits its indices and one that takes them from its template pass} -body {
+    list [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 1.5" "0.001, 0.01, 0.1" $three] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "" "" $three] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [small_library] small.lib}]
+} -result {{no error} {no error} {no error}}
+
+test liberty-tables-2 {a row one entry short or one entry long is refused, naming file, cell, pin and table} -body {
+    list [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 1.5" "0.001, 0.01, 0.1" {{1, 2, 3} {4, 5} {7, 8, 9}}] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 1.5" "0.001, 0.01, 0.1" {{1, 2, 3} {4, 5, 6} {7, 8, 9, 10}}] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "" "" {{1, 2, 3, 4} {4, 5, 6} {7, 8, 9}}] tables.lib}]
+} -result [list \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2): values row 2 has 2 entries under a 3-point index_2} \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2): values row 3 has 4 entries under a 3-point index_2} \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2): values row 1 has 4 entries under a 3-point index_2}]
+
+test liberty-tables-3 {a row too few or too many is refused} -body {
+    list [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 1.5" "0.001, 0.01, 0.1" [lrange $three 0 1]] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 1.5" "" [concat $three {{1, 2, 3}}]] tables.lib}]
+} -result [list \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2): values has 2 rows under a 3-point index_1} \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2): values has 4 rows under a 3-point index_1}]
+
+test liberty-tables-4 {an index with two equal values or a decreasing one is refused, the least rise passes} -body {
+    list [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 0.1" "0.001, 0.01, 0.1" $three] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 1.5" "0.01, 0.001, 0.1" $three] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 1.5" "0.001, 0.1, 0.01" $three] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "0.01, 0.1, 0.1000001" "0.001, 0.01, 0.1" $three] tables.lib}]
+} -result [list \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2)/index_1: index is not strictly increasing, entry 3 is 0.1 after 0.1} \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2)/index_2: index is not strictly increasing, entry 2 is 0.001 after 0.01} \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2)/index_2: index is not strictly increasing, entry 3 is 0.01 after 0.1} \
+    {no error}]
+
+test liberty-tables-5 {a one-axis power table is one row of index_1 entries} -body {
+    list [failure {::twinpin::liberty::check_tables [table_library "" "" $three "0.1, 0.2"] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "" "" $three "0.1, 0.2, 0.3, 0.4"] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [table_library "" "" $three "0.1, 0.2, 0.3\", \"0.4, 0.5, 0.6"] tables.lib}]
+} -result [list \
+    {tables.lib: library(x)/cell(c)/pin(A)/internal_power()/rise_power(p1): values row 1 has 2 entries under a 3-point index_1} \
+    {tables.lib: library(x)/cell(c)/pin(A)/internal_power()/rise_power(p1): values row 1 has 4 entries under a 3-point index_1} \
+    {tables.lib: library(x)/cell(c)/pin(A)/internal_power()/rise_power(p1): values has 2 rows, a one-axis table has one}]
+
+test liberty-tables-8 {a three-axis table has a row for every pair of the first two indices} -body {
+    set text "library (x) \{\n  lu_table_template (t3) \{\n    variable_1 : a ;\n    variable_2 : b ;\n    variable_3 : c ;\n  \}\n  cell (c) \{\n    pin (Y) \{\n      ccs () \{\n        t (t3) \{\n          index_1 (\"1, 2\") ;\n          index_2 (\"1, 2, 3\") ;\n          index_3 (\"1, 2\") ;\n          values (ROWS) ;\n        \}\n      \}\n    \}\n  \}\n\}\n"
+    lmap count {6 5 7} {
+        set rows [join [lrepeat $count {"0.1, 0.2"}] ", "]
+        failure {::twinpin::liberty::check_tables [lindex [::twinpin::liberty::parse_text [string map [list ROWS $rows] $text] t3.lib] 0] t3.lib}
+    }
+} -result [list {no error} \
+    {t3.lib: library(x)/cell(c)/pin(Y)/ccs()/t(t3): values has 5 rows under a 2-point index_1 and a 3-point index_2} \
+    {t3.lib: library(x)/cell(c)/pin(Y)/ccs()/t(t3): values has 7 rows under a 2-point index_1 and a 3-point index_2}]
+
+test liberty-tables-6 {a missing template, an axis beyond the template and a template index that falls are refused} -body {
+    set library [table_library "" "" $three]
+    list [failure {::twinpin::liberty::check_tables [::twinpin::liberty::remove_children $library lu_table_template] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [lindex [::twinpin::liberty::parse_text [string map {"values (\"1, 2, 3\", " "index_3 (\"1, 2\") ; values (\"1, 2, 3\", "} [::twinpin::liberty::write_text $library]] tables.lib] 0] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [lindex [::twinpin::liberty::parse_text [string map {"index_2 (\"1, 2, 3\")" "index_2 (\"1, 3, 2\")"} [::twinpin::liberty::write_text $library]] tables.lib] 0] tables.lib}] \
+        [failure {::twinpin::liberty::check_tables [lindex [::twinpin::liberty::parse_text [string map {"values (\"0.1, 0.2, 0.3\")" "index_1 (\"0.1\", \"0.2\") ; values (\"0.1, 0.2, 0.3\")"} [::twinpin::liberty::write_text $library]] tables.lib] 0] tables.lib}]
+} -result [list \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2): template t2 is not defined} \
+    {tables.lib: library(x)/cell(c)/pin(Y)/timing()/cell_rise(t2): index_3 is beyond the 2 variables of template t2} \
+    {tables.lib: library(x)/lu_table_template(t2)/index_2: index is not strictly increasing, entry 3 is 2 after 3} \
+    {tables.lib: library(x)/cell(c)/pin(A)/internal_power()/rise_power(p1): index_1 must be given once, as one quoted list}]
+
+test liberty-tables-7 {repeated groups are told apart by their occurrence, and a scalar table holds one value} -body {
+    set text [::twinpin::liberty::write_text [table_library "" "" $three]]
+    set twice [string map [list "      timing () \{" "      timing () \{\n      \}\n      timing () \{"] $text]
+    set scalar [string map [list "rise_power (p1)" "rise_power (scalar)"] $text]
+    list [failure {::twinpin::liberty::check_tables [lindex [::twinpin::liberty::parse_text [string map {"7, 8, 9" "7, 8"} $twice] t.lib] 0] t.lib}] \
+        [failure {::twinpin::liberty::check_tables [lindex [::twinpin::liberty::parse_text $scalar t.lib] 0] t.lib}] \
+        [failure {::twinpin::liberty::check_tables [lindex [::twinpin::liberty::parse_text [string map {"0.1, 0.2, 0.3" "0"} $scalar] t.lib] 0] t.lib}]
+} -result [list \
+    {t.lib: library(x)/cell(c)/pin(Y)/timing()[2]/cell_rise(t2): values row 3 has 2 entries under a 3-point index_2} \
+    {t.lib: library(x)/cell(c)/pin(A)/internal_power()/rise_power(scalar): values of a scalar table has 3 entries} \
+    {no error}]
+
+# merging files
+
+proc write_case {folder name library} {
+    set path [file join $folder $name]
+    ::twinpin::liberty::write_path $library $path
+    return $path
+}
+
+test liberty-merge-files-1 {merge_files writes the merged library, named after its file, and reads back} -setup {
+    set folder [makeDirectory liberty_merge]
+} -body {
+    set buf [write_case $folder buf.lib [one_cell sky130_fd_sc_hd__buf_1]]
+    set inv [write_case $folder inv.lib [one_cell sky130_fd_sc_hd__inv_1]]
+    set out [::twinpin::liberty::merge_files [file join $folder twinpin_out.lib] [list $buf $inv]]
+    set merged [::twinpin::liberty::read_library $out]
+    list [file tail $out] [dict get $merged names] [lmap cell [::twinpin::liberty::children $merged cell] {::twinpin::liberty::unquote [lindex [dict get $cell names] 0]}]
+} -cleanup {
+    removeDirectory liberty_merge
+} -result {twinpin_out.lib {{"twinpin_out"}} {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1}}
+
+test liberty-merge-files-2 {errors name the files, and the earlier output stays as it was} -setup {
+    set folder [makeDirectory liberty_merge]
+} -body {
+    set inv [write_case $folder inv.lib [one_cell sky130_fd_sc_hd__inv_1]]
+    set all [write_case $folder all.lib [small_library]]
+    set short [write_case $folder short.lib [one_cell sky130_fd_sc_hd__inv_1 {"0.0258394000, 0.0373346000" "0.0258394000"}]]
+    set out [file join $folder out.lib]
+    ::twinpin::write_file $out "earlier\n"
+    set results {}
+    foreach inputs [list [list $inv $all] [list $all $short] [list $inv [file join $cases garbled_prefix.lib]] \
+            [list $inv [file join $folder none.lib]] {}] {
+        lappend results [string map [list $folder FOLDER $cases CASES] [failure {::twinpin::liberty::merge_files $out $inputs}]]
+    }
+    lappend results [::twinpin::read_file $out]
+} -cleanup {
+    removeDirectory liberty_merge
+} -result [list \
+    {FOLDER/all.lib: cell sky130_fd_sc_hd__inv_1 is already in FOLDER/inv.lib} \
+    {FOLDER/short.lib: library(twinpin_small)/cell(sky130_fd_sc_hd__inv_1)/pin(Y)/timing()/cell_fall(del_1_3_3): values row 2 has 2 entries under a 3-point index_2} \
+    {CASES/garbled_prefix.lib:1: garbled group name '\x00\x01garbagelibrary'} \
+    {FOLDER/none.lib: cannot read file} \
+    {FOLDER/out.lib: no input library to merge} \
+    "earlier\n"]
+
+test liberty-merge-slew-limit {the least default_max_transition holds, in either order, and a garbled one is refused} -body {
+    set low [one_cell sky130_fd_sc_hd__inv_1 {"nom_voltage : 1.8000000000;" "nom_voltage : 1.8000000000; default_max_transition : 1.2;"}]
+    set high [one_cell sky130_fd_sc_hd__buf_1 {"nom_voltage : 1.8000000000;" "nom_voltage : 1.8000000000; default_max_transition : 1.5;"}]
+    set none [one_cell sky130_fd_sc_hd__buf_1]
+    set bad [one_cell sky130_fd_sc_hd__buf_1 {"nom_voltage : 1.8000000000;" "nom_voltage : 1.8000000000; default_max_transition : fast;"}]
+    list [::twinpin::liberty::attribute [::twinpin::liberty::merge [list $low $high]] default_max_transition] \
+        [::twinpin::liberty::attribute [::twinpin::liberty::merge [list $high $low]] default_max_transition] \
+        [::twinpin::liberty::attribute [::twinpin::liberty::merge [list $none $low]] default_max_transition] \
+        [lsearch -exact -index 1 [dict get [::twinpin::liberty::merge [list $high $low]] items] default_max_transition] \
+        [failure {::twinpin::liberty::merge [list $low $bad] {} {low.lib bad.lib}}]
+} -result {1.2 1.2 1.2 24 {bad.lib: default_max_transition fast is not a number}}
+
+test liberty-merge-cli-1 {lib merge writes the merged file, and a bad input fails naming its file} -setup {
+    set folder [makeDirectory liberty_cli]
+    set buf [file join $folder buf.lib]
+    set inv [file join $folder inv.lib]
+    ::twinpin::liberty::write_path [one_cell sky130_fd_sc_hd__buf_1] $buf
+    ::twinpin::liberty::write_path [one_cell sky130_fd_sc_hd__inv_1] $inv
+} -body {
+    set twinpin [file join $::twinpin::home bin twinpin]
+    set out [file join $folder merged.lib]
+    set results {}
+    foreach inputs [list [list $buf $inv] [list $buf $inv $inv]] {
+        set status [catch {exec [info nameofexecutable] $twinpin lib merge $out {*}$inputs} output options]
+        set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+        lappend results $code [string map [list $folder FOLDER] [lindex [split $output \n] 0]]
+    }
+    lappend results [llength [::twinpin::liberty::children [::twinpin::liberty::read_library $out] cell]]
+} -cleanup {
+    removeDirectory liberty_cli
+} -result {0 {} 1 {twinpin: FOLDER/inv.lib: cell sky130_fd_sc_hd__inv_1 is already in FOLDER/inv.lib} 2}
 
 cleanupTests

@@ -36,15 +36,46 @@ proc ::twinpin::liberty::parse_text {text {source text}} {
     return [parse_lines $text $source 1]
 }
 
+# the one library group of a file
+proc ::twinpin::liberty::read_library {path} {
+    set groups [parse_lines [read_text $path] $path 1 starts]
+    set library [lindex $groups 0]
+    if {[dict get $library type] ne "library"} {
+        ::twinpin::fail "$path:[lindex $starts 0]" "first group is [label $library], not a library"
+    }
+    if {[llength $groups] > 1} {
+        ::twinpin::fail "$path:[lindex $starts 1]" "a second top-level group [label [lindex $groups 1]], a library file holds one"
+    }
+    return $library
+}
+
+proc ::twinpin::liberty::parse_lines {text source firstline {startsName {}}} {
+    if {$startsName ne ""} {
+        upvar 1 $startsName starts
+    }
+    lassign [::twinpin::num::liberty_lex $text $source $firstline] tokens kinds lines pieces
+    try {
+        return [build $tokens $kinds $lines $pieces $source $firstline starts]
+    } trap TWINPIN {message options} {
+        # a brace too many or too few is found only at the end of its group or file, so the
+        # message adds the first line where indentation and nesting disagree
+        if {[regexp -all {\{} $kinds] != [regexp -all {\}} $kinds]} {
+            append message [nesting_hint $text $firstline $tokens $lines $pieces]
+        }
+        return -options $options $message
+    }
+}
+
 # The C++ lexer drops comments and continuations and gives each token a line and a kind: the
 # character itself for punctuation, n for a number or a quoted list of numbers, q for another
 # quoted string and w for a word. It also cuts the string of kinds at every semicolon and
 # brace. Each piece is one statement in the usual case, and a piece of another shape goes
 # through the general path.
-proc ::twinpin::liberty::parse_lines {text source firstline} {
+proc ::twinpin::liberty::build {tokens kinds lines pieces source firstline startsName} {
     variable numeric_attributes
+    upvar 1 $startsName starts
+    set starts {}
 
-    lassign [::twinpin::num::liberty_lex $text $source $firstline] tokens kinds lines pieces
     set count [llength $tokens]
     set stack {}
     set depth 0
@@ -60,7 +91,11 @@ proc ::twinpin::liberty::parse_lines {text source firstline} {
 
         # simple attribute
         if {[string match {[nw]:[nqw]} $shape] && $terminator eq ";" && $depth} {
-            lappend items [list simple [lindex $tokens $start] [lindex $tokens [incr i 2]]]
+            set name [lindex $tokens $start]
+            if {![string is wordchar -strict $name]} {
+                garbled_name attribute $name $source [lindex $lines $start]
+            }
+            lappend items [list simple $name [lindex $tokens [incr i 2]]]
             set closed 0
             continue
         }
@@ -68,6 +103,9 @@ proc ::twinpin::liberty::parse_lines {text source firstline} {
         # complex attribute or group start
         if {[string match {[nw](*)} $shape]} {
             set name [lindex $tokens $start]
+            if {![string is wordchar -strict $name]} {
+                garbled_name [expr {$terminator eq "\{" ? "group" : "attribute"}] $name $source [lindex $lines $start]
+            }
             if {[string match {??[nqw])} $shape]} {
                 set region [string index $shape 2]
                 set arguments [list [lindex $tokens $start+2]]
@@ -112,9 +150,12 @@ proc ::twinpin::liberty::parse_lines {text source firstline} {
             if {!$depth} {
                 ::twinpin::fail "$source:[lindex $lines $end]" "closing brace without a group"
             }
-            lassign [lindex $stack end] type names parent
+            lassign [lindex $stack end] type names parent opened
             set stack [lrange $stack 0 end-1]
             incr depth -1
+            if {!$depth} {
+                lappend starts $opened
+            }
             lappend parent [list group [dict create type $type names $names items $items]]
             set items $parent
             set closed 1
@@ -148,24 +189,25 @@ proc ::twinpin::liberty::statement {tokens kinds lines i source depth itemsName 
     upvar 1 $itemsName items $stackName stack $depthName level
     set count [llength $tokens]
     set word [lindex $tokens $i]
-    set here "$source:[lindex $lines $i]"
+    set line [lindex $lines $i]
+    set here "$source:$line"
 
     if {[string index $kinds $i] ni {n w}} {
         if {!$depth} {
-            ::twinpin::fail $here "unknown top-level token '$word', only groups may appear here"
+            ::twinpin::fail $here "unknown top-level token '[printable $word]', only groups may appear here"
         }
-        ::twinpin::fail $here "unexpected '$word'"
+        ::twinpin::fail $here "unexpected '[printable $word]'"
     }
 
     set next [lindex $tokens [incr i]]
     if {$i >= $count} {
-        ::twinpin::fail $here "file ends after '$word'"
+        ::twinpin::fail $here "file ends after '[printable $word]'"
     }
     if {[string index $kinds $i] ni {: (} || !$depth && $next eq ":"} {
         if {!$depth} {
-            ::twinpin::fail $here "unknown top-level token '$word', only groups may appear here"
+            ::twinpin::fail $here "unknown top-level token '[printable $word]', only groups may appear here"
         }
-        ::twinpin::fail $here "expected ':' or '(' after '$word'"
+        ::twinpin::fail $here "expected ':' or '(' after '[printable $word]'"
     }
 
     # simple attribute, a value of several words ends at a semicolon, a closing brace or the
@@ -187,10 +229,13 @@ proc ::twinpin::liberty::statement {tokens kinds lines i source depth itemsName 
                 break
             }
             if {$kind ni {n q w}} {
-                ::twinpin::fail "$source:[lindex $lines $i]" "unexpected '[lindex $tokens $i]' in the value of $word"
+                ::twinpin::fail "$source:[lindex $lines $i]" "unexpected '[printable [lindex $tokens $i]]' in the value of $word"
             }
             append value " " [lindex $tokens $i]
             incr i
+        }
+        if {![string is wordchar -strict $word]} {
+            garbled_name attribute $word $source $line
         }
         lappend items [list simple $word $value]
         return $i
@@ -224,7 +269,7 @@ proc ::twinpin::liberty::statement {tokens kinds lines i source depth itemsName 
             continue
         }
         if {$kind ni {n q w}} {
-            ::twinpin::fail "$source:[lindex $lines $i]" "unexpected '$part' in the arguments of $word"
+            ::twinpin::fail "$source:[lindex $lines $i]" "unexpected '[printable $part]' in the arguments of $word"
         }
         if {$numeric && ($kind ne "n" || $current ne "")} {
             set entry [garbled_entry [expr {$current eq "" ? $part : "$current $part"}]]
@@ -240,21 +285,104 @@ proc ::twinpin::liberty::statement {tokens kinds lines i source depth itemsName 
 
     # group start
     if {[string index $kinds $i] eq "\{"} {
+        if {![string is wordchar -strict $word]} {
+            garbled_name group $word $source [lindex $lines $first-2]
+        }
         lappend stack [list $word $values $items [lindex $lines $first-2]]
         incr level
         set items {}
         return [incr i]
     }
     if {!$depth} {
-        ::twinpin::fail "$source:[lindex $lines $first-2]" "unknown top-level token '$word', only groups may appear here"
+        ::twinpin::fail "$source:[lindex $lines $first-2]" "unknown top-level token '[printable $word]', only groups may appear here"
     }
 
     # complex attribute, the closing semicolon is optional
+    if {![string is wordchar -strict $word]} {
+        garbled_name attribute $word $source [lindex $lines $first-2]
+    }
     lappend items [list complex $word $values]
     if {[string index $kinds $i] eq ";"} {
         incr i
     }
     return $i
+}
+
+proc ::twinpin::liberty::garbled_name {kind name source line} {
+    ::twinpin::fail "$source:$line" "garbled $kind name '[printable $name]'"
+}
+
+# control and other unprintable bytes as \xNN, so that an error message stays on one line
+proc ::twinpin::liberty::printable {text} {
+    set shown ""
+    foreach character [split $text ""] {
+        if {[string is print $character]} {
+            append shown $character
+        } else {
+            append shown [format {\x%02x} [scan $character %c]]
+        }
+    }
+    return $shown
+}
+
+# The first line that begins a statement and whose indentation disagrees with the nesting. A
+# statement must be indented past the line that opens its group and as far as the first
+# statement of that group, and a closing brace as far as its opening line. Lines that go on
+# from an earlier line are passed over.
+proc ::twinpin::liberty::nesting_hint {text firstline tokens lines pieces} {
+    set rows [split $text \n]
+    set count [llength $tokens]
+    set stack {}
+    set position 0
+    foreach {shape terminator} $pieces {
+        set start $position
+        incr position [string length $shape]
+        set end $position
+        incr position
+        if {$start >= $count || ($shape eq "" && $terminator ne "\}")} {
+            continue
+        }
+
+        # the statement, or the closing brace alone
+        set line [lindex $lines $start]
+        set leading [expr {$start == 0 || [lindex $lines $start-1] != $line}]
+        if {$leading && [llength $stack]} {
+            set indent [indentation [lindex $rows $line-$firstline]]
+            lassign [lindex $stack end] label opened opener content
+            if {$shape eq ""} {
+                if {$opener >= 0 && $indent != $opener} {
+                    return " (indentation first disagrees with nesting at line $line, whose brace would close $label opened at line $opened)"
+                }
+            } elseif {$content eq "" ? $opener >= 0 && $indent <= $opener : $indent != $content} {
+                return " (indentation first disagrees with nesting at line $line, inside $label opened at line $opened)"
+            } elseif {$content eq ""} {
+                lset stack end 3 $indent
+            }
+        }
+
+        if {$terminator eq "\{"} {
+            set opener [expr {$leading ? [indentation [lindex $rows $line-$firstline]] : -1}]
+            set names [lsearch -all -inline -exact -not [lrange $tokens $start+2 $end-2] ,]
+            lappend stack [list "[lindex $tokens $start] ([join $names {, }])" $line $opener {}]
+        } elseif {$terminator eq "\}"} {
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return ""
+}
+
+# width of the leading blanks, a tab counting to the next multiple of eight
+proc ::twinpin::liberty::indentation {row} {
+    set blanks [string range $row 0 end-[string length [string trimleft $row " \t"]]]
+    set width 0
+    foreach character [split $blanks ""] {
+        if {$character eq "\t"} {
+            set width [expr {($width / 8 + 1) * 8}]
+        } else {
+            incr width
+        }
+    }
+    return $width
 }
 
 # first entry of a numeric argument that is not a number
@@ -675,15 +803,175 @@ proc ::twinpin::liberty::decimal {text} {
     return "[string map {+ {}} $sign]${trimmed}e$exponent"
 }
 
+# table checks
+
+# Every values table must hold as many rows and entries as its indices ask for, and every index
+# must rise strictly. OpenSTA only warns of either. An index the table lacks comes from its
+# template.
+proc ::twinpin::liberty::check_tables {library source} {
+    set templates [dict create]
+    foreach template [children $library] {
+        if {![string match *_template [dict get $template type]]} {
+            continue
+        }
+        set path "[label $library]/[label $template]"
+        set variables 0
+        while {[attribute_or $template variable_[expr {$variables + 1}] {}] ne ""} {
+            incr variables
+        }
+        set sizes [dict create]
+        for {set axis 1} {$axis <= 3} {incr axis} {
+            set index [single_index $template $axis $source $path]
+            if {$index eq ""} {
+                continue
+            }
+            if {$axis > $variables} {
+                ::twinpin::fail $source "$path: index_$axis is beyond its $variables variables"
+            }
+            dict set sizes $axis [llength [index_values $index $source "$path/index_$axis"]]
+        }
+        dict set templates [unquote [lindex [dict get $template names] 0]] [list $variables $sizes]
+    }
+    check_children $library [label $library] $templates $source
+}
+
+proc ::twinpin::liberty::check_children {group path templates source} {
+    set items [dict get $group items]
+    foreach item $items key [item_keys $items] {
+        if {[lindex $item 0] ne "group"} {
+            continue
+        }
+        set child [lindex $item 1]
+        set here $path/[key_name $key]
+        if {[llength [complexes $child values]]} {
+            check_table $child $here $templates $source
+        }
+        check_children $child $here $templates $source
+    }
+}
+
+proc ::twinpin::liberty::check_table {table path templates source} {
+    set template [unquote [lindex [dict get $table names] 0]]
+    if {$template eq "scalar"} {
+        set variables 0
+        set sizes {}
+    } elseif {[dict exists $templates $template]} {
+        lassign [dict get $templates $template] variables sizes
+    } else {
+        ::twinpin::fail $source "$path: template $template is not defined"
+    }
+
+    # each axis from the table, else from the template
+    set lengths {}
+    for {set axis 1} {$axis <= 3} {incr axis} {
+        set index [single_index $table $axis $source $path]
+        if {$index ne ""} {
+            if {$axis > $variables} {
+                ::twinpin::fail $source "$path: index_$axis is beyond the $variables variables of template $template"
+            }
+            lappend lengths [llength [index_values $index $source "$path/index_$axis"]]
+        } elseif {$axis <= $variables} {
+            if {![dict exists $sizes $axis]} {
+                ::twinpin::fail $source "$path: no index_$axis in the table or in template $template"
+            }
+            lappend lengths [dict get $sizes $axis]
+        }
+    }
+
+    # rows run over every axis but the last, entries over the last
+    set all [complexes $table values]
+    if {[llength $all] > 1} {
+        ::twinpin::fail $source "$path: values is given [llength $all] times"
+    }
+    set rows [lindex $all 0]
+    switch -- [llength $lengths] {
+        0 {set count 1; set width 1; set axis 0}
+        1 {set count 1; set width [lindex $lengths 0]; set axis 1}
+        2 {lassign $lengths count width; set axis 2}
+        3 {set count [expr {[lindex $lengths 0] * [lindex $lengths 1]}]; set width [lindex $lengths 2]; set axis 3}
+    }
+    if {[llength $rows] != $count} {
+        if {$axis < 2} {
+            ::twinpin::fail $source "$path: values has [llength $rows] rows, a [expr {$axis ? "one-axis" : "scalar"}] table has one"
+        }
+        ::twinpin::fail $source "$path: values has [llength $rows] rows under a [lindex $lengths 0]-point index_1[expr {$axis == 3 ? " and a [lindex $lengths 1]-point index_2" : ""}]"
+    }
+    set number 0
+    foreach row $rows {
+        incr number
+        set entries [llength [split [unquote $row] ,]]
+        if {$entries != $width} {
+            if {$axis == 0} {
+                ::twinpin::fail $source "$path: values of a scalar table has $entries entries"
+            }
+            ::twinpin::fail $source "$path: values row $number has $entries entries under a $width-point index_$axis"
+        }
+    }
+}
+
+# the one argument of index_AXIS, or an empty string
+proc ::twinpin::liberty::single_index {group axis source path} {
+    set found [complexes $group index_$axis]
+    if {![llength $found]} {
+        return ""
+    }
+    if {[llength $found] > 1 || [llength [lindex $found 0]] != 1} {
+        ::twinpin::fail $source "$path: index_$axis must be given once, as one quoted list"
+    }
+    return [lindex $found 0 0]
+}
+
+proc ::twinpin::liberty::index_values {text source path} {
+    if {[catch {numbers $text} values]} {
+        ::twinpin::fail $source "$path: not a list of numbers: $text"
+    }
+    if {![llength $values]} {
+        ::twinpin::fail $source "$path: empty index"
+    }
+    set entries [split [unquote $text] ,]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] <= [lindex $values $i-1]} {
+            ::twinpin::fail $source "$path: index is not strictly increasing,\
+                entry [expr {$i + 1}] is [string trim [lindex $entries $i]] after [string trim [lindex $entries $i-1]]"
+        }
+    }
+    return $values
+}
+
 # merging
 
-proc ::twinpin::liberty::merge {groups {name {}}} {
+# reads every input and checks its tables, so that each error names its file
+proc ::twinpin::liberty::merge_files {out files} {
+    if {![llength $files]} {
+        ::twinpin::fail $out "no input library to merge"
+    }
+    set libraries {}
+    foreach path $files {
+        set library [read_library $path]
+        check_tables $library $path
+        lappend libraries $library
+    }
+    set merged [merge $libraries [file rootname [file tail $out]] $files]
+    check_tables $merged $out
+    write_path $merged $out
+    return $out
+}
+
+# Inputs are named in errors by their sources, or as input 1, input 2 and so on. Every header
+# item must agree with the first input except default_max_transition, where the least holds so
+# that no input is taken past its own range.
+proc ::twinpin::liberty::merge {groups {name {}} {sources {}}} {
     if {![llength $groups]} {
         ::twinpin::fail "liberty merge" "no library given"
     }
-    foreach library $groups {
+    if {![llength $sources]} {
+        for {set input 1} {$input <= [llength $groups]} {incr input} {
+            lappend sources "input $input"
+        }
+    }
+    foreach library $groups source $sources {
         if {[dict get $library type] ne "library"} {
-            ::twinpin::fail "liberty merge" "[label $library] is not a library group"
+            ::twinpin::fail $source "[label $library] is not a library group"
         }
     }
     set templates {lu_table_template power_lut_template}
@@ -693,28 +981,42 @@ proc ::twinpin::liberty::merge {groups {name {}}} {
     set known {}
     set seen {}
     set cells {}
+    set limit {}
     set input 0
-    foreach library $groups {
+    foreach library $groups source $sources {
         incr input
         set others {}
         foreach item [dict get $library items] {
-            if {[lindex $item 0] ne "group"} {
+            lassign $item kind item_name value
+            if {$kind eq "simple" && $item_name eq "default_max_transition"} {
+                if {[catch {numbers $value} number] || [llength $number] != 1} {
+                    ::twinpin::fail $source "default_max_transition $value is not a number"
+                }
+                if {$limit eq "" || $number < [lindex $limit 0]} {
+                    set limit [list $number $value]
+                }
+                if {$input == 1} {
+                    lappend header $item
+                }
+                continue
+            }
+            if {$kind ne "group"} {
                 lappend others $item
                 if {$input == 1} {
                     lappend header $item
                 }
                 continue
             }
-            set child [lindex $item 1]
+            set child $item_name
             set type [dict get $child type]
 
             # cells in input order
             if {$type eq "cell"} {
                 set cell_name [unquote [lindex [dict get $child names] 0]]
                 if {[dict exists $seen $cell_name]} {
-                    ::twinpin::fail "liberty merge" "cell $cell_name is in input [dict get $seen $cell_name] and again in input $input"
+                    ::twinpin::fail $source "cell $cell_name is already in [dict get $seen $cell_name]"
                 }
-                dict set seen $cell_name $input
+                dict set seen $cell_name $source
                 lappend cells $item
                 continue
             }
@@ -726,11 +1028,11 @@ proc ::twinpin::liberty::merge {groups {name {}}} {
                     lassign [dict get $known $key] earlier where
                     set difference [compare $earlier $child]
                     if {$difference ne ""} {
-                        ::twinpin::fail "liberty merge" "template $key of input $input differs from input $where: $difference"
+                        ::twinpin::fail $source "template $key differs from $where: $difference"
                     }
                     continue
                 }
-                dict set known $key [list $child $input]
+                dict set known $key [list $child $source]
                 if {$input == 1} {
                     lappend header $item
                     continue
@@ -763,7 +1065,18 @@ proc ::twinpin::liberty::merge {groups {name {}}} {
         }
         set difference [compare $reference [group library [dict get $first names] $others]]
         if {$difference ne ""} {
-            ::twinpin::fail "liberty merge" "header of input $input differs from input 1: $difference"
+            ::twinpin::fail $source "header differs from [lindex $sources 0]: $difference"
+        }
+    }
+
+    # the least slew limit in place of the first input's, or after the header
+    if {$limit ne ""} {
+        set item [simple default_max_transition [lindex $limit 1]]
+        set index [lsearch -exact -index 1 $header default_max_transition]
+        if {$index >= 0 && [lindex $header $index 0] eq "simple"} {
+            lset header $index $item
+        } else {
+            lappend header $item
         }
     }
 
