@@ -85,4 +85,48 @@ test write-7 {a non-finite value is refused by the number writer} -body {
     list [failure {::twinpin::write::number NaN}] [::twinpin::write::number -0.0] [::twinpin::write::number 1.23456789e-3]
 } -result {{write: not a finite number: NaN} 0 0.001234568}
 
+test write-8 {max_transition on every pin and default_max_transition are the largest slew of the grid, read back} -body {
+    set cell [::twinpin::liberty::child $parsed cell sky130_fd_sc_hd__inv_8]
+    list [::twinpin::liberty::attribute $parsed default_max_transition] \
+        [lmap pin [::twinpin::liberty::children $cell pin] {::twinpin::liberty::attribute $pin max_transition}] \
+        [::twinpin::liberty::attribute [::twinpin::liberty::child $cell pin Y] max_capacitance]
+} -result {0.5 {0.5 0.5} 0.01}
+
+test write-9 {default_max_transition is the least pin limit, in either order, and needs one} -body {
+    set narrow [::twinpin::liberty::group cell {{"narrow"}} [list [list group \
+        [::twinpin::liberty::group pin {{"A"}} [list [::twinpin::liberty::simple max_transition 0.3]]]]]]
+    set bare [::twinpin::liberty::group cell {{"bare"}} {}]
+    concat [lmap cells [list [list $cell $narrow] [list $narrow $cell]] {
+        ::twinpin::liberty::attribute [::twinpin::write::library $context $cells {}] default_max_transition
+    }] [list [failure {::twinpin::write::library $context [list $bare] {}}]]
+} -result {0.3 0.3 {twinpin_sky130_fd_sc_hd_tt: no pin has a max_transition}}
+
+test write-10 {a failed cell write names the cell and its record files} -setup {
+    set folder [makeDirectory write_records]
+    set timing [file join $folder timing.tcl]
+    set capacitance [file join $folder capacitance.tcl]
+    ::twinpin::records::save $timing [::twinpin::records::select $records quantity delay] {}
+    ::twinpin::records::save $capacitance [::twinpin::records::select $records quantity capacitance] {}
+} -body {
+    string map [list $folder FOLDER] [failure {::twinpin::write::cell_file sky130_fd_sc_hd tt inv_8 [list $timing]}]
+} -cleanup {
+    removeDirectory write_records
+} -result {sky130_fd_sc_hd__inv_8 from FOLDER/timing.tcl: A: no capacitance records}
+
+test write-11 {the written tables are checked, so that a grid with a repeated slew is refused} -setup {
+    set folder [makeDirectory write_records]
+    set file [file join $folder all.tcl]
+    ::twinpin::records::save $file $records {}
+    rename ::twinpin::timing::grid ::twinpin::timing::grid_saved
+    proc ::twinpin::timing::grid {context} {
+        return {index_1 {0.01 0.01} index_2 {0.001 0.01} source case}
+    }
+} -body {
+    string map [list $folder FOLDER $::twinpin::home HOME] [failure {::twinpin::write::cell_file sky130_fd_sc_hd tt inv_8 [list $file]}]
+} -cleanup {
+    rename ::twinpin::timing::grid {}
+    rename ::twinpin::timing::grid_saved ::twinpin::timing::grid
+    removeDirectory write_records
+} -result {sky130_fd_sc_hd__inv_8 from FOLDER/all.tcl: HOME/build/lib/sky130_fd_sc_hd/tt/sky130_fd_sc_hd__inv_8.lib: library(twinpin_sky130_fd_sc_hd_tt)/cell(sky130_fd_sc_hd__inv_8)/pin(Y)/timing()/cell_rise(twinpin_delay_2x2)/index_1: index is not strictly increasing, entry 2 is 0.01 after 0.01}
+
 cleanupTests

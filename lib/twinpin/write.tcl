@@ -20,6 +20,10 @@ proc ::twinpin::write::number {value} {
     return $text
 }
 
+proc ::twinpin::write::simple_number {name value} {
+    return [::twinpin::liberty::simple $name [number $value]]
+}
+
 proc ::twinpin::write::row {values} {
     set texts {}
     foreach value $values {
@@ -97,6 +101,7 @@ proc ::twinpin::write::cell {context records grid area} {
     set unit_time [dict get $context time_unit]
     set unit_cap [dict get $context capacitance_unit]
     set template [lindex [dict get [template [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]] names] 0]
+    set slew_limit [simple_number max_transition [tcl::mathfunc::max {*}[dict get $grid index_1]]]
 
     set items [list [::twinpin::liberty::simple area [number $area]]]
     dict for {name pg} [dict get $info pg_pins] {
@@ -116,10 +121,12 @@ proc ::twinpin::write::cell {context records grid area} {
                 [::twinpin::liberty::simple rise_capacitance [number $rise]] \
                 [::twinpin::liberty::simple fall_capacitance [number $fall]] \
                 [::twinpin::liberty::complex rise_capacitance_range [lmap value [dict get $figures rise_range] {number $value}]] \
-                [::twinpin::liberty::complex fall_capacitance_range [lmap value [dict get $figures fall_range] {number $value}]]
+                [::twinpin::liberty::complex fall_capacitance_range [lmap value [dict get $figures fall_range] {number $value}]] \
+                $slew_limit
         } else {
             lappend pin_items [::twinpin::liberty::simple function [::twinpin::liberty::quote [::twinpin::liberty::unquote [dict get $pinfo function]]]]
-            lappend pin_items [::twinpin::liberty::simple max_capacitance [number [lindex [dict get $grid index_2] end]]]
+            lappend pin_items [simple_number max_capacitance [tcl::mathfunc::max {*}[dict get $grid index_2]]]
+            lappend pin_items $slew_limit
         }
         foreach key {related_power_pin related_ground_pin} {
             if {[dict exists $pinfo $key]} {
@@ -157,9 +164,23 @@ proc ::twinpin::write::arcs_of {records output} {
     return [lsort -index 1 [lsort -index 0 $arcs]]
 }
 
+# default_max_transition is the least pin limit, so that it holds for every cell
 proc ::twinpin::write::library {context cells templates} {
     set name [library_name [dict get $context kit] [dict get $context corner]]
     set items [header $context]
+    set limits {}
+    foreach cell $cells {
+        foreach pin [::twinpin::liberty::children $cell pin] {
+            set limit [::twinpin::liberty::attribute_or $pin max_transition {}]
+            if {$limit ne ""} {
+                lappend limits $limit
+            }
+        }
+    }
+    if {![llength $limits]} {
+        ::twinpin::fail $name "no pin has a max_transition"
+    }
+    lappend items [simple_number default_max_transition [tcl::mathfunc::min {*}$limits]]
     foreach template $templates {
         lappend items [list group $template]
     }
@@ -181,11 +202,18 @@ proc ::twinpin::write::cell_file {kit corner cell files} {
         lassign [::twinpin::records::load $path] meta found
         lappend records {*}$found
     }
-    set grid [::twinpin::timing::grid $context]
-    set area [::twinpin::kit::area [dict get [::twinpin::kit::paths $kit $corner] lef] $name]
-    set template [template [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
-    set library [library $context [list [cell $context $records $grid $area]] [list $template]]
     set path [file join $::twinpin::home build lib $kit $corner $name.lib]
+
+    # the cell and its record files go in front of any error
+    try {
+        set grid [::twinpin::timing::grid $context]
+        set area [::twinpin::kit::area [dict get [::twinpin::kit::paths $kit $corner] lef] $name]
+        set template [template [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
+        set library [library $context [list [cell $context $records $grid $area]] [list $template]]
+        ::twinpin::liberty::check_tables $library $path
+    } trap TWINPIN {message} {
+        ::twinpin::fail "$name from [join $files {, }]" $message
+    }
     ::twinpin::write_file $path [::twinpin::liberty::write_text $library]
     return $path
 }
