@@ -160,6 +160,18 @@ arguments of ``values`` and ``index_1`` to ``index_3`` must be number lists. Eve
 the file and line, and a group left open names the line where it starts. A ``.gz`` file is
 decompressed in memory.
 
+The lexer takes any byte other than blanks, punctuation, quotes, slash and backslash as a word
+character, so the grammar requires a group or attribute name to consist of letters, digits and
+underscores. Stray bytes before ``library`` are therefore a parse error and not a group of
+another type, and an unprintable byte is shown as ``\x00`` in the message. A brace too many or
+too few is found only where its group or the file ends, so when the braces do not balance the
+message adds the first line where indentation and nesting disagree. A statement must be
+indented past the line that opens its group and as far as the first statement of that group,
+and a closing brace as far as the line that opens its group. Lines that continue an earlier
+statement, such as the rows of ``values``, are passed over. A dropped closing brace is usually
+found on the next line, which is indented as a sibling of the group left open, and an extra
+one on its own line.
+
 The lexer moved into the extension after a measurement on the hd tt file (12.8 MB, 562,387
 tokens), where the Tcl regular expression took 1.8 s and the comment filter 0.25 s of a 4.0 s
 parse, against 0.5 to 0.8 s for OpenSTA's ``read_liberty``. The figures come from timing
@@ -167,7 +179,23 @@ parse, against 0.5 to 0.8 s for OpenSTA's ``read_liberty``. The figures come fro
 sta, on the 8-core machine of the benchmark.
 
 The writer emits four spaces an indent level, one statement a line, one ``values`` row a line,
-and a semicolon after every statement. ``twinpin lib compare A B`` walks both trees and prints
+and a semicolon after every statement. Every input and output pin of a written cell carries
+``max_transition``, the largest slew of the cell's grid, and every output pin carries
+``max_capacitance``, the largest load. The header carries ``default_max_transition``, the least
+of the pin limits. All three are in the library's units, so OpenSTA's slew and capacitance
+checks report a design that leaves the characterised range.
+
+Before a cell file or a merged library is written, every table is checked against its indices.
+A table of one axis has one ``values`` row with an entry for each ``index_1`` point. A table of
+two axes has a row for each ``index_1`` point and an entry a row for each ``index_2`` point, and
+one of three axes has a row for each pair of ``index_1`` and ``index_2`` points. A ``scalar``
+table holds one value. An index that the table lacks is taken from its template, and every
+index, the template's included, must be strictly increasing. A failure names the file and the
+path of the table (``library(x)/cell(c)/pin(Y)/timing()[2]/cell_rise(t)``, where ``[2]`` is the
+second timing group of the pin). A failed cell write also names the cell and the record files
+it was given.
+
+``twinpin lib compare A B`` walks both trees and prints
 the first difference with its path, for example
 ``library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance``. Two values are equal when
 their text is equal after one pair of quotes is removed, or when both are number lists of one
@@ -176,7 +204,14 @@ length whose entries are equal as exact decimals (``0.0100`` equals ``1.0e-2``, 
 matched by kind and name to report an item that is only in one file or two items in a
 different order. Two groups of one label (two ``timing ()`` groups, say) that swap places are
 reported as a value difference. The command exits with 0 when the files are equal, 1 on a
-difference and 2 on a file it cannot read.
+difference and 2 on a file it cannot read or that does not hold exactly one library group.
+
+``twinpin lib merge OUT IN...`` reads each input, which must hold exactly one library group,
+checks its tables and joins the cells in input order under the name of ``OUT``. Every header
+item must agree with the first input except ``default_max_transition``, of which the least is
+kept. Templates are joined by name and must agree where two inputs hold one. A cell in two
+inputs, a differing header or template and a bad table fail with the input file named, and an
+existing ``OUT`` is left as it was.
 
 Round trip
 ----------
