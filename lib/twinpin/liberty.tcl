@@ -1,7 +1,7 @@
 namespace eval ::twinpin::liberty {
     namespace export parse_text parse_file write_text write_path group simple complex \
         attribute attribute_or complexes children child unquote quote numbers \
-        set_attribute append_item remove_children compare merge
+        set_attribute append_item remove_children compare merge merge_files read_library check_tables
 
     variable number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable number_list_pattern "^\\s*${number_pattern}(?:\\s*,\\s*${number_pattern})*\\s*\$"
