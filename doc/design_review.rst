@@ -239,3 +239,30 @@ files and on small libraries of its own.
      - Both sides take the best of five, each OpenSTA read in a fresh process, on the same
        input file, and the copy is written to disk and parsed from disk.
      - ``make bench-liberty``
+
+Settling on charge
+------------------
+
+The second reading of the plan found that the kit's models draw no gate current (igcmod=0), so
+the tail current at the settle limit is the slow relaxation of an internal node, and proposed
+judging settling on charge. The rule was built and run on both cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A small pin at a slow ramp can fail the rule of 1e-3 of the peak current although little
+       charge is still to come, because the tail decays as about 1/t.
+     - medium
+     - Not adopted. The charge rule (charge over the last doubling of the tail below 1e-3 of the
+       charge so far, four doublings) stopped ``make lib`` on xnor2_1 A and B at the 10 ps slew
+       (1.22e-3 and 1.17e-3, and 1.09e-3 after seven doublings), because a 1/t tail adds about
+       the same charge in every doubling. The filed nor2_1 A case passed the current rule on
+       45057b2 (0.93e-3 of the peak). The current rule stays, and each record keeps its last
+       pin current.
+     - ``tests/capacitance.test`` capacitance-measure-7 and -8; ``twinpin:settle-charge`` in
+       ``signoff/pending``
