@@ -16,6 +16,8 @@ save v(@PIN@) v(@OUTPUT@)
 @VECTORS@
 
 let k = 0
+* made before any plot, so that it outlives the plots destroyed in the loop
+let fine = 0
 while k < length(run_ramp)
   let v0 = run_start[k]
   let v1 = run_end[k]
@@ -24,16 +26,15 @@ while k < length(run_ramp)
   alter @vpin[pwl] = [ 0 $&v0 $&t0 $&v0 $&t1 $&v1 1 $&v1 ]
   alter cload = run_load[k]
 
-  * extend the stop time until the output has passed its last threshold
+  * extend the stop time until the output has passed its last threshold; the step
+  * is taken from the ramp and never from the stop time, so a longer run keeps its
+  * time points
+  let tmax = run_ramp[k] / @RAMP_STEPS@
   let tail = @TAIL@ + run_load[k] * @TAIL_PER_FARAD@
   let tries = 0
   let done = 0
   while done = 0
     let tstop = t1 + tail
-    let tmax = run_ramp[k] / 40
-    if tmax > tail / 100
-      let tmax = tail / 100
-    end
     tran 1e-12 $&tstop 0 $&tmax
     let vlast = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
     let tries = tries + 1
@@ -53,6 +54,20 @@ while k < length(run_ramp)
       destroy
       let tail = tail * 2
     end
+  end
+
+  * rerun at a fixed share of the output transition just measured
+  if run_out_rise[k] > 0
+    meas tran edge_start when v(@OUTPUT@)=@RISE_LOWER@ rise=1
+    meas tran edge_end when v(@OUTPUT@)=@RISE_UPPER@ rise=1
+  else
+    meas tran edge_start when v(@OUTPUT@)=@FALL_UPPER@ fall=1
+    meas tran edge_end when v(@OUTPUT@)=@FALL_LOWER@ fall=1
+  end
+  let fine = (edge_end - edge_start) / @EDGE_STEPS@
+  if fine < tmax
+    destroy
+    tran 1e-12 $&tstop 0 $&fine
   end
 
   write @RAW@ v(@PIN@) v(@OUTPUT@)

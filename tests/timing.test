@@ -99,4 +99,118 @@ test timing-measure-2 {an output that never falls stops the job} -body {
     failure {::twinpin::timing::measure $context case 0 $run $stuck}
 } -match glob -result {case (run 0): output Y did not complete its fall edge*}
 
+test timing-levels-1 {hdll slew thresholds of 20 and 80 % at 1.8 V} -body {
+    lmap level [::twinpin::timing::slew_levels $header 1.8 fall] {format %.4g $level}
+} -result {0.36 1.44}
+
+test timing-levels-2 {thresholds just inside the rails are kept, the rails themselves are not} -body {
+    set inside [dict merge $header {slew_lower_threshold_pct_rise 0.001 slew_upper_threshold_pct_rise 99.999}]
+    list [llength [::twinpin::timing::slew_levels $inside 1.8 rise]] \
+        [failure {::twinpin::timing::slew_levels [dict merge $header {slew_lower_threshold_pct_rise 0.0}] 1.8 rise}] \
+        [failure {::twinpin::timing::slew_levels [dict merge $header {slew_upper_threshold_pct_rise 100.0}] 1.8 rise}]
+} -result {2 {header: slew_lower_threshold_pct_rise 0.0 is not between 0 and 100} {header: slew_upper_threshold_pct_rise 100.0 is not between 0 and 100}}
+
+test timing-levels-3 {unequal thresholds pass in order and fail reversed, equal ones fail} -body {
+    list [lmap level [::twinpin::timing::slew_levels [dict merge $header {slew_lower_threshold_pct_fall 30.0 slew_upper_threshold_pct_fall 70.0}] 1.0 fall] {format %.3g $level}] \
+        [failure {::twinpin::timing::slew_levels [dict merge $header {slew_lower_threshold_pct_fall 70.0 slew_upper_threshold_pct_fall 30.0}] 1.0 fall}] \
+        [failure {::twinpin::timing::slew_levels [dict merge $header {slew_lower_threshold_pct_fall 50.0 slew_upper_threshold_pct_fall 50.0}] 1.0 fall}]
+} -result {{0.3 0.7} {header: slew thresholds of the fall edge are not in order} {header: slew thresholds of the fall edge are not in order}}
+
+test timing-levels-4 {a missing or garbled threshold and an unknown edge are refused} -body {
+    list [failure {::twinpin::timing::slew_levels [dict remove $header slew_upper_threshold_pct_rise] 1.8 rise}] \
+        [failure {::twinpin::timing::slew_levels [dict merge $header {slew_lower_threshold_pct_rise 2O}] 1.8 rise}] \
+        [failure {::twinpin::timing::slew_levels $header 1.8 either}]
+} -result {{header: no slew_upper_threshold_pct_rise} {header: slew_lower_threshold_pct_rise 2O is not between 0 and 100} {timing: edge either is neither rise nor fall}}
+
+# the deck of one inv_8 point with step counts set for the test and put back after
+proc inv_deck {name value} {
+    set saved [set ::twinpin::timing::$name]
+    set ::twinpin::timing::$name $value
+    try {
+        set context [::twinpin::deck::context sky130_fd_sc_hd tt inv_8]
+        set arc [::twinpin::timing::job_arc $context timing_A_0]
+        return [::twinpin::timing::deck $context $arc [::twinpin::timing::plan $context $arc {{0.1 0.01}}]]
+    } finally {
+        set ::twinpin::timing::$name $saved
+    }
+}
+
+test timing-deck-1 {the deck measures the edge at the slew thresholds and reruns at its share} -body {
+    set deck [inv_deck edge_steps 40]
+    list [regexp {meas tran edge_start when v\(Y\)=0.36 rise=1} $deck] \
+        [regexp {meas tran edge_end when v\(Y\)=0.36 fall=1} $deck] \
+        [regexp {let fine = \(edge_end - edge_start\) / 40\n} $deck] \
+        [regexp {let tmax = run_ramp\[k\] / 40\n} $deck] \
+        [regexp {tail} [lsearch -inline -all -regexp [split $deck \n] {let (tmax|fine) =}]]
+} -result {1 1 1 1 0}
+
+test timing-deck-2 {one step an edge is the least count, none or a garbled count is refused} -body {
+    list [regexp {/ 1\n} [inv_deck edge_steps 1]] \
+        [failure {inv_deck edge_steps 0}] [failure {inv_deck ramp_steps 4x}] [failure {inv_deck edge_steps {}}]
+} -result {1 {timing: edge_steps is 0, not a whole number of steps} {timing: ramp_steps is 4x, not a whole number of steps} {timing: edge_steps is , not a whole number of steps}}
+
+# one inv_8 point swept with first tails of 0.2 and 0.3 ns, and a 1 pF point with a tail so
+# short that the output cannot finish; the three sessions run at once to keep the test short
+set point_script [file join [file dirname [file normalize [info script]]] cases timing point.tcl]
+set point_base [file join [file dirname [file dirname [file normalize [info script]]]] build tests timing_point_[pid]]
+proc point_command {name tail tail_per_farad extensions slew load} {
+    list [info nameofexecutable] $::point_script $tail $tail_per_farad $extensions $slew $load [file join $::point_base $name]
+}
+set point_error [failure {::twinpin::run::parallel [list \
+    [point_command short 1e-12 0 0 0.01 1.03547] \
+    [point_command first 2e-10 5e3 6 0.08780345 0.0005] \
+    [point_command second 3e-10 5e3 6 0.08780345 0.0005]] 3}]
+
+proc point_records {name} {
+    lindex [::twinpin::records::load [file join $::point_base $name records.tcl]] 1
+}
+
+test timing-tail-1 {a longer first tail moves no figure of the point by more than 0.1 %} -body {
+    set first [point_records first]
+    set second [point_records second]
+    set moved {}
+    foreach a $first b $second {
+        foreach key {edge quantity} {
+            if {[dict get $a $key] ne [dict get $b $key]} {
+                error "records out of step: [dict get $a $key] and [dict get $b $key]"
+            }
+        }
+        if {abs([dict get $b value] - [dict get $a value]) > 1e-3 * abs([dict get $a value])} {
+            lappend moved "[dict get $a edge] [dict get $a quantity] [dict get $a value] [dict get $b value]"
+        }
+    }
+    list [llength $first] [llength $second] $moved
+} -result {4 4 {}}
+
+# the step comes from the first run's transition, which is within a few per cent of the
+# written run's, so the bound allows 5 % over the share
+test timing-tail-2 {every step of a written run is at most a 40th of its output transition} -body {
+    set hd [::twinpin::kit::header [dict get [::twinpin::kit::paths sky130_fd_sc_hd tt] liberty]]
+    set plots [::twinpin::run::plots [file join $point_base first run] timing.raw 2]
+    set records [point_records first]
+    set over {}
+    set transitions [lmap record $records {
+        if {[dict get $record quantity] ne "transition"} continue
+        set record
+    }]
+    foreach plot $plots record $transitions {
+        set time [::twinpin::raw::vector $plot time]
+        set longest 0.0
+        foreach earlier [lrange $time 0 end-1] later [lrange $time 1 end] {
+            set longest [expr {max($longest, $later - $earlier)}]
+        }
+        set share [expr {[dict get $record value] * [dict get $hd slew_derate_from_library] / $::twinpin::timing::edge_steps}]
+        if {$longest > 1.05 * $share} {
+            lappend over "[dict get $record edge] $longest $share"
+        }
+    }
+    list [llength $plots] $over
+} -result {2 {}}
+
+test timing-tail-3 {an output that never finishes its edge stops the session at the measure} -body {
+    set point_error
+} -match glob -result {*1 of 3 jobs failed*timing_point_*short*run: ngspice: Error: measure*edge_start*out of interval*}
+
+file delete -force $point_base
+
 cleanupTests

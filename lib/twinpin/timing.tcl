@@ -3,6 +3,8 @@ namespace eval ::twinpin::timing {
     variable tail 2e-10
     variable tail_per_farad 5e3
     variable extensions 6
+    variable ramp_steps 40
+    variable edge_steps 40
 }
 
 # grid of a cell: committed refined values where they exist, else the kit's own
@@ -68,6 +70,8 @@ proc ::twinpin::timing::deck {context arc runs} {
     variable tail
     variable tail_per_farad
     variable extensions
+    variable ramp_steps
+    variable edge_steps
     set header [dict get $context header]
     set vdd [dict get $context vdd]
     set pin [dict get $arc pin]
@@ -85,6 +89,15 @@ proc ::twinpin::timing::deck {context arc runs} {
     }
     set high [expr {$vdd * ([dict get $header slew_upper_threshold_pct_rise] + 100.0) / 200.0}]
     set low [expr {$vdd * [dict get $header slew_lower_threshold_pct_fall] / 200.0}]
+    lassign [slew_levels $header $vdd rise] rise_lower rise_upper
+    lassign [slew_levels $header $vdd fall] fall_lower fall_upper
+
+    # steps a ramp and an output edge
+    foreach {name value} [list ramp_steps $ramp_steps edge_steps $edge_steps] {
+        if {![string is integer -strict $value] || $value < 1} {
+            ::twinpin::fail timing "$name is $value, not a whole number of steps"
+        }
+    }
 
     set map [concat [::twinpin::deck::common_map $context] [list \
         @PIN@ $pin @OUTPUT@ [dict get $arc output] \
@@ -95,10 +108,38 @@ proc ::twinpin::timing::deck {context arc runs} {
         @TAIL@ [::twinpin::deck::number $tail] \
         @TAIL_PER_FARAD@ [::twinpin::deck::number $tail_per_farad] \
         @EXTENSIONS@ $extensions \
+        @RAMP_STEPS@ $ramp_steps \
+        @EDGE_STEPS@ $edge_steps \
+        @RISE_LOWER@ [::twinpin::deck::number $rise_lower] \
+        @RISE_UPPER@ [::twinpin::deck::number $rise_upper] \
+        @FALL_LOWER@ [::twinpin::deck::number $fall_lower] \
+        @FALL_UPPER@ [::twinpin::deck::number $fall_upper] \
         @OUT_HIGH@ [::twinpin::deck::number $high] \
         @OUT_LOW@ [::twinpin::deck::number $low] \
         @RAW@ timing.raw]]
     return [::twinpin::deck::fill timing $map]
+}
+
+# output levels of the slew thresholds of one edge, {lower upper} in volts
+proc ::twinpin::timing::slew_levels {header vdd edge} {
+    if {$edge ni {rise fall}} {
+        ::twinpin::fail timing "edge $edge is neither rise nor fall"
+    }
+    set levels {}
+    foreach name [list slew_lower_threshold_pct_$edge slew_upper_threshold_pct_$edge] {
+        if {![dict exists $header $name]} {
+            ::twinpin::fail header "no $name"
+        }
+        set percent [dict get $header $name]
+        if {![::twinpin::finite $percent] || $percent <= 0.0 || $percent >= 100.0} {
+            ::twinpin::fail header "$name $percent is not between 0 and 100"
+        }
+        lappend levels [expr {$vdd * $percent / 100.0}]
+    }
+    if {[lindex $levels 0] >= [lindex $levels 1]} {
+        ::twinpin::fail header "slew thresholds of the $edge edge are not in order"
+    }
+    return $levels
 }
 
 proc ::twinpin::timing::measure {context folder index run plot} {
@@ -113,8 +154,7 @@ proc ::twinpin::timing::measure {context folder index run plot} {
 
     set in_level [expr {$vdd * [dict get $header input_threshold_pct_$edge] / 100.0}]
     set out_level [expr {$vdd * [dict get $header output_threshold_pct_$out] / 100.0}]
-    set lower [expr {$vdd * [dict get $header slew_lower_threshold_pct_$out] / 100.0}]
-    set upper [expr {$vdd * [dict get $header slew_upper_threshold_pct_$out] / 100.0}]
+    lassign [slew_levels $header $vdd $out] lower upper
     if {[catch {
         set t_in [::twinpin::num::crossing $time $input $in_level $edge]
         set t_out [::twinpin::num::crossing $time $output $out_level $out]
