@@ -55,9 +55,10 @@ foreach tail [list $first $second] {
         lassign [::twinpin::records::load [file join $folder records.tcl]] meta records
         set seconds [expr {$seconds + [dict get $meta seconds]}]
         incr transients [dict get $meta transients]
-        dict lappend found $tail $name {*}$records
+        set cell_records [expr {[dict exists $found $tail $name] ? [dict get $found $tail $name] : {}}]
+        dict set found $tail $name [concat $cell_records $records]
     }
-    puts [format "tail %s s: %d transients, %.1f s of ngspice" $tail $transients $seconds]
+    puts [format "first tail %s s, %d transients, %.1f s of ngspice" $tail $transients $seconds]
 }
 
 # every table entry, the slowest side vector at each point
