@@ -117,6 +117,18 @@ transition between the slew thresholds is divided by the derate. An arc carries,
 point, the figures of the side vector with the largest delay that has the arc's sense. A timing
 job is split into parts of three slew rows, each its own ngspice session.
 
+The maximum transient step is never taken from the stop time, because the crossings are
+interpolated linearly between time points and so move with the step. Each run is first
+simulated with a maximum step of 1/40 of the input ramp, and its stop time is doubled until the
+output has passed its last threshold. ngspice then measures the output transition between the
+slew thresholds. Where 1/40 of that transition is shorter than the first step, the run is
+repeated to the same stop time with that shorter step, and only the repeat is written. A longer
+first tail therefore adds time points after the edge and none before it. With first tails of
+0.2 and 0.3 ns, every table entry of inv_8 and xnor2_1 came out the same to the last digit,
+where a step capped at 1/100 of the tail had moved a transition by up to 0.68 % and a delay by
+up to 0.33 % (``tclsh bench/tails.tcl sky130_fd_sc_hd tt 2e-10 3e-10 inv_8 xnor2_1`` at commit
+0d00a97, and with the deck and ``timing.tcl`` of commit 45057b2).
+
 Grids are refined by ``make grid`` and committed in ``grids/``. Starting from the kit's grid,
 every interval midpoint on the grid lines and every table-cell centre is simulated and compared
 with the bilinear estimate against the bound of 5 % or 2 ps, whichever is larger. On each axis
