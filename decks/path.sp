@@ -24,16 +24,18 @@ while k < length(run_ramp)
   let t1 = t0 + run_ramp[k]
   alter @vin[pwl] = [ 0 $&v0 $&t0 $&v0 $&t1 $&v1 1 $&v1 ]
 
+  * the step is set once from the ramp and a fixed cap, so a longer run keeps its time points
+  let tmax = run_ramp[k] / 40
+  if tmax > @STEP@
+    let tmax = @STEP@
+  end
+
   * extend the stop time until the path output has passed its last threshold
   let tail = @TAIL@
   let tries = 0
   let done = 0
   while done = 0
     let tstop = t1 + tail
-    let tmax = run_ramp[k] / 40
-    if tmax > tail / 200
-      let tmax = tail / 200
-    end
     tran 1e-12 $&tstop 0 $&tmax
     let vlast = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]
     let tries = tries + 1

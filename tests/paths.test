@@ -306,6 +306,17 @@ test paths-deck-1 {deck holds each cell once, sides at their levels, the load at
         [regexp -all -inline -line {^xu\d .*$} $text] [regexp -inline -line {^cload .*$} $text]
 } -result {2 {{vside_u1_B u1_B 0 dc 0}} {{xu0 path_in VGND VNB VPB VPWR n1 sky130_fd_sc_hd__inv_8} {xu1 n1 u1_B VGND VNB VPB VPWR n2 sky130_fd_sc_hd__xnor2_1} {xu2 n2 VGND VNB VPB VPWR path_out sky130_fd_sc_hd__inv_8}} {{cload path_out 0 2.27538e-14}}}
 
+test paths-deck-2 {the step is set once before the stop time is extended, never from the tail} -body {
+    set contexts [dict create]
+    foreach cell {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xnor2_1} {
+        dict set contexts $cell [::twinpin::deck::context sky130_fd_sc_hd tt $cell]
+    }
+    set runs [::twinpin::paths::runs [dict get $contexts sky130_fd_sc_hd__inv_8] $slews {rise fall fall rise}]
+    set text [::twinpin::paths::deck [lindex $plan 0] $contexts 22.7538e-15 $runs]
+    set loop [string range $text [string first "while done = 0" $text] end]
+    list [regexp -all {let tmax} $loop] [regexp -all {tail /} $text] [regexp -line {^\s+let tmax = 5e-12$} $text]
+} -result {0 0 1}
+
 # input rising 0.1 to 0.12 ns, output falling 0.3 to 0.4 ns
 set context [dict create header [::twinpin::kit::header $library] vdd 1.8]
 set plot [dict create plotname case variables {time v(path_in) v(path_out)} vectors [dict create \

@@ -3,6 +3,7 @@ namespace eval ::twinpin::paths {
     variable stage_tolerance 0.005
     variable delay 1e-10
     variable tail 1e-9
+    variable step 5e-12
     variable extensions 5
     variable sequential {ff latch ff_bank latch_bank statetable bus bundle}
     variable trees {}
@@ -543,6 +544,7 @@ proc ::twinpin::paths::runs {context slews edges_out} {
 proc ::twinpin::paths::deck {path contexts load runs} {
     variable delay
     variable tail
+    variable step
     variable extensions
     set context [dict get $contexts [dict get [lindex [dict get $path stages] 0] cell]]
     set header [dict get $context header]
@@ -613,6 +615,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         @VECTORS@ [join $vectors \n] \
         @DELAY@ [::twinpin::deck::number $delay] \
         @TAIL@ [::twinpin::deck::number $tail] \
+        @STEP@ [::twinpin::deck::number $step] \
         @EXTENSIONS@ $extensions \
         @OUT_HIGH@ [::twinpin::deck::number $high] \
         @OUT_LOW@ [::twinpin::deck::number $low] \

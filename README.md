@@ -6,12 +6,26 @@ The kit's Liberty header supplies units, thresholds, voltages and each cell's in
 
 ## Use
 
-On a machine of the project's kind, with `$PDK_ROOT` holding sky130A:
+Twinpin needs a machine with ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, tclsh 8.6 and the sky130 kits in `$PDK_ROOT` (sky130A, and sky130_fd_sc_hdll for the round trip). The rest installs from Debian's packages:
 
-    make lib     # characterise and write build/lib/sky130_fd_sc_hd/tt/twinpin_sky130_fd_sc_hd_tt.lib
-    make test    # the tests; the last line reads 'N passed, N failed'
+    apt-get install tcl tcl-dev tcllib libeigen3-dev g++ make patch git
 
-`make lib` builds the extension, writes one run folder a job under build/run, one record file a job under build/records, one Liberty file a cell, and merges them into one library. It runs jobs in parallel under `make -j`.
+The two commands are:
+
+    make -j8 lib   # characterise and write build/lib/sky130_fd_sc_hd/tt/twinpin_sky130_fd_sc_hd_tt.lib
+    make test      # the tests; the last line reads 'N passed, N failed'
+
+`make lib` builds sky130_fd_sc_hd inv_8 and xnor2_1 at the tt corner by default. KIT, CORNER and CELLS choose others, and cells are named short or in full:
+
+    make -j8 lib KIT=sky130_fd_sc_hd CORNER=tt CELLS="inv_8 xnor2_1"
+
+Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 23 ngspice jobs of 10 to 30 s each. It takes about 1.5 minutes on 8 cores and about 4 minutes on 2 cores (figures under Benchmark). `make lib` prints one line a finished job (`[12/23] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
+
+signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib` builds two of them. The other six stand in signoff/pending until they are characterised, so `signoff run signoff/twinpin_hd.toml` ends SIGNOFF OPEN.
+
+`tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
+
+`make lib` builds the extension, writes one run folder a job under build/run, one record file a job under build/records, one Liberty file a cell, and merges them into one library.
 
 ## Tools
 
@@ -33,7 +47,7 @@ On a machine of the project's kind, with `$PDK_ROOT` holding sky130A:
 | `make check-paths` | whole timed paths from OpenSTA within 10 % of transistor-level ngspice |
 | `make check-roundtrip` | the shipped hd and hdll tt Liberty files parse, write and parse again to an equal tree with equal token counts, OpenSTA reads the written copies without a warning, and a fixed sample of arcs and input pin loads reports the same delays, slews, constraints and pin capacitances in OpenSTA for the original and the copy at five points |
 
-`tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
+`tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read or does not hold exactly one library group. `tclsh bin/twinpin lib merge OUT IN...` checks every table of every input against its indices and template and names the input file in each error. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
 
 `make check-capacitance` also writes reports/capacitance_sky130_fd_sc_hd_tt.md with a per-pin error histogram. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
 
