@@ -209,7 +209,7 @@ test timing-tail-2 {every step of a written run is at most a 40th of its output 
 
 test timing-tail-3 {an output that never finishes its edge stops the session at the measure} -body {
     set point_error
-} -match glob -result {*1 of 3 jobs failed*timing_point_*short*run: ngspice: Error: measure*edge_start*out of interval*}
+} -match glob -result {*1 of 3 jobs failed*timing_point_*short*run.try: ngspice: Error: measure*edge_start*out of interval*}
 
 file delete -force $point_base
 
