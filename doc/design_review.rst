@@ -240,12 +240,14 @@ files and on small libraries of its own.
        input file, and the copy is written to disk and parsed from disk.
      - ``make bench-liberty``
 
-Settling on charge
-------------------
+Review of the first landing
+---------------------------
 
-The second reading of the plan found that the kit's models draw no gate current (igcmod=0), so
-the tail current at the settle limit is the slow relaxation of an internal node, and proposed
-judging settling on charge. The rule was built and run on both cells.
+The first landing was run as a new user would run it, on bad input and on cells it was not
+tuned to. The finds that change the method or the job control are below. The second reading of
+the plan had also found that the kit's models draw no gate current (igcmod=0), so the tail
+current at the settle limit is the slow relaxation of an internal node, and it proposed judging
+settling on charge. That rule was built and run on both cells.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +268,19 @@ judging settling on charge. The rule was built and run on both cells.
        pin current.
      - ``tests/capacitance.test`` capacitance-measure-7 and -8; ``twinpin:settle-charge`` in
        ``signoff/pending``
+   * - The maximum step was capped at 1/100 of the stop-time tail, so the tables followed the
+       tail. Raising the first tail from 0.2 to 0.3 ns moved xnor2_1 A fall_transition by
+       0.68 % and an inv_8 A delay by 0.33 %.
+     - medium
+     - The step is 1/40 of the input ramp, and a run is repeated at 1/40 of the output
+       transition measured by ngspice where that is finer. The path deck sets its step once
+       from the ramp and a fixed 5 ps cap. No stop time sets a step.
+     - ``tests/timing.test`` timing-tail-1 to timing-tail-3, ``tests/paths.test``
+       paths-deck-2; ``tclsh bench/tails.tcl sky130_fd_sc_hd tt 2e-10 3e-10 inv_8 xnor2_1``
+   * - A changed cell list, a stopped build or a second build in the same tree left a stale
+       library, ngspice sessions that went on writing, or a torn extension and raw files.
+     - high
+     - The cell list is a file that both the jobs and the merged library depend on. Every make
+       holds a lock on ``build/``. A job simulates in a try folder that replaces its run folder
+       only after measuring, and ngspice dies with its job.
+     - ``tests/make.test`` make-1 to make-4, ``tests/run.test`` run-9 to run-13
