@@ -1,6 +1,16 @@
 KIT ?= sky130_fd_sc_hd
 CORNER ?= tt
 CELLS ?= inv_8 xnor2_1
+
+# cells whose timing tables CI simulates, chosen by code path; the others come from their
+# committed samples in liberty/, and FULL=1 simulates every cell
+REBUILT = inv_8 xnor2_1
+ifdef FULL
+REBUILT = $(CELLS)
+endif
+
+# transients of the CI sample, stated in the README
+TRANSIENT_BUDGET = 4000
 ROUNDTRIP ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 	$(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
 TCLSH ?= tclsh
@@ -9,13 +19,11 @@ LIBRARY = build/lib/$(KIT)/$(CORNER)/twinpin_$(KIT)_$(CORNER).lib
 JOBS = build/jobs/$(KIT)_$(CORNER).mk
 CELL_LIST = build/jobs/$(KIT)_$(CORNER).cells
 PROGRESS = build/jobs/$(KIT)_$(CORNER).progress
-WRITER = lib/twinpin/write.tcl lib/twinpin/liberty.tcl
-SIMULATION = build/twinpin_numeric.so bin/twinpin decks/capacitance.sp decks/timing.sp \
-	$(addprefix lib/twinpin/,twinpin.tcl util.tcl records.tcl numeric.tcl raw.tcl kit.tcl logic.tcl \
-	netlist.tcl deck.tcl run.tcl capacitance.tcl timing.tcl grid.tcl)
+WRITER = lib/twinpin/write.tcl lib/twinpin/liberty.tcl lib/twinpin/samples.tcl
 GOALS := $(or $(MAKECMDGOALS),all)
 
-.PHONY: all lib grid test check-capacitance check-unseen check-paths check-roundtrip bench bench-liberty clean
+.PHONY: all lib samples grid test check-capacitance check-unseen check-paths check-roundtrip check-samples \
+	check-count bench bench-liberty clean
 .DELETE_ON_ERROR:
 
 ifndef TWINPIN_LOCKED
@@ -44,12 +52,12 @@ include src/build.mk
 
 # the cell list is kept in a file that changes only with CELLS, so that a new list
 # rebuilds the jobs file and the merged library
-ifneq ($(filter all lib check-% build/lib/% build/records/%,$(filter-out check-roundtrip,$(GOALS))),)
-$(shell mkdir -p build/jobs && { [ "$$(cat $(CELL_LIST) 2>/dev/null)" = "$(CELLS)" ] || echo "$(CELLS)" > $(CELL_LIST); })
+ifneq ($(filter all lib samples check-% build/lib/% build/records/%,$(filter-out check-roundtrip,$(GOALS))),)
+$(shell mkdir -p build/jobs && { [ "$$(cat $(CELL_LIST) 2>/dev/null)" = "$(CELLS) | $(REBUILT)" ] || echo "$(CELLS) | $(REBUILT)" > $(CELL_LIST); })
 
-$(JOBS): lib/twinpin/jobs.tcl Makefile build/twinpin_numeric.so $(CELL_LIST)
+$(JOBS): lib/twinpin/jobs.tcl lib/twinpin/samples.tcl Makefile build/twinpin_numeric.so $(CELL_LIST)
 	@mkdir -p $(dir $@)
-	@$(TWINPIN) jobs $(KIT) $(CORNER) $(CELLS) > $@.tmp && mv $@.tmp $@
+	@$(TWINPIN) jobs $(KIT) $(CORNER) $(CELLS) --rebuilt $(REBUILT) > $@.tmp && mv $@.tmp $@
 
 include $(JOBS)
 endif
@@ -60,6 +68,17 @@ lib:
 		$$($(MAKE) --no-print-directory -n $(LIBRARY) | grep -c 'bin/twinpin \(capacitance\|timing\) ')
 	@TWINPIN_PROGRESS=$(PROGRESS) exec $(MAKE) --no-print-directory $(LIBRARY)
 	@$(TWINPIN) progress end $(PROGRESS) $(LIBRARY) $(KIT) $(CORNER)
+
+# every cell simulated, then copied to liberty/ with the stamp of its inputs
+samples:
+	@$(MAKE) --no-print-directory lib FULL=1
+	@$(TWINPIN) samples write $(KIT) $(CORNER) $(CELLS)
+
+check-samples: build/twinpin_numeric.so
+	$(TWINPIN) samples check $(KIT) $(CORNER) $(CELLS)
+
+check-count: $(LIBRARY)
+	$(TWINPIN) check count $(TRANSIENT_BUDGET) $(RECORDS_$(KIT)_$(CORNER))
 
 # refined index values are committed, so only a change of method or kit needs this
 grid: build/twinpin_numeric.so

@@ -57,6 +57,11 @@ proc ::twinpin::netlist::build {kit cell out} {
         ::twinpin::fail [source_path $kit] "subcircuit $cell has no devices"
     }
     set path [file join $out $kit $cell.spice]
-    ::twinpin::write_file $path "* $cell from [source_path $kit]\n$subckt"
+    set text "* $cell from [source_path $kit]\n$subckt"
+
+    # written only when its text changes, because the cell's records depend on its time
+    if {![file exists $path] || [::twinpin::read_file $path] ne $text} {
+        ::twinpin::write_file $path $text
+    }
     return $path
 }

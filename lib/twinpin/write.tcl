@@ -199,8 +199,13 @@ proc ::twinpin::write::cell_file {kit corner cell files} {
         ::twinpin::fail $name "no record files"
     }
     foreach path $files {
-        lassign [::twinpin::records::load $path] meta found
-        lappend records {*}$found
+        if {[string match *.lib $path]} {
+            ::twinpin::samples::check_stamp $context $path
+            lappend records {*}[::twinpin::samples::timing_records $context $path]
+        } else {
+            lassign [::twinpin::records::load $path] meta found
+            lappend records {*}$found
+        }
     }
     set path [file join $::twinpin::home build lib $kit $corner $name.lib]
 
