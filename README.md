@@ -19,7 +19,7 @@ The two commands are:
 
     make -j8 lib KIT=sky130_fd_sc_hd CORNER=tt CELLS="inv_8 xnor2_1"
 
-Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 23 ngspice jobs of 10 to 30 s each. It takes about 1.5 minutes on 8 cores and about 4 minutes on 2 cores (figures under Benchmark). `make lib` prints one line a finished job (`[12/23] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
+Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 23 ngspice jobs of 10 to 30 s each. In .ci/run on commit 135f5b6 from empty records, `make lib` took 50 s on 8 cores and 181 s on 2 cores (`taskset -c 0,1`), and the whole of .ci/run took 245 s and 652 s. `make lib` prints one line a finished job (`[12/23] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
 
 signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib` builds two of them. The other six stand in signoff/pending until they are characterised, so `signoff run signoff/twinpin_hd.toml` ends SIGNOFF OPEN.
 
