@@ -191,7 +191,7 @@ proc ::twinpin::samples::write {kit corner cell} {
     set text [::twinpin::read_file $built]
     if {[catch {exec git -C $::twinpin::home rev-parse --short HEAD} commit]} {
         set commit "no commit"
-    } elseif {![catch {exec git -C $::twinpin::home status --porcelain} changes] && $changes ne ""} {
+    } elseif {![catch {exec git -C $::twinpin::home status --porcelain -- . :!liberty} changes] && $changes ne ""} {
         append commit " with uncommitted changes"
     }
     set lines [list \
