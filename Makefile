@@ -66,7 +66,7 @@ endif
 lib:
 	@$(TWINPIN) progress start $(PROGRESS) \
 		$$($(MAKE) --no-print-directory -n $(LIBRARY) | grep -c 'bin/twinpin \(capacitance\|timing\) ')
-	@TWINPIN_PROGRESS=$(PROGRESS) exec $(MAKE) --no-print-directory $(LIBRARY)
+	@TWINPIN_PROGRESS=$(PROGRESS) exec $(MAKE) -s --no-print-directory $(LIBRARY)
 	@$(TWINPIN) progress end $(PROGRESS) $(LIBRARY) $(KIT) $(CORNER)
 
 # every cell simulated, then copied to liberty/ with the stamp of its inputs
