@@ -284,3 +284,44 @@ settling on charge. That rule was built and run on both cells.
        holds a lock on ``build/``. A job simulates in a try folder that replaces its run folder
        only after measuring, and ngspice dies with its job.
      - ``tests/make.test`` make-1 to make-4, ``tests/run.test`` run-9 to run-13
+
+Review of the committed samples
+-------------------------------
+
+The second reading of the plan worked the CI budget and the committed samples through. Its
+findings on the samples are below. The fault of the length finding was already placed on
+xnor2_1 A (X3), a single-finger device of a rebuilt cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The budget summed to about 59 minutes on 2 cores before its serial steps, so CI would
+       pass 60 minutes once every cell's tables were rebuilt.
+     - high
+     - CI rebuilds the timing of a fixed sample and takes the other cells' tables from their
+       committed samples. A count check fails when the CI build's transients pass the budget
+       that the README states.
+     - ``tests/samples.test`` samples-count-1 and -2; ``make check-count`` in ``.ci/run``;
+       the step times in the README
+   * - A fault or kit change on a code path that no rebuilt cell takes passes [[rebuilt]] and
+       the one-point checks, and a sample written by an older writer keeps its old form.
+     - high
+     - The rebuilt sample is named by code path in the Makefile (REBUILT). Every sample carries
+       a stamp of its netlist text, the kit header, the decks, the stage code and its grid, and
+       ``make check-samples`` and the writer fail on a stale stamp, naming the input and
+       ``make samples``. Every per-cell file passes through the current writer.
+     - ``tests/samples.test`` samples-stamp-1 to -3 (each input changed in turn)
+   * - A length fault on a cell whose tables come from a sample is never re-simulated, and an
+       own 1 % comparison of samples with fresh capacitance would repeat [[rebuilt]].
+     - medium
+     - The fault stays on xnor2_1, a rebuilt cell. [[rebuilt]] names every per-cell file, and
+       no own comparison is written. Records depend on their own stage's code and on the cell's
+       netlist file, which is rewritten only when its text changes, so the fault's build
+       re-simulates xnor2_1 alone (18 jobs) and a writer fault re-simulates nothing.
+     - ``[[fault]] length_doubled``; ``tests/samples.test`` samples-jobs-2 and
+       samples-netlist-1

@@ -69,6 +69,46 @@ and the wall time. A timing job that is expected to run over a minute says so wh
 The estimate is the last run's time where a record exists, and otherwise 0.4 s a transient,
 the slowest rate of the timing jobs of ``make -j2 lib`` on commit 45057b2.
 
+Committed samples
+-----------------
+
+The timing tables of every cell are too many to simulate in every CI run, so each cell's Liberty
+file is committed in ``liberty/KIT/CORNER/CELL.lib``. ``make samples`` simulates every cell on
+its committed grid (``make lib FULL=1``) and copies each per-cell file there with two comment
+lines in front. The first names the command and the commit, and the second is the stamp, a
+SHA-256 digest of each input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Digest of
+   * - netlist
+     - the cell's netlist text as the netlist stage writes it
+   * - header
+     - the kit's Liberty header as read
+   * - decks
+     - ``decks/capacitance.sp`` and ``decks/timing.sp``
+   * - code
+     - the Tcl and C++ of the stages that simulate and measure
+   * - grid
+     - the cell's committed grid file
+
+``make lib`` simulates the timing of the cells named by REBUILT in the Makefile (inv_8 and
+xnor2_1, chosen because their arcs take every timing code path built so far), measures the
+capacitance of every cell afresh, and writes every other cell from the tables of its sample
+through the current writer with the fresh capacitance. The writer refuses a sample whose stamp
+differs from its current inputs, and ``make check-samples`` checks every stamp, naming the
+inputs that changed. The [[rebuilt]] entry of the sign-off configuration compares every
+per-cell file with its sample, so the rebuilt cells are compared whole and the others on their
+fresh capacitance, within 1 % or 0.5 ps. ``make check-count`` fails when the records of the
+build hold more transients than the budget in the Makefile (TRANSIENT_BUDGET).
+
+Records depend on the code of their own stage and on the cell's netlist file. Netlist files are
+written with the jobs file and only where their text changed, so a patch to the netlist stage
+re-simulates only the cells whose netlist it changes, and a patch to the writer re-simulates
+nothing.
+
 Simulation
 ----------
 
