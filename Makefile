@@ -15,7 +15,7 @@ SIMULATION = build/twinpin_numeric.so bin/twinpin decks/capacitance.sp decks/tim
 	netlist.tcl deck.tcl run.tcl capacitance.tcl timing.tcl grid.tcl)
 GOALS := $(or $(MAKECMDGOALS),all)
 
-.PHONY: all lib grid test check-capacitance check-unseen check-paths check-roundtrip bench bench-liberty clean
+.PHONY: all lib grid test check-capacitance check-unseen check-paths check-synth check-roundtrip bench bench-liberty clean
 .DELETE_ON_ERROR:
 
 ifndef TWINPIN_LOCKED
@@ -78,6 +78,9 @@ check-unseen: $(LIBRARY)
 
 check-paths: $(LIBRARY)
 	$(TWINPIN) paths $(KIT) $(CORNER)
+
+check-synth: $(LIBRARY)
+	$(TWINPIN) synth $(KIT) $(CORNER)
 
 # the shipped files are only read, and the written copies stay in build/roundtrip
 check-roundtrip: build/twinpin_numeric.so

@@ -347,6 +347,37 @@ pin that also has ``rise_capacitance`` and ``fall_capacitance`` is never used by
 output pin capacitance is not loaded. The shipped files are test input. Their written copies
 stay in ``build/`` and are never committed or used as product output.
 
+Synthesis
+---------
+
+``make check-synth`` maps a small combinational design onto the written library and proves
+that the mapped netlist computes the function of the RTL. The design (``synth/adder_mux.v``)
+is a 4-bit adder with carry in and carry out beside four 2-to-1 multiplexers, 9 output bits in
+all. Yosys runs ``synth/synth.ys`` with ``-q`` and writes its log, script and mapped netlist to
+``build/synth/KIT/CORNER/``. The script reads the library with ``read_liberty -lib``, runs
+``synth -flatten``, maps with ``abc -liberty`` and then runs ``check -assert`` and
+``stat -liberty``. The mapped netlist is read back after ``read_liberty`` without ``-lib``,
+which gives every cell its Liberty function, and is flattened. ``equiv_make``,
+``equiv_simple`` and ``equiv_status -assert`` then compare it with the RTL.
+
+The log is read strictly. The check fails on an error or warning line of Yosys, on an ABC
+warning other than the note that the network is combinational, on a log that ends before the
+end of its script, and on a missing or unreadable section. It also fails on a problem found by
+``check -assert``, on a netlist without cells, and on any cell that is not a cell of the
+written library, internal ``$_`` cells included. The number of ``$equiv`` cells must equal
+the number of output bits of the RTL, counted after ``splitnets -ports``, so an output that
+was never compared fails as well. Every one of them must be proven. The cells used are printed
+with their counts, together with the equivalence result.
+
+ABC maps only onto a library of three cell classes or more. The check-paths test library of
+inv_8 and xnor2_1 stops it with "Library with only 2 cell classes cannot be used.", and so does
+the tiny test library of ``tests/cases/synth`` without its nand2 or without its buffer. The
+library of this check therefore holds nand2_1 and buf_1 as well.
+
+Yosys keeps the ABC form of a Liberty file under ``TMPDIR`` and finds it again by its path and
+a modification time in whole seconds. A library rewritten within one second of that copy would
+be mapped from the old one, so each run is given an empty ``TMPDIR`` in its run folder.
+
 Checks
 ------
 
@@ -372,6 +403,10 @@ Checks
    * - whole paths timed by OpenSTA against transistor-level ngspice
      - 10 %
      - ``make check-paths``
+   * - a 4-bit adder and a multiplexer bank mapped by Yosys and ABC onto the written library,
+       equivalence of the mapped netlist with the RTL
+     - written cells only, every output bit proven
+     - ``make check-synth``
    * - parse, write and parse again of the shipped hd and hdll tt files, token count, OpenSTA
        reads the written copies, arc sample in OpenSTA
      - equal trees, equal counts, no warning, equal values

@@ -24,7 +24,7 @@ test cli-1 {help gives every command a line of description and explains the argu
         [regexp -line {^  lib compare A B +print the first difference} $out] \
         [regexp {CELL is a cell of the kit by its\s+short or full name} $out] \
         [llength [regexp -all -inline -line {^  [a-z]} $out]]
-} -result {0 1 1 1 16}
+} -result {0 1 1 1 17}
 
 test cli-2 {no argument prints the help and exits 2} -body {
     lassign [twinpin] code out err
@@ -69,6 +69,15 @@ test cli-8 {short and full cell names give the same jobs} -body {
 test cli-9 {a made-up cell fails with the kit's no cell error} -body {
     lassign [twinpin jobs sky130_fd_sc_hd tt nokit_1] code out err
     list $code [string match "twinpin: *: no cell sky130_fd_sc_hd__nokit_1 in library *" $err]
+} -result {1 1}
+
+test cli-10 {synth takes a kit and a corner} -body {
+    twinpin synth sky130_fd_sc_hd
+} -result {2 {} {usage: twinpin synth KIT CORNER}}
+
+test cli-11 {synth without a written library names the file} -body {
+    lassign [twinpin synth nokit tt] code out err
+    list $code [string match "twinpin: */build/lib/nokit/tt/twinpin_nokit_tt.lib: the written library is missing, run make lib" $err]
 } -result {1 1}
 
 file delete -force $scratch

@@ -1,0 +1,3 @@
+module flop (input clock, input d, input e, output reg q);
+    always @(posedge clock) q <= d & e;
+endmodule

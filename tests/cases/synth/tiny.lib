@@ -1,0 +1,45 @@
+/* functions and areas only, a library that abc -liberty can map onto */
+library (tiny) {
+    delay_model : table_lookup ;
+    time_unit : "1ns" ;
+    voltage_unit : "1V" ;
+    current_unit : "1mA" ;
+    capacitive_load_unit (1, pf) ;
+    cell (tiny_inv) {
+        area : 1 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (Y) {
+            direction : output ;
+            function : "!A" ;
+        }
+    }
+    cell (tiny_buf) {
+        area : 2 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (X) {
+            direction : output ;
+            function : "A" ;
+        }
+    }
+    cell (tiny_nand2) {
+        area : 2 ;
+        pin (A) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (B) {
+            direction : input ;
+            capacitance : 0.002 ;
+        }
+        pin (Y) {
+            direction : output ;
+            function : "!(A&B)" ;
+        }
+    }
+}

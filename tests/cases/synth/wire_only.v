@@ -1,0 +1,3 @@
+module wire_only (input a, output y);
+    assign y = a;
+endmodule
