@@ -5,7 +5,7 @@ namespace eval ::twinpin::synth {
     # rows of the stat header that carry no cell
     variable stat_rows {^(\s+[|+].*|\s+\d+\s+(?:\S+\s+)?(wires|wire bits|public wires|public wire bits|ports|port bits|memories|memory bits|processes)|)$}
 
-    # ABC runs its own script and reports a network without latches this way
+    # scorr in the ABC script prints this for every network without latches
     variable abc_notes {{ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").}}
 }
 
