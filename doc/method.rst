@@ -374,6 +374,24 @@ inv_8 and xnor2_1 stops it with "Library with only 2 cell classes cannot be used
 the tiny test library of ``tests/cases/synth`` without its nand2 or without its buffer. The
 library of this check therefore holds nand2_1 and buf_1 as well.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Instances
+   * - sky130_fd_sc_hd__inv_8
+     - 8
+   * - sky130_fd_sc_hd__nand2_1
+     - 24
+   * - sky130_fd_sc_hd__xnor2_1
+     - 12
+   * - sky130_fd_sc_hd__buf_1
+     - 0
+
+The mapping above came from ``make check-synth CELLS="inv_8 xnor2_1 nand2_1 buf_1"`` at commit
+915ea31, which proved all 9 output bits in 0.6 s with the library up to date. The buffer is
+needed for ABC to accept the library and is not placed in this design.
+
 Yosys keeps the ABC form of a Liberty file under ``TMPDIR`` and finds it again by its path and
 a modification time in whole seconds. A library rewritten within one second of that copy would
 be mapped from the old one, so each run is given an empty ``TMPDIR`` in its run folder.
