@@ -106,6 +106,11 @@ test synth-parse-15 {an empty log fails} -body {
     synth_failure {::twinpin::synth::parse_log "" empty.log}
 } -result {empty.log: the Yosys log is empty}
 
+test synth-parse-16 {an unknown row in the statistics header fails} -body {
+    set text [string map {"       64        - wires" "       64        - wirez"} [synth_case clean.log]]
+    synth_failure {::twinpin::synth::parse_log $text header.log}
+} -result {header.log:565: unexpected line in the statistics: 64        - wirez}
+
 # verdict
 
 test synth-judge-1 {every unknown cell is named, sorted, whatever the order} -body {

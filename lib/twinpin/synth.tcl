@@ -3,7 +3,8 @@ namespace eval ::twinpin::synth {
     variable top adder_mux
 
     # rows of the stat header that carry no cell
-    variable stat_rows {^(\s+[|+].*|\s+\d+\s+(?:\S+\s+)?(wires|wire bits|public wires|public wire bits|ports|port bits|memories|memory bits|processes)|)$}
+    variable stat_labels {wires {wire bits} {public wires} {public wire bits} ports {port bits} memories
+        {memory bits} processes}
 
     # scorr in the ABC script prints this for every network without latches
     variable abc_notes {{ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").}}
@@ -136,7 +137,8 @@ proc ::twinpin::synth::parse_log {text source} {
     }
     set names [lmap {name at} $markers {set name}]
     if {$names ne {mapped outputs equivalence}} {
-        ::twinpin::fail $source "expected the sections mapped, outputs and equivalence once each, found [expr {[llength $names] ? [join $names {, }] : {none}}]"
+        set found [expr {[llength $names] ? [join $names {, }] : "none"}]
+        ::twinpin::fail $source "expected the sections mapped, outputs and equivalence once each, found $found"
     }
 
     set ends [list [dict get $markers outputs] [dict get $markers equivalence] [llength $lines]]
@@ -157,7 +159,7 @@ proc ::twinpin::synth::section {lines first last} {
 
 # check -assert, then the stat -liberty block of the one flattened module
 proc ::twinpin::synth::parse_mapped {lines first last source} {
-    variable stat_rows
+    variable stat_labels
     set problems {}
     set module {}
     set total {}
@@ -190,7 +192,11 @@ proc ::twinpin::synth::parse_mapped {lines first last source} {
                     set state cells
                 } elseif {[regexp {^\d+(\.\d+)*\. } $line]} {
                     set state after
-                } elseif {![regexp $stat_rows $line]} {
+                } elseif {[regexp {^\s+\d+(?:\s+[-0-9.eE+]+)?\s+([a-z][a-z ]*)$} $line - label]} {
+                    if {$label ni $stat_labels} {
+                        ::twinpin::fail $source:$number "unexpected line in the statistics: [string trim $line]"
+                    }
+                } elseif {![regexp {^(\s+[|+].*|)$} $line]} {
                     ::twinpin::fail $source:$number "unexpected line in the statistics: [string trim $line]"
                 }
             }
