@@ -22,8 +22,8 @@ PROGRESS = build/jobs/$(KIT)_$(CORNER).progress
 WRITER = lib/twinpin/write.tcl lib/twinpin/liberty.tcl lib/twinpin/samples.tcl
 GOALS := $(or $(MAKECMDGOALS),all)
 
-.PHONY: all lib samples grid test check-capacitance check-unseen check-paths check-roundtrip check-samples \
-	check-count bench bench-liberty clean
+.PHONY: all lib samples grid test check-capacitance check-unseen check-paths check-synth check-roundtrip \
+	check-samples check-count bench bench-liberty clean
 .DELETE_ON_ERROR:
 
 ifndef TWINPIN_LOCKED
@@ -97,6 +97,9 @@ check-unseen: $(LIBRARY)
 
 check-paths: $(LIBRARY)
 	$(TWINPIN) paths $(KIT) $(CORNER)
+
+check-synth: $(LIBRARY)
+	$(TWINPIN) synth $(KIT) $(CORNER)
 
 # the shipped files are only read, and the written copies stay in build/roundtrip
 check-roundtrip: build/twinpin_numeric.so
