@@ -4,6 +4,8 @@ CELLS ?= inv_8 xnor2_1
 ROUNDTRIP ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 	$(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
 TCLSH ?= tclsh
+EXTRACT_CONFIG ?= signoff/twinpin_hd.toml
+EXTRACTED_PINS ?= inv_8:A xnor2_1:A nand2_1:A buf_1:A a2bb2oi_1:A1_N mux2i_1:S
 TWINPIN = $(TCLSH) bin/twinpin
 LIBRARY = build/lib/$(KIT)/$(CORNER)/twinpin_$(KIT)_$(CORNER).lib
 JOBS = build/jobs/$(KIT)_$(CORNER).mk
@@ -68,8 +70,12 @@ grid: build/twinpin_numeric.so
 test: build/twinpin_numeric.so
 	$(TCLSH) tests/all.tcl
 
+# one pin a cell on the Magic netlist, for the report; a cell not in EXTRACTED_PINS takes its first input
 check-capacitance: $(LIBRARY)
-	$(TWINPIN) second $(KIT) $(CORNER) inv_8 A
+	$(TWINPIN) second $(KIT) $(CORNER)
+	signoff extract --out build/extracted/log $(EXTRACT_CONFIG) $(addprefix $(KIT)__,$(CELLS))
+	$(foreach cell,$(CELLS),$(TWINPIN) extracted $(KIT) $(CORNER) $(cell) \
+		$(patsubst $(cell):%,%,$(filter $(cell):%,$(EXTRACTED_PINS))) &&) true
 	$(TWINPIN) report capacitance $(KIT) $(CORNER)
 	$(TWINPIN) check capacitance $(KIT) $(CORNER)
 

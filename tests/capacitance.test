@@ -90,6 +90,11 @@ test capacitance-measure-1 {charge over swing of a known current, both windows} 
     lmap record $found {format %.4g [dict get $record value]}
 } -result {1e-14 1.45e-14}
 
+test capacitance-measure-9 {each record keeps the output change over the ramp window} -body {
+    set found [::twinpin::capacitance::measure case 0 $run [plot 10e-15]]
+    lmap record $found {format %.4g [dict get $record ramp_output_change]}
+} -result {-0.9 -0.9}
+
 test capacitance-measure-2 {a figure above 1 pF is outside the physical range} -body {
     failure {::twinpin::capacitance::measure case 0 $run [plot 2e-12]}
 } -match glob -result {case (run 0): ramp capacitance * F is outside 0 to 1 pF}

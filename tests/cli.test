@@ -24,7 +24,7 @@ test cli-1 {help gives every command a line of description and explains the argu
         [regexp -line {^  lib compare A B +print the first difference} $out] \
         [regexp {CELL is a cell of the kit by its\s+short or full name} $out] \
         [llength [regexp -all -inline -line {^  [a-z]} $out]]
-} -result {0 1 1 1 16}
+} -result {0 1 1 1 17}
 
 test cli-2 {no argument prints the help and exits 2} -body {
     lassign [twinpin] code out err
@@ -70,6 +70,11 @@ test cli-9 {a made-up cell fails with the kit's no cell error} -body {
     lassign [twinpin jobs sky130_fd_sc_hd tt nokit_1] code out err
     list $code [string match "twinpin: *: no cell sky130_fd_sc_hd__nokit_1 in library *" $err]
 } -result {1 1}
+
+test cli-10 {extracted and second refuse a wrong argument count with their own usage} -body {
+    list [twinpin extracted sky130_fd_sc_hd tt] [twinpin second sky130_fd_sc_hd tt inv_8] \
+        [twinpin extracted sky130_fd_sc_hd tt inv_8 A B]
+} -result {{2 {} {usage: twinpin extracted KIT CORNER CELL ?PIN?}} {2 {} {usage: twinpin second KIT CORNER ?CELL PIN?}} {2 {} {usage: twinpin extracted KIT CORNER CELL ?PIN?}}}
 
 file delete -force $scratch
 cleanupTests

@@ -151,7 +151,7 @@ test gate-1 {median 24.9 % passes, rows in both orders} -body {
 
 test gate-2 {median exactly 25 % passes} -body {
     ::twinpin::report::gate [list [gate_row c1 A 4.4 4.4 4.0 4.0] [gate_row c2 A 5.0 5.0 4.0 4.0] [gate_row c3 A 5.6 5.6 4.0 4.0]] {}
-} -match glob -output "*capacitance median absolute error: 25.00 % (limit 25 %) pass\ncheck-capacitance: pass\n"
+} -match glob -output "*capacitance median absolute error: 25.00 % (limit 25 %) pass\n*check-capacitance: pass\n"
 
 test gate-3 {median 25.1 % fails, rows in both orders} -body {
     set messages {}
@@ -189,6 +189,7 @@ test second-1 {4.9 % apart on both edges passes, either sign} -body {
     ::twinpin::report::gate {*}[second_case 0.951 1.049]
 } -match glob -output "*inv_8 A rise_capacitance against the constant-current figure: * +4.90 % (limit 5 %) pass
 *inv_8 A fall_capacitance against the constant-current figure: * -4.90 % (limit 5 %) pass
+pins past 25 %: none
 check-capacitance: pass
 *check-capacitance: pass
 "
@@ -230,8 +231,61 @@ test second-8 {a figure of zero fails} -body {
 } -returnCodes error -result {second_A.tcl: constant-current fall figure 0.0 F is not positive}
 
 test second-9 {the inv_8 A simulation is required for sky130_fd_sc_hd} -body {
-    ::twinpin::report::require_seconds sky130_fd_sc_hd tt {}
+    ::twinpin::report::require_seconds sky130_fd_sc_hd tt [list [gate_row sky130_fd_sc_hd__inv_8 A 1 1 1 1]] {}
 } -returnCodes error -result {*/build/check/sky130_fd_sc_hd/tt/sky130_fd_sc_hd__inv_8/second_A.tcl: is missing and the check cannot run without it*} -match glob
+
+# pins past 25 %
+
+proc outlier_rows {{reverse 0}} {
+    set rows [list \
+        [gate_row c1 A 1.2501 1.2499 1.0 1.0] \
+        [gate_row c2 B 0.7499 0.7501 1.0 1.0] \
+        [gate_row c3 C 1.1 1.1 1.0 1.0] \
+        [gate_row c4 D 1.05 1.05 1.0 1.0]]
+    return [expr {$reverse ? [lreverse $rows] : $rows}]
+}
+
+proc outlier_text {rows} {
+    lmap entry [::twinpin::report::outliers $rows] {
+        list [dict get $entry cell] [dict get $entry pin] [dict get $entry attribute] [format %+.2f [dict get $entry error]]
+    }
+}
+
+test outliers-1 {25.01 % is listed on either sign and 24.99 % is not, rows in both orders} -body {
+    list [outlier_text [outlier_rows]] [outlier_text [outlier_rows 1]]
+} -result {{{c1 A rise_capacitance +25.01} {c2 B rise_capacitance -25.01}} {{c2 B rise_capacitance -25.01} {c1 A rise_capacitance +25.01}}}
+
+test outliers-2 {a row without its error cannot be listed} -body {
+    ::twinpin::report::outliers [list [dict remove [gate_row c1 A 1.1 1.1 1.0 1.0] capacitance_error]]
+} -returnCodes error -result {check-capacitance: row of c1 A has no capacitance_error}
+
+test outliers-3 {the gate prints every pin past 25 % and still passes on the median} -body {
+    ::twinpin::report::gate [outlier_rows] {}
+} -match glob -output "*capacitance median absolute error: * pass
+pin past 25 %: c1 A rise_capacitance +25.01 %
+pin past 25 %: c2 B rise_capacitance -25.01 %
+check-capacitance: pass
+"
+
+test outliers-4 {with no pin past 25 % the gate says so} -body {
+    ::twinpin::report::gate [list [gate_row c1 A 1.2 1.2 1.0 1.0] [gate_row c2 A 0.76 0.76 1.0 1.0]] {}
+} -match glob -output "*pins past 25 %: none\ncheck-capacitance: pass\n"
+
+# second simulation the gate needs
+
+test second-pins-1 {inv_8 A where the library holds inv_8} -body {
+    ::twinpin::report::second_pins sky130_fd_sc_hd [list [gate_row sky130_fd_sc_hd__xnor2_1 A 1 1 1 1] \
+        [gate_row sky130_fd_sc_hd__inv_8 A 1 1 1 1]]
+} -result {{sky130_fd_sc_hd__inv_8 A}}
+
+test second-pins-2 {otherwise the first input pin of the first cell, in library order} -body {
+    set rows [list [gate_row sky130_fd_sc_hd__xnor2_1 A 1 1 1 1] [gate_row sky130_fd_sc_hd__xnor2_1 B 1 1 1 1]]
+    list [::twinpin::report::second_pins sky130_fd_sc_hd $rows] [::twinpin::report::second_pins sky130_fd_sc_hd [lreverse $rows]]
+} -result {{{sky130_fd_sc_hd__xnor2_1 A}} {{sky130_fd_sc_hd__xnor2_1 B}}}
+
+test second-pins-3 {a library without inv_8 needs the second simulation of its first pin} -body {
+    ::twinpin::report::require_seconds sky130_fd_sc_hd tt [list [gate_row sky130_fd_sc_hd__inv_1 A 1 1 1 1]] {}
+} -returnCodes error -match glob -result {*/build/check/sky130_fd_sc_hd/tt/sky130_fd_sc_hd__inv_1/second_A.tcl: is missing and the check cannot run without it*}
 
 test percent-1 {a kit value of zero fails} -body {
     ::twinpin::report::percent 0.01 0 {kit.lib: cell c pin A capacitance}
@@ -347,6 +401,7 @@ fall_capacitance median absolute error: 10.30 % (limit 25 %) pass
 capacitance median absolute error: 10.49 % (limit 25 %) pass
 sky130_fd_sc_hd__inv_8 A rise_capacitance against the constant-current figure: 16.2000 fF constant-current, 16.0000 fF written, -1.23 % (limit 5 %) pass
 sky130_fd_sc_hd__inv_8 A fall_capacitance against the constant-current figure: 15.3000 fF constant-current, 15.0000 fF written, -1.96 % (limit 5 %) pass
+pins past 25 %: none
 check-capacitance: pass
 }
 
@@ -369,6 +424,135 @@ test check-3 {a second simulation without its fall figure fails} -setup {
     restore_home
 } -returnCodes error -match glob -result {*/second_A.tcl: no constant-current fall figure}
 
+test check-4 {check files of a cell outside the library are not read} -setup {
+    scratch_home
+} -body {
+    set folder [file join $::twinpin::home build check sky130_fd_sc_hd tt sky130_fd_sc_hd__nand2_1]
+    file mkdir $folder
+    ::twinpin::write_file [file join $folder second_A.tcl] "garbled\n"
+    ::twinpin::write_file [file join $folder extracted_A.tcl] "garbled\n"
+    list [llength [::twinpin::report::seconds sky130_fd_sc_hd tt {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__inv_1}]] \
+        [llength [::twinpin::report::extracted_results sky130_fd_sc_hd tt [::twinpin::report::pin_rows sky130_fd_sc_hd tt]]]
+} -cleanup {
+    restore_home
+} -result {1 0}
+
+# extracted netlists
+
+proc place_extracted {case {pin A} {cell sky130_fd_sc_hd__inv_8}} {
+    file copy -force [file join $::cases $case] \
+        [file join $::twinpin::home build check sky130_fd_sc_hd tt $cell extracted_$pin.tcl]
+}
+
+test extracted-1 {plain, extracted and kit figures with the share of the gap closed} -setup {
+    scratch_home
+} -body {
+    place_extracted extracted_A.tcl
+    set results [::twinpin::report::extracted_results sky130_fd_sc_hd tt [::twinpin::report::pin_rows sky130_fd_sc_hd tt]]
+    set rise [dict get [lindex $results 0] rise]
+    set fall [dict get [lindex $results 0] fall]
+    list [llength $results] [dict get [lindex $results 0] cell] [dict get [lindex $results 0] pin] \
+        [lmap key {plain extracted kit closed wiring hand} {format %.4g [dict get $rise $key]}] \
+        [lmap key {plain extracted kit closed} {format %.4g [dict get $fall $key]}]
+} -cleanup {
+    restore_home
+} -result {1 sky130_fd_sc_hd__inv_8 A {1.6e-14 1.9e-14 1.847e-14 121.6 1.4e-15 2.2e-15} {1.5e-14 1.75e-14 1.684e-14 135.9}}
+
+test extracted-2 {a plain figure that is not the written one fails, so no stale figure is shown} -setup {
+    scratch_home
+} -body {
+    set path [file join $::twinpin::home build check sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 extracted_A.tcl]
+    ::twinpin::write_file $path [string map {"plain 1.5e-14" "plain 1.5002e-14"} [::twinpin::read_file [file join $cases extracted_A.tcl]]]
+    ::twinpin::report::extracted_results sky130_fd_sc_hd tt [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/extracted_A.tcl: plain fall figure 1.5002e-14 F is not the written 1.5e-14 F; measure again (bin/twinpin extracted sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 A)}
+
+test extracted-3 {a file without its fall figure fails} -setup {
+    scratch_home
+} -body {
+    set path [file join $::twinpin::home build check sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 extracted_A.tcl]
+    ::twinpin::write_file $path [join [lrange [split [::twinpin::read_file [file join $cases extracted_A.tcl]] \n] 0 1] \n]\n
+    ::twinpin::report::extracted_results sky130_fd_sc_hd tt [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/extracted_A.tcl: 0 extracted fall figures, expected one}
+
+test extracted-4 {a pin the library lacks fails} -setup {
+    scratch_home
+} -body {
+    place_extracted extracted_A.tcl B
+    ::twinpin::report::extracted_results sky130_fd_sc_hd tt [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/extracted_B.tcl: sky130_fd_sc_hd__inv_8 pin B is not an input pin of the written library}
+
+test extracted-5 {a garbled file fails naming file and line} -setup {
+    scratch_home
+} -body {
+    place_extracted garbled_records.tcl
+    ::twinpin::report::extracted_results sky130_fd_sc_hd tt [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/extracted_A.tcl:4: not a record line}
+
+test extracted-6 {a record without its hand figure fails} -setup {
+    scratch_home
+} -body {
+    set path [file join $::twinpin::home build check sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 extracted_A.tcl]
+    ::twinpin::write_file $path [string map {" hand 2.2e-15" ""} [::twinpin::read_file [file join $cases extracted_A.tcl]]]
+    ::twinpin::report::extracted_results sky130_fd_sc_hd tt [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
+} -cleanup {
+    restore_home
+} -returnCodes error -match glob -result {*/extracted_A.tcl: rise record has no hand}
+
+test extracted-7 {report lines: both tables, internal nets named, pins not measured listed} -setup {
+    scratch_home
+} -body {
+    place_extracted extracted_internal.tcl
+    set rows [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
+    set text [join [::twinpin::report::extracted_lines sky130_fd_sc_hd tt $rows \
+        [::twinpin::report::extracted_results sky130_fd_sc_hd tt $rows]] \n]
+    list [regexp {\n\| sky130_fd_sc_hd__inv_8 \| A \| rise B=1, fall B=0 \| 16\.000 \| 15\.000 \| 19\.000 \| 17\.500 \| 18\.467 \| 16\.840 \| 122 \| 136 \|\n} $text] \
+        [regexp {\n\| sky130_fd_sc_hd__inv_8 \| A \| rise \| 0\.370 \| 0\.250 \| 0\.200 \| not given, 0\.070 fF to a_285_47, a_47_47 \| 3\.000 \|  \|\n} $text] \
+        [regexp {\nNot measured on the extracted netlist: sky130_fd_sc_hd__inv_1 A\.\n} $text]
+} -cleanup {
+    restore_home
+} -result {1 1 1}
+
+test extracted-8 {hand figure against the measured difference, and a kit equal to plain} -body {
+    set figures {plain 1e-14 extracted 1.2e-14 kit 1e-14 closed {} side {} output_change -1.8 plain_output_change -1.7 wiring 1e-15 hand 2.1e-15 unknown {} internal 0.0}
+    set result [dict create cell c1 pin A rise $figures fall $figures]
+    set text [join [::twinpin::report::extracted_lines sky130_fd_sc_hd tt [list [gate_row c1 A 1 1 1 1]] [list $result]] \n]
+    list [regexp {\| c1 \| A \| none \| 10\.000 \| 10\.000 \| 12\.000 \| 12\.000 \| 10\.000 \| 10\.000 \| kit equals plain \| kit equals plain \|} $text] \
+        [regexp {\| c1 \| A \| fall \| 1\.000 \| -1\.700 \| -1\.800 \| 2\.100 \| 2\.000 \| \+5\.0 \|} $text] \
+        [regexp {Every input pin of the library was measured} $text]
+} -result {1 1 1}
+
+test extracted-9 {with no file the section says so and lists every pin} -setup {
+    scratch_home
+} -body {
+    set rows [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
+    set text [join [::twinpin::report::extracted_lines sky130_fd_sc_hd tt $rows {}] \n]
+    list [regexp {No pin was measured on an extracted netlist\.} $text] \
+        [regexp {Not measured on the extracted netlist: sky130_fd_sc_hd__inv_8 A, sky130_fd_sc_hd__inv_1 A\.} $text]
+} -cleanup {
+    restore_home
+} -result {1 1}
+
+test report-2 {pins past 25 % are listed in the report} -setup {
+    scratch_home
+} -body {
+    set path [file join $::twinpin::home $written_library]
+    ::twinpin::write_file $path [string map {"rise_capacitance : 0.0022" "rise_capacitance : 0.0030"} [::twinpin::read_file $path]]
+    set text [::twinpin::read_file [::twinpin::report::capacitance_file sky130_fd_sc_hd tt]]
+    list [regexp {\n## Pins past 25 %\n} $text] \
+        [regexp {\n\| sky130_fd_sc_hd__inv_1 \| A \| rise_capacitance \| \+25\.52 \|\n} $text] \
+        [regexp -all {\n\| sky130_fd_sc_hd__inv_[18] \| A \| [a-z_]+ \| [-+][0-9.]+ \|\n} $text]
+} -cleanup {
+    restore_home
+} -result {1 1 1}
+
 test report-1 {markdown and svg are written} -setup {
     scratch_home
 } -body {
@@ -382,9 +566,11 @@ test report-1 {markdown and svg are written} -setup {
         [regexp {\n\| 5-10 \| 3 \|\n\| 10-15 \| 3 \|\n} $text] \
         [regexp {\(capacitance_sky130_fd_sc_hd_tt\.svg\)} $text] \
         [regexp {\n\| sky130_fd_sc_hd__inv_8 \| A \| rise \| 2\.000 \| 16\.200 \| not recorded \| 16\.000 \| -1\.23 \| 5 \| pass \|\n} $text] \
-        [regexp -all {<rect } $svg]
+        [regexp -all {<rect } $svg] \
+        [regexp {\nNo attribute of any pin is more than 25 % from the kit\.\n} $text] \
+        [regexp {\n## Extracted netlists\n} $text]
 } -cleanup {
     restore_home
-} -result {capacitance_sky130_fd_sc_hd_tt.md 1 1 1 1 1 1 11}
+} -result {capacitance_sky130_fd_sc_hd_tt.md 1 1 1 1 1 1 11 1 1}
 
 cleanupTests

@@ -123,6 +123,7 @@ proc ::twinpin::capacitance::measure {folder index run plot} {
     }
     set ramp [expr {[::twinpin::num::integrate $time $into $t0 $t1] / $swing}]
     set whole [expr {[::twinpin::num::integrate $time $into $t0 $settled] / $swing}]
+    set output_change [expr {[::twinpin::num::interpolate1 $time $outv $t1] - [::twinpin::num::interpolate1 $time $outv $t0]}]
 
     # the output must end where the state says
     set vdd [expr {abs($swing)}]
@@ -139,7 +140,8 @@ proc ::twinpin::capacitance::measure {folder index run plot} {
         }
         lappend records [dict merge $run [dict create \
             quantity capacitance window $window value $value unit F \
-            settled_at $settled last_current [lindex $into end] run $folder index $index]]
+            settled_at $settled last_current [lindex $into end] ramp_output_change $output_change \
+            run $folder index $index]]
     }
     return $records
 }
@@ -152,6 +154,14 @@ proc ::twinpin::capacitance::job {kit corner cell pin} {
     }
     set runs [plan $context $pin]
     set folder [::twinpin::run::folder $kit $corner $name capacitance_$pin]
+    lassign [simulate $context $pin $runs $folder] records seconds
+    set path [::twinpin::records::path $kit $corner $name capacitance_$pin]
+    ::twinpin::records::save $path $records [list sessions 1 transients [llength $runs] seconds $seconds]
+    return $path
+}
+
+# one ngspice session of the runs in FOLDER; returns {records seconds}
+proc ::twinpin::capacitance::simulate {context pin runs folder} {
     set try [::twinpin::run::attempt $folder]
     set seconds [::twinpin::run::ngspice $try [deck $context $pin $runs]]
     set plots [::twinpin::run::plots $try capacitance.raw [llength $runs]]
@@ -162,10 +172,7 @@ proc ::twinpin::capacitance::job {kit corner cell pin} {
         lappend records {*}[measure $try $index $run $plot]
         incr index
     }
-    set records [::twinpin::run::keep $try $folder $records]
-    set path [::twinpin::records::path $kit $corner $name capacitance_$pin]
-    ::twinpin::records::save $path $records [list sessions 1 transients [llength $runs] seconds $seconds]
-    return $path
+    return [list [::twinpin::run::keep $try $folder $records] $seconds]
 }
 
 proc ::twinpin::capacitance::same_slew {a b} {

@@ -75,14 +75,25 @@ proc ::twinpin::deck::supply_voltage {header} {
     return [dict get $header operating_conditions voltage]
 }
 
-# everything a job needs to know of one cell
-proc ::twinpin::deck::context {kit corner cell} {
+# everything a job needs to know of one cell, on the kit's netlist or on the one Magic extracted
+proc ::twinpin::deck::context {kit corner cell {source plain}} {
     set paths [::twinpin::kit::paths $kit $corner]
     set liberty [dict get $paths liberty]
     set header [::twinpin::kit::header $liberty]
     set info [::twinpin::kit::cell $liberty $cell]
     set name [dict get $info name]
-    set netlist [::twinpin::netlist::build $kit $name [file join $::twinpin::home build netlist]]
+    switch -- $source {
+        plain {
+            set netlist [::twinpin::netlist::build $kit $name [file join $::twinpin::home build netlist]]
+        }
+        extracted {
+            set netlist [::twinpin::netlist::take [file join $::twinpin::home build extracted $name.spice] $name \
+                [file join $::twinpin::home build netlist extracted $kit $name.spice]]
+        }
+        default {
+            ::twinpin::fail $name "unknown netlist '$source', expected plain or extracted"
+        }
+    }
     set ports [::twinpin::netlist::ports [::twinpin::read_file $netlist]]
 
     set inputs {}

@@ -60,3 +60,16 @@ proc ::twinpin::netlist::build {kit cell out} {
     ::twinpin::write_file $path "* $cell from [source_path $kit]\n$subckt"
     return $path
 }
+
+# copy one cell of a netlist that signoff extract wrote, so that a run folder names a fixed file
+proc ::twinpin::netlist::take {source cell path} {
+    if {![file exists $source]} {
+        ::twinpin::fail $source "no extracted netlist of $cell; signoff extract writes it"
+    }
+    set subckt [extract $source $cell]
+    if {[llength [devices $subckt]] == 0} {
+        ::twinpin::fail $source "subcircuit $cell has no devices"
+    }
+    ::twinpin::write_file $path "* $cell from $source\n$subckt"
+    return $path
+}

@@ -1,11 +1,13 @@
 namespace eval ::twinpin::report {
     variable median_limit 25.0
+    variable pin_limit 25.0
     variable second_limit 5.0
     variable edges {0 5 10 15 20 25 30 40 50 75 100 1e9}
     variable axis_title "absolute error against the kit (%)"
     variable attributes {rise rise_capacitance fall fall_capacitance capacitance capacitance}
 
-    # pins whose second simulation must exist before the gate can pass
+    # pins whose second simulation must exist before the gate can pass, where the library holds
+    # the cell; a library with none of them takes the first input pin of its first cell
     variable required_seconds {
         sky130_fd_sc_hd {{sky130_fd_sc_hd__inv_8 A}}
     }
@@ -274,27 +276,58 @@ proc ::twinpin::report::second_path {kit corner cell pin} {
     return [file join $::twinpin::home build check $kit $corner $cell second_$pin.tcl]
 }
 
-# every second simulation present, {cell pin path records} each
-proc ::twinpin::report::seconds {kit corner} {
+proc ::twinpin::report::cells_of {rows} {
+    set cells {}
+    foreach row $rows {
+        if {[dict get $row cell] ni $cells} {
+            lappend cells [dict get $row cell]
+        }
+    }
+    return $cells
+}
+
+# check files of one kind for the library's cells, {cell pin path records} each; files of
+# cells that the library no longer holds are left out, because they describe another build
+proc ::twinpin::report::check_files {kit corner cells kind} {
     set found {}
     set folder [file join $::twinpin::home build check $kit $corner]
-    foreach path [lsort [glob -nocomplain -directory $folder -type f */second_*.tcl]] {
-        set cell [file tail [file dirname $path]]
-        if {![regexp {^second_(.+)\.tcl$} [file tail $path] - pin]} {
-            ::twinpin::fail $path "the file name gives no pin"
+    foreach cell $cells {
+        foreach path [lsort [glob -nocomplain -directory [file join $folder $cell] -type f ${kind}_*.tcl]] {
+            if {![regexp "^${kind}_(.+)\\.tcl\$" [file tail $path] - pin]} {
+                ::twinpin::fail $path "the file name gives no pin"
+            }
+            lassign [::twinpin::records::load $path] meta records
+            lappend found [dict create cell $cell pin $pin path $path records $records]
         }
-        lassign [::twinpin::records::load $path] meta records
-        lappend found [dict create cell $cell pin $pin path $path records $records]
     }
     return $found
 }
 
-proc ::twinpin::report::require_seconds {kit corner seconds} {
+proc ::twinpin::report::seconds {kit corner cells} {
+    return [check_files $kit $corner $cells second]
+}
+
+# {cell pin} of each second simulation that the gate needs
+proc ::twinpin::report::second_pins {kit rows} {
     variable required_seconds
-    if {![dict exists $required_seconds $kit]} {
-        return
+    set cells [cells_of $rows]
+    set pins {}
+    if {[dict exists $required_seconds $kit]} {
+        foreach pair [dict get $required_seconds $kit] {
+            if {[lindex $pair 0] in $cells} {
+                lappend pins $pair
+            }
+        }
     }
-    foreach pair [dict get $required_seconds $kit] {
+    if {[llength $pins] == 0 && [llength $rows] > 0} {
+        set first [lindex $rows 0]
+        lappend pins [list [dict get $first cell] [dict get $first pin]]
+    }
+    return $pins
+}
+
+proc ::twinpin::report::require_seconds {kit corner rows seconds} {
+    foreach pair [second_pins $kit $rows] {
         lassign $pair cell pin
         set present 0
         foreach second $seconds {
@@ -371,6 +404,26 @@ proc ::twinpin::report::figures {rows seconds} {
     return $results
 }
 
+# every attribute of a pin whose error against the kit is past the pin limit, in row order
+proc ::twinpin::report::outliers {rows} {
+    variable attributes
+    variable pin_limit
+    set found {}
+    foreach row $rows {
+        foreach {key attribute} $attributes {
+            if {![dict exists $row ${key}_error]} {
+                ::twinpin::fail check-capacitance "row of [dict get $row cell] [dict get $row pin] has no ${key}_error"
+            }
+            set error [dict get $row ${key}_error]
+            if {abs($error) > $pin_limit} {
+                lappend found [dict create cell [dict get $row cell] pin [dict get $row pin] \
+                    attribute $attribute error $error]
+            }
+        }
+    }
+    return $found
+}
+
 proc ::twinpin::report::figure_line {figure} {
     set verdict [expr {[dict get $figure passed] ? "pass" : "fail"}]
     set limit [format %g [dict get $figure limit]]
@@ -383,6 +436,7 @@ proc ::twinpin::report::figure_line {figure} {
 }
 
 proc ::twinpin::report::gate {rows seconds} {
+    variable pin_limit
     set failed {}
     foreach figure [figures $rows $seconds] {
         puts [figure_line $figure]
@@ -392,6 +446,14 @@ proc ::twinpin::report::gate {rows seconds} {
                 $shown [dict get $figure limit]]
         }
     }
+    set past [outliers $rows]
+    if {[llength $past] == 0} {
+        puts [format "pins past %g %%: none" $pin_limit]
+    }
+    foreach entry $past {
+        puts [format "pin past %g %%: %s %s %s %+.2f %%" $pin_limit [dict get $entry cell] [dict get $entry pin] \
+            [dict get $entry attribute] [dict get $entry error]]
+    }
     if {[llength $failed]} {
         ::twinpin::fail check-capacitance [join $failed "; "]
     }
@@ -399,9 +461,10 @@ proc ::twinpin::report::gate {rows seconds} {
 }
 
 proc ::twinpin::report::check_capacitance {kit corner} {
-    set seconds [seconds $kit $corner]
-    require_seconds $kit $corner $seconds
-    gate [pin_rows $kit $corner] $seconds
+    set rows [pin_rows $kit $corner]
+    set seconds [seconds $kit $corner [cells_of $rows]]
+    require_seconds $kit $corner $rows $seconds
+    gate $rows $seconds
 }
 
 # markdown report
@@ -420,6 +483,158 @@ proc ::twinpin::report::revision {} {
     return "at commit $commit"
 }
 
+# extracted netlists
+
+proc ::twinpin::report::record_value {record key path} {
+    if {![dict exists $record $key]} {
+        ::twinpin::fail $path "[dict get $record edge] record has no $key"
+    }
+    return [dict get $record $key]
+}
+
+# one pin a file: plain, extracted and kit figures in farads, and the hand figure of the wiring
+proc ::twinpin::report::extracted_results {kit corner rows} {
+    set results {}
+    foreach file [check_files $kit $corner [cells_of $rows] extracted] {
+        set path [dict get $file path]
+        set cell [dict get $file cell]
+        set pin [dict get $file pin]
+        set row {}
+        foreach candidate $rows {
+            if {[dict get $candidate cell] eq $cell && [dict get $candidate pin] eq $pin} {
+                set row $candidate
+            }
+        }
+        if {$row eq ""} {
+            ::twinpin::fail $path "$cell pin $pin is not an input pin of the written library"
+        }
+        set unit [dict get $row unit]
+        set result [dict create cell $cell pin $pin path $path]
+        foreach edge {rise fall} {
+            set chosen [::twinpin::records::select [dict get $file records] edge $edge window ramp source extracted]
+            if {[llength $chosen] != 1} {
+                ::twinpin::fail $path "[llength $chosen] extracted $edge figures, expected one"
+            }
+            set record [lindex $chosen 0]
+            set plain [record_value $record plain $path]
+            set written [expr {[dict get $row $edge] * $unit}]
+            if {![finite $plain] || abs($plain - $written) > 1e-5 * abs($written)} {
+                ::twinpin::fail $path "plain $edge figure $plain F is not the written $written F;\
+                    measure again (bin/twinpin extracted $kit $corner $cell $pin)"
+            }
+            set extracted [dict get $record value]
+            set reference [expr {[dict get $row kit_$edge] * $unit}]
+            set wiring [record_value $record wiring $path]
+            set unknown [record_value $record unknown_nets $path]
+            set total 0.0
+            set internal 0.0
+            dict for {net capacitance} $wiring {
+                set total [expr {$total + $capacitance}]
+                if {$net in $unknown} {
+                    set internal [expr {$internal + $capacitance}]
+                }
+            }
+            dict set result $edge [dict create plain $written extracted $extracted kit $reference \
+                closed [expr {$reference == $written ? "" : ($extracted - $written) / ($reference - $written) * 100.0}] \
+                side [record_value $record side $path] \
+                output_change [record_value $record ramp_output_change $path] \
+                plain_output_change [record_value $record plain_output_change $path] \
+                wiring $total hand [record_value $record hand $path] unknown $unknown internal $internal]
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+proc ::twinpin::report::side_text {side} {
+    if {[llength $side] == 0} {
+        return none
+    }
+    return [join [lmap {pin level} $side {string cat $pin = $level}] " "]
+}
+
+proc ::twinpin::report::extracted_lines {kit corner rows results} {
+    set lines [list "## Extracted netlists" "" \
+        "The kit's SPICE netlists carry no wiring capacitance and no source or drain areas.\
+        The netlists that `signoff extract` writes from the layout with Magic (`build/extracted/CELL.spice`) carry both.\
+        One pin a cell is measured on the extracted netlist with the same deck, at the fourth kit slew and load\
+        and with the side vector of the written figure (`bin/twinpin extracted`).\
+        The share of the gap closed is (extracted - plain) / (kit - plain)." ""]
+    if {[llength $results] == 0} {
+        lappend lines "No pin was measured on an extracted netlist." ""
+    } else {
+        lappend lines [table_row {Cell Pin Side {Plain rise} {Plain fall} {Extracted rise} {Extracted fall} {Kit rise} {Kit fall} {Gap closed rise (%)} {Gap closed fall (%)}}]
+        lappend lines [table_row [lrepeat 11 ---]]
+        foreach result $results {
+            set side [side_text [dict get $result rise side]]
+            if {[dict get $result rise side] ne [dict get $result fall side]} {
+                set side "rise $side, fall [side_text [dict get $result fall side]]"
+            }
+            set cells [list [dict get $result cell] [dict get $result pin] $side]
+            foreach key {plain extracted kit} {
+                foreach edge {rise fall} {
+                    lappend cells [femto [dict get $result $edge $key] 1.0]
+                }
+            }
+            foreach edge {rise fall} {
+                set closed [dict get $result $edge closed]
+                lappend cells [expr {$closed eq "" ? "kit equals plain" : [format %.0f $closed]}]
+            }
+            lappend lines [table_row $cells]
+        }
+        lappend lines ""
+
+        lappend lines "The hand figure sums the capacitors on the pin net of the extracted netlist, each weighted by\
+            (1 - dV / dV_pin) over the ramp, where supplies and side pins stand still and the output moves as simulated.\
+            It is not given where the pin couples to an internal net, whose voltage is not saved.\
+            The drain areas slow the output as well, which changes the charge of the transistors' own overlap\
+            capacitance, so the hand figure covers the wiring alone." ""
+        lappend lines [table_row {Cell Pin Edge {Pin net wiring (fF)} {Output change over the ramp, plain (V)} {Output change over the ramp, extracted (V)} {Hand figure (fF)} {Extracted less plain (fF)} {Difference (%)}}]
+        lappend lines [table_row [lrepeat 9 ---]]
+        foreach result $results {
+            foreach edge {rise fall} {
+                set figures [dict get $result $edge]
+                set measured [expr {[dict get $figures extracted] - [dict get $figures plain]}]
+                if {[llength [dict get $figures unknown]] > 0} {
+                    set hand "not given, [femto [dict get $figures internal] 1.0] fF to [join [dict get $figures unknown] {, }]"
+                    set difference ""
+                } else {
+                    set hand [femto [dict get $figures hand] 1.0]
+                    set difference ""
+                    if {$measured != 0} {
+                        set difference [format %+.1f [expr {([dict get $figures hand] - $measured) / $measured * 100.0}]]
+                    }
+                }
+                lappend lines [table_row [list [dict get $result cell] [dict get $result pin] $edge \
+                    [femto [dict get $figures wiring] 1.0] [format %.3f [dict get $figures plain_output_change]] \
+                    [format %.3f [dict get $figures output_change]] \
+                    $hand [femto $measured 1.0] $difference]]
+            }
+        }
+        lappend lines ""
+    }
+
+    # pins left out
+    set missing {}
+    foreach row $rows {
+        set found 0
+        foreach result $results {
+            if {[dict get $result cell] eq [dict get $row cell] && [dict get $result pin] eq [dict get $row pin]} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend missing "[dict get $row cell] [dict get $row pin]"
+        }
+    }
+    if {[llength $missing] == 0} {
+        lappend lines "Every input pin of the library was measured on its extracted netlist." ""
+    } else {
+        lappend lines "Not measured on the extracted netlist: [join $missing {, }]." ""
+    }
+    return $lines
+}
+
 proc ::twinpin::report::femto {value unit} {
     return [format %.3f [expr {$value * $unit / 1e-15}]]
 }
@@ -432,9 +647,11 @@ proc ::twinpin::report::capacitance_file {kit corner} {
     variable edges
     variable median_limit
     variable second_limit
+    variable pin_limit
     set rows [pin_rows $kit $corner]
-    set seconds [seconds $kit $corner]
+    set seconds [seconds $kit $corner [cells_of $rows]]
     set results [figures $rows $seconds]
+    set extracted [extracted_results $kit $corner $rows]
     set kit_path [dict get [::twinpin::kit::paths $kit $corner] liberty]
     set folder [file join $::twinpin::home reports]
     set name capacitance_${kit}_$corner
@@ -493,6 +710,21 @@ proc ::twinpin::report::capacitance_file {kit corner} {
     }
     lappend lines ""
 
+    # pins past the limit
+    set past [outliers $rows]
+    lappend lines [format "## Pins past %g %%" $pin_limit] ""
+    if {[llength $past] == 0} {
+        lappend lines [format "No attribute of any pin is more than %g %% from the kit." $pin_limit] ""
+    } else {
+        lappend lines [format "These attributes are more than %g %% from the kit. They are listed, not gated." $pin_limit] ""
+        lappend lines [table_row {Cell Pin Attribute {Error (%)}}] [table_row [lrepeat 4 ---]]
+        foreach entry $past {
+            lappend lines [table_row [list [dict get $entry cell] [dict get $entry pin] [dict get $entry attribute] \
+                [format %+.2f [dict get $entry error]]]]
+        }
+        lappend lines ""
+    }
+
     # histogram
     set counts [histogram $pooled $edges]
     set title "$kit $corner input capacitance, [llength $pooled] values"
@@ -542,6 +774,8 @@ proc ::twinpin::report::capacitance_file {kit corner} {
         }
         lappend lines ""
     }
+
+    lappend lines {*}[extracted_lines $kit $corner $rows $extracted]
 
     # method
     lappend lines "## Method" "" \

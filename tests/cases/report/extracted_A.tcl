@@ -1,0 +1,3 @@
+meta {sessions 1 transients 2 seconds 0.0}
+record {kind switching method output side {} pin A output Y edge rise slew 1.22474e-10 quantity capacitance window ramp value 1.9e-14 unit F ramp_output_change -1.8 plain_output_change -1.79 run hand source extracted plain 1.6e-14 wiring {VGND 1e-16 VNB 5e-16 Y 8e-16} hand 2.2e-15 unknown_nets {}}
+record {kind switching method output side {} pin A output Y edge fall slew 1.22474e-10 quantity capacitance window ramp value 1.75e-14 unit F ramp_output_change 1.2 plain_output_change 1.3 run hand source extracted plain 1.5e-14 wiring {VGND 1e-16 VNB 5e-16 Y 8e-16} hand 2.0e-15 unknown_nets {}}

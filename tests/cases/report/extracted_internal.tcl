@@ -1,0 +1,3 @@
+meta {sessions 1 transients 2 seconds 0.0}
+record {kind switching method output side {B 1} pin A output Y edge rise slew 1.22474e-10 quantity capacitance window ramp value 1.9e-14 unit F ramp_output_change 0.2 plain_output_change 0.25 run hand source extracted plain 1.6e-14 wiring {B 2e-16 VGND 1e-16 a_47_47 3e-17 a_285_47 4e-17} hand 3e-16 unknown_nets {a_285_47 a_47_47}}
+record {kind switching method output side {B 0} pin A output Y edge fall slew 1.22474e-10 quantity capacitance window ramp value 1.75e-14 unit F ramp_output_change 0.1 plain_output_change 0.15 run hand source extracted plain 1.5e-14 wiring {B 2e-16 VGND 1e-16 a_47_47 3e-17 a_285_47 4e-17} hand 3e-16 unknown_nets {a_285_47 a_47_47}}
