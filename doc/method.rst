@@ -127,13 +127,74 @@ Note that OpenSTA takes the top of a range for a maximum delay, so a stage drivi
 sees the largest figure of the range rather than the written rise or fall figure.
 
 The second simulation drives hd inv_8 A with a constant current I = C_mean x VDD / T_ramp
-after the pin is released from its start level. Its figure is I times the time the pin takes
+after the pin is released from its start level. A library without inv_8 takes the first input
+pin of its first cell instead. Its figure is I times the time the pin takes
 to reach the far rail, divided by VDD, which is the quantity the ramp-window figure measures.
 The figure between the slew thresholds is reported beside it and not compared, because on an
 inverting pin the Miller charge falls mostly inside that window. On inv_8 A the 20 to 80 %
 figure was 18.06 fF on the rising edge against 16.43 fF by charge
 (``reports/capacitance_sky130_fd_sc_hd_tt.md``, made by ``make check-capacitance`` at commit
 483abde).
+
+Every attribute that lies more than 25 % from the kit is listed by cell and pin with its error,
+in the report and in the output of ``make check-capacitance``. The list is not gated.
+
+Extracted netlists
+~~~~~~~~~~~~~~~~~~
+
+The kit's SPICE netlists, which every job simulates, carry no wiring capacitance and no source
+or drain areas. ``make check-capacitance`` has ``signoff extract`` write the Magic netlist of
+every built cell to ``build/extracted/``, and ``bin/twinpin extracted KIT CORNER CELL PIN`` runs
+the capacitance deck of one pin on it. Only the switching run of each edge at the written
+figure's slew, load and side vector is simulated, and the records are written to
+``build/check/KIT/CORNER/CELL/extracted_PIN.tcl``. The pin of a cell is taken from
+``EXTRACTED_PINS`` in the Makefile, or else it is the cell's first input. The report gives the
+plain, extracted and kit figures with the share of the gap closed, (extracted - plain) / (kit -
+plain), and names the pins that were not measured. These figures are not gated. The stage adds
+about 20 s to ``make check-capacitance`` on two cores.
+
+.. list-table:: Input capacitance in fF, fourth slew and load (``make check-capacitance`` at commit 0fff01a)
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Kit netlist
+     - Extracted
+     - Kit Liberty
+     - Gap closed
+   * - inv_8 A
+     - rise
+     - 16.427
+     - 19.117
+     - 18.467
+     - 132 %
+   * - inv_8 A
+     - fall
+     - 15.051
+     - 17.260
+     - 16.840
+     - 123 %
+   * - xnor2_1 A (B = 1)
+     - rise
+     - 3.814
+     - 4.474
+     - 4.677
+     - 77 %
+   * - xnor2_1 A (B = 1)
+     - fall
+     - 3.666
+     - 4.275
+     - 4.339
+     - 90 %
+
+The stage is checked by hand against the wiring of the pin net. Each capacitor on the net is
+weighted by (1 - dV / dV_pin) over the ramp, where supplies and side pins stand still and the
+output changes as the run recorded. On inv_8 A rising this gives 2.696 fF against 2.690 fF
+measured (+0.2 %). On the falling edge it gives 2.411 fF against 2.209 fF (+9.1 %), because the
+added drain areas slow the output, which rises 1.171 V over the ramp against 1.316 V on the
+kit's netlist, and so take charge off the transistors' own overlap capacitance. No hand figure
+is given where the pin couples to an internal net, whose voltage is not saved, as xnor2_1 A
+does through 0.066 fF.
 
 Delay tables
 ------------
@@ -363,7 +424,8 @@ Checks
    * - median pin capacitance error against the kit, each attribute
      - 25 %
      - ``make check-capacitance``
-   * - constant-current figure of hd inv_8 A against the written rise and fall
+   * - constant-current figure of hd inv_8 A (else the library's first pin) against the written
+       rise and fall
      - 5 %
      - ``make check-capacitance``
    * - worst delay and transition error one third into intervals the refinement never checked
