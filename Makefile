@@ -70,14 +70,18 @@ grid: build/twinpin_numeric.so
 test: build/twinpin_numeric.so
 	$(TCLSH) tests/all.tcl
 
-# one pin a cell on the Magic netlist, for the report; a cell not in EXTRACTED_PINS takes its first input
-check-capacitance: $(LIBRARY)
+check-capacitance: $(LIBRARY) $(addprefix extracted-,$(CELLS))
 	$(TWINPIN) second $(KIT) $(CORNER)
-	signoff extract --out build/extracted/log $(EXTRACT_CONFIG) $(addprefix $(KIT)__,$(CELLS))
-	$(foreach cell,$(CELLS),$(TWINPIN) extracted $(KIT) $(CORNER) $(cell) \
-		$(patsubst $(cell):%,%,$(filter $(cell):%,$(EXTRACTED_PINS))) &&) true
 	$(TWINPIN) report capacitance $(KIT) $(CORNER)
 	$(TWINPIN) check capacitance $(KIT) $(CORNER)
+
+# one pin a cell on the Magic netlist, for the report; a cell not in EXTRACTED_PINS takes its first input
+.PHONY: extract $(addprefix extracted-,$(CELLS))
+extract:
+	signoff extract --out build/extracted/log $(EXTRACT_CONFIG) $(addprefix $(KIT)__,$(CELLS))
+
+$(addprefix extracted-,$(CELLS)): extracted-%: $(LIBRARY) extract
+	$(TWINPIN) extracted $(KIT) $(CORNER) $* $(patsubst $*:%,%,$(filter $*:%,$(EXTRACTED_PINS)))
 
 check-unseen: $(LIBRARY)
 	$(TWINPIN) unseen $(KIT) $(CORNER)
