@@ -127,9 +127,9 @@ Note that OpenSTA takes the top of a range for a maximum delay, so a stage drivi
 sees the largest figure of the range rather than the written rise or fall figure.
 
 The second simulation drives hd inv_8 A with a constant current I = C_mean x VDD / T_ramp
-after the pin is released from its start level. A library without inv_8 takes the first input
-pin of its first cell instead. Its figure is I times the time the pin takes
+after the pin is released from its start level. Its figure is I times the time the pin takes
 to reach the far rail, divided by VDD, which is the quantity the ramp-window figure measures.
+A library without inv_8 takes the first input pin of its first cell instead.
 The figure between the slew thresholds is reported beside it and not compared, because on an
 inverting pin the Miller charge falls mostly inside that window. On inv_8 A the 20 to 80 %
 figure was 18.06 fF on the rising edge against 16.43 fF by charge
@@ -150,51 +150,59 @@ figure's slew, load and side vector is simulated, and the records are written to
 ``build/check/KIT/CORNER/CELL/extracted_PIN.tcl``. The pin of a cell is taken from
 ``EXTRACTED_PINS`` in the Makefile, or else it is the cell's first input. The report gives the
 plain, extracted and kit figures with the share of the gap closed, (extracted - plain) / (kit -
-plain), and names the pins that were not measured. These figures are not gated. The stage adds
-about 20 s to ``make check-capacitance`` on two cores.
+plain), and names the pins that were not measured. These figures are not gated. With the stage,
+``make check-capacitance`` took 22 s on two cores for the two default cells (commit 72f4ad4) and
+38 s for the six cells below (commit 2373035), each time with the library merge.
 
-.. list-table:: Input capacitance in fF, fourth slew and load (``make check-capacitance`` at commit 0fff01a)
+.. list-table:: Input capacitance in fF at the fourth slew and load
+   (``make check-capacitance CELLS="inv_8 xnor2_1 nand2_1 buf_1 a2bb2oi_1 mux2i_1"`` at commits 77b96eb
+   and 2373035, which gave the same figures)
    :header-rows: 1
 
    * - Pin
-     - Edge
-     - Kit netlist
-     - Extracted
-     - Kit Liberty
-     - Gap closed
+     - Kit netlist rise, fall
+     - Extracted rise, fall
+     - Kit Liberty rise, fall
+     - Gap closed rise, fall
    * - inv_8 A
-     - rise
-     - 16.427
-     - 19.117
-     - 18.467
-     - 132 %
-   * - inv_8 A
-     - fall
-     - 15.051
-     - 17.260
-     - 16.840
-     - 123 %
+     - 16.427, 15.051
+     - 19.117, 17.260
+     - 18.467, 16.840
+     - 132 %, 123 %
    * - xnor2_1 A (B = 1)
-     - rise
-     - 3.814
-     - 4.474
-     - 4.677
-     - 77 %
-   * - xnor2_1 A (B = 1)
-     - fall
-     - 3.666
-     - 4.275
-     - 4.339
-     - 90 %
+     - 3.814, 3.666
+     - 4.474, 4.275
+     - 4.677, 4.339
+     - 77 %, 90 %
+   * - nand2_1 A (B = 1)
+     - 1.773, 1.765
+     - 2.140, 2.121
+     - 2.375, 2.254
+     - 61 %, 73 %
+   * - buf_1 A
+     - 1.637, 1.568
+     - 2.229, 2.005
+     - 2.191, 2.015
+     - 107 %, 98 %
+   * - a2bb2oi_1 A1_N
+     - 2.012, 1.840
+     - 2.378, 2.164
+     - 2.479, 2.279
+     - 78 %, 74 %
+   * - mux2i_1 S (A0 = 0, A1 = 1)
+     - 3.962, 3.756
+     - 4.856, 4.486
+     - 4.829, 4.476
+     - 103 %, 101 %
 
 The stage is checked by hand against the wiring of the pin net. Each capacitor on the net is
 weighted by (1 - dV / dV_pin) over the ramp, where supplies and side pins stand still and the
-output changes as the run recorded. On inv_8 A rising this gives 2.696 fF against 2.690 fF
-measured (+0.2 %). On the falling edge it gives 2.411 fF against 2.209 fF (+9.1 %), because the
-added drain areas slow the output, which rises 1.171 V over the ramp against 1.316 V on the
-kit's netlist, and so take charge off the transistors' own overlap capacitance. No hand figure
-is given where the pin couples to an internal net, whose voltage is not saved, as xnor2_1 A
-does through 0.066 fF.
+output changes as the run recorded. On nand2_1 A this gives 0.380 fF rising and 0.363 fF
+falling against 0.368 fF and 0.356 fF measured (+3.4 % and +1.9 %), and on inv_8 A rising 2.696
+fF against 2.690 fF (+0.2 %). On inv_8 A falling it gives 2.411 fF against 2.209 fF (+9.1 %),
+because the added drain areas slow the output, which rises 1.171 V over the ramp against 1.316 V
+on the kit's netlist, and so take charge off the transistors' own overlap capacitance. No hand
+figure is given where the pin couples to an internal net, whose voltage is not saved.
 
 Delay tables
 ------------
