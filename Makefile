@@ -14,6 +14,8 @@ TRANSIENT_BUDGET = 4000
 ROUNDTRIP ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 	$(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
 TCLSH ?= tclsh
+EXTRACT_CONFIG ?= signoff/twinpin_hd.toml
+EXTRACTED_PINS ?= inv_8:A xnor2_1:A nand2_1:A buf_1:A a2bb2oi_1:A1_N mux2i_1:S
 TWINPIN = $(TCLSH) bin/twinpin
 LIBRARY = build/lib/$(KIT)/$(CORNER)/twinpin_$(KIT)_$(CORNER).lib
 JOBS = build/jobs/$(KIT)_$(CORNER).mk
@@ -87,10 +89,18 @@ grid: build/twinpin_numeric.so
 test: build/twinpin_numeric.so
 	$(TCLSH) tests/all.tcl
 
-check-capacitance: $(LIBRARY)
-	$(TWINPIN) second $(KIT) $(CORNER) inv_8 A
+check-capacitance: $(LIBRARY) $(addprefix extracted-,$(CELLS))
+	$(TWINPIN) second $(KIT) $(CORNER)
 	$(TWINPIN) report capacitance $(KIT) $(CORNER)
 	$(TWINPIN) check capacitance $(KIT) $(CORNER)
+
+# one pin a cell on the Magic netlist, for the report; a cell not in EXTRACTED_PINS takes its first input
+.PHONY: extract $(addprefix extracted-,$(CELLS))
+extract:
+	signoff extract --out build/extracted/log $(EXTRACT_CONFIG) $(addprefix $(KIT)__,$(CELLS))
+
+$(addprefix extracted-,$(CELLS)): extracted-%: $(LIBRARY) extract
+	$(TWINPIN) extracted $(KIT) $(CORNER) $* $(patsubst $*:%,%,$(filter $*:%,$(EXTRACTED_PINS)))
 
 check-unseen: $(LIBRARY)
 	$(TWINPIN) unseen $(KIT) $(CORNER)
