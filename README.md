@@ -21,6 +21,8 @@ The two commands are:
 
 Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 23 ngspice jobs of 10 to 30 s each. In .ci/run on commit 135f5b6 from empty records, `make lib` took 50 s on 8 cores and 181 s on 2 cores (`taskset -c 0,1`), and the whole of .ci/run took 245 s and 652 s. `make lib` prints one line a finished job (`[12/23] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
 
+`make lib` simulates the timing tables of inv_8 and xnor2_1 (REBUILT in the Makefile) and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/sky130_fd_sc_hd/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
+
 signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib` builds two of them. The other six stand in signoff/pending until they are characterised, so `signoff run signoff/twinpin_hd.toml` ends SIGNOFF OPEN.
 
 `tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
@@ -45,11 +47,14 @@ signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib
 | `make check-capacitance` | median error of rise_capacitance, fall_capacitance and capacitance against the kit at most 25 % for each library; constant-current second simulation of hd inv_8 A within 5 % of the written rise and fall figures |
 | `make check-unseen` | worst delay and transition error at off-grid points within 5 % or 2 ps |
 | `make check-paths` | whole timed paths from OpenSTA within 10 % of transistor-level ngspice |
+| `make check-synth` | Yosys maps a 4-bit adder and a bank of 2-to-1 multiplexers with `abc -liberty` onto written cells only, `check -assert` finds no problem, and `equiv_status -assert` proves every output bit equal to the RTL |
+| `make check-samples` | every committed sample's stamp equals the digests of its current inputs |
+| `make check-count` | the records of the CI build hold at most TRANSIENT_BUDGET transients (4000) |
 | `make check-roundtrip` | the shipped hd and hdll tt Liberty files parse, write and parse again to an equal tree with equal token counts, OpenSTA reads the written copies without a warning, and a fixed sample of arcs and input pin loads reports the same delays, slews, constraints and pin capacitances in OpenSTA for the original and the copy at five points |
 
 `tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read or does not hold exactly one library group. `tclsh bin/twinpin lib merge OUT IN...` checks every table of every input against its indices and template and names the input file in each error. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
 
-`make check-capacitance` also writes reports/capacitance_sky130_fd_sc_hd_tt.md with a per-pin error histogram. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
+`make check-capacitance` also writes reports/capacitance_sky130_fd_sc_hd_tt.md with a per-pin error histogram, the pins past 25 %, and one pin a cell measured again on the Magic netlist that `signoff extract` writes. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
 
 ## Benchmark
 
