@@ -831,6 +831,7 @@ proc ::twinpin::paths::check {kit corner} {
         }
     }
 
+    puts "check-paths: [llength $paths] paths through [dict size $contexts] cells, one ngspice job a path"
     set rows {}
     foreach path $paths {
         set name [dict get $path name]

@@ -95,6 +95,7 @@ proc ::twinpin::unseen::check {kit corner} {
             lappend plan $name $folder
         }
     }
+    puts "check-unseen: [llength $commands] ngspice jobs over [llength [::twinpin::liberty::children $library cell]] cells"
     ::twinpin::run::parallel $commands [::twinpin::run::workers]
 
     set records [dict create]
