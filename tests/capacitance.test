@@ -133,4 +133,58 @@ test capacitance-measure-5 {a missing vector names the plot} -body {
     failure {::twinpin::capacitance::measure case 0 $run $broken}
 } -match glob -result {*no vector i(vpin)*}
 
+# a cell as plan sees it: four kit slews and loads, 1 ns and 1 pF units
+proc plan_context {cell inputs output function {slews {0.01 0.02 0.05 0.1}}} {
+    set pins [dict create $output [dict create direction output function $function]]
+    foreach pin $inputs {
+        dict set pins $pin [dict create direction input]
+    }
+    dict create cell $cell inputs $inputs outputs [list $output] vdd 1.8 time_unit 1e-9 capacitance_unit 1e-12 \
+        info [dict create pins $pins index_1 $slews index_2 {0.0005 0.001 0.002 0.005}] \
+        header {slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 slew_derate_from_library 1.0}
+}
+
+# kind, method, side and logic levels of the output before and after, a state and edge
+proc plan_states {runs} {
+    lsort -unique [lmap run $runs {
+        list [dict get $run kind] [dict get $run method] [dict get $run side] [dict get $run edge] \
+            [dict get $run out_before] [dict get $run out_after]
+    }]
+}
+
+test capacitance-plan-1 {a buffer has no side input, so a source holds its output} -body {
+    set runs [::twinpin::capacitance::plan [plan_context buf {A} X "(A)"] A]
+    list [llength $runs] [plan_states $runs] [lsort -unique [lmap run $runs {dict get $run load}]]
+} -result {16 {{held source {} fall 1 0} {held source {} rise 0 1} {switching output {} fall 1 0} {switching output {} rise 0 1}} 5e-15}
+
+test capacitance-plan-2 {a nand side input low holds the output, and no source is used} -body {
+    plan_states [::twinpin::capacitance::plan [plan_context nand {A B} Y "(!A) | (!B)"] A]
+} -result {{held side {B 0} fall 1 1} {held side {B 0} rise 1 1} {switching output {B 1} fall 0 1} {switching output {B 1} rise 1 0}}
+
+test capacitance-plan-3 {mux2i select: both senses switch, and the two agreeing data vectors hold} -body {
+    plan_states [::twinpin::capacitance::plan [plan_context mux {A0 A1 S} Y "(!A0&!S) | (!A1&S)"] S]
+} -result {{held side {A0 0 A1 0} fall 1 1} {held side {A0 0 A1 0} rise 1 1} {held side {A0 1 A1 1} fall 0 0} {held side {A0 1 A1 1} rise 0 0} {switching output {A0 0 A1 1} fall 0 1} {switching output {A0 0 A1 1} rise 1 0} {switching output {A0 1 A1 0} fall 1 0} {switching output {A0 1 A1 0} rise 0 1}}
+
+test capacitance-plan-4 {four kit slews are enough and three are refused} -body {
+    list [llength [::twinpin::capacitance::plan [plan_context buf {A} X "(A)"] A]] \
+        [failure {::twinpin::capacitance::plan [plan_context buf {A} X "(A)" {0.01 0.02 0.05}] A}]
+} -result {16 {buf: the kit grid has fewer than four points an axis}}
+
+# held by side vectors: the miller part takes the largest settled held figure of the edge
+set side_held [concat \
+    [pair switching {B 1} rise 3.0e-15 3.4e-15] \
+    [pair switching {B 1} fall 2.9e-15 3.3e-15] \
+    [pair held {B 0 C 0} rise 2.5e-15 2.6e-15 1e-10 side] \
+    [pair held {B 0 C 1} rise 2.4e-15 2.8e-15 1e-10 side] \
+    [pair held {B 0 C 0} fall 2.2e-15 2.1e-15 1e-10 side] \
+    [pair held {B 0 C 1} fall 2.1e-15 2.0e-15 1e-10 side]]
+
+test capacitance-summary-8 {side-held miller part against the largest held figure, in either order} -body {
+    lmap order [list $side_held [lreverse $side_held]] {
+        set summary [::twinpin::capacitance::summary $order A 1e-10]
+        list [near [dict get $summary rise_miller] [expr {3.4e-15 - 2.8e-15}]] \
+            [near [dict get $summary fall_miller] [expr {3.3e-15 - 2.1e-15}]] [dict get $summary held_method]
+    }
+} -result {{1 1 side} {1 1 side}}
+
 cleanupTests

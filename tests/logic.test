@@ -36,4 +36,22 @@ test logic-5 {garbled and incomplete functions fail} -body {
         [failure {::twinpin::logic::evaluate "A & B" {A 1}}]
 } -result {{function: missing ) in (A & B} {function: unexpected '&' in A & & B} {function: empty function} {function: no value for B in A & B}}
 
+test logic-6 {inverted inputs of a2bb2oi: A1_N switches Y positive where A2_N is low and B1 B2 not both high} -body {
+    set function "(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)"
+    set sides [::twinpin::logic::sides $function {A1_N A2_N B1 B2} A1_N]
+    list [dict get $sides switching] [lmap entry [dict get $sides held] {dict get $entry output}]
+} -result {{{side {A2_N 0 B1 0 B2 0} sense positive_unate} {side {A2_N 0 B1 0 B2 1} sense positive_unate} {side {A2_N 0 B1 1 B2 0} sense positive_unate}} {0 1 1 1 0}}
+
+test logic-7 {mux2i select switches in both senses and is held where the data inputs agree} -body {
+    ::twinpin::logic::sides "(!A0&!S) | (!A1&S)" {A0 A1 S} S
+} -result {switching {{side {A0 0 A1 1} sense negative_unate} {side {A0 1 A1 0} sense positive_unate}} held {{side {A0 0 A1 0} output 1} {side {A0 1 A1 1} output 0}}}
+
+test logic-8 {a buffer has one switching vector with no side input and none held} -body {
+    ::twinpin::logic::sides "(A)" {A} A
+} -result {switching {{side {} sense positive_unate}} held {}}
+
+test logic-9 {a function pin missing from the inputs fails} -body {
+    failure {::twinpin::logic::sides "(A1_N&!B1) | (A2_N&!B1)" {A1_N B1} A1_N}
+} -result {function: no value for A2_N in (A1_N&!B1) | (A2_N&!B1)}
+
 cleanupTests

@@ -213,4 +213,23 @@ test timing-tail-3 {an output that never finishes its edge stops the session at 
 
 file delete -force $point_base
 
+# job, sense and side vector of every arc of a cell as arcs sees it
+proc arc_list {inputs output function} {
+    set pins [dict create $output [dict create direction output function $function]]
+    set context [dict create cell case inputs $inputs outputs [list $output] info [dict create pins $pins]]
+    lmap arc [::twinpin::timing::arcs $context] {list [dict get $arc job] [dict get $arc sense] [dict get $arc side]}
+}
+
+test timing-arcs-1 {mux2i select has one job a sense, data inputs one a side vector} -body {
+    arc_list {A0 A1 S} Y "(!A0&!S) | (!A1&S)"
+} -result {{timing_A0_0 negative_unate {A1 0 S 0}} {timing_A0_1 negative_unate {A1 1 S 0}} {timing_A1_0 negative_unate {A0 0 S 1}} {timing_A1_1 negative_unate {A0 1 S 1}} {timing_S_0 negative_unate {A0 0 A1 1}} {timing_S_1 positive_unate {A0 1 A1 0}}}
+
+test timing-arcs-2 {a buffer has one job with no side input} -body {
+    arc_list {A} X "(A)"
+} -result {{timing_A_0 positive_unate {}}}
+
+test timing-arcs-3 {an output without a function is refused} -body {
+    failure {arc_list {A} X ""}
+} -result {function: empty function}
+
 cleanupTests

@@ -129,4 +129,19 @@ test write-11 {the written tables are checked, so that a grid with a repeated sl
     removeDirectory write_records
 } -result {sky130_fd_sc_hd__inv_8 from FOLDER/all.tcl: HOME/build/lib/sky130_fd_sc_hd/tt/sky130_fd_sc_hd__inv_8.lib: library(twinpin_sky130_fd_sc_hd_tt)/cell(sky130_fd_sc_hd__inv_8)/pin(Y)/timing()/cell_rise(twinpin_delay_2x2)/index_1: index is not strictly increasing, entry 2 is 0.01 after 0.01}
 
+# delay records of mux2i arcs, select in both senses
+set split {}
+foreach {pin sense} {S positive_unate A1 negative_unate S negative_unate A0 negative_unate} {
+    lappend split [dict create quantity delay output Y pin $pin sense $sense value 1e-11 run case index 0]
+    lappend split [dict create quantity delay output Z pin $pin sense $sense value 1e-11 run case index 0]
+}
+
+test write-12 {one timing group a pin and sense, negative ones first, in either record order} -body {
+    lmap order [list $split [lreverse $split]] {::twinpin::write::arcs_of $order Y}
+} -result {{{A0 negative_unate} {A1 negative_unate} {S negative_unate} {S positive_unate}} {{A0 negative_unate} {A1 negative_unate} {S negative_unate} {S positive_unate}}}
+
+test write-13 {an output with no delay record has no arc} -body {
+    ::twinpin::write::arcs_of $split X
+} -result {}
+
 cleanupTests
