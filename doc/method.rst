@@ -106,8 +106,11 @@ ramp source is integrated and divided by the swing over two windows:
      - Miller part
 
 Each side vector of the other inputs is either switching (the pin changes the output) or held.
-Where no side vector holds the output, as on inv_8 and xnor2_1, the output is held by an ideal
-source at its starting level through 1 ohm, and the report names that method.
+Where a side vector holds the output, as on nand2_1, a2bb2oi_1 and mux2i_1, every held vector
+is simulated and no source is placed on the output. Where none does, as on inv_8 and xnor2_1,
+the output is held by an ideal source at its starting level through 1 ohm, once for each
+switching vector. buf_1 has no side input, so its one switching run has an empty side vector
+and its held run uses the source. The report names the method of each pin.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +124,8 @@ source at its starting level through 1 ohm, and the report names that method.
    * - rise_capacitance_range, fall_capacitance_range
      - least and largest ramp-window figure over every slew and every side vector
    * - Miller part (report only)
-     - settled switching figure less settled held figure, same side vector and slew
+     - settled switching figure less settled held figure at the same slew, of the same side
+       vector where a source holds the output and the largest one where side vectors hold it
 
 Note that OpenSTA takes the top of a range for a maximum delay, so a stage driving such a pin
 sees the largest figure of the range rather than the written rise or fall figure.
@@ -143,6 +147,12 @@ output. The delay runs from the input's 50 % point to the output's 50 % point, a
 transition between the slew thresholds is divided by the derate. An arc carries, at every grid
 point, the figures of the side vector with the largest delay that has the arc's sense. A timing
 job is split into parts of three slew rows, each its own ngspice session.
+
+The sense of a side vector comes from the function and never from the pin name, so the inverted
+inputs A1_N and A2_N of a2bb2oi_1 are positive_unate. An input that switches the output in both
+senses, as xnor2_1 A and B and mux2i_1 S do, is written as two timing groups of one related
+pin, one a sense, and each takes the slowest side vector of its own sense. mux2i_1 S is
+negative_unate with A0 low and A1 high and positive_unate the other way round.
 
 The maximum transient step is never taken from the stop time, because the crossings are
 interpolated linearly between time points and so move with the step. Each run is first
@@ -175,6 +185,18 @@ counts for the axis whose one-axis estimate misses more. Refinement stops when n
    * - sky130_fd_sc_hd__xnor2_1
      - 10 x 8
      - 73 %
+   * - sky130_fd_sc_hd__a2bb2oi_1
+     - 9 x 7
+     - 70 %
+   * - sky130_fd_sc_hd__mux2i_1
+     - 9 x 7
+     - 68 %
+   * - sky130_fd_sc_hd__nand2_1
+     - 11 x 10
+     - 79 %
+   * - sky130_fd_sc_hd__buf_1
+     - 8 x 7
+     - 67 %
 
 The figures are those written by ``make grid`` into the committed grid files.
 
