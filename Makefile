@@ -1,6 +1,6 @@
 KIT ?= sky130_fd_sc_hd
 CORNER ?= tt
-CELLS ?= inv_8 xnor2_1
+CELLS ?= inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1
 
 # cells whose timing tables CI simulates, chosen by code path; the others come from their
 # committed samples in liberty/, and FULL=1 simulates every cell
