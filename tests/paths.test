@@ -341,5 +341,23 @@ test paths-measure-3 {an output that switches together with its input has no del
     paths_failure {::twinpin::paths::measure $context case 0 {edge rise out fall} $early}
 } -result {case (run 0): path delay 0.0 s is out of range}
 
+test paths-slowest-1 {the slowest side vector is taken whatever its place, the first on a tie} -body {
+    list [::twinpin::paths::slowest {{B1 0 B2 1} 1.2e-10 {B1 1 B2 0} 1.1e-10}] \
+        [::twinpin::paths::slowest {{B1 1 B2 0} 1.1e-10 {B1 0 B2 1} 1.2e-10}] \
+        [::twinpin::paths::slowest {{B1 0 B2 0} 1.0e-10 {B1 1 B2 0} 1.0e-10}]
+} -result {{B1 0 B2 1} {B1 0 B2 1} {B1 0 B2 0}}
+
+test paths-slowest-2 {no vectors or a garbled delay fail} -body {
+    list [paths_failure {::twinpin::paths::slowest {}}] [paths_failure {::twinpin::paths::slowest {{B1 0} x}}]
+} -result {{paths: no side vectors with their delays to choose from} {paths: delay 'x' of side vector {B1 0} is not a number}}
+
+test paths-candidates-1 {a2bb2oi_1 A1_N has three side vectors of one sense, xnor2_1 A one of each sense} -body {
+    set a2bb2oi [::twinpin::deck::context sky130_fd_sc_hd tt a2bb2oi_1]
+    set xnor [::twinpin::deck::context sky130_fd_sc_hd tt xnor2_1]
+    list [llength [::twinpin::paths::candidates $a2bb2oi {cell sky130_fd_sc_hd__a2bb2oi_1 pin A1_N sense positive_unate}]] \
+        [llength [::twinpin::paths::candidates $xnor {cell sky130_fd_sc_hd__xnor2_1 pin A sense negative_unate}]] \
+        [paths_failure {::twinpin::paths::candidates $xnor {cell sky130_fd_sc_hd__xnor2_1 pin A sense non_unate}}]
+} -result {3 1 {sky130_fd_sc_hd__xnor2_1: no non_unate side vector of A}}
+
 file delete -force $scratch
 cleanupTests

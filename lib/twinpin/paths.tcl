@@ -732,7 +732,11 @@ proc ::twinpin::paths::stage_check {where instance delay expected} {
 }
 
 # delays of one path from OpenSTA: {label edge} -> seconds, every stage held to the library table
-proc ::twinpin::paths::sta_delays {path library folder slews load} {
+proc ::twinpin::paths::sta_delays {path library folder slews load {conditionsName {}}} {
+    if {$conditionsName ne ""} {
+        upvar 1 $conditionsName conditions
+    }
+    set conditions [dict create]
     set verilog [file join $folder [dict get $path name].v]
     ::twinpin::write_file $verilog [verilog $path]
     set log [run_sta $folder [sta_script $path $library $verilog $slews $load]]
@@ -763,6 +767,7 @@ proc ::twinpin::paths::sta_delays {path library folder slews load} {
             dict set stage out_edge $out
             stage_check $where [dict get $stage instance] [dict get $timed delay] \
                 [table_delay $library $stage [dict get $timed slew] [dict get $timed load]]
+            dict lappend conditions $key [dict create slew [dict get $timed slew] load [dict get $timed load] out_edge $out]
         }
         dict set delays $key [dict get $report delay]
     }
@@ -776,13 +781,18 @@ proc ::twinpin::paths::sta_delays {path library folder slews load} {
     return $delays
 }
 
-proc ::twinpin::paths::spice_delays {path contexts folder slews load} {
+proc ::twinpin::paths::spice_delays {path contexts folder slews load {keys {}}} {
     set context [dict get $contexts [dict get [lindex [dict get $path stages] 0] cell]]
     set edges {}
     foreach edge {rise fall} {
         lappend edges $edge [output_edge $path $edge]
     }
-    set runs [runs $context $slews $edges]
+    set runs {}
+    foreach run [runs $context $slews $edges] {
+        if {![llength $keys] || [list [dict get $run label] [dict get $run edge]] in $keys} {
+            lappend runs $run
+        }
+    }
     set try [::twinpin::run::attempt $folder]
     ::twinpin::run::ngspice $try [deck $path $contexts $load $runs]
     set plots [::twinpin::run::plots $try path.raw [llength $runs]]
@@ -831,15 +841,35 @@ proc ::twinpin::paths::check {kit corner} {
         }
     }
 
-    puts "check-paths: [llength $paths] paths through [dict size $contexts] cells, one ngspice job a path"
+    # OpenSTA first, for the conditions at every stage
+    set timed [dict create]
+    foreach path $paths {
+        set name [dict get $path name]
+        lassign [stimulus $path $contexts] slews load
+        set sta [sta_delays $path $library [file join [folder] $name] $slews $load conditions]
+        dict set timed $name [list $sta $conditions]
+    }
+    set choices [slowest_sides $kit $corner $paths $contexts $timed]
+
+    # ngspice with every stage in its slowest side state, one job a set of states
+    set jobs 0
     set rows {}
     foreach path $paths {
         set name [dict get $path name]
-        set folder [file join [folder] $name]
-
         lassign [stimulus $path $contexts] slews load
-        set sta [sta_delays $path $library $folder $slews $load]
-        set spice [spice_delays $path $contexts $folder $slews $load]
+        lassign [dict get $timed $name] sta
+        set spice [dict create]
+        set number 0
+        dict for {sides keys} [dict get $choices $name] {
+            set stages {}
+            foreach stage [dict get $path stages] side $sides {
+                lappend stages [dict replace $stage side $side]
+            }
+            set folder [file join [folder] $name spice$number]
+            set spice [dict merge $spice [spice_delays [dict replace $path stages $stages] $contexts $folder $slews $load $keys]]
+            incr number
+            incr jobs
+        }
         foreach {label seconds} $slews {
             foreach edge {rise fall} {
                 set key [list $label $edge]
@@ -852,8 +882,122 @@ proc ::twinpin::paths::check {kit corner} {
         }
     }
 
+    puts "check-paths: [llength $paths] paths through [dict size $contexts] cells, $jobs ngspice jobs"
     set worst [worst $rows]
     ::twinpin::write_file [file join [folder] report.md] [markdown $kit $corner $written $rows $worst]
     judge $rows
+    puts [format "check-paths: worst %s, %+.2f %% on %s" [describe $worst] [expr {100.0 * [dict get $worst error]}] [dict get $worst cells]]
     puts "check-paths: pass"
+}
+
+# switching side vectors of a stage's pin in the stage's sense
+proc ::twinpin::paths::candidates {context stage} {
+    set found {}
+    foreach arc [::twinpin::timing::arcs $context] {
+        if {[dict get $arc pin] eq [dict get $stage pin] && [dict get $arc sense] eq [dict get $stage sense]} {
+            lappend found $arc
+        }
+    }
+    if {[llength $found] == 0} {
+        ::twinpin::fail [dict get $stage cell] "no [dict get $stage sense] side vector of [dict get $stage pin]"
+    }
+    return $found
+}
+
+# A table without a when condition holds the slowest side vector at every point, so a stage
+# with several vectors of its sense is timed in ngspice alone at the conditions OpenSTA gave
+# it, and the path is simulated in the slowest. Returns path -> sides of every stage -> the
+# {slew edge} keys simulated in that state.
+proc ::twinpin::paths::slowest_sides {kit corner paths contexts timed} {
+    set base [file join [folder] sides]
+    file delete -force $base
+
+    # points of every candidate vector, in library units
+    set points [dict create]
+    foreach path $paths {
+        lassign [dict get $timed [dict get $path name]] sta conditions
+        dict for {key stage_conditions} $conditions {
+            foreach stage [dict get $path stages] condition $stage_conditions {
+                set context [dict get $contexts [dict get $stage cell]]
+                set arcs [candidates $context $stage]
+                if {[llength $arcs] < 2} {
+                    continue
+                }
+                set point [list [format %.6g [expr {[dict get $condition slew] / [dict get $context time_unit]}]] \
+                    [format %.6g [expr {[dict get $condition load] / [dict get $context capacitance_unit]}]]]
+                foreach arc $arcs {
+                    set job [list [dict get $stage cell] [dict get $arc job]]
+                    if {![dict exists $points $job] || $point ni [dict get $points $job]} {
+                        dict lappend points $job $point
+                    }
+                }
+            }
+        }
+    }
+
+    set commands {}
+    dict for {job list} $points {
+        lassign $job cell name
+        set folder [file join $base $cell $name]
+        ::twinpin::write_file [file join $folder points.tcl] $list\n
+        lappend commands [list [info nameofexecutable] [file join $::twinpin::home bin twinpin] points $kit $corner $cell $name $folder]
+    }
+    if {[llength $commands]} {
+        puts "check-paths: [llength $commands] ngspice jobs for the slowest side vectors"
+        ::twinpin::run::parallel $commands [::twinpin::run::workers]
+    }
+    set indices [dict create]
+    dict for {job list} $points {
+        lassign $job cell name
+        lassign [::twinpin::records::load [file join $base $cell $name records.tcl]] meta records
+        dict set indices $job [::twinpin::timing::index $records]
+    }
+
+    set choices [dict create]
+    foreach path $paths {
+        lassign [dict get $timed [dict get $path name]] sta conditions
+        set sets [dict create]
+        dict for {key stage_conditions} $conditions {
+            set sides {}
+            foreach stage [dict get $path stages] condition $stage_conditions {
+                set context [dict get $contexts [dict get $stage cell]]
+                set arcs [candidates $context $stage]
+                if {[llength $arcs] < 2} {
+                    lappend sides [dict get [lindex $arcs 0] side]
+                    continue
+                }
+                set slew [format %.6g [expr {[dict get $condition slew] / [dict get $context time_unit]}]]
+                set load [format %.6g [expr {[dict get $condition load] / [dict get $context capacitance_unit]}]]
+                set timed_sides {}
+                foreach arc $arcs {
+                    set index [dict get $indices [list [dict get $stage cell] [dict get $arc job]]]
+                    lappend timed_sides [dict get $arc side] [lindex [::twinpin::timing::lookup $index [dict get $stage pin] \
+                        [dict get $stage sense] [dict get $condition out_edge] $slew $load] 0]
+                }
+                lappend sides [slowest $timed_sides]
+            }
+            dict lappend sets $sides $key
+        }
+        dict set choices [dict get $path name] $sets
+    }
+    return $choices
+}
+
+# side vector of the largest delay from a list of side and delay pairs; the first wins a tie
+proc ::twinpin::paths::slowest {timed_sides} {
+    if {[llength $timed_sides] == 0 || [llength $timed_sides] % 2} {
+        ::twinpin::fail paths "no side vectors with their delays to choose from"
+    }
+    set slowest {}
+    set longest {}
+    foreach {side delay} $timed_sides {
+        if {![string is double -strict $delay]} {
+            ::twinpin::fail paths "delay '$delay' of side vector {$side} is not a number"
+        }
+        if {$longest eq "" || $delay > $longest} {
+            set longest $delay
+            set slowest $side
+        }
+    }
+    return $slowest
 }
