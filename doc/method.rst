@@ -567,6 +567,22 @@ table cells, each point one third into its intervals on both axes. Each of the f
 arc takes its points from its own index_1 and index_2, and the arc is simulated at the union of
 those points.
 
+The path check builds one path a cell (three at least) of three to six stages, so that every
+cell of the library is timed in a path. OpenSTA times each path first, and its stage report
+gives the input slew, the load and the output edge of every stage. A table without a ``when``
+condition holds the slowest side vector at every point, so a stage whose pin has several side
+vectors of its sense (a2bb2oi_1 A1_N has three, mux2i_1 A0 two) is simulated alone in each of
+them at those conditions, and the transistor-level path is run with every stage in its slowest.
+Timed through the fastest vector instead, a path through a2bb2oi_1 came out 17.4 % faster in
+ngspice than in OpenSTA (path4 of the first six-cell run, B1 and B2 both low).
+
+rise_capacitance_range and fall_capacitance_range run from the least to the largest figure over
+the kit's slews and every switching vector, and OpenSTA takes the top of the range for a
+maximum delay. On the six-cell library of commit 67bb29e the worst path row was +5.99 % with the
+ranges and +5.23 % with them removed from a copy of the library (``tclsh bin/twinpin paths``
+on both), and the row that moved most went from +5.99 % to +3.91 % (path5, falling at a
+650.7 ps input slew).
+
 Planted faults
 --------------
 
