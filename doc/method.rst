@@ -574,14 +574,14 @@ condition holds the slowest side vector at every point, so a stage whose pin has
 vectors of its sense (a2bb2oi_1 A1_N has three, mux2i_1 A0 two) is simulated alone in each of
 them at those conditions, and the transistor-level path is run with every stage in its slowest.
 Timed through the fastest vector instead, a path through a2bb2oi_1 came out 17.4 % faster in
-ngspice than in OpenSTA (path4 of the first six-cell run, B1 and B2 both low).
+ngspice than in OpenSTA (path4 of ``.ci/run`` on commit 21dc8b8, with B1 and B2 both low).
 
 rise_capacitance_range and fall_capacitance_range run from the least to the largest figure over
 the kit's slews and every switching vector, and OpenSTA takes the top of the range for a
 maximum delay. On the six-cell library of commit 67bb29e the worst path row was +5.99 % with the
 ranges and +5.23 % with them removed from a copy of the library (``tclsh bin/twinpin paths``
-on both), and the row that moved most went from +5.99 % to +3.91 % (path5, falling at a
-650.7 ps input slew).
+on both). The ranges moved falling rows most, by up to 3.8 points (path1 falling at a 23.1 ps
+input slew, +3.13 % with the ranges and -0.71 % without).
 
 Planted faults
 --------------
