@@ -91,8 +91,8 @@ test: build/twinpin_numeric.so
 
 check-capacitance: $(LIBRARY) $(addprefix extracted-,$(CELLS))
 	$(TWINPIN) second $(KIT) $(CORNER)
-	$(TWINPIN) report capacitance $(KIT) $(CORNER)
 	$(TWINPIN) check capacitance $(KIT) $(CORNER)
+	$(TWINPIN) report capacitance $(KIT) $(CORNER)
 
 # one pin a cell on the Magic netlist, for the report; a cell not in EXTRACTED_PINS takes its first input
 .PHONY: extract $(addprefix extracted-,$(CELLS))

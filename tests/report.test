@@ -466,7 +466,7 @@ test extracted-2 {a plain figure that is not the written one fails, so no stale 
     ::twinpin::report::extracted_results sky130_fd_sc_hd tt [::twinpin::report::pin_rows sky130_fd_sc_hd tt]
 } -cleanup {
     restore_home
-} -returnCodes error -match glob -result {*/extracted_A.tcl: plain fall figure 1.5002e-14 F is not the written 1.5e-14 F; measure again (bin/twinpin extracted sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 A)}
+} -returnCodes error -match glob -result {*/extracted_A.tcl: plain fall figure 1.5002e-14 F is not the written 1.5e-14 F, so the written library or this record is stale (bin/twinpin extracted sky130_fd_sc_hd tt sky130_fd_sc_hd__inv_8 A measures the pin again)}
 
 test extracted-3 {a file without its fall figure fails} -setup {
     scratch_home

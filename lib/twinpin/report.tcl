@@ -519,8 +519,9 @@ proc ::twinpin::report::extracted_results {kit corner rows} {
             set plain [record_value $record plain $path]
             set written [expr {[dict get $row $edge] * $unit}]
             if {![finite $plain] || abs($plain - $written) > 1e-5 * abs($written)} {
-                ::twinpin::fail $path "plain $edge figure $plain F is not the written $written F;\
-                    measure again (bin/twinpin extracted $kit $corner $cell $pin)"
+                ::twinpin::fail $path "plain $edge figure $plain F is not the written $written F,\
+                    so the written library or this record is stale (bin/twinpin extracted $kit $corner $cell $pin\
+                    measures the pin again)"
             }
             set extracted [dict get $record value]
             set reference [expr {[dict get $row kit_$edge] * $unit}]
