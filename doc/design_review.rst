@@ -76,7 +76,9 @@ run that covers it. A row whose part is not built yet names its line in ``signof
        NAND and a buffer.
      - high
      - Each written library also carries nand2_1 and buf_1.
-     - not built (``twinpin:synth`` and the two ``present`` rows)
+     - ``make check-synth`` maps an adder and a multiplexer bank onto the written hd library
+       (44 cells of inv_8, nand2_1 and xnor2_1 at commit 915ea31); flip-flops and hdll wait on
+       ``twinpin:synth``
    * - The round trip compares the parser's first tree with its second, so anything the parser
        drops on first reading (a repeated complex attribute, an unknown statement) is never
        seen.
@@ -325,3 +327,29 @@ xnor2_1 A (X3), a single-finger device of a rebuilt cell.
        re-simulates xnor2_1 alone (18 jobs) and a writer fault re-simulates nothing.
      - ``[[fault]] length_doubled``; ``tests/samples.test`` samples-jobs-2 and
        samples-netlist-1
+
+Findings while widening to six cells
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The path check took side vectors in turn, so a path held a2bb2oi_1 A1_N with B1 and B2
+       low while its table holds the slowest vector, and OpenSTA came out 17.4 % slower than
+       ngspice (path4 of ``.ci/run`` on commit 21dc8b8).
+     - high
+     - Each stage with several side vectors of its sense is simulated alone in each at the slew
+       and load OpenSTA gave it, and the path is run with every stage in its slowest.
+     - ``tests/paths.test`` paths-slowest-1 and -2, paths-candidates-1; ``make check-paths``
+   * - Every pin lies 16 to 31 % below the kit, because the kit's SPICE netlists carry no wiring
+       or drain area.
+     - medium
+     - None in the plain-netlist library. One pin a cell is measured again on the netlist of
+       ``signoff extract`` and reported beside the plain and kit figures (inv_8 A 19.117 fF
+       rising against the kit's 18.467 fF).
+     - ``tests/extracted.test``; ``make check-capacitance``; ``twinpin:extracted``
