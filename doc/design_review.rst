@@ -77,8 +77,8 @@ run that covers it. A row whose part is not built yet names its line in ``signof
      - high
      - Each written library also carries nand2_1 and buf_1.
      - ``make check-synth`` maps an adder and a multiplexer bank onto the written hd library
-       (44 cells of inv_8, nand2_1 and xnor2_1 at commit 915ea31); flip-flops and hdll wait on
-       ``twinpin:synth``
+       (36 cells of inv_8, mux2i_1, nand2_1 and xnor2_1 in ``.ci/run`` on commit 3872ea8).
+       Flip-flops and hdll wait on ``twinpin:synth``.
    * - The round trip compares the parser's first tree with its second, so anything the parser
        drops on first reading (a repeated complex attribute, an unknown statement) is never
        seen.
