@@ -232,15 +232,7 @@ proc ::twinpin::paths::sta_script {path library verilog slews load} {
 }
 
 proc ::twinpin::paths::sta_command {} {
-    global env
-    set command sta
-    if {[info exists env(STA)] && [string trim $env(STA)] ne ""} {
-        set command $env(STA)
-    }
-    if {[auto_execok [lindex $command 0]] eq ""} {
-        ::twinpin::fail paths "OpenSTA ([lindex $command 0]) is not on PATH"
-    }
-    return $command
+    return [::twinpin::tool_command sta STA paths OpenSTA]
 }
 
 # runs the script in FOLDER and returns the path of its log

@@ -370,15 +370,7 @@ proc ::twinpin::report::figures {rows seconds} {
         set path [dict get $second path]
         set cell [dict get $second cell]
         set pin [dict get $second pin]
-        set row {}
-        foreach candidate $rows {
-            if {[dict get $candidate cell] eq $cell && [dict get $candidate pin] eq $pin} {
-                set row $candidate
-            }
-        }
-        if {$row eq ""} {
-            ::twinpin::fail $path "$cell pin $pin is not an input pin of the written library"
-        }
+        set row [pin_row $rows $cell $pin $path]
         foreach edge {rise fall} {
             set chosen [::twinpin::records::select [dict get $second records] \
                 quantity capacitance method constant_current edge $edge]
@@ -499,15 +491,7 @@ proc ::twinpin::report::extracted_results {kit corner rows} {
         set path [dict get $file path]
         set cell [dict get $file cell]
         set pin [dict get $file pin]
-        set row {}
-        foreach candidate $rows {
-            if {[dict get $candidate cell] eq $cell && [dict get $candidate pin] eq $pin} {
-                set row $candidate
-            }
-        }
-        if {$row eq ""} {
-            ::twinpin::fail $path "$cell pin $pin is not an input pin of the written library"
-        }
+        set row [pin_row $rows $cell $pin $path]
         set unit [dict get $row unit]
         set result [dict create cell $cell pin $pin path $path]
         foreach edge {rise fall} {
@@ -792,4 +776,14 @@ proc ::twinpin::report::capacitance_file {kit corner} {
     set path [file join $folder $name.md]
     ::twinpin::write_file $path [join $lines \n]\n
     return $path
+}
+
+# the written row of one pin
+proc ::twinpin::report::pin_row {rows cell pin where} {
+    foreach candidate $rows {
+        if {[dict get $candidate cell] eq $cell && [dict get $candidate pin] eq $pin} {
+            return $candidate
+        }
+    }
+    ::twinpin::fail $where "$cell pin $pin is not an input pin of the written library"
 }

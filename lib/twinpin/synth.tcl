@@ -44,15 +44,7 @@ proc ::twinpin::synth::script {library design top mapped} {
 }
 
 proc ::twinpin::synth::yosys_command {} {
-    global env
-    set command yosys
-    if {[info exists env(YOSYS)] && [string trim $env(YOSYS)] ne ""} {
-        set command $env(YOSYS)
-    }
-    if {[auto_execok [lindex $command 0]] eq ""} {
-        ::twinpin::fail synth "Yosys ([lindex $command 0]) is not on PATH"
-    }
-    return $command
+    return [::twinpin::tool_command yosys YOSYS synth Yosys]
 }
 
 # runs the script in FOLDER and returns the path of its log; a failed run is named by the

@@ -47,3 +47,16 @@ proc ::twinpin::fill_template {path map} {
     }
     return $text
 }
+
+# a tool's command line: the environment variable where it is set, else the tool on PATH
+proc ::twinpin::tool_command {tool variable where label} {
+    global env
+    set command $tool
+    if {[info exists env($variable)] && [string trim $env($variable)] ne ""} {
+        set command $env($variable)
+    }
+    if {[auto_execok [lindex $command 0]] eq ""} {
+        ::twinpin::fail $where "$label ([lindex $command 0]) is not on PATH"
+    }
+    return $command
+}
