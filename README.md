@@ -15,15 +15,15 @@ The two commands are:
     make -j8 lib   # characterise and write build/lib/sky130_fd_sc_hd/tt/twinpin_sky130_fd_sc_hd_tt.lib
     make test      # the tests; the last line reads 'N passed, N failed'
 
-`make lib` builds sky130_fd_sc_hd inv_8 and xnor2_1 at the tt corner by default. KIT, CORNER and CELLS choose others, and cells are named short or in full:
+`make lib` builds six sky130_fd_sc_hd cells at the tt corner by default: inv_8, xnor2_1, a2bb2oi_1, mux2i_1, nand2_1 and buf_1. KIT, CORNER and CELLS choose others, and cells are named short or in full:
 
     make -j8 lib KIT=sky130_fd_sc_hd CORNER=tt CELLS="inv_8 xnor2_1"
 
-Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 23 ngspice jobs of 10 to 30 s each. In .ci/run on commit 135f5b6 from empty records, `make lib` took 50 s on 8 cores and 181 s on 2 cores (`taskset -c 0,1`), and the whole of .ci/run took 245 s and 652 s. `make lib` prints one line a finished job (`[12/23] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
+Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 33 ngspice jobs of 8 to 35 s each. From empty records it took 254 s on 2 cores (`taskset -c 0,1`) in .ci/run on commit 3872ea8, and the section CI budget gives every step. `make lib FULL=1` simulates all six cells in 98 jobs, which took 3.5 minutes on 8 cores (`make samples` on commit d049619). `make lib` prints one line a finished job (`[12/33] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
 
 `make lib` simulates the timing tables of inv_8 and xnor2_1 (REBUILT in the Makefile) and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/sky130_fd_sc_hd/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
 
-signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib` builds two of them. The other six stand in signoff/pending until they are characterised, so `signoff run signoff/twinpin_hd.toml` ends SIGNOFF OPEN.
+signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib` builds six of them. einvp_1 and dfrtp_1 stand in signoff/pending until they are characterised, so `signoff run signoff/twinpin_hd.toml` ends SIGNOFF OPEN.
 
 `tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
 
@@ -55,6 +55,33 @@ signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib
 `tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read or does not hold exactly one library group. `tclsh bin/twinpin lib merge OUT IN...` checks every table of every input against its indices and template and names the input file in each error. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
 
 `make check-capacitance` also writes reports/capacitance_sky130_fd_sc_hd_tt.md with a per-pin error histogram, the pins past 25 %, and one pin a cell measured again on the Magic netlist that `signoff extract` writes. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
+
+## CI budget
+
+.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on a fresh clone with an empty HOME, on 2 cores (`taskset -c 0,1`, commit 3872ea8) and on all 8 cores (commit ba07731). `make lib` rebuilds the timing tables of inv_8 and xnor2_1 and the capacitance of all six cells, 1768 transients in 33 ngspice jobs. `make check-count` fails when that count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
+
+| Step | 2 cores | 8 cores | Grows with |
+| --- | --- | --- | --- |
+| install, build, test, pending, check-samples | 43 s | 35 s | nothing |
+| lib | 254 s | 71 s | cells (capacitance), rebuilt cells (timing) |
+| check-capacitance | 71 s | 54 s | cells (one extracted pin a cell) |
+| check-unseen | 151 s | 44 s | cells (26 ngspice jobs for six) |
+| check-roundtrip | 31 s | 25 s | nothing |
+| check-paths | 109 s | 110 s | cells (one path a cell, 9 ngspice jobs for six) |
+| check-synth | 1 s | 1 s | nothing |
+| signoff run | 267 s | 170 s | cells, faults |
+| total | 927 s | 510 s | |
+
+The ngspice sessions of the 2-core run spent 0.21 s a capacitance transient and 0.33 s a timing transient. From those rates, a library of eight cells a kit with the code-path sample of the design (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1) is projected below. einvp_1 is counted as xnor2_1 and dfrtp_1 as 1500 timing transients with its constraint bisections, and the steps other than `make lib` are scaled by the cell count from the run above. None of the projected figures has been run.
+
+| Projection, 2 cores | Transients | make lib | Other steps | Total |
+| --- | --- | --- | --- | --- |
+| hd, one corner, eight cells | 1120 capacitance, 1568 timing | 6.3 min | 15 min | 21 min |
+| hdll, one corner, eight cells | 1120 capacitance, 2896 timing | 9.9 min | 15 min | 25 min |
+| both kits at tt | 6704 | 16 min | 30 min | 46 min |
+| both kits at tt, ss and ff | 20112 | 49 min | 90 min | 139 min |
+
+Both kits at tt fit within 60 minutes on 2 cores. Three corners with the same sample at every corner do not, so the ss and ff builds must rebuild less than tt (for example capacitance only and one timing cell a kit), and this table is to be measured again when they are built.
 
 ## Benchmark
 
