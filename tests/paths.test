@@ -289,7 +289,7 @@ test paths-sta-3 {a missing OpenSTA fails} -setup {
 } -result {paths: OpenSTA (nosuch_sta_binary) is not on PATH}
 
 test paths-library-1 {a missing library fails with its path} -body {
-    paths_failure {::twinpin::paths::library_path nokit tt}
+    paths_failure {::twinpin::write::library_path nokit tt}
 } -match glob -result {*/build/lib/nokit/tt/twinpin_nokit_tt.lib: the written library is missing, run make lib}
 
 # ngspice side

@@ -321,7 +321,7 @@ test rows-2 {missing library fails naming it} -setup {
     ::twinpin::report::pin_rows sky130_fd_sc_hd tt
 } -cleanup {
     restore_home
-} -returnCodes error -match glob -result {*/twinpin_sky130_fd_sc_hd_tt.lib: cannot read file}
+} -returnCodes error -match glob -result {*/twinpin_sky130_fd_sc_hd_tt.lib: the written library is missing, run make lib}
 
 test rows-3 {garbled number fails naming file and line} -setup {
     scratch_home

@@ -156,7 +156,7 @@ test synth-script-2 {a path with a blank fails} -body {
 } -result {/lib/a b.lib: a path with a blank cannot be passed to Yosys}
 
 test synth-library-1 {a missing written library fails with its path} -body {
-    synth_failure {::twinpin::synth::library_path nokit tt}
+    synth_failure {::twinpin::write::library_path nokit tt}
 } -match glob -result {*/build/lib/nokit/tt/twinpin_nokit_tt.lib: the written library is missing, run make lib}
 
 test synth-library-2 {the cells of a library come in file order} -body {

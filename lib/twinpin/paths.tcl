@@ -13,14 +13,6 @@ proc ::twinpin::paths::folder {} {
     return [file join $::twinpin::home build paths]
 }
 
-proc ::twinpin::paths::library_path {kit corner} {
-    set path [file join $::twinpin::home build lib $kit $corner twinpin_${kit}_$corner.lib]
-    if {![file readable $path]} {
-        ::twinpin::fail $path "the written library is missing, run make lib"
-    }
-    return $path
-}
-
 # path selection
 
 # cells a path can pass: combinational, one output with a function, a first input that switches it
@@ -818,7 +810,7 @@ proc ::twinpin::paths::stimulus {path contexts} {
 }
 
 proc ::twinpin::paths::check {kit corner} {
-    set written [library_path $kit $corner]
+    set written [::twinpin::write::library_path $kit $corner]
 
     # OpenSTA and the stage checks read one copy, since make lib can rewrite the library meanwhile
     set library [file join [folder] [file tail $written]]

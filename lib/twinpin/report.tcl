@@ -135,10 +135,6 @@ proc ::twinpin::report::svg_histogram {edges counts title} {
 
 # written library and its rows
 
-proc ::twinpin::report::library_path {kit corner} {
-    return [file join $::twinpin::home build lib $kit $corner [::twinpin::write::library_name $kit $corner].lib]
-}
-
 # file and line of a pin group, or of one of its attributes, in the written text
 proc ::twinpin::report::place {path text cell pin {attribute {}}} {
     set patterns [list \
@@ -196,7 +192,7 @@ proc ::twinpin::report::percent {ours kit where} {
 
 proc ::twinpin::report::pin_rows {kit corner} {
     variable attributes
-    set path [library_path $kit $corner]
+    set path [::twinpin::write::library_path $kit $corner]
     set text [::twinpin::read_file $path]
     set library [lindex [::twinpin::liberty::parse_text $text $path] 0]
     if {[dict get $library type] ne "library"} {
@@ -640,7 +636,7 @@ proc ::twinpin::report::capacitance_file {kit corner} {
     set kit_path [dict get [::twinpin::kit::paths $kit $corner] liberty]
     set folder [file join $::twinpin::home reports]
     set name capacitance_${kit}_$corner
-    set library [library_path $kit $corner]
+    set library [::twinpin::write::library_path $kit $corner]
     set relative [file join build lib $kit $corner [file tail $library]]
 
     set lines [list \

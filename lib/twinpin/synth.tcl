@@ -14,14 +14,6 @@ proc ::twinpin::synth::folder {kit corner} {
     return [file join $::twinpin::home build synth $kit $corner]
 }
 
-proc ::twinpin::synth::library_path {kit corner} {
-    set path [file join $::twinpin::home build lib $kit $corner twinpin_${kit}_$corner.lib]
-    if {![file readable $path]} {
-        ::twinpin::fail $path "the written library is missing, run make lib"
-    }
-    return $path
-}
-
 proc ::twinpin::synth::library_cells {path} {
     set names {}
     foreach cell [::twinpin::liberty::children [::twinpin::liberty::read_library $path] cell] {
@@ -320,5 +312,5 @@ proc ::twinpin::synth::map {library design top folder} {
 proc ::twinpin::synth::check {kit corner} {
     variable design
     variable top
-    return [map [library_path $kit $corner] [file join $::twinpin::home synth $design] $top [folder $kit $corner]]
+    return [map [::twinpin::write::library_path $kit $corner] [file join $::twinpin::home synth $design] $top [folder $kit $corner]]
 }

@@ -62,7 +62,7 @@ proc ::twinpin::unseen::arcs {cell} {
 
 # worst error of every table of the written library at points no refinement checked
 proc ::twinpin::unseen::check {kit corner} {
-    set library_path [file join $::twinpin::home build lib $kit $corner [::twinpin::write::library_name $kit $corner].lib]
+    set library_path [::twinpin::write::library_path $kit $corner]
     set library [lindex [::twinpin::liberty::parse_file $library_path] 0]
     set time_unit [::twinpin::kit::unit_seconds [::twinpin::liberty::unquote [::twinpin::liberty::attribute $library time_unit]]]
     set base [file join $::twinpin::home build unseen $kit $corner]

@@ -36,6 +36,15 @@ proc ::twinpin::write::library_name {kit corner} {
     return twinpin_${kit}_$corner
 }
 
+# the merged library of a build, which every check reads
+proc ::twinpin::write::library_path {kit corner} {
+    set path [file join $::twinpin::home build lib $kit $corner [library_name $kit $corner].lib]
+    if {![file readable $path]} {
+        ::twinpin::fail $path "the written library is missing, run make lib"
+    }
+    return $path
+}
+
 # units, thresholds and conditions as the kit's header states them
 proc ::twinpin::write::header {context} {
     variable header_attributes
