@@ -241,7 +241,7 @@ plain), and names the pins that were not measured. These figures are not gated. 
 
 The stage is checked by hand against the wiring of the pin net. Each capacitor on the net is
 weighted by (1 - dV / dV_pin) over the ramp, where supplies and side pins stand still and the
-output changes as the run recorded. On nand2_1 A this gives 0.380 fF rising and 0.363 fF
+output changes as the run recorded. In the runs of the table above, nand2_1 A gives 0.380 fF rising and 0.363 fF
 falling against 0.368 fF and 0.356 fF measured (+3.4 % and +1.9 %), and on inv_8 A rising 2.696
 fF against 2.690 fF (+0.2 %). On inv_8 A falling it gives 2.411 fF against 2.209 fF (+9.1 %),
 because the added drain areas slow the output, which rises 1.171 V over the ramp against 1.316 V
