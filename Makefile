@@ -2,9 +2,13 @@ KIT ?= sky130_fd_sc_hd
 CORNER ?= tt
 CELLS ?= inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1
 
-# cells whose timing tables CI simulates, chosen by code path; the others come from their
-# committed samples in liberty/, and FULL=1 simulates every cell
+# cells whose timing tables CI simulates, chosen by code path a kit; the others come from
+# their committed samples in liberty/, and FULL=1 simulates every cell
+ifeq ($(KIT),sky130_fd_sc_hdll)
+REBUILT = xnor2_1 mux2i_1
+else
 REBUILT = inv_8 xnor2_1
+endif
 ifdef FULL
 REBUILT = $(CELLS)
 endif
@@ -14,7 +18,7 @@ TRANSIENT_BUDGET = 4000
 ROUNDTRIP ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 	$(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
 TCLSH ?= tclsh
-EXTRACT_CONFIG ?= signoff/twinpin_hd.toml
+EXTRACT_CONFIG ?= signoff/twinpin_$(patsubst sky130_fd_sc_%,%,$(KIT)).toml
 EXTRACTED_PINS ?= inv_8:A xnor2_1:A nand2_1:A buf_1:A a2bb2oi_1:A1_N mux2i_1:S
 TWINPIN = $(TCLSH) bin/twinpin
 LIBRARY = build/lib/$(KIT)/$(CORNER)/twinpin_$(KIT)_$(CORNER).lib
@@ -24,7 +28,7 @@ PROGRESS = build/jobs/$(KIT)_$(CORNER).progress
 WRITER = lib/twinpin/write.tcl lib/twinpin/liberty.tcl lib/twinpin/samples.tcl
 GOALS := $(or $(MAKECMDGOALS),all)
 
-.PHONY: all lib samples grid test check-capacitance check-unseen check-paths check-synth check-roundtrip \
+.PHONY: all lib samples grid test check-capacitance check-unseen check-paths check-synth check-roundtrip report-kits \
 	check-samples check-count bench bench-liberty clean
 .DELETE_ON_ERROR:
 
@@ -101,6 +105,10 @@ extract:
 
 $(addprefix extracted-,$(CELLS)): extracted-%: $(LIBRARY) extract
 	$(TWINPIN) extracted $(KIT) $(CORNER) $* $(patsubst $*:%,%,$(filter $*:%,$(EXTRACTED_PINS)))
+
+# both kits' libraries must be built first (make lib, and make lib KIT=sky130_fd_sc_hdll)
+report-kits: build/twinpin_numeric.so
+	$(TWINPIN) report kits $(CORNER)
 
 check-unseen: $(LIBRARY)
 	$(TWINPIN) unseen $(KIT) $(CORNER)

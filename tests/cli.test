@@ -24,12 +24,18 @@ test cli-1 {help gives every command a line of description and explains the argu
         [regexp -line {^  lib compare A B +print the first difference} $out] \
         [regexp {CELL is a cell of the kit by its\s+short or full name} $out] \
         [llength [regexp -all -inline -line {^  [a-z]} $out]]
-} -result {0 1 1 1 22}
+} -result {0 1 1 1 23}
 
 test cli-2 {no argument prints the help and exits 2} -body {
     lassign [twinpin] code out err
     list $code [string match "usage: twinpin COMMAND ARGUMENTS*" $err]
 } -result {2 1}
+
+test cli-3.1 {report names an unknown report and refuses a wrong count for kits} -body {
+    lassign [twinpin report frobnicate] code out err
+    lassign [twinpin report kits] code2 out2 err2
+    list $code [lindex [split $err \n] 0] $code2 $err2
+} -result {2 {twinpin: unknown command report frobnicate} 2 {usage: twinpin report kits CORNER}}
 
 test cli-3 {an unknown command is named} -body {
     lassign [twinpin frobnicate] code out err

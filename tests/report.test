@@ -33,10 +33,17 @@ proc cc_record {edge value} {
     return [dict create quantity capacitance method constant_current edge $edge value $value unit F current 2e-6 run test]
 }
 
+# the capacitance run's ramp read at the slew thresholds over the derate, against a 40 ps table slew
+proc ramp_record {edge ratio} {
+    return [dict create quantity slew method ramp_thresholds edge $edge value [expr {40e-12 * $ratio}] \
+        table_slew 40e-12 derate 0.75 unit s run test index 0]
+}
+
 # written rise 16 fF and fall 15 fF, second figures given as ratios to them
-proc second_case {rise_ratio fall_ratio} {
+proc second_case {rise_ratio fall_ratio {rise_ramp 1.0} {fall_ramp 1.0}} {
     set rows [list [gate_row sky130_fd_sc_hd__inv_8 A 0.016 0.015 0.016 0.015]]
-    set records [list [cc_record rise [expr {16e-15 / $rise_ratio}]] [cc_record fall [expr {15e-15 / $fall_ratio}]]]
+    set records [list [cc_record rise [expr {16e-15 / $rise_ratio}]] [cc_record fall [expr {15e-15 / $fall_ratio}]] \
+        [ramp_record rise $rise_ramp] [ramp_record fall $fall_ramp]]
     set seconds [list [dict create cell sky130_fd_sc_hd__inv_8 pin A path second_A.tcl records $records]]
     return [list $rows $seconds]
 }
@@ -189,6 +196,8 @@ test second-1 {4.9 % apart on both edges passes, either sign} -body {
     ::twinpin::report::gate {*}[second_case 0.951 1.049]
 } -match glob -output "*inv_8 A rise_capacitance against the constant-current figure: * +4.90 % (limit 5 %) pass
 *inv_8 A fall_capacitance against the constant-current figure: * -4.90 % (limit 5 %) pass
+*inv_8 A rise ramp of the capacitance run at the slew thresholds over the derate: 40.0000 ps read, table slew 40.0000 ps, derate 0.75, +0.00 % (limit 5 %) pass
+*inv_8 A fall ramp of the capacitance run at the slew thresholds over the derate: 40.0000 ps read, table slew 40.0000 ps, derate 0.75, +0.00 % (limit 5 %) pass
 pins past 25 %: none
 check-capacitance: pass
 *check-capacitance: pass
@@ -208,7 +217,7 @@ test second-4 {5.1 % on fall fails while rise passes} -body {
 
 test second-5 {swapped rise and fall 8.7 % apart fail on both edges} -body {
     set rows [list [gate_row sky130_fd_sc_hd__inv_8 A 0.01 0.01087 0.01 0.01087]]
-    set records [list [cc_record rise 1.087e-14] [cc_record fall 1.0e-14]]
+    set records [list [cc_record rise 1.087e-14] [cc_record fall 1.0e-14] [ramp_record rise 1.0] [ramp_record fall 1.0]]
     ::twinpin::report::gate $rows [list [dict create cell sky130_fd_sc_hd__inv_8 pin A path second_A.tcl records $records]]
 } -match glob -output "*" -returnCodes error -result {check-capacitance: * rise_capacitance * is -8.00 % *; * fall_capacitance * is +8.70 % against a limit of 5 %}
 
@@ -226,9 +235,43 @@ test second-7 {a second simulation of a pin the library lacks fails} -body {
 
 test second-8 {a figure of zero fails} -body {
     set rows [list [gate_row sky130_fd_sc_hd__inv_8 A 0.016 0.015 0.016 0.015]]
-    set records [list [cc_record rise 1.6e-14] [cc_record fall 0.0]]
+    set records [list [cc_record rise 1.6e-14] [cc_record fall 0.0] [ramp_record rise 1.0] [ramp_record fall 1.0]]
     ::twinpin::report::gate $rows [list [dict create cell sky130_fd_sc_hd__inv_8 pin A path second_A.tcl records $records]]
 } -returnCodes error -result {second_A.tcl: constant-current fall figure 0.0 F is not positive}
+
+test second-ramp-1 {ramps read 4.9 % long and short pass, in both orders of the edges} -body {
+    ::twinpin::report::gate {*}[second_case 1.0 1.0 1.049 0.951]
+    ::twinpin::report::gate {*}[second_case 1.0 1.0 0.951 1.049]
+} -match glob -output "*rise ramp * +4.90 % (limit 5 %) pass
+*fall ramp * -4.90 % (limit 5 %) pass
+*check-capacitance: pass
+*rise ramp * -4.90 % (limit 5 %) pass
+*fall ramp * +4.90 % (limit 5 %) pass
+*check-capacitance: pass
+"
+
+test second-ramp-2 {a rise ramp read 5.1 % long fails, and so does a fall ramp 5.1 % short} -body {
+    list [catch {::twinpin::report::gate {*}[second_case 1.0 1.0 1.051 1.0]} one] $one \
+        [catch {::twinpin::report::gate {*}[second_case 1.0 1.0 1.0 0.949]} two] $two
+} -match glob -output "*" -result {1 {check-capacitance: sky130_fd_sc_hd__inv_8 A rise ramp of the capacitance run at the slew thresholds over the derate is +5.10 % against a limit of 5 %} 1 {check-capacitance: sky130_fd_sc_hd__inv_8 A fall ramp of the capacitance run at the slew thresholds over the derate is -5.10 % against a limit of 5 %}}
+
+test second-ramp-3 {an hdll ramp made without the 0.75 derate reads 25 % short and fails on both edges} -body {
+    ::twinpin::report::gate {*}[second_case 1.0 1.0 0.75 0.75]
+} -match glob -output "*" -returnCodes error -result {*rise ramp * is -25.00 % *; *fall ramp * is -25.00 % against a limit of 5 %}
+
+test second-ramp-4 {a second simulation without the ramp of the capacitance run fails naming the file} -body {
+    lassign [second_case 1.0 1.0] rows seconds
+    lset seconds 0 [dict replace [lindex $seconds 0] records [lrange [dict get [lindex $seconds 0] records] 0 2]]
+    ::twinpin::report::gate $rows $seconds
+} -returnCodes error -result {second_A.tcl: no fall ramp slew of the capacitance run (bin/twinpin second writes it)}
+
+test second-ramp-5 {a garbled read slew fails} -body {
+    lassign [second_case 1.0 1.0] rows seconds
+    set records [dict get [lindex $seconds 0] records]
+    lset records 2 [dict replace [lindex $records 2] value nan]
+    lset seconds 0 [dict replace [lindex $seconds 0] records $records]
+    ::twinpin::report::gate $rows $seconds
+} -returnCodes error -result {second_A.tcl: rise ramp slew nan s at table slew 40e-12 s is not usable}
 
 test second-9 {the inv_8 A simulation is required for sky130_fd_sc_hd} -body {
     ::twinpin::report::require_seconds sky130_fd_sc_hd tt [list [gate_row sky130_fd_sc_hd__inv_8 A 1 1 1 1]] {}
@@ -401,6 +444,8 @@ fall_capacitance median absolute error: 10.30 % (limit 25 %) pass
 capacitance median absolute error: 10.49 % (limit 25 %) pass
 sky130_fd_sc_hd__inv_8 A rise_capacitance against the constant-current figure: 16.2000 fF constant-current, 16.0000 fF written, -1.23 % (limit 5 %) pass
 sky130_fd_sc_hd__inv_8 A fall_capacitance against the constant-current figure: 15.3000 fF constant-current, 15.0000 fF written, -1.96 % (limit 5 %) pass
+sky130_fd_sc_hd__inv_8 A rise ramp of the capacitance run at the slew thresholds over the derate: 122.0000 ps read, table slew 122.4740 ps, derate 1.0, -0.39 % (limit 5 %) pass
+sky130_fd_sc_hd__inv_8 A fall ramp of the capacitance run at the slew thresholds over the derate: 123.0000 ps read, table slew 122.4740 ps, derate 1.0, +0.43 % (limit 5 %) pass
 pins past 25 %: none
 check-capacitance: pass
 }

@@ -10,6 +10,7 @@ namespace eval ::twinpin::report {
     # the cell; a library with none of them takes the first input pin of its first cell
     variable required_seconds {
         sky130_fd_sc_hd {{sky130_fd_sc_hd__inv_8 A}}
+        sky130_fd_sc_hdll {{sky130_fd_sc_hdll__inv_8 A}}
     }
 }
 
@@ -388,6 +389,27 @@ proc ::twinpin::report::figures {rows seconds} {
                     name "$cell $pin ${edge}_capacitance against the constant-current figure"]
             }
         }
+
+        # the capacitance run's own ramp, read as Liberty reads a slew, against its table slew
+        foreach edge {rise fall} {
+            set chosen [::twinpin::records::select [dict get $second records] \
+                quantity slew method ramp_thresholds edge $edge]
+            if {[llength $chosen] == 0} {
+                ::twinpin::fail $path "no $edge ramp slew of the capacitance run (bin/twinpin second writes it)"
+            }
+            foreach record $chosen {
+                set table [dict get $record table_slew]
+                set measured [dict get $record value]
+                if {!($table > 0) || ![finite $measured]} {
+                    ::twinpin::fail $path "$edge ramp slew $measured s at table slew $table s is not usable"
+                }
+                set difference [expr {($measured - $table) / $table * 100.0}]
+                lappend results [dict create kind slew cell $cell pin $pin edge $edge path $path \
+                    measured $measured table $table derate [dict get $record derate] \
+                    value $difference limit $second_limit passed [expr {abs($difference) <= $second_limit}] \
+                    name "$cell $pin $edge ramp of the capacitance run at the slew thresholds over the derate"]
+            }
+        }
     }
     return $results
 }
@@ -417,6 +439,11 @@ proc ::twinpin::report::figure_line {figure} {
     set limit [format %g [dict get $figure limit]]
     if {[dict get $figure kind] eq "median"} {
         return [format "%s: %.2f %% (limit %s %%) %s" [dict get $figure name] [dict get $figure value] $limit $verdict]
+    }
+    if {[dict get $figure kind] eq "slew"} {
+        return [format "%s: %.4f ps read, table slew %.4f ps, derate %s, %+.2f %% (limit %s %%) %s" \
+            [dict get $figure name] [expr {[dict get $figure measured] / 1e-12}] \
+            [expr {[dict get $figure table] / 1e-12}] [dict get $figure derate] [dict get $figure value] $limit $verdict]
     }
     return [format "%s: %.4f fF constant-current, %.4f fF written, %+.2f %% (limit %s %%) %s" \
         [dict get $figure name] [expr {[dict get $figure constant] / 1e-15}] \
@@ -750,6 +777,27 @@ proc ::twinpin::report::capacitance_file {kit corner} {
             }
             lappend lines [table_row [list [dict get $result cell] [dict get $result pin] [dict get $result edge] $current \
                 [femto [dict get $result constant] 1.0] $threshold [femto [dict get $result written] 1.0] \
+                [format %+.2f [dict get $result value]] [format %g $second_limit] \
+                [expr {[dict get $result passed] ? "pass" : "fail"}]]]
+        }
+        lappend lines ""
+    }
+    set ramps {}
+    foreach result $results {
+        if {[dict get $result kind] eq "slew"} {
+            lappend ramps $result
+        }
+    }
+    if {[llength $ramps]} {
+        lappend lines "The input ramp of the capacitance run behind each compared figure is read from its\
+            raw file between the slew thresholds and divided by slew_derate_from_library, as Liberty reads a slew.\
+            It must give back the table slew of that run within [format %g $second_limit] %." ""
+        lappend lines [table_row {Cell Pin Edge {Table slew (ps)} Derate {Read slew (ps)} {Difference (%)} {Limit (%)} Result}]
+        lappend lines [table_row [lrepeat 9 ---]]
+        foreach result $ramps {
+            lappend lines [table_row [list [dict get $result cell] [dict get $result pin] [dict get $result edge] \
+                [format %.3f [expr {[dict get $result table] / 1e-12}]] [dict get $result derate] \
+                [format %.3f [expr {[dict get $result measured] / 1e-12}]] \
                 [format %+.2f [dict get $result value]] [format %g $second_limit] \
                 [expr {[dict get $result passed] ? "pass" : "fail"}]]]
         }

@@ -89,7 +89,53 @@ proc ::twinpin::second::job {kit corner cell pin} {
         incr index
     }
     set results [::twinpin::run::keep $try $folder $results]
+    lappend results {*}[ramp_slews $context $pin $records $summary $slew]
     set path [file join $::twinpin::home build check $kit $corner $name second_$pin.tcl]
     ::twinpin::records::save $path $results [list sessions 1 transients [llength $runs] seconds $seconds]
     return $path
+}
+
+# the input ramp of the capacitance run behind each written figure, measured between the
+# slew thresholds and divided by slew_derate_from_library, as Liberty reads a slew; it must
+# give back the table slew at which the figure was taken
+proc ::twinpin::second::ramp_slews {context pin records summary slew} {
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+    set derate [dict get $header slew_derate_from_library]
+    set results {}
+    foreach edge {rise fall} {
+        set chosen {}
+        foreach record [::twinpin::records::select $records quantity capacitance pin $pin edge $edge \
+                kind switching window ramp] {
+            if {[::twinpin::capacitance::same_slew [dict get $record slew] $slew]
+                    && [dict get $record side] eq [dict get $summary ${edge}_side]} {
+                set chosen $record
+            }
+        }
+        if {$chosen eq ""} {
+            ::twinpin::fail $pin "no switching $edge capacitance record at slew $slew s"
+        }
+        set run [dict get $chosen run]
+        set index [dict get $chosen index]
+        set where "$run (run $index)"
+        set plots [::twinpin::raw::read [file join $run capacitance.raw]]
+        if {$index >= [llength $plots]} {
+            ::twinpin::fail $where "capacitance.raw holds [llength $plots] plots"
+        }
+        set plot [lindex $plots $index]
+        set time [::twinpin::raw::vector $plot time]
+        set voltage [::twinpin::raw::vector $plot v([string tolower $pin])]
+        set lower [expr {$vdd * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+        set upper [expr {$vdd * [dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+        if {[catch {
+            set t_lower [::twinpin::num::crossing $time $voltage $lower $edge]
+            set t_upper [::twinpin::num::crossing $time $voltage $upper $edge]
+        } message]} {
+            ::twinpin::fail $where "the pin ramp does not cross the slew thresholds: $message"
+        }
+        lappend results [dict create quantity slew method ramp_thresholds cell [dict get $context cell] pin $pin \
+            edge $edge value [expr {abs($t_upper - $t_lower) / $derate}] table_slew $slew derate $derate \
+            unit s run $run index $index]
+    }
+    return $results
 }
