@@ -19,7 +19,7 @@ Liberty file a cell. make merges the cell files into one library a kit and corne
      - ``$PDK_ROOT`` Liberty header, the cell's group, the LEF
      - units, thresholds, voltages, pins, functions, index grid, area
    * - netlist
-     - ``sky130_fd_sc_hd.spice``
+     - ``sky130_fd_sc_hd.spice``, ``sky130_fd_sc_hdll.cdl``
      - ``build/netlist/KIT/CELL.spice``
    * - run
      - ``decks/*.sp`` filled by Tcl
@@ -94,8 +94,8 @@ SHA-256 digest of each input:
    * - grid
      - the cell's committed grid file
 
-``make lib`` simulates the timing of the cells named by REBUILT in the Makefile (inv_8 and
-xnor2_1, chosen because their arcs take every timing code path built so far), measures the
+``make lib`` simulates the timing of the cells named by REBUILT in the Makefile (hd inv_8 and
+xnor2_1, hdll xnor2_1 and mux2i_1, chosen by code path a kit), measures the
 capacitance of every cell afresh, and writes every other cell from the tables of its sample
 through the current writer with the fresh capacitance. The writer refuses a sample whose stamp
 differs from its current inputs, and ``make check-samples`` checks every stamp, naming the
@@ -108,6 +108,19 @@ Records depend on the code of their own stage and on the cell's netlist file. Ne
 written with the jobs file and only where their text changed, so a patch to the netlist stage
 re-simulates only the cells whose netlist it changes, and a patch to the writer re-simulates
 nothing.
+
+Netlists
+--------
+
+The hd cells are taken from the kit's SPICE netlist as written. The hdll kit ships only a CDL
+netlist, which is converted for ngspice. Each M line becomes an X line on the sky130_fd_pr__
+model of the same name, and the instance parameters w, l, m, mult, sa, sb and sd are kept as
+written. Their values are in microns, which the combined models' ``.option scale=1.0u``
+expects. topography, area and perim are dropped, continuation lines are joined and comment
+lines are left out. Any other device, parameter or model stops the conversion with the CDL
+file and line named. Only the core devices nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt
+and pfet_01v8_lvt are accepted, so the kit's resistor cells such as conb_1 are refused. The
+written netlist says on its first line that it was converted.
 
 Simulation
 ----------
@@ -170,7 +183,7 @@ and its held run uses the source. The report names the method of each pin.
 Note that OpenSTA takes the top of a range for a maximum delay, so a stage driving such a pin
 sees the largest figure of the range rather than the written rise or fall figure.
 
-The second simulation drives hd inv_8 A with a constant current I = C_mean x VDD / T_ramp
+The second simulation drives inv_8 A of each kit with a constant current I = C_mean x VDD / T_ramp
 after the pin is released from its start level. Its figure is I times the time the pin takes
 to reach the far rail, divided by VDD, which is the quantity the ramp-window figure measures.
 A library without inv_8 takes the first input pin of its first cell instead.
@@ -179,6 +192,12 @@ inverting pin the Miller charge falls mostly inside that window. On inv_8 A the 
 figure was 18.06 fF on the rising edge against 16.43 fF by charge
 (``reports/capacitance_sky130_fd_sc_hd_tt.md``, made by ``make check-capacitance`` at commit
 483abde).
+
+The same check reads the input ramp of the capacitance run behind each compared figure from
+that run's raw file, between the slew thresholds, and divides the time by
+slew_derate_from_library, as Liberty reads a slew. The result must equal the table slew of the
+run within 5 %. An hdll ramp made without the derate (a 1.5 ns table slew ramped rail to rail
+in 2.5 ns) would read 2.0 ns, 33 % long.
 
 Every attribute that lies more than 25 % from the kit is listed by cell and pin with its error,
 in the report and in the output of ``make check-capacitance``. The list is not gated.

@@ -255,9 +255,9 @@ test second-ramp-2 {a rise ramp read 5.1 % long fails, and so does a fall ramp 5
         [catch {::twinpin::report::gate {*}[second_case 1.0 1.0 1.0 0.949]} two] $two
 } -match glob -output "*" -result {1 {check-capacitance: sky130_fd_sc_hd__inv_8 A rise ramp of the capacitance run at the slew thresholds over the derate is +5.10 % against a limit of 5 %} 1 {check-capacitance: sky130_fd_sc_hd__inv_8 A fall ramp of the capacitance run at the slew thresholds over the derate is -5.10 % against a limit of 5 %}}
 
-test second-ramp-3 {an hdll ramp made without the 0.75 derate reads 25 % short and fails on both edges} -body {
-    ::twinpin::report::gate {*}[second_case 1.0 1.0 0.75 0.75]
-} -match glob -output "*" -returnCodes error -result {*rise ramp * is -25.00 % *; *fall ramp * is -25.00 % against a limit of 5 %}
+test second-ramp-3 {an hdll ramp made without the 0.75 derate (s / 0.6 rail to rail) reads 33 % long and fails on both edges} -body {
+    ::twinpin::report::gate {*}[second_case 1.0 1.0 [expr {1.0 / 0.75}] [expr {1.0 / 0.75}]]
+} -match glob -output "*" -returnCodes error -result {*rise ramp * is +33.33 % *; *fall ramp * is +33.33 % against a limit of 5 %}
 
 test second-ramp-4 {a second simulation without the ramp of the capacitance run fails naming the file} -body {
     lassign [second_case 1.0 1.0] rows seconds
