@@ -618,4 +618,31 @@ test report-1 {markdown and svg are written} -setup {
     restore_home
 } -result {capacitance_sky130_fd_sc_hd_tt.md 1 1 1 1 1 1 11 1 1}
 
+# commit line
+
+test revision-1 {a changed report leaves the commit clean, a changed input does not} -setup {
+    set repo [file join [::tcltest::temporaryDirectory] revision_repo]
+    file delete -force $repo
+    file mkdir [file join $repo reports]
+    ::twinpin::write_file [file join $repo input.tcl] "set a 1\n"
+    ::twinpin::write_file [file join $repo reports r.md] "one\n"
+    exec git -C $repo init -q
+    exec git -C $repo -c user.name=twinpin -c user.email=twinpin@localhost add -A
+    exec git -C $repo -c user.name=twinpin -c user.email=twinpin@localhost commit -qm first
+    set commit [exec git -C $repo rev-parse --short HEAD]
+    set saved $::twinpin::home
+    set ::twinpin::home $repo
+} -body {
+    set clean [::twinpin::report::revision]
+    ::twinpin::write_file [file join $repo reports r.md] "two\n"
+    set report [::twinpin::report::revision]
+    ::twinpin::write_file [file join $repo input.tcl] "set a 2\n"
+    set input [::twinpin::report::revision]
+    list [expr {$clean eq "at commit $commit"}] [expr {$report eq "at commit $commit"}] \
+        [expr {$input eq "at commit $commit with uncommitted changes"}]
+} -cleanup {
+    set ::twinpin::home $saved
+    file delete -force $repo
+} -result {1 1 1}
+
 cleanupTests

@@ -484,12 +484,13 @@ proc ::twinpin::report::check_capacitance {kit corner} {
 
 # markdown report
 
+# the commit of the inputs; the reports themselves are left out, because writing one changes it
 proc ::twinpin::report::revision {} {
     set home $::twinpin::home
     if {[catch {exec git -C $home rev-parse --short HEAD} commit]} {
         return "at an unknown commit, because git rev-parse failed ([lindex [split $commit \n] 0])"
     }
-    if {[catch {exec git -C $home status --porcelain --untracked-files=no} status]} {
+    if {[catch {exec git -C $home status --porcelain --untracked-files=no -- . :!reports} status]} {
         return "at commit $commit, whose status git could not give ([lindex [split $status \n] 0])"
     }
     if {[string trim $status] ne ""} {
