@@ -353,3 +353,35 @@ Findings while widening to six cells
        ``signoff extract`` and reported beside the plain and kit figures (inv_8 A 19.117 fF
        rising against the kit's 18.467 fF).
      - ``tests/extracted.test``; ``make check-capacitance``; ``twinpin:extracted``
+
+Findings while building hdll
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The constant-current second simulation takes its current from the same ramp function as
+       the capacitance run, so an hdll ramp made without the 0.75 derate would move both alike
+       and still pass within 5 %.
+     - medium
+     - check-capacitance reads the input ramp of the capacitance run behind each compared
+       figure from its raw file at the slew thresholds and divides it by the derate. It must
+       give back the table slew within 5 %, and a ramp without the derate reads 33 % long.
+     - ``tests/second.test`` second-ramp-1 to -6; ``tests/report.test`` second-ramp-1 to -5;
+       ``make check-capacitance KIT=sky130_fd_sc_hdll``
+   * - Writing the second capacitance report marked it "with uncommitted changes", because
+       the first report written in the same run is a tracked file.
+     - low
+     - The commit line leaves the reports folder out of the status.
+     - ``tests/report.test`` revision-1
+   * - The hdll CDL also holds resistor and diode cells (conb_1, the diode cells), which ngspice
+       cannot take as MOS lines.
+     - low
+     - The conversion accepts only the five core MOS models of sky130_fd_pr and stops with
+       the CDL line named on anything else.
+     - ``tests/netlist.test`` netlist-cdl-4 and netlist-case-2 to -4

@@ -2,11 +2,11 @@
 
 Twinpin characterises the input pins of sky130 standard cells in ngspice and writes the result as Liberty. Pin capacitance is measured by charge, split into rise, fall and Miller parts, and NLDM delay and transition tables come from a plain ngspice sweep. Everything runs under tclsh. The numerics (waveform integration, threshold crossings and table interpolation) and the Liberty lexer sit in a small C++ extension built on tcl-dev stubs and Eigen. The product contains no Python.
 
-The kit's Liberty header supplies units, thresholds, voltages and each cell's index grid, and nothing else is taken from the kit's Liberty. Every table value comes from Twinpin's own ngspice runs on the kit's SPICE netlists with the models of libs.tech/combined.
+The kit's Liberty header supplies units, thresholds, voltages and each cell's index grid, and nothing else is taken from the kit's Liberty. Every table value comes from Twinpin's own ngspice runs on the kits' netlists with the models of libs.tech/combined: the hd SPICE netlist as shipped, and the hdll CDL netlist converted for ngspice.
 
 ## Use
 
-Twinpin needs a machine with ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, tclsh 8.6 and the sky130 kits in `$PDK_ROOT` (sky130A, and sky130_fd_sc_hdll for the round trip). The rest installs from Debian's packages:
+Twinpin needs a machine with ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, tclsh 8.6 and the sky130 kits in `$PDK_ROOT` (sky130A and sky130_fd_sc_hdll). The rest installs from Debian's packages:
 
     apt-get install tcl tcl-dev tcllib libeigen3-dev g++ make patch git
 
@@ -15,15 +15,19 @@ The two commands are:
     make -j8 lib   # characterise and write build/lib/sky130_fd_sc_hd/tt/twinpin_sky130_fd_sc_hd_tt.lib
     make test      # the tests; the last line reads 'N passed, N failed'
 
-`make lib` builds six sky130_fd_sc_hd cells at the tt corner by default: inv_8, xnor2_1, a2bb2oi_1, mux2i_1, nand2_1 and buf_1. KIT, CORNER and CELLS choose others, and cells are named short or in full:
+`make lib` builds six sky130_fd_sc_hd cells at the tt corner by default: inv_8, xnor2_1, a2bb2oi_1, mux2i_1, nand2_1 and buf_1. KIT, CORNER and CELLS choose others, and cells are named short or in full. The same six cells of sky130_fd_sc_hdll are built with
+
+    make -j8 lib KIT=sky130_fd_sc_hdll
+
+which writes build/lib/sky130_fd_sc_hdll/tt/twinpin_sky130_fd_sc_hdll_tt.lib with the hdll header's units, thresholds and slew derate of 0.75. A shorter cell list is given as
 
     make -j8 lib KIT=sky130_fd_sc_hd CORNER=tt CELLS="inv_8 xnor2_1"
 
 Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 33 ngspice jobs of 8 to 35 s each. From empty records it took 254 s on 2 cores (`taskset -c 0,1`) in .ci/run on commit 3872ea8, and the section CI budget gives every step. `make lib FULL=1` simulates all six cells in 98 jobs, which took 3.5 minutes on 8 cores (`make samples` on commit d049619). `make lib` prints one line a finished job (`[12/33] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
 
-`make lib` simulates the timing tables of inv_8 and xnor2_1 (REBUILT in the Makefile) and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/sky130_fd_sc_hd/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
+`make lib` simulates the timing tables of hd inv_8 and xnor2_1, or of hdll xnor2_1 and mux2i_1 (REBUILT in the Makefile), and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/KIT/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
 
-signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib` builds six of them. einvp_1 and dfrtp_1 stand in signoff/pending until they are characterised, so `signoff run signoff/twinpin_hd.toml` ends SIGNOFF OPEN.
+signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name all eight cells of the request in each kit, while `make lib` builds six of them. einvp_1 and dfrtp_1 of both kits stand in signoff/pending until they are characterised, so both sign-off runs end SIGNOFF OPEN.
 
 `tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
 
@@ -38,13 +42,13 @@ signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib
 | OpenSTA (`sta`) | reading the written libraries and timing whole paths |
 | `signoff` | the project's sign-off of the written libraries |
 
-`signoff run signoff/twinpin_hd.toml` judges the written library: OpenSTA and Yosys read it, its functions agree with the transistors, its tables agree with fresh ngspice runs on and between grid points, and its delays lie near the kit's own tables. Only a run whose last line is SIGNOFF PASS is signed off. Items that are not built yet stand in signoff/pending, and a run with open items ends SIGNOFF OPEN.
+`signoff run signoff/twinpin_hd.toml` and `signoff run signoff/twinpin_hdll.toml` judge the written libraries: OpenSTA and Yosys read it, its functions agree with the transistors, its tables agree with fresh ngspice runs on and between grid points, and its delays lie near the kit's own tables. Only a run whose last line is SIGNOFF PASS is signed off. Items that are not built yet stand in signoff/pending, and a run with open items ends SIGNOFF OPEN.
 
 ## Checks
 
 | Target | Bound |
 | --- | --- |
-| `make check-capacitance` | median error of rise_capacitance, fall_capacitance and capacitance against the kit at most 25 % for each library; constant-current second simulation of hd inv_8 A within 5 % of the written rise and fall figures |
+| `make check-capacitance` | median error of rise_capacitance, fall_capacitance and capacitance against the kit at most 25 % for each library; constant-current second simulation of inv_8 A within 5 % of the written rise and fall figures; the ramp of the capacitance run behind them, read at the slew thresholds over the derate, within 5 % of its table slew |
 | `make check-unseen` | worst delay and transition error at off-grid points within 5 % or 2 ps |
 | `make check-paths` | whole timed paths from OpenSTA within 10 % of transistor-level ngspice |
 | `make check-synth` | Yosys maps a 4-bit adder and a bank of 2-to-1 multiplexers with `abc -liberty` onto written cells only, `check -assert` finds no problem, and `equiv_status -assert` proves every output bit equal to the RTL |
@@ -54,7 +58,7 @@ signoff/twinpin_hd.toml names all eight hd cells of the request, while `make lib
 
 `tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read or does not hold exactly one library group. `tclsh bin/twinpin lib merge OUT IN...` checks every table of every input against its indices and template and names the input file in each error. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
 
-`make check-capacitance` also writes reports/capacitance_sky130_fd_sc_hd_tt.md with a per-pin error histogram, the pins past 25 %, and one pin a cell measured again on the Magic netlist that `signoff extract` writes. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
+Every check target takes KIT, and CI runs each on both kits. `make check-capacitance` also writes reports/capacitance_KIT_tt.md with a per-pin error histogram, the pins past 25 %, and one pin a cell measured again on the Magic netlist that `signoff extract` writes. `make report-kits` writes reports/hd_vs_hdll_tt.md, which lists the rise, fall and Miller parts of each pin in both kits with their difference and the devices of each netlist; no cause of the differences is measured yet. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
 
 ## CI budget
 
