@@ -91,16 +91,16 @@ Both kits at tt fit within 60 minutes on 2 cores. Three corners with the same sa
 
 `make bench` runs `make lib` from empty records and prints its wall time beside the summed ngspice time of its jobs. The goal is a wall time close to the summed ngspice time divided by the cores.
 
-| Figure | `make bench`, 8 cores, inv_8 and xnor2_1 on the committed grids |
-| --- | --- |
-| wall time | 50.3 s |
-| ngspice sessions | 23 |
-| transients | 1068 |
-| summed ngspice time | 350.8 s |
-| ngspice time / cores | 43.9 s |
-| wall / (ngspice / cores) | 1.15 |
+| Figure | hd | hdll |
+| --- | --- | --- |
+| wall time | 56.2 s | 68.0 s |
+| ngspice sessions | 33 | 43 |
+| transients | 1768 | 1876 |
+| summed ngspice time | 406.0 s | 484.9 s |
+| ngspice time / cores | 50.7 s | 60.6 s |
+| wall / (ngspice / cores) | 1.11 | 1.12 |
 
-The figures are from `make bench` run on commit 62a5d13 on an 8-core machine.
+The figures are from `make bench` and `make bench KIT=sky130_fd_sc_hdll` run on commit 8db8569 on an 8-core machine, each building the default six cells with its kit's rebuilt set (hd inv_8 and xnor2_1, hdll xnor2_1 and mux2i_1) and the capacitance of every cell.
 
 The method, the decks and the checks are described in doc/method.rst. The design review is kept in doc/design_review.rst.
 
