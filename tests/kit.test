@@ -156,4 +156,32 @@ test kit-area-3 {a macro without SIZE fails} -setup {
     removeDirectory kit_lef
 } -match glob -result {{*/cells.lef:2: MACRO sky130_fd_sc_hd__inv_1 has no SIZE} {*/cells.lef:5: MACRO sky130_fd_sc_hd__inv_2 has a bad SIZE 1.380 BY x}}
 
+# cell kinds
+
+test kit-kind-1 {combinational, three-state and flip-flop cells of both kits, with the ff group read} -body {
+    lmap paths [list $hd $hdll] {
+        lmap cell {inv_8 einvp_1 dfrtp_1} {
+            set info [::twinpin::kit::cell [dict get $paths liberty] $cell]
+            list $cell [dict get $info kind] [dict get $info storage]
+        }
+    }
+} -result [lrepeat 2 {{inv_8 combinational {}} {einvp_1 three_state {}} {dfrtp_1 flip_flop {state IQ inverted IQ_N clocked_on CLK next_state D clear !RESET_B}}}]
+
+test kit-kind-2 {a latch, a scan cell and a flip-flop with clear and preset are refused at their group} -body {
+    lmap cell {dlxtp_1 sdfxtp_1 dfbbp_1} {
+        string range [failure {::twinpin::kit::cell [dict get $hd liberty] $cell}] [string length [dict get $hd liberty]] end
+    }
+} -match regexp -result {{:[0-9]+: sky130_fd_sc_hd__dlxtp_1 has a latch group \(latch\(IQ,IQ_N\)\), a kind of cell that is not characterised} {:[0-9]+: sky130_fd_sc_hd__sdfxtp_1 is a scan cell \(it has a test_cell group\), which is not characterised} {:[0-9]+: sky130_fd_sc_hd__dfbbp_1 has both clear and preset, which is not characterised}}
+
+test kit-kind-3 {a preset flip-flop is read} -body {
+    dict get [::twinpin::kit::cell [dict get $hd liberty] dfstp_1] storage
+} -result {state IQ inverted IQ_N clocked_on CLK next_state D preset !SET_B}
+
+test kit-kind-4 {retention, two ff groups, a missing next_state, one state variable and a state table are refused at their line} -body {
+    set path [file join $cases kinds.lib]
+    lmap cell {twinpin_retention twinpin_two_ff twinpin_no_next_state twinpin_one_state twinpin_statetable} {
+        string range [failure {::twinpin::kit::cell $path $cell}] [string length $path] end
+    }
+} -result {{:48: twinpin_retention is a retention cell, which is not characterised} {:62: twinpin_two_ff has a second ff group, and only cells with one are characterised} {:74: ff group of twinpin_no_next_state has no next_state} {:85: ff group of twinpin_one_state names 1 state variables, expected two} {:97: twinpin_statetable has a statetable group (statetable(A B,Q)), a kind of cell that is not characterised}}
+
 cleanupTests

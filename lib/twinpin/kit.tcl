@@ -280,10 +280,79 @@ proc ::twinpin::kit::cell {path name} {
         if {[llength $index_1]} break
     }
 
-    set result [dict create name $full pins $pins pg_pins $supplies \
+    lassign [kind $path $text $start $fragment $full $tree $pins] kind storage
+    set result [dict create name $full kind $kind storage $storage pins $pins pg_pins $supplies \
         index_1 $index_1 index_2 $index_2 kit_capacitance $capacitances tree $tree]
     dict set cells $path $full $result
     return $result
+}
+
+# combinational, three_state or flip_flop, with the ff group's attributes; any other kind of
+# cell is refused at its group, before the logic evaluator meets a state variable it cannot set
+proc ::twinpin::kit::kind {path text start fragment full tree pins} {
+    set kind combinational
+    set storage {}
+    set seen [dict create]
+    foreach group [::twinpin::liberty::children $tree] {
+        set type [dict get $group type]
+        dict incr seen $type
+        set where "$path:[type_line $text $start $fragment $type [dict get $seen $type]]"
+        switch -- $type {
+            ff {
+                if {$storage ne ""} {
+                    ::twinpin::fail $where "$full has a second ff group, and only cells with one are characterised"
+                }
+                set names [lmap name [dict get $group names] {::twinpin::liberty::unquote $name}]
+                if {[llength $names] != 2} {
+                    ::twinpin::fail $where "ff group of $full names [llength $names] state variables, expected two"
+                }
+                set storage [dict create state [lindex $names 0] inverted [lindex $names 1]]
+                foreach attribute {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2} {
+                    set value [::twinpin::liberty::attribute_or $group $attribute {}]
+                    if {$value ne ""} {
+                        dict set storage $attribute [::twinpin::liberty::unquote $value]
+                    }
+                }
+                foreach attribute {clocked_on next_state} {
+                    if {![dict exists $storage $attribute]} {
+                        ::twinpin::fail $where "ff group of $full has no $attribute"
+                    }
+                }
+                if {[dict exists $storage clear] && [dict exists $storage preset]} {
+                    ::twinpin::fail $where "$full has both clear and preset, which is not characterised"
+                }
+                set kind flip_flop
+            }
+            latch - latch_bank - ff_bank - statetable {
+                ::twinpin::fail $where "$full has a $type group ([::twinpin::liberty::label $group]), a kind of cell that is not characterised"
+            }
+            test_cell {
+                ::twinpin::fail $where "$full is a scan cell (it has a test_cell group), which is not characterised"
+            }
+        }
+    }
+    foreach attribute {retention_cell} {
+        if {[::twinpin::liberty::attribute_or $tree $attribute {}] ne ""} {
+            ::twinpin::fail "$path:[line_of $text $start]" "$full is a retention cell, which is not characterised"
+        }
+    }
+    if {$kind eq "combinational"} {
+        dict for {pin entry} $pins {
+            if {[dict exists $entry three_state]} {
+                set kind three_state
+            }
+        }
+    }
+    return [list $kind $storage]
+}
+
+# line of the nth group of a type inside a cell, for messages only
+proc ::twinpin::kit::type_line {text start fragment type {nth 1}} {
+    set found [regexp -all -inline -indices "(?:^|\[\\s;{}\])${type}\\s*\\(" $fragment]
+    if {[llength $found] >= $nth} {
+        return [line_of $text [expr {$start + [lindex $found $nth-1 1]}]]
+    }
+    return [line_of $text $start]
 }
 
 # offset of the brace that closes the group starting at $start, skipping strings and comments
