@@ -500,18 +500,20 @@ stay in ``build/`` and are never committed or used as product output.
 Synthesis
 ---------
 
-``make check-synth`` maps a small combinational design onto the written library and proves
-that the mapped netlist computes the function of the RTL. The design (``synth/adder_mux.v``)
-is a 4-bit adder with carry in and carry out beside four 2-to-1 multiplexers, 9 output bits in
-all. Yosys runs ``synth/synth.ys`` with ``-q`` and writes its log, script and mapped netlist to
-``build/synth/KIT/CORNER/``. The script reads the library with ``read_liberty -lib``, runs
+``make check-synth`` maps two small designs onto the written library and proves that each
+mapped netlist computes the function of its RTL. The combinational design
+(``synth/adder_mux.v``) is a 4-bit adder with carry in and carry out beside four 2-to-1
+multiplexers, 9 output bits in all. The sequential design is a counter with three-state
+outputs, described below. Yosys runs ``synth/synth.ys`` with ``-q`` and writes its log, script
+and mapped netlist to ``build/synth/KIT/CORNER/adder_mux/``. The script reads the library with ``read_liberty -lib``, runs
 ``synth -flatten``, maps with ``abc -liberty`` and then runs ``check -assert`` and
 ``stat -liberty``. The mapped netlist is read back after ``read_liberty`` without ``-lib``,
 which gives every cell its Liberty function, and is flattened. ``equiv_make``,
 ``equiv_simple`` and ``equiv_status -assert`` then compare it with the RTL.
 
-The log is read strictly. The check fails on an error or warning line of Yosys, on an ABC
-warning other than the note that the network is combinational, on a log that ends before the
+The log is read strictly. The check fails on an error or warning line of Yosys, located or
+not, on an ABC warning other than the note that the network is combinational, on a log that
+ends before the
 end of its script, and on a missing or unreadable section. It also fails on a problem found by
 ``check -assert``, on a netlist without cells, and on any cell that is not a cell of the
 written library, internal ``$_`` cells included. The number of ``$equiv`` cells must equal
@@ -546,6 +548,129 @@ Yosys keeps the ABC form of a Liberty file under ``TMPDIR`` and finds it again b
 a modification time in whole seconds. A library rewritten within one second of that copy would
 be mapped from the old one, so each run is given an empty ``TMPDIR`` in its run folder.
 
+Counter
+~~~~~~~
+
+The sequential design (``synth/counter.v``) is a 4-bit counter with an asynchronous active-low
+reset and a three-state output enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clock``
+     - input
+     - the counter steps on the rising edge
+   * - ``reset_n``
+     - input
+     - clears the counter while low, without a clock edge
+   * - ``enable``
+     - input
+     - drives ``count`` while high, leaves it floating while low
+   * - ``count[3:0]``
+     - three-state output
+     - the counter value
+
+The counter needs einvp_1 and dfrtp_1, and the written library must hold both. When either is
+missing, the check names it and fails after the combinational design has been mapped and
+proven.
+
+Yosys runs ``synth/counter.ys`` in ``build/synth/KIT/CORNER/counter/``. After ``proc``,
+``tribuf`` turns the multiplexer onto ``'z`` into three-state buffers, which ``synth -flatten``
+leaves as ``$_TBUF_`` cells. einvp_1 drives the inverse of A while TE is high
+(``three_state : "(TE')"``), so the techmap of ``synth/tristate.v`` replaces every ``$_TBUF_``
+with an inverter followed by einvp_1. The inverter is the smallest cell of the library whose
+one output is the inverse of its one input, which is inv_8 in the written library.
+``dfflibmap -liberty`` maps the flip-flops, and ``abc -liberty``, ``check -assert`` and
+``stat -liberty`` follow as for the combinational design. The check fails unless dfrtp_1 and
+einvp_1 are both placed, and on any cell outside the library. A ``$_TBUF_`` or flip-flop left
+unmapped is also refused by Yosys when the netlist is read back for the proof.
+
+``check -assert`` does not see the function of the netlist, and a map of ``$_TBUF_`` onto
+einvp_1 alone would drive the inverted count without any message. The function is therefore
+proven with ``sat``. The RTL and the mapped netlist are read again, the netlist after
+``read_liberty`` without ``-lib``, which turns the ``three_state`` attribute of einvp_1 into a
+``$tribuf`` and the ``ff`` group of dfrtp_1 into a flip-flop with asynchronous clear. The SAT
+solver has no high impedance, so the techmap of ``synth/floating.v`` gives every disabled buffer
+a constant in both designs. ``clk2fflogic`` then replaces every flip-flop by logic sampled once
+a step, with the clock and the reset as ordinary inputs. ``miter -equiv`` joins the two designs,
+and ``sat -seq 40`` proves that their outputs are equal in every step. This is done twice, once
+with high impedance read as 0 and once as 1. An output that is driven in one design and floating
+in the other differs in one of the two proofs whatever value it drives, so together they compare
+the enable of every output as well as its value while driven.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input or state
+     - In the proof
+   * - steps
+     - 40
+   * - ``clock``
+     - free in every step, with no rising edge in step 1 because ``clk2fflogic`` starts its
+       sample of the clock high, so up to 20 rising edges, which take the counter through all
+       16 values and back to 0
+   * - ``reset_n``
+     - low in step 1 and free after it, so it is asserted and released between clock edges as
+       well as with them
+   * - ``enable``
+     - free in every step, so both levels and every change between them are covered
+   * - register contents before step 1
+     - free and unrelated in the two designs
+   * - high impedance
+     - read as 0 in one proof and as 1 in the other
+
+The proof is bounded, and a difference that first appears after step 40 is not covered. The
+cells are taken as their Liberty functions state them, so the proof compares the mapping with
+the library. Whether those functions agree with the transistors is checked by signoff. Each
+proof must reach step 40 and end with "SAT proof finished - no model found: SUCCESS!". A proof
+that finds a model fails the check with the first step in which the outputs differ, the inputs
+of that step and the outputs of both designs. The one-to-one map of
+``tests/cases/synth/one_to_one.v`` fails in this way::
+
+    the netlist differs from the RTL with high impedance read as 0, at step 1 with clock 0,
+    enable 1, reset_n 0: count 0000 in the RTL and 1111 in the netlist
+
+``read_verilog`` warns that Yosys has only limited support for tri-state logic for every
+``'z`` of the RTL. This warning is accepted, because the proof models the buffers itself, and
+every other warning fails the check as above.
+
+The written libraries do not hold einvp_1 and dfrtp_1 yet. The mapping below was therefore made
+on the kit's own Liberty, cut to the six written cells with einvp_1 and dfrtp_1, read in place
+and kept in ``build/tests/`` by the tests ``synth-counter-kit-*`` of ``tests/synth.test`` at
+commit 12bb983. Both kits give the same mapping, and both proofs passed. Mapping and proving
+took 5.5 s for hd and 7.4 s for hdll on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - hd
+     - hdll
+   * - dfrtp_1
+     - 4
+     - 4
+   * - einvp_1
+     - 4
+     - 4
+   * - inv_8
+     - 6
+     - 6
+   * - nand2_1
+     - 2
+     - 2
+   * - xnor2_1
+     - 3
+     - 3
+   * - total
+     - 19
+     - 19
+
+Four of the six inverters stand before the einvp_1 drivers, and the other two are placed by ABC
+in the next-state logic.
+
 Checks
 ------
 
@@ -575,6 +700,10 @@ Checks
    * - a 4-bit adder and a multiplexer bank mapped by Yosys and ABC onto the written library,
        equivalence of the mapped netlist with the RTL
      - written cells only, every output bit proven
+     - ``make check-synth``
+   * - a 4-bit counter with asynchronous reset and three-state outputs mapped onto the written
+       library, its outputs against the RTL with high impedance read as 0 and as 1
+     - written cells only, einvp_1 and dfrtp_1 placed, equal in 40 steps from reset
      - ``make check-synth``
    * - parse, write and parse again of the shipped hd and hdll tt files, token count, OpenSTA
        reads the written copies, arc sample in OpenSTA

@@ -41,6 +41,7 @@ signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name all eight cells of th
 | ngspice 45 | every simulation |
 | OpenSTA (`sta`) | reading the written libraries and timing whole paths |
 | `signoff` | the project's sign-off of the written libraries |
+| Yosys | mapping the designs of `make check-synth` and proving them equal to their RTL |
 
 `signoff run signoff/twinpin_hd.toml` and `signoff run signoff/twinpin_hdll.toml` judge the written libraries: OpenSTA and Yosys read it, its functions agree with the transistors, its tables agree with fresh ngspice runs on and between grid points, and its delays lie near the kit's own tables. Only a run whose last line is SIGNOFF PASS is signed off. Items that are not built yet stand in signoff/pending, and a run with open items ends SIGNOFF OPEN.
 
@@ -51,7 +52,7 @@ signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name all eight cells of th
 | `make check-capacitance` | median error of rise_capacitance, fall_capacitance and capacitance against the kit at most 25 % for each library; constant-current second simulation of inv_8 A within 5 % of the written rise and fall figures; the ramp of the capacitance run behind them, read at the slew thresholds over the derate, within 5 % of its table slew |
 | `make check-unseen` | worst delay and transition error at off-grid points within 5 % or 2 ps |
 | `make check-paths` | whole timed paths from OpenSTA within 10 % of transistor-level ngspice |
-| `make check-synth` | Yosys maps a 4-bit adder and a bank of 2-to-1 multiplexers with `abc -liberty` onto written cells only, `check -assert` finds no problem, and `equiv_status -assert` proves every output bit equal to the RTL |
+| `make check-synth` | Yosys maps a 4-bit adder with a bank of 2-to-1 multiplexers, and a 4-bit counter with asynchronous reset and three-state outputs, onto written cells only, with einvp_1 and dfrtp_1 placed in the counter. `check -assert` finds no problem, `equiv_status -assert` proves every adder output bit equal to the RTL, and `sat` proves the counter outputs equal to the RTL in 40 steps from reset with high impedance read as 0 and as 1. Until the written library holds einvp_1 and dfrtp_1, the check fails naming them |
 | `make check-samples` | every committed sample's stamp equals the digests of its current inputs |
 | `make check-count` | the records of the CI build hold at most TRANSIENT_BUDGET transients (4000) |
 | `make check-roundtrip` | the shipped hd and hdll tt Liberty files parse, write and parse again to an equal tree with equal token counts, OpenSTA reads the written copies without a warning, and a fixed sample of arcs and input pin loads reports the same delays, slews, constraints and pin capacitances in OpenSTA for the original and the copy at five points |
