@@ -23,7 +23,7 @@ which writes build/lib/sky130_fd_sc_hdll/tt/twinpin_sky130_fd_sc_hdll_tt.lib wit
 
     make -j8 lib KIT=sky130_fd_sc_hd CORNER=tt CELLS="inv_8 xnor2_1"
 
-Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 33 ngspice jobs of 8 to 35 s each. From empty records it took 254 s on 2 cores (`taskset -c 0,1`) in .ci/run on commit 3872ea8, and the section CI budget gives every step. `make lib FULL=1` simulates all six cells in 98 jobs, which took 3.5 minutes on 8 cores (`make samples` on commit d049619). `make lib` prints one line a finished job (`[12/33] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
+Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 33 ngspice jobs of 8 to 35 s each. From empty records it took 206 s on 2 cores (`taskset -c 0,1`) in .ci/run on commit 69bbcbe, and the section CI budget gives every step. `make lib FULL=1` simulates all six cells in 98 jobs, which took 3.5 minutes on 8 cores (`make samples` on commit d049619). `make lib` prints one line a finished job (`[12/33] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
 
 `make lib` simulates the timing tables of hd inv_8 and xnor2_1, or of hdll xnor2_1 and mux2i_1 (REBUILT in the Makefile), and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/KIT/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
 
@@ -62,30 +62,22 @@ Every check target takes KIT, and CI runs each on both kits. `make check-capacit
 
 ## CI budget
 
-.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on a fresh clone with an empty HOME, on 2 cores (`taskset -c 0,1`, commit 3872ea8) and on all 8 cores (commit ba07731). `make lib` rebuilds the timing tables of inv_8 and xnor2_1 and the capacitance of all six cells, 1768 transients in 33 ngspice jobs. `make check-count` fails when that count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
+.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on a fresh clone with an empty HOME, run on 2 cores (`taskset -c 0,1`) on commit 69bbcbe while other jobs kept the machine's remaining six cores busy. Each kit's `make lib` rebuilds the timing tables of its two REBUILT cells and the capacitance of all six cells: 1768 transients in 33 ngspice jobs for hd and 1876 in 43 for hdll. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
 
-| Step | 2 cores | 8 cores | Grows with |
+| Step | hd | hdll | Grows with |
 | --- | --- | --- | --- |
-| install, build, test, pending, check-samples | 43 s | 35 s | nothing |
-| lib | 254 s | 71 s | cells (capacitance), rebuilt cells (timing) |
-| check-capacitance | 71 s | 54 s | cells (one extracted pin a cell) |
-| check-unseen | 151 s | 44 s | cells (26 ngspice jobs for six) |
-| check-roundtrip | 31 s | 25 s | nothing |
-| check-paths | 109 s | 110 s | cells (one path a cell, 9 ngspice jobs for six) |
-| check-synth | 1 s | 1 s | nothing |
-| signoff run | 267 s | 170 s | cells, faults |
-| total | 927 s | 510 s | |
+| install, build, test, pending, check-roundtrip | 72 s | | nothing |
+| check-samples, check-count | 2 s | 1 s | cells |
+| lib | 206 s | 306 s | cells (capacitance), rebuilt cells (timing) |
+| check-capacitance | 55 s | 63 s | cells (one extracted pin a cell) |
+| check-unseen | 136 s | 145 s | cells (26 ngspice jobs for six) |
+| check-paths | 122 s | 109 s | cells (one path a cell) |
+| check-synth | 1 s | 0 s | nothing |
+| report-kits | 1 s | | nothing |
+| signoff run | 275 s | 11 s | cells; the hd run also plants the nine faults |
+| total | 1505 s (25 min) | | |
 
-The ngspice sessions of the 2-core run spent 0.21 s a capacitance transient and 0.33 s a timing transient. From those rates, a library of eight cells a kit with the code-path sample of the design (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1) is projected below. einvp_1 is counted as xnor2_1 and dfrtp_1 as 1500 timing transients with its constraint bisections, and the steps other than `make lib` are scaled by the cell count from the run above. None of the projected figures has been run.
-
-| Projection, 2 cores | Transients | make lib | Other steps | Total |
-| --- | --- | --- | --- | --- |
-| hd, one corner, eight cells | 1120 capacitance, 1568 timing | 6.3 min | 15 min | 21 min |
-| hdll, one corner, eight cells | 1120 capacitance, 2896 timing | 9.9 min | 15 min | 25 min |
-| both kits at tt | 6704 | 16 min | 30 min | 46 min |
-| both kits at tt, ss and ff | 20112 | 49 min | 90 min | 139 min |
-
-Both kits at tt fit within 60 minutes on 2 cores. Three corners with the same sample at every corner do not, so the ss and ff builds must rebuild less than tt (for example capacitance only and one timing cell a kit), and this table is to be measured again when they are built.
+The ngspice jobs of this run were somewhat slower than on an idle machine (hdll `make lib` took 306 s here, against 4 x 68 s = 272 s scaled from the 8-core benchmark below). einvp_1 and dfrtp_1 of both kits, with einvp_1 rebuilt in hd and dfrtp_1 with its constraint bisections rebuilt in hdll, are still to be added, and the table is to be measured again then. Three corners with the same sample at every corner would not fit within 60 minutes, so the ss and ff builds must rebuild less than tt (for example capacitance only and one timing cell a kit).
 
 ## Benchmark
 
