@@ -138,7 +138,7 @@ foreach {pin sense} {S positive_unate A1 negative_unate S negative_unate A0 nega
 
 test write-12 {one timing group a pin and sense, negative ones first, in either record order} -body {
     lmap order [list $split [lreverse $split]] {::twinpin::write::arcs_of $order Y}
-} -result {{{A0 negative_unate} {A1 negative_unate} {S negative_unate} {S positive_unate}} {{A0 negative_unate} {A1 negative_unate} {S negative_unate} {S positive_unate}}}
+} -result {{{A0 negative_unate combinational} {A1 negative_unate combinational} {S negative_unate combinational} {S positive_unate combinational}} {{A0 negative_unate combinational} {A1 negative_unate combinational} {S negative_unate combinational} {S positive_unate combinational}}}
 
 test write-13 {an output with no delay record has no arc} -body {
     ::twinpin::write::arcs_of $split X

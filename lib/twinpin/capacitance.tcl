@@ -7,6 +7,9 @@ namespace eval ::twinpin::capacitance {
 
 # run list of one pin: switching vectors, then held ones
 proc ::twinpin::capacitance::plan {context pin} {
+    if {[dict get $context info kind] eq "three_state"} {
+        return [::twinpin::tristate::capacitance_plan $context $pin]
+    }
     lassign [::twinpin::deck::function_output $context] output function
     set inputs [dict get $context inputs]
     set sides [::twinpin::logic::sides $function $inputs $pin]
@@ -149,8 +152,8 @@ proc ::twinpin::capacitance::measure {folder index run plot} {
 proc ::twinpin::capacitance::job {kit corner cell pin} {
     set context [::twinpin::deck::context $kit $corner $cell]
     set name [dict get $context cell]
-    if {$pin ni [dict get $context inputs]} {
-        ::twinpin::fail $name "no input pin $pin"
+    if {$pin ni [pins $context]} {
+        ::twinpin::fail $name "no input or three-state output pin $pin"
     }
     set runs [plan $context $pin]
     set folder [::twinpin::run::folder $kit $corner $name capacitance_$pin]
@@ -160,8 +163,20 @@ proc ::twinpin::capacitance::job {kit corner cell pin} {
     return $path
 }
 
+# pins measured by charge: every input, and a three-state output with its driver off
+proc ::twinpin::capacitance::pins {context} {
+    set pins [dict get $context inputs]
+    if {[dict get $context info kind] eq "three_state"} {
+        lappend pins {*}[::twinpin::tristate::outputs $context]
+    }
+    return $pins
+}
+
 # one ngspice session of the runs in FOLDER; returns {records seconds}
 proc ::twinpin::capacitance::simulate {context pin runs folder} {
+    if {[dict get $context info kind] eq "three_state"} {
+        return [::twinpin::tristate::capacitance_simulate $context $pin $runs $folder]
+    }
     set try [::twinpin::run::attempt $folder]
     set seconds [::twinpin::run::ngspice $try [deck $context $pin $runs]]
     set plots [::twinpin::run::plots $try capacitance.raw [llength $runs]]
@@ -185,7 +200,7 @@ proc ::twinpin::capacitance::summary {records pin slew} {
     if {[llength $mine] == 0} {
         ::twinpin::fail $pin "no capacitance records"
     }
-    set figures [dict create]
+    set figures [dict create held_method largest_held]
     foreach edge {rise fall} {
         set written {}
         set low {}
@@ -199,8 +214,17 @@ proc ::twinpin::capacitance::summary {records pin slew} {
                 set written $record
             }
         }
+        # an edge that never switches the output, such as a disabling one, writes its largest held figure
         if {$written eq ""} {
-            ::twinpin::fail $pin "no switching $edge capacitance at slew $slew s"
+            set written [::twinpin::tristate::largest_held $mine $pin $edge $slew]
+            dict set figures $edge [dict get $written value]
+            dict set figures ${edge}_side [dict get $written side]
+            dict set figures ${edge}_range [list $low $high]
+            dict set figures ${edge}_method largest_held
+            foreach key {settled held miller} {
+                dict set figures ${edge}_$key ""
+            }
+            continue
         }
 
         # miller part: settled switching less settled held, same side vector and slew
@@ -208,7 +232,7 @@ proc ::twinpin::capacitance::summary {records pin slew} {
         set switching [settled $mine $edge switching $side $slew]
         set held [settled $mine $edge held {} $slew]
         set held_method [dict get [lindex $held 0] method]
-        if {$held_method eq "source"} {
+        if {$held_method in {source preset}} {
             set held [settled $mine $edge held $side $slew]
             set held_value [dict get [lindex $held 0] value]
         } else {
@@ -223,6 +247,7 @@ proc ::twinpin::capacitance::summary {records pin slew} {
         dict set figures ${edge}_settled [dict get [lindex $switching 0] value]
         dict set figures ${edge}_held $held_value
         dict set figures ${edge}_miller [expr {[dict get [lindex $switching 0] value] - $held_value}]
+        dict set figures ${edge}_method switching
         dict set figures held_method $held_method
     }
     return $figures

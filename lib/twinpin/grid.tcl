@@ -79,18 +79,28 @@ proc ::twinpin::grid::checks {grid} {
 proc ::twinpin::grid::errors {index arcs grid slew load} {
     set found {}
     foreach arc $arcs {
-        lassign $arc pin sense
-        set tables [::twinpin::timing::tables {} $pin $sense $grid $index]
+        lassign $arc pin sense type
+        if {$type eq ""} {
+            set type combinational
+        }
+        set tables [::twinpin::timing::tables {} $pin $sense $grid $index $type]
         foreach out {rise fall} {
-            lassign [::twinpin::timing::lookup $index $pin $sense $out $slew $load] delay transition
+            lassign [::twinpin::timing::lookup $index $pin $sense $out $slew $load $type] delay transition
             foreach {kind value} [list cell_$out $delay ${out}_transition $transition] {
                 set table [dict get $tables $kind]
                 set estimate [::twinpin::num::interpolate [dict get $grid index_1] [dict get $grid index_2] $table $slew $load]
-                lappend found [list $pin $sense $kind $value $estimate [expr {($estimate - $value) / [bound $value]}]]
+                lappend found [list $pin [arc_name $sense $type] $kind $value $estimate [expr {($estimate - $value) / [bound $value]}]]
             }
         }
     }
     return $found
+}
+
+proc ::twinpin::grid::arc_name {sense type} {
+    if {$type eq "combinational"} {
+        return $sense
+    }
+    return "$sense $type"
 }
 
 proc ::twinpin::grid::largest {errors} {
@@ -137,9 +147,9 @@ proc ::twinpin::grid::refine {kit corner cell} {
     set jobs [::twinpin::timing::arcs $context]
     set arcs {}
     foreach arc $jobs {
-        set pair [list [dict get $arc pin] [dict get $arc sense]]
-        if {$pair ni $arcs} {
-            lappend arcs $pair
+        set triple [list [dict get $arc pin] [dict get $arc sense] [::twinpin::timing::type_of $arc]]
+        if {$triple ni $arcs} {
+            lappend arcs $triple
         }
     }
 

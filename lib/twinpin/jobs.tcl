@@ -25,7 +25,7 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
         set netlist build/netlist/$kit/$name.spice
         lappend lines "$netlist:" "\t@\$(TWINPIN) netlist $kit $name > /dev/null" ""
         set records {}
-        foreach pin [dict get $context inputs] {
+        foreach pin [::twinpin::capacitance::pins $context] {
             set target [relative [::twinpin::records::path $kit $corner $name capacitance_$pin]]
             lappend records $target
             lappend lines "$target: \$(STAGE_CAPACITANCE) $netlist | build/twinpin_numeric.so" \

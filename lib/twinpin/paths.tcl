@@ -58,7 +58,14 @@ proc ::twinpin::paths::cells {tree} {
                 set timed 1
             }
         }
-        set switching [dict get [::twinpin::logic::sides $function $inputs $first] switching]
+
+        # a three-state output is timed with its driver on
+        set enable [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $group three_state {}]]
+        if {$enable eq ""} {
+            set switching [dict get [::twinpin::logic::sides $function $inputs $first] switching]
+        } else {
+            set switching [dict get [::twinpin::tristate::driven_sides $function $enable $inputs $first] switching]
+        }
         if {!$timed || [llength $switching] == 0} {
             continue
         }

@@ -255,9 +255,16 @@ proc ::twinpin::report::pin_rows {kit corner} {
                 ::twinpin::fail $records_path $summary
             }
             foreach edge {rise fall} {
-                dict set row ${edge}_miller [expr {[dict get $summary ${edge}_miller] / $unit}]
+                set miller [dict get $summary ${edge}_miller]
+                dict set row ${edge}_miller [expr {$miller eq "" ? "" : $miller / $unit}]
             }
-            dict set row held_method [dict get $summary held_method]
+            set held [dict get $summary held_method]
+            foreach edge {rise fall} {
+                if {[dict get $summary ${edge}_method] eq "largest_held"} {
+                    append held ", $edge largest held"
+                }
+            }
+            dict set row held_method $held
             lappend rows $row
         }
     }
@@ -692,7 +699,11 @@ proc ::twinpin::report::capacitance_file {kit corner} {
             lappend cells "[femto $low $unit] to [femto $high $unit]"
         }
         foreach key {rise_miller fall_miller} {
-            lappend cells [femto [dict get $row $key] $unit]
+            if {[dict get $row $key] eq ""} {
+                lappend cells none
+            } else {
+                lappend cells [femto [dict get $row $key] $unit]
+            }
         }
         lappend cells [dict get $row held_method]
         foreach key {kit_rise kit_fall kit_capacitance} {
@@ -805,6 +816,7 @@ proc ::twinpin::report::capacitance_file {kit corner} {
         lappend lines ""
     }
 
+    lappend lines {*}[::twinpin::tristate::report_lines $kit $corner]
     lappend lines {*}[extracted_lines $kit $corner $rows $extracted]
 
     # method
@@ -816,7 +828,11 @@ proc ::twinpin::report::capacitance_file {kit corner} {
         They differ from the ramp figures only through the charge still outstanding when the ramp ends.\
         The Miller columns are the settled switching figure less the settled figure with the output held." "" \
         "The held column names how the output was held: `side` where a side vector holds it,\
-        `source` where no side vector does and an ideal source keeps it at its starting level."
+        `source` where no side vector does and an ideal source keeps it at its starting level.\
+        On a three-state cell, `disabled` is a side vector that turns the driver off while an ideal source\
+        keeps the floating output at its starting level, and `preset` an output that an ideal source holds\
+        at a level until just before the ramp. An edge that never switches the output, such as the\
+        disabling edge of an enable pin, writes its largest held figure and has no Miller part (`none`)."
 
     set path [file join $folder $name.md]
     ::twinpin::write_file $path [join $lines \n]\n

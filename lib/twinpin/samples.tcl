@@ -1,11 +1,11 @@
 namespace eval ::twinpin::samples {
     # code of the stages that simulate and measure; a change to any of these needs make samples
     variable stages {
-        capacitance {lib/twinpin/capacitance.tcl decks/capacitance.sp}
-        timing {lib/twinpin/timing.tcl lib/twinpin/grid.tcl decks/timing.sp}
+        capacitance {lib/twinpin/capacitance.tcl decks/capacitance.sp decks/three_state_capacitance.sp}
+        timing {lib/twinpin/timing.tcl lib/twinpin/grid.tcl decks/timing.sp decks/three_state.sp}
         common {lib/twinpin/util.tcl lib/twinpin/records.tcl lib/twinpin/numeric.tcl lib/twinpin/raw.tcl
             lib/twinpin/kit.tcl lib/twinpin/logic.tcl lib/twinpin/deck.tcl lib/twinpin/run.tcl
-            src/twinpin_numeric.cpp}
+            lib/twinpin/tristate.tcl src/twinpin_numeric.cpp}
     }
     variable parts {netlist header decks code grid}
 }
@@ -146,6 +146,10 @@ proc ::twinpin::samples::timing_records {context path} {
         foreach timing [::twinpin::liberty::children $pin timing] {
             set related [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]]
             set sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]]
+            set type [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing timing_type combinational]]
+            if {$type ni {combinational three_state_enable three_state_disable}} {
+                ::twinpin::fail $where "$output from $related has timing_type $type, which the writer never writes"
+            }
             foreach out {rise fall} {
                 set delays [table $timing cell_$out $where]
                 set transitions [table $timing ${out}_transition $where]
@@ -156,8 +160,8 @@ proc ::twinpin::samples::timing_records {context path} {
                 set transition_rows [lindex $transitions 2]
                 foreach slew $slews delay_row $delay_rows transition_row $transition_rows {
                     foreach load $loads delay $delay_row transition $transition_row {
-                        set point [dict create pin $related output $output sense $sense output_edge $out \
-                            table_slew $slew table_load $load run $path index $index unit s]
+                        set point [dict create pin $related output $output sense $sense timing_type $type \
+                            output_edge $out table_slew $slew table_load $load run $path index $index unit s]
                         lappend records [dict merge $point [dict create quantity delay value [expr {$delay * $time_unit}]]]
                         lappend records [dict merge $point [dict create quantity transition value [expr {$transition * $time_unit}]]]
                         incr index

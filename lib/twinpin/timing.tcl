@@ -20,6 +20,9 @@ proc ::twinpin::timing::grid {context} {
 }
 
 proc ::twinpin::timing::arcs {context} {
+    if {[dict get $context info kind] eq "three_state"} {
+        return [::twinpin::tristate::arcs $context]
+    }
     lassign [::twinpin::deck::function_output $context] output function
     set arcs {}
     foreach pin [dict get $context inputs] {
@@ -27,7 +30,7 @@ proc ::twinpin::timing::arcs {context} {
         set index 0
         foreach entry [dict get $sides switching] {
             lappend arcs [dict create pin $pin output $output side [dict get $entry side] \
-                sense [dict get $entry sense] job timing_${pin}_$index]
+                sense [dict get $entry sense] timing_type combinational job timing_${pin}_$index]
             incr index
         }
     }
@@ -185,7 +188,7 @@ proc ::twinpin::timing::job {kit corner cell job {part 1} {parts 1}} {
     set folder [::twinpin::run::folder $kit $corner $name [part_name $job $part $parts]]
     set path [::twinpin::records::path $kit $corner $name [part_name $job $part $parts]]
     set notice [::twinpin::progress::notice [label $kit $corner $cell $job $part $parts] \
-        [expr {2 * [llength $slews] * [llength [dict get $grid index_2]]}] $path]
+        [expr {([type_of $chosen] eq "combinational" ? 2 : 1) * [llength $slews] * [llength [dict get $grid index_2]]}] $path]
     if {$notice ne ""} {
         puts $notice
         flush stdout
@@ -204,6 +207,9 @@ proc ::twinpin::timing::label {kit corner cell job {part 1} {parts 1}} {
         lappend sides $pin=$level
     }
     set text "timing [dict get $context cell] [dict get $arc pin] to [dict get $arc output]"
+    if {[type_of $arc] ne "combinational"} {
+        append text " [string map {three_state_ {}} [type_of $arc]]"
+    }
     if {[llength $sides]} {
         append text " ([join $sides { }])"
     }
@@ -239,6 +245,9 @@ proc ::twinpin::timing::parts {context} {
 
 # one ngspice session over a list of points, returns {records seconds transients}
 proc ::twinpin::timing::sweep {context arc points folder} {
+    if {[type_of $arc] ne "combinational"} {
+        return [::twinpin::tristate::sweep $context $arc $points $folder]
+    }
     set runs [plan $context $arc $points]
     set try [::twinpin::run::attempt $folder]
     set seconds [::twinpin::run::ngspice $try [deck $context $arc $runs]]
@@ -261,8 +270,16 @@ proc ::twinpin::timing::job_arc {context job} {
     ::twinpin::fail [dict get $context cell] "no timing job $job"
 }
 
-proc ::twinpin::timing::point_key {pin sense out slew load} {
-    return [list $pin $sense $out [format %.10g $slew] [format %.10g $load]]
+proc ::twinpin::timing::point_key {pin sense out slew load {type combinational}} {
+    return [list $pin $sense $out [format %.10g $slew] [format %.10g $load] $type]
+}
+
+# timing type of an arc or a record; records made before types were kept are combinational
+proc ::twinpin::timing::type_of {entry} {
+    if {[dict exists $entry timing_type]} {
+        return [dict get $entry timing_type]
+    }
+    return combinational
 }
 
 # slowest side vector at every point: key -> {delay transition} of the run with the largest delay
@@ -279,7 +296,7 @@ proc ::twinpin::timing::index {records} {
             continue
         }
         set key [point_key [dict get $record pin] [dict get $record sense] [dict get $record output_edge] \
-            [dict get $record table_slew] [dict get $record table_load]]
+            [dict get $record table_slew] [dict get $record table_load] [type_of $record]]
         set delay [dict get $record value]
         if {[dict exists $index $key] && [lindex [dict get $index $key] 0] >= $delay} {
             continue
@@ -293,16 +310,17 @@ proc ::twinpin::timing::index {records} {
     return $index
 }
 
-proc ::twinpin::timing::lookup {index pin sense out slew load} {
-    set key [point_key $pin $sense $out $slew $load]
+proc ::twinpin::timing::lookup {index pin sense out slew load {type combinational}} {
+    set key [point_key $pin $sense $out $slew $load $type]
     if {![dict exists $index $key]} {
-        ::twinpin::fail timing "no $out delay of $pin ($sense) at slew $slew and load $load"
+        set arc [expr {$type eq "combinational" ? $sense : "$sense $type"}]
+        ::twinpin::fail timing "no $out delay of $pin ($arc) at slew $slew and load $load"
     }
     return [dict get $index $key]
 }
 
 # tables of one arc (pin and sense), slowest side vector at every point
-proc ::twinpin::timing::tables {records pin sense grid {index {}}} {
+proc ::twinpin::timing::tables {records pin sense grid {index {}} {type combinational}} {
     if {$index eq ""} {
         set index [index [::twinpin::records::select $records pin $pin sense $sense]]
     }
@@ -314,7 +332,7 @@ proc ::twinpin::timing::tables {records pin sense grid {index {}}} {
             set delay_row {}
             set transition_row {}
             foreach load [dict get $grid index_2] {
-                lassign [lookup $index $pin $sense $out $slew $load] delay transition
+                lassign [lookup $index $pin $sense $out $slew $load $type] delay transition
                 lappend delay_row $delay
                 lappend transition_row $transition
             }

@@ -40,7 +40,8 @@ proc ::twinpin::unseen::arcs {cell} {
         foreach timing [::twinpin::liberty::children $pin timing] {
             set arc [dict create \
                 pin [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]] \
-                sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]]]
+                sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]] \
+                timing_type [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing timing_type combinational]]]
             foreach type {cell_rise cell_fall rise_transition fall_transition} {
                 set table [lindex [::twinpin::liberty::children $timing $type] 0]
                 if {$table eq ""} {
@@ -78,7 +79,8 @@ proc ::twinpin::unseen::check {kit corner} {
         foreach job [::twinpin::timing::arcs $context] {
             set points {}
             foreach arc $arcs {
-                if {[dict get $arc pin] eq [dict get $job pin] && [dict get $arc sense] eq [dict get $job sense]} {
+                if {[dict get $arc pin] eq [dict get $job pin] && [dict get $arc sense] eq [dict get $job sense]
+                        && [::twinpin::timing::type_of $arc] eq [::twinpin::timing::type_of $job]} {
                     foreach point [arc_points $arc] {
                         if {$point ni $points} {
                             lappend points $point
@@ -87,7 +89,7 @@ proc ::twinpin::unseen::check {kit corner} {
                 }
             }
             if {[llength $points] == 0} {
-                ::twinpin::fail $library_path "$name has no table for [dict get $job pin] ([dict get $job sense])"
+                ::twinpin::fail $library_path "$name has no [::twinpin::timing::type_of $job] table for [dict get $job pin] ([dict get $job sense])"
             }
             set folder [file join $base $name [dict get $job job]]
             ::twinpin::write_file [file join $folder points.tcl] $points\n
@@ -138,11 +140,12 @@ proc ::twinpin::unseen::arc_rows {name arc index time_unit} {
         set out [expr {$type in {cell_rise rise_transition} ? "rise" : "fall"}]
         foreach point [points $first $second] {
             lassign $point slew load
-            lassign [::twinpin::timing::lookup $index [dict get $arc pin] [dict get $arc sense] $out $slew $load] delay transition
+            lassign [::twinpin::timing::lookup $index [dict get $arc pin] [dict get $arc sense] $out $slew $load \
+                [::twinpin::timing::type_of $arc]] delay transition
             set value [expr {[string match cell_* $type] ? $delay : $transition}]
             set table [expr {[::twinpin::num::interpolate $first $second $values $slew $load] * $time_unit}]
             lappend rows [dict create cell $name pin [dict get $arc pin] sense [dict get $arc sense] \
-                table_type $type slew $slew load $load table $table ngspice $value]
+                timing_type [::twinpin::timing::type_of $arc] table_type $type slew $slew load $load table $table ngspice $value]
         }
     }
     return $rows
@@ -163,8 +166,12 @@ proc ::twinpin::unseen::judge {rows} {
             set worst $row
         }
     }
+    set arc [dict get $worst sense]
+    if {[dict exists $worst timing_type] && [dict get $worst timing_type] ne "combinational"} {
+        append arc " [dict get $worst timing_type]"
+    }
     set text [format "%s %s (%s) %s at slew %s, load %s: table %.4g ps, ngspice %.4g ps, %.0f %% of the bound" \
-        [dict get $worst cell] [dict get $worst pin] [dict get $worst sense] [dict get $worst table_type] \
+        [dict get $worst cell] [dict get $worst pin] $arc [dict get $worst table_type] \
         [dict get $worst slew] [dict get $worst load] [expr {[dict get $worst table] * 1e12}] \
         [expr {[dict get $worst ngspice] * 1e12}] [expr {100.0 * $worst_ratio}]]
     puts "check-unseen: [llength $rows] figures, worst $text"

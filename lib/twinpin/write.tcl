@@ -134,6 +134,14 @@ proc ::twinpin::write::cell {context records grid area} {
                 $slew_limit
         } else {
             lappend pin_items [::twinpin::liberty::simple function [::twinpin::liberty::quote [::twinpin::liberty::unquote [dict get $pinfo function]]]]
+            if {[dict exists $pinfo three_state]} {
+                set figures [::twinpin::tristate::output_figures $context $records $pin]
+                lappend pin_items \
+                    [::twinpin::liberty::simple three_state [::twinpin::liberty::quote [::twinpin::liberty::unquote [dict get $pinfo three_state]]]] \
+                    [simple_number capacitance [dict get $figures capacitance]] \
+                    [simple_number rise_capacitance [dict get $figures rise]] \
+                    [simple_number fall_capacitance [dict get $figures fall]]
+            }
             lappend pin_items [simple_number max_capacitance [tcl::mathfunc::max {*}[dict get $grid index_2]]]
             lappend pin_items $slew_limit
         }
@@ -144,12 +152,12 @@ proc ::twinpin::write::cell {context records grid area} {
         }
         if {[dict get $pinfo direction] eq "output"} {
             foreach arc [arcs_of $records $pin] {
-                lassign $arc related sense
-                set tables [::twinpin::timing::tables $records $related $sense $grid]
+                lassign $arc related sense type
+                set tables [::twinpin::timing::tables $records $related $sense $grid {} $type]
                 set timing_items [list \
                     [::twinpin::liberty::simple related_pin [::twinpin::liberty::quote $related]] \
                     [::twinpin::liberty::simple timing_sense $sense] \
-                    [::twinpin::liberty::simple timing_type combinational]]
+                    [::twinpin::liberty::simple timing_type $type]]
                 foreach type {cell_rise rise_transition cell_fall fall_transition} {
                     lappend timing_items [list group [table $type $template $grid [dict get $tables $type] $unit_time]]
                 }
@@ -165,7 +173,7 @@ proc ::twinpin::write::cell {context records grid area} {
 proc ::twinpin::write::arcs_of {records output} {
     set arcs {}
     foreach record [::twinpin::records::select $records quantity delay output $output] {
-        set arc [list [dict get $record pin] [dict get $record sense]]
+        set arc [list [dict get $record pin] [dict get $record sense] [::twinpin::timing::type_of $record]]
         if {$arc ni $arcs} {
             lappend arcs $arc
         }
