@@ -16,7 +16,7 @@ save @SAVES@
 @VECTORS@
 
 let k = 0
-while k < length(run_ramp)
+while k < @COUNT@
   let v0 = run_start[k]
   let v1 = run_end[k]
   let t0 = @DELAY@

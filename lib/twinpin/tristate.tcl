@@ -190,9 +190,14 @@ proc ::twinpin::tristate::capacitance_deck {context pin runs} {
     set output [dict get [lindex $runs 0] output]
     set inputs [lsearch -all -inline -not -exact [dict get $context inputs] $pin]
 
-    set vectors [::twinpin::deck::run_vectors $runs {run_start start run_end end run_ramp ramp}]
+    # compose makes a scalar of a single value, which cannot be indexed, so one run is given twice
+    set padded $runs
+    if {[llength $runs] == 1} {
+        lappend padded [lindex $runs 0]
+    }
+    set vectors [::twinpin::deck::run_vectors $padded {run_start start run_end end run_ramp ramp}]
     foreach other $inputs {
-        lappend vectors [::twinpin::deck::compose run_side_$other [lmap run $runs {expr {[dict get $run side $other] * $vdd}}]]
+        lappend vectors [::twinpin::deck::compose run_side_$other [lmap run $padded {expr {[dict get $run side $other] * $vdd}}]]
     }
 
     # the output's load and hold, left out where the output is the pin
@@ -200,7 +205,7 @@ proc ::twinpin::tristate::capacitance_deck {context pin runs} {
     set alters {}
     set saves [list v($pin) i(vpin)]
     if {$pin ne $output} {
-        lappend vectors {*}[::twinpin::deck::run_vectors $runs \
+        lappend vectors {*}[::twinpin::deck::run_vectors $padded \
             {run_hold_before hold_before run_hold_after hold_after run_hold_level hold_level}]
         set fixture [list \
             "cload $output 0 [::twinpin::deck::number [dict get [lindex $runs 0] load]]" \
@@ -229,6 +234,7 @@ proc ::twinpin::tristate::capacitance_deck {context pin runs} {
         @FIXTURE_ALTERS@ [join $alters \n] \
         @SAVES@ [join $saves " "] \
         @VECTORS@ [join $vectors "\n"] \
+        @COUNT@ [llength $runs] \
         @DELAY@ [::twinpin::deck::number $::twinpin::capacitance::delay] \
         @TAIL@ [::twinpin::deck::number $::twinpin::capacitance::tail] \
         @SETTLE@ [::twinpin::deck::number $::twinpin::capacitance::settle] \
