@@ -88,7 +88,7 @@ SHA-256 digest of each input:
    * - header
      - the kit's Liberty header as read
    * - decks
-     - ``decks/capacitance.sp`` and ``decks/timing.sp``
+     - the capacitance and timing decks in ``decks/``, three-state ones included
    * - code
      - the Tcl and C++ of the stages that simulate and measure
    * - grid
@@ -202,6 +202,88 @@ in 2.5 ns) would read 2.0 ns, 33 % long.
 Every attribute that lies more than 25 % from the kit is listed by cell and pin with its error,
 in the report and in the output of ``make check-capacitance``. The list is not gated.
 
+Three-state cells
+~~~~~~~~~~~~~~~~~
+
+einvp_1 drives Z with the inverse of A while TE is high and leaves Z floating while TE is low.
+Its pins are measured by the same charge method in ``decks/three_state_capacitance.sp``, where Z
+is tied to an ideal source through a 1 ohm switch. The switch stays closed for the whole run
+(held), is opened 50 ps before the ramp starts (preset), or stays open (free).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Runs
+     - Z during the run
+     - Written
+   * - A
+     - switching with TE high, held with TE low
+     - free and loaded with TE high, held at its starting level with TE low
+     - rise and fall: largest switching figure
+   * - TE
+     - rising with A low and with A high, switching and held; falling with A low and with A high
+     - rising: preset at the other rail (switching) or at its driven level (held); falling:
+       free, driven until TE falls
+     - rise: largest switching figure; fall: largest held figure
+   * - Z
+     - rising and falling with TE low, at both levels of A
+     - ramped by the pin source, no load
+     - rise and fall: largest figure of the edge; capacitance: the larger of the two
+
+A floating node has no DC level, so the held runs of A keep Z with the source at the level it
+was last driven to, which is the inverse of A before the ramp. The report names this method
+``disabled``.
+
+A falling TE turns the driver off and Z stays at its old level, so that edge has no switching
+vector. The written fall figure of TE is the largest held figure at the fourth slew over both
+levels of A. Its records carry the method ``largest_held``, the report's held column adds
+"fall largest held", and the falling edge has no Miller part. The writer stops on a pin that
+has neither a switching nor such a held figure at that slew. The rising Miller part of TE is
+taken against the held run of the same level of A.
+
+In Liberty the capacitance of a three-state output is the load it presents with its driver
+off. Z is therefore ramped by the pin source with TE low, and only the ramp window is used. The
+node between the off driver's two series transistors keeps draining through one of them in weak
+inversion for nanoseconds after a falling ramp, so the pin current does not fall to 1e-3 of its
+peak and no settled figure is taken. The capacitance report lists Z in a section of its own,
+with the figure of each level of A, and Z takes no part in the median gate.
+
+Two tests hold the output figure to an independent value (``tests/tristate.test``). A 1.5 fF
+capacitor in place of the cell reads 1.5 fF within 2 aF on both edges and at both levels of A.
+On the kit netlist, a constant current I = C x VDD / T_ramp charges Z from 0 V with TE and A low,
+and I times the time Z takes to reach VDD, over VDD, must agree with the rising figure at the
+fourth slew within 5 %. It gave 1.568 fF against 1.541 fF by charge in hd (+1.8 %) and 1.742 fF
+against 1.692 fF in hdll (+2.9 %).
+
+.. list-table:: einvp_1 capacitance in fF at the fourth slew and load (``make lib CELLS=einvp_1
+   FULL=1`` of each kit at commit a8d6d23)
+   :header-rows: 1
+
+   * - Pin
+     - hd rise, fall
+     - hd kit rise, fall
+     - hdll rise, fall
+     - hdll kit rise, fall
+   * - A
+     - 1.789, 1.590
+     - 2.528, 2.278
+     - 1.954, 1.711
+     - 2.550, 2.217
+   * - TE
+     - 1.965, 1.823
+     - 2.541, 2.504
+     - 2.023, 1.829
+     - 2.543, 2.462
+   * - Z
+     - 1.541, 1.422
+     - 1.926 (capacitance only)
+     - 1.692, 1.578
+     - 1.920 (capacitance only)
+
+Every figure lies 12 to 30 % below the kit, as the input pins of the other cells do on the
+kit's netlists, which carry no source or drain areas.
+
 Extracted netlists
 ~~~~~~~~~~~~~~~~~~
 
@@ -294,6 +376,69 @@ where a step capped at 1/100 of the tail had moved a transition by up to 0.68 % 
 up to 0.33 % (``tclsh bench/tails.tcl sky130_fd_sc_hd tt 2e-10 3e-10 inv_8 xnor2_1`` at commit
 0d00a97, and with the deck and ``timing.tcl`` of commit 45057b2).
 
+Three-state cells
+~~~~~~~~~~~~~~~~~
+
+A data input of a three-state cell is swept only in the side vectors in which the three_state
+function leaves the driver on, so einvp_1 A is timed with TE high and never with TE low. TE gets
+an enable job and a disable job for each level of A, swept in ``decks/three_state.sp`` with one
+run a grid point. The arcs are written as three timing groups of Z, each with four tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing_type
+     - related_pin
+     - timing_sense
+     - cell_rise
+     - cell_fall
+   * - combinational
+     - A
+     - negative_unate
+     - A falls, TE high
+     - A rises, TE high
+   * - three_state_enable
+     - TE
+     - positive_unate
+     - Z from high impedance to 1 (A low)
+     - Z from high impedance to 0 (A high)
+   * - three_state_disable
+     - TE
+     - negative_unate
+     - Z from 0 to high impedance (A high)
+     - Z from 1 to high impedance (A low)
+
+The senses are the ones OpenSTA infers from the three_state function, so that enabling follows
+TE and disabling opposes it. A side vector in which a pin turns the driver on and off gives
+these two arcs for any enable function, and an active-low enable gets the opposite senses.
+
+An enabled output starts at the other rail. Z is held at 0 V (A low) or VDD (A high) through a
+1 ohm switch that opens 50 ps before the TE ramp starts, so that the driver alone moves it once
+TE rises. The delay runs from TE's 50 % point to Z's 50 % point and the transition between the
+slew thresholds is divided by the derate, as on every other arc.
+
+A disabled output is timed against a pull. Z is loaded with the table load and tied to the
+other rail by 10 kOhm for the whole run, and its driven level is read just before TE starts to
+fall. The delay runs from TE's 50 % point until Z has moved 10 % of the swing (0.18 V) from that
+level toward the other rail. The transition is the time Z takes between the slew thresholds
+applied to its own excursion, from the driven level to the other rail (20 and 80 % of the way),
+divided by the derate. The tail is doubled until Z has covered 90 % of the excursion, and the
+run is repeated at 1/40 of that transition where this is the shorter step. OpenSTA 3.1.0 warns
+(1210, missing rise_transition) on a three_state_disable group without transition tables, so
+the measured transitions are written rather than none or a scalar.
+
+The einvp_1 driver is weak against 10 kOhm. Under the pull it holds Z at 0.587 V driving high
+and 0.499 V driving low in hd, and at 0.607 V and 0.527 V in hdll. Z therefore begins to move
+while TE is still falling, and on slow TE edges it passes the 10 % point before TE's 50 % point,
+so the 0 to Z delays are negative over much of the table (down to -346 ps in hd at 1.5 ns and
+78.8 fF). ``signoff run`` does not simulate three_state_disable arcs, so only the grid
+refinement and ``make check-unseen`` hold these tables to ngspice.
+
+OpenSTA adds the capacitance written on Z to the load of every arc that drives Z, while the
+tables are simulated with the table load alone on the output and the cell's own capacitance
+inside its netlist. An einvp_1 stage is therefore timed in OpenSTA with the 1.4 to 1.7 fF of its
+own Z on top of the load that ngspice sees.
+
 Grids are refined by ``make grid`` and committed in ``grids/``. Starting from the kit's grid,
 every interval midpoint on the grid lines and every table-cell centre is simulated and compared
 with the bilinear estimate against the bound of 5 % or 2 ps, whichever is larger. On each axis
@@ -325,8 +470,15 @@ counts for the axis whose one-axis estimate misses more. Refinement stops when n
    * - sky130_fd_sc_hd__buf_1
      - 8 x 7
      - 67 %
+   * - sky130_fd_sc_hd__einvp_1
+     - 11 x 9
+     - 65 %
+   * - sky130_fd_sc_hdll__einvp_1
+     - 10 x 8
+     - 66 %
 
-The figures are those written by ``make grid`` into the committed grid files.
+The figures are those written by ``make grid`` into the committed grid files. On both einvp_1
+grids the worst point was a 0 to Z delay of the disable arc.
 
 Liberty
 -------
