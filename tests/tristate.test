@@ -56,7 +56,12 @@ test tristate-arcs-3 {an active-low enable is negative_unate when it enables and
 
 test tristate-arcs-4 {the data input's side vectors split into driven and disabled} -body {
     ::twinpin::tristate::driven_sides "(!A)" "(TE')" {A TE} A
-} -result {switching {{side {TE 1} sense negative_unate}} disabled {{side {TE 0}}}}
+} -result {switching {{side {TE 1} sense negative_unate}} held {} disabled {{side {TE 0}}}}
+
+test tristate-arcs-7 {a side vector that holds a driven output is held, one that turns the driver off is disabled} -body {
+    set sides [::twinpin::tristate::driven_sides "(!(A&B))" "(TE')" {A B TE} A]
+    lmap class {switching held disabled} {lmap entry [dict get $sides $class] {dict get $entry side}}
+} -result {{{B 1 TE 1}} {{B 0 TE 1}} {{B 0 TE 0} {B 1 TE 0}}}
 
 test tristate-arcs-5 {an output without a three_state function is refused} -body {
     set context [tristate_context "(!A)" "(TE')"]
@@ -88,7 +93,7 @@ test tristate-plan-2 {TE rising switches Z from the other rail or holds it, and 
 test tristate-plan-3 {Z is ramped with TE low at both levels of A, four runs a slew} -body {
     set runs [::twinpin::capacitance::plan [tristate_context "(!A)" "(TE')"] Z]
     list [llength $runs] [states $runs]
-} -result {16 {{driver_off driver_off {A 0 TE 0} fall 0 0 0 0} {driver_off driver_off {A 0 TE 0} rise 1 1 0 0} {driver_off driver_off {A 1 TE 0} fall 0 0 0 0} {driver_off driver_off {A 1 TE 0} rise 1 1 0 0}}}
+} -result {16 {{driver_off driver_off {A 0 TE 0} fall 1 0 0 0} {driver_off driver_off {A 0 TE 0} rise 0 1 0 0} {driver_off driver_off {A 1 TE 0} fall 1 0 0 0} {driver_off driver_off {A 1 TE 0} rise 0 1 0 0}}}
 
 test tristate-plan-4 {a pin that neither drives nor enables the output is refused} -body {
     failure {::twinpin::capacitance::plan [tristate_context "(!A)" "(TE')" {A TE B}] B}

@@ -25,23 +25,26 @@ proc ::twinpin::tristate::outputs {context} {
     return $found
 }
 
-# side vectors of a function input split by the enable: switching with the output driven, and
-# disabled where the three_state function turns the driver off whatever the pin does
+# side vectors of a function input split by the enable: switching and held with the output
+# driven, and disabled where the three_state function turns the driver off whatever the pin does
 proc ::twinpin::tristate::driven_sides {function enable inputs pin} {
-    set sides [::twinpin::logic::sides $function $inputs $pin]
-    set switching {}
-    set disabled {}
-    foreach entry [concat [dict get $sides switching] [dict get $sides held]] {
-        set side [dict get $entry side]
+    set found [dict create switching {} held {} disabled {}]
+    foreach side [::twinpin::logic::vectors [lsearch -all -inline -not -exact $inputs $pin]] {
         set off_low [::twinpin::logic::evaluate $enable [dict merge $side [list $pin 0]]]
         set off_high [::twinpin::logic::evaluate $enable [dict merge $side [list $pin 1]]]
         if {$off_low && $off_high} {
-            lappend disabled [list side $side]
-        } elseif {!$off_low && !$off_high && [dict exists $entry sense]} {
-            lappend switching $entry
+            dict lappend found disabled [list side $side]
+        } elseif {!$off_low && !$off_high} {
+            set low [::twinpin::logic::evaluate $function [dict merge $side [list $pin 0]]]
+            set high [::twinpin::logic::evaluate $function [dict merge $side [list $pin 1]]]
+            if {$low == $high} {
+                dict lappend found held [list side $side output $low]
+            } else {
+                dict lappend found switching [list side $side sense [expr {$high ? "positive_unate" : "negative_unate"}]]
+            }
         }
     }
-    return [list switching $switching disabled $disabled]
+    return $found
 }
 
 # side vectors in which the pin turns the driver on and off: the pin level that enables it and
@@ -125,7 +128,7 @@ proc ::twinpin::tristate::capacitance_plan {context pin} {
             if {[::twinpin::logic::evaluate $enable $side]} {
                 foreach edge {rise fall} {
                     set end [expr {$edge eq "rise"}]
-                    lappend states [list driver_off driver_off $side $edge $end $end {0 0}]
+                    lappend states [list driver_off driver_off $side $edge [expr {!$end}] $end {0 0}]
                 }
             }
         }
@@ -135,6 +138,12 @@ proc ::twinpin::tristate::capacitance_plan {context pin} {
             foreach edge {rise fall} {
                 lassign [levels $function [dict get $entry side] $pin $edge] before after
                 lappend states [list switching output [dict get $entry side] $edge $before $after {0 0}]
+            }
+        }
+        foreach entry [dict get $sides held] {
+            foreach edge {rise fall} {
+                lassign [levels $function [dict get $entry side] $pin $edge] before after
+                lappend states [list held side [dict get $entry side] $edge $before $before {0 0}]
             }
         }
         foreach entry [dict get $sides disabled] {
