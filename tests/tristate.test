@@ -337,6 +337,14 @@ test tristate-write-2 {a cell without the driver-off records of Z is refused} -b
     failure {::twinpin::write::cell $einvp $records $grid 6.256}
 } -match glob -result {Z: no driver-off rise capacitance at slew 1.22474*e-10 s}
 
+# path selection
+
+test tristate-paths-1 {check-paths names every cell it leaves out, and times a bare three-state cell with its driver on} -body {
+    set tree [lindex [::twinpin::liberty::parse_file [file join $cases paths.lib]] 0]
+    set found [::twinpin::paths::cells $tree left]
+    list [lmap cell $found {list [dict get $cell name] [dict get $cell switching]}] $left
+} -result {{{inv {{side {} sense negative_unate}}} {einvp_bare {{side {TE 1} sense negative_unate}}}} {einvp_loaded {OpenSTA adds the capacitance written on Z to the load of Z's own arcs, which the tables already hold inside the simulated cell} flop {it has a ff group} untimed {its first input A has no timing group to Y}}}
+
 # the output's charge figure against a hand value and a second simulation
 
 test tristate-charge-1 {a 1.5 fF output capacitor reads 1.5 fF on both edges and both levels of A} -setup {

@@ -15,16 +15,21 @@ proc ::twinpin::paths::folder {} {
 
 # path selection
 
-# cells a path can pass: combinational, one output with a function, a first input that switches it
-proc ::twinpin::paths::cells {tree} {
+# cells a path can pass: combinational, one output with a function, a first input that switches
+# it; every other cell goes to leftName with the reason
+proc ::twinpin::paths::cells {tree {leftName {}}} {
     variable sequential
+    if {$leftName ne ""} {
+        upvar 1 $leftName left
+    }
+    set left {}
     set found {}
     foreach cell [::twinpin::liberty::children $tree cell] {
         set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
-        set usable 1
+        set reason ""
         foreach type $sequential {
-            if {[llength [::twinpin::liberty::children $cell $type]]} {
-                set usable 0
+            if {[llength [::twinpin::liberty::children $cell $type]] && $reason eq ""} {
+                set reason "it has a $type group"
             }
         }
         set inputs {}
@@ -34,8 +39,8 @@ proc ::twinpin::paths::cells {tree} {
             set direction [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin direction {}]]
             set function [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin function {}]]
             set clock [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin clock false]]
-            if {$clock eq "true"} {
-                set usable 0
+            if {$clock eq "true" && $reason eq ""} {
+                set reason "its pin $pin_name is a clock"
             }
             switch -- $direction {
                 input {lappend inputs $pin_name}
@@ -44,10 +49,21 @@ proc ::twinpin::paths::cells {tree} {
                         lappend outputs [list $pin_name $function $pin]
                     }
                 }
-                default {set usable 0}
+                default {
+                    if {$reason eq ""} {
+                        set reason "its pin $pin_name has direction '$direction'"
+                    }
+                }
             }
         }
-        if {!$usable || [llength $inputs] == 0 || [llength $outputs] != 1} {
+        if {$reason eq "" && [llength $inputs] == 0} {
+            set reason "it has no input"
+        }
+        if {$reason eq "" && [llength $outputs] != 1} {
+            set reason "it has [llength $outputs] outputs with a function, a path needs one"
+        }
+        if {$reason ne ""} {
+            lappend left $name $reason
             continue
         }
         lassign [lindex $outputs 0] output function group
@@ -66,7 +82,20 @@ proc ::twinpin::paths::cells {tree} {
         } else {
             set switching [dict get [::twinpin::tristate::driven_sides $function $enable $inputs $first] switching]
         }
-        if {!$timed || [llength $switching] == 0} {
+
+        # OpenSTA adds an output's written capacitance to the load of the arcs that drive it, while
+        # the tables were simulated with that capacitance inside the cell, so such a stage times
+        # slow against ngspice by its own output capacitance
+        if {!$timed} {
+            set reason "its first input $first has no timing group to $output"
+        } elseif {[llength $switching] == 0} {
+            set reason "its first input $first never switches $output"
+        } elseif {[::twinpin::liberty::attribute_or $group capacitance {}] ne ""} {
+            set reason "OpenSTA adds the capacitance written on $output to the load of $output's own arcs,\
+                which the tables already hold inside the simulated cell"
+        }
+        if {$reason ne ""} {
+            lappend left $name $reason
             continue
         }
         lappend found [dict create name $name inputs $inputs first $first output $output \
@@ -822,7 +851,11 @@ proc ::twinpin::paths::check {kit corner} {
     # OpenSTA and the stage checks read one copy, since make lib can rewrite the library meanwhile
     set library [file join [folder] [file tail $written]]
     ::twinpin::write_file $library [::twinpin::read_file $written]
-    set paths [plan [cells [tree $library]]]
+    set usable [cells [tree $library] left]
+    foreach {name reason} $left {
+        puts "check-paths: $name is left out, because $reason"
+    }
+    set paths [plan $usable]
     set contexts [dict create]
     foreach path $paths {
         foreach cell [cell_names $path] {
