@@ -736,7 +736,10 @@ Checks
 The unseen points are drawn with a fixed seed: the last interval of each axis and six drawn
 table cells, each point one third into its intervals on both axes. Each of the four tables of an
 arc takes its points from its own index_1 and index_2, and the arc is simulated at the union of
-those points.
+those points. The enable and disable arcs of a three-state cell are checked in the same way, each
+against its own job. On the einvp_1 libraries of commit 370dc91 the worst of 96 figures was 54 %
+of the bound in hd (the enable arc's cell_fall at 1.217 ns and 5.78 fF) and 31 % in hdll
+(``make check-unseen CELLS=einvp_1`` of each kit).
 
 The path check builds one path a cell (three at least) of three to six stages, so that every
 cell of the library is timed in a path. OpenSTA times each path first, and its stage report
@@ -753,6 +756,15 @@ maximum delay. On the six-cell library of commit 67bb29e the worst path row was 
 ranges and +5.23 % with them removed from a copy of the library (``tclsh bin/twinpin paths``
 on both). The ranges moved falling rows most, by up to 3.8 points (path1 falling at a 23.1 ps
 input slew, +3.13 % with the ranges and -0.71 % without).
+
+A cell that cannot carry a path is left out and printed with the reason, for example a cell
+with an ff group or one whose first input never switches its output. A three-state cell is
+timed with its driver on, so an einvp_1 stage is driven through A with TE tied high. A cell with
+a capacitance written on its output is nevertheless left out, because OpenSTA adds that
+capacitance to the load of the output's own arcs, while the tables were simulated with it
+inside the cell. einvp_1 carries its driver-off capacitance on Z, so it is left out. Its three
+paths of the einvp_1 library of commit 370dc91 came out +26 to +52 % slow in OpenSTA against
+ngspice, and +3 to +9 % with the capacitance of Z removed from a copy of the library.
 
 Planted faults
 --------------

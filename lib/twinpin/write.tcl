@@ -152,12 +152,12 @@ proc ::twinpin::write::cell {context records grid area} {
         }
         if {[dict get $pinfo direction] eq "output"} {
             foreach arc [arcs_of $records $pin] {
-                lassign $arc related sense type
-                set tables [::twinpin::timing::tables $records $related $sense $grid {} $type]
+                lassign $arc related sense timing_type
+                set tables [::twinpin::timing::tables $records $related $sense $grid {} $timing_type]
                 set timing_items [list \
                     [::twinpin::liberty::simple related_pin [::twinpin::liberty::quote $related]] \
                     [::twinpin::liberty::simple timing_sense $sense] \
-                    [::twinpin::liberty::simple timing_type $type]]
+                    [::twinpin::liberty::simple timing_type $timing_type]]
                 foreach type {cell_rise rise_transition cell_fall fall_transition} {
                     lappend timing_items [list group [table $type $template $grid [dict get $tables $type] $unit_time]]
                 }
@@ -169,7 +169,7 @@ proc ::twinpin::write::cell {context records grid area} {
     return [::twinpin::liberty::group cell [list [::twinpin::liberty::quote [dict get $context cell]]] $items]
 }
 
-# arcs present in the records, in input order, negative sense first
+# arcs present in the records as {pin sense type}, in input order, negative sense first
 proc ::twinpin::write::arcs_of {records output} {
     set arcs {}
     foreach record [::twinpin::records::select $records quantity delay output $output] {
