@@ -337,6 +337,65 @@ test tristate-write-2 {a cell without the driver-off records of Z is refused} -b
     failure {::twinpin::write::cell $einvp $records $grid 6.256}
 } -match glob -result {Z: no driver-off rise capacitance at slew 1.22474*e-10 s}
 
+# hd against hdll: a falling enable edge has no Miller part in either kit
+
+test tristate-kits-1 {a pin without a Miller part pairs up and shows none, without a percentage} -body {
+    set hd [list [dict create cell sky130_fd_sc_hd__einvp_1 pin TE unit 1e-12 rise 0.0020 fall 0.0018 rise_miller 0.0001 fall_miller ""]]
+    set hdll [list [dict create cell sky130_fd_sc_hdll__einvp_1 pin TE unit 1e-12 rise 0.0020 fall 0.0018 rise_miller 0.0001 fall_miller ""]]
+    lassign [::twinpin::kits::pairs sky130_fd_sc_hd $hd sky130_fd_sc_hdll $hdll] pairs alone
+    set text [::twinpin::kits::text tt $pairs $alone [dict create einvp_1 [dict create \
+        sky130_fd_sc_hd {{nfet_01v8 0.65/0.15} 1} sky130_fd_sc_hdll {{nfet_01v8 0.65/0.15} 1}]]]
+    list [dict get [lindex $pairs 0] first_fall_miller] \
+        [regexp {\n\| einvp_1 \| TE \| 2\.000 \| 2\.000 \| \+0\.0 \| 1\.800 \| 1\.800 \| \+0\.0 \| 0\.100 \| 0\.100 \| \+0\.0 \| none \| none \| - \|\n} $text]
+} -result {{} 1}
+
+# capacitance report: a written library and the records of Z in a scratch home
+
+proc report_home {{records report_z.tcl}} {
+    set home [file join $::scratch home]
+    file delete -force $home
+    set lib [file join $home build lib sky130_fd_sc_hd tt]
+    set folder [file join $home build records sky130_fd_sc_hd tt sky130_fd_sc_hd__einvp_1]
+    file mkdir $lib $folder
+    file copy [file join $::cases report.lib] [file join $lib twinpin_sky130_fd_sc_hd_tt.lib]
+    if {$records ne ""} {
+        file copy [file join $::cases $records] [file join $folder capacitance_Z.tcl]
+    }
+    set ::saved_home $::twinpin::home
+    set ::twinpin::home $home
+}
+
+proc restore_home {} {
+    set ::twinpin::home $::saved_home
+    file delete -force $::scratch
+}
+
+test tristate-report-1 {Z is reported with each level of A at the fourth slew, its written figures, the kit's and the method} -setup {
+    report_home
+} -body {
+    lrange [::twinpin::tristate::report_lines sky130_fd_sc_hd tt] 4 end
+} -cleanup {
+    restore_home
+} -result {{| Cell | Pin | Side | Rise (fF) | Fall (fF) |} {| --- | --- | --- | --- | --- |} {| sky130_fd_sc_hd__einvp_1 | Z | A=0 TE=0 | 1.500 | 1.300 |} {| sky130_fd_sc_hd__einvp_1 | Z | A=1 TE=0 | 1.200 | 1.400 |} {} {| Cell | Pin | Rise | Fall | Capacitance | Kit capacitance | Capacitance error (%) | Method |} {| --- | --- | --- | --- | --- | --- | --- | --- |} {| sky130_fd_sc_hd__einvp_1 | Z | 1.500 | 1.400 | 1.500 | 1.926 | -22.1 | driver off, largest |} {}}
+
+test tristate-report-2 {Z without its records fails naming the file} -setup {
+    report_home {}
+} -body {
+    failure {::twinpin::tristate::report_lines sky130_fd_sc_hd tt}
+} -cleanup {
+    restore_home
+} -match glob -result {*/capacitance_Z.tcl: no capacitance records for sky130_fd_sc_hd__einvp_1 pin Z}
+
+test tristate-report-3 {records without a figure at the fourth slew fail} -setup {
+    report_home
+    set path [file join $::twinpin::home build records sky130_fd_sc_hd tt sky130_fd_sc_hd__einvp_1 capacitance_Z.tcl]
+    ::twinpin::write_file $path [lindex [split [::twinpin::read_file $path] \n] 0]\n[lindex [split [::twinpin::read_file $path] \n] end-1]\n
+} -body {
+    failure {::twinpin::tristate::report_lines sky130_fd_sc_hd tt}
+} -cleanup {
+    restore_home
+} -match glob -result {*/capacitance_Z.tcl: no driver-off figure at slew 1.22474e-10 s}
+
 # path selection
 
 test tristate-paths-1 {check-paths names every cell it leaves out, and times a bare three-state cell with its driver on} -body {
