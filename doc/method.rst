@@ -220,16 +220,16 @@ is tied to an ideal source through a 1 ohm switch. The switch stays closed for t
    * - A
      - switching with TE high, held with TE low
      - free and loaded with TE high, held at its starting level with TE low
-     - rise and fall: largest switching figure
+     - largest switching figure of each edge
    * - TE
-     - rising with A low and with A high, switching and held; falling with A low and with A high
-     - rising: preset at the other rail (switching) or at its driven level (held); falling:
-       free, driven until TE falls
-     - rise: largest switching figure; fall: largest held figure
+     - rising and falling with A low and with A high, the rising edge switching and held
+     - preset at the other rail (rising, switching) or at its driven level (rising, held), free
+       and driven until TE falls (falling)
+     - largest switching figure (rise) and largest held figure (fall)
    * - Z
      - rising and falling with TE low, at both levels of A
      - ramped by the pin source, no load
-     - rise and fall: largest figure of the edge; capacitance: the larger of the two
+     - largest figure of each edge, and the larger of the two as capacitance
 
 A floating node has no DC level, so the held runs of A keep Z with the source at the level it
 was last driven to, which is the inverse of A before the ramp. The report names this method
@@ -430,8 +430,8 @@ the measured transitions are written rather than none or a scalar.
 The einvp_1 driver is weak against 10 kOhm. Under the pull it holds Z at 0.587 V driving high
 and 0.499 V driving low in hd, and at 0.607 V and 0.527 V in hdll. Z therefore begins to move
 while TE is still falling, and on slow TE edges it passes the 10 % point before TE's 50 % point,
-so the 0 to Z delays are negative over much of the table (down to -346 ps in hd at 1.5 ns and
-78.8 fF). ``signoff run`` does not simulate three_state_disable arcs, so only the grid
+so most 0 to Z delays are negative (64 of 99 entries in hd down to -631 ps, and 50 of 80 in
+hdll down to -504 ps, in the committed samples). ``signoff run`` does not simulate three_state_disable arcs, so only the grid
 refinement and ``make check-unseen`` hold these tables to ngspice.
 
 OpenSTA adds the capacitance written on Z to the load of every arc that drives Z, while the
