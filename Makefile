@@ -28,7 +28,7 @@ PROGRESS = build/jobs/$(KIT)_$(CORNER).progress
 WRITER = lib/twinpin/write.tcl lib/twinpin/liberty.tcl lib/twinpin/samples.tcl
 GOALS := $(or $(MAKECMDGOALS),all)
 
-.PHONY: all lib samples grid test check-capacitance check-unseen check-paths check-synth check-roundtrip report-kits \
+.PHONY: all lib samples grid test check-capacitance check-unseen check-paths check-synth check-roundtrip report-kits check-constraints \
 	check-samples check-count bench bench-liberty clean
 .DELETE_ON_ERROR:
 
@@ -71,7 +71,7 @@ endif
 # the first make counts the jobs to run, the second runs them and prints one line a job
 lib:
 	@$(TWINPIN) progress start $(PROGRESS) \
-		$$($(MAKE) --no-print-directory -n $(LIBRARY) | grep -c 'bin/twinpin \(capacitance\|timing\) ')
+		$$($(MAKE) --no-print-directory -n $(LIBRARY) | grep -c 'bin/twinpin \(capacitance\|timing\|constraint\) ')
 	@TWINPIN_PROGRESS=$(PROGRESS) exec $(MAKE) -s --no-print-directory $(LIBRARY)
 	@$(TWINPIN) progress end $(PROGRESS) $(LIBRARY) $(KIT) $(CORNER)
 
@@ -118,6 +118,10 @@ check-paths: $(LIBRARY)
 
 check-synth: $(LIBRARY)
 	$(TWINPIN) synth $(KIT) $(CORNER)
+
+# each constraint kind simulated again at its written value and 2 % or 1 ps short of it
+check-constraints: $(LIBRARY)
+	$(TWINPIN) check constraints $(KIT) $(CORNER)
 
 # the shipped files are only read, and the written copies stay in build/roundtrip
 check-roundtrip: build/twinpin_numeric.so

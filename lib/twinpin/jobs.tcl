@@ -33,6 +33,11 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
         }
         set sources $records
         if {$rebuilt eq "*" || $name in $simulated} {
+            if {[dict get $context info kind] eq "flip_flop"} {
+                lassign [::twinpin::constraints::rules $kit $corner $name $netlist] targets rules
+                lappend records {*}$targets
+                lappend lines {*}$rules
+            }
             set parts [::twinpin::timing::parts $context]
             foreach arc [::twinpin::timing::arcs $context] {
                 set job [dict get $arc job]

@@ -42,6 +42,11 @@ proc ::twinpin::samples::stamp {context} {
             lappend [expr {[string match decks/* $file] ? "decks" : "code"}] $file
         }
     }
+    if {[dict get $context info kind] eq "flip_flop"} {
+        foreach file [::twinpin::constraints::stage_files] {
+            lappend [expr {[string match decks/* $file] ? "decks" : "code"}] $file
+        }
+    }
     set grid [dict get [::twinpin::timing::grid $context] source]
     if {$grid eq "kit"} {
         set grid_digest [digest [list [dict get $context info index_1] [dict get $context info index_2]]]
@@ -144,6 +149,9 @@ proc ::twinpin::samples::timing_records {context path} {
     foreach pin [::twinpin::liberty::children $cell pin] {
         set output [::twinpin::liberty::unquote [lindex [dict get $pin names] 0]]
         foreach timing [::twinpin::liberty::children $pin timing] {
+            if {[::twinpin::constraints::is_constraint $timing]} {
+                continue
+            }
             set related [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]]
             set sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]]
             foreach out {rise fall} {
@@ -166,6 +174,7 @@ proc ::twinpin::samples::timing_records {context path} {
             }
         }
     }
+    lappend records {*}[::twinpin::constraints::sample_records $context $library $path]
     if {[llength $records] == 0} {
         ::twinpin::fail $where "no timing tables"
     }

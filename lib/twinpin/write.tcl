@@ -142,6 +142,9 @@ proc ::twinpin::write::cell {context records grid area} {
                 lappend pin_items [::twinpin::liberty::simple $key [::twinpin::liberty::quote [::twinpin::liberty::unquote [dict get $pinfo $key]]]]
             }
         }
+        if {[dict get $pinfo direction] eq "input" && [dict get $info kind] eq "flip_flop"} {
+            lappend pin_items {*}[::twinpin::constraints::pin_groups $context $records $pin]
+        }
         if {[dict get $pinfo direction] eq "output"} {
             foreach arc [arcs_of $records $pin] {
                 lassign $arc related sense
@@ -223,7 +226,8 @@ proc ::twinpin::write::cell_file {kit corner cell files} {
         set grid [::twinpin::timing::grid $context]
         set area [::twinpin::kit::area [dict get [::twinpin::kit::paths $kit $corner] lef] $name]
         set template [template [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
-        set library [library $context [list [cell $context $records $grid $area]] [list $template]]
+        set templates [list $template {*}[::twinpin::constraints::templates $records]]
+        set library [library $context [list [cell $context $records $grid $area]] $templates]
         ::twinpin::liberty::check_tables $library $path
     } trap TWINPIN {message} {
         ::twinpin::fail "$name from [join $files {, }]" $message
