@@ -16,7 +16,7 @@ save v(@OUTPUT@)
 @VECTORS@
 
 * made before any plot, so that they outlive the plots destroyed in the loop
-let c_count = length(s_pass)
+let c_count = @COUNT@
 let r_search = vector(@ROWS@) * 0
 let r_phase = vector(@ROWS@) * 0
 let r_value = vector(@ROWS@) * 0

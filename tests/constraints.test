@@ -6,6 +6,7 @@ package require twinpin
 set cases [file join [file dirname [file normalize [info script]]] cases constraints]
 set have_kit [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
 testConstraint kit $have_kit
+testConstraint sta [expr {[auto_execok sta] ne ""}]
 testConstraint ngspice [expr {$have_kit && [auto_execok ngspice] ne ""}]
 
 proc failure {script} {
@@ -270,6 +271,43 @@ test constraints-26 {every kind plans searches within its range, the pulses from
         }]]
     }
 } -result {{setup 18 1} {hold 18 1} {recovery 9 1} {removal 9 1} {pulse 9 1}}
+
+test constraints-29 {the check takes the middle point of every table} -constraints kit -body {
+    set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
+    set chosen {}
+    foreach kind {setup hold recovery removal pulse} {
+        set all [::twinpin::constraints::searches $context $kind]
+        foreach search $all {
+            if {[::twinpin::constraints::middle $search $all]} {
+                lappend chosen [list [dict get $search pin] [dict get $search table] [dict get $search constrained_slew] [dict get $search related_slew]]
+            }
+        }
+    }
+    set chosen
+} -result {{D rise_constraint 0.5 0.5} {D fall_constraint 0.5 0.5} {D rise_constraint 0.5 0.5} {D fall_constraint 0.5 0.5} {RESET_B rise_constraint 0.5 0.5} {RESET_B rise_constraint 0.5 0.5} {CLK rise_constraint {} 0.5} {CLK fall_constraint {} 0.5} {RESET_B fall_constraint {} 0.5}}
+
+test constraints-30 {OpenSTA reads the written groups without a warning, on the written axes} -constraints {kit sta} -body {
+    set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
+    set info [dict get $context info]
+    set items [list [::twinpin::liberty::simple area 1] [list group [lindex [::twinpin::liberty::children [dict get $info tree] ff] 0]]]
+    foreach pin {CLK D RESET_B} {
+        lappend items [list group [::twinpin::liberty::group pin [list "\"$pin\""] [concat  [list [::twinpin::liberty::simple direction input] [::twinpin::liberty::simple capacitance 0.002]]  [::twinpin::constraints::pin_groups $context $table_records $pin]]]]
+    }
+    lappend items [list group [::twinpin::liberty::group pin {"Q"} [list [::twinpin::liberty::simple direction output]  [::twinpin::liberty::simple function {"IQ"}]]]]
+    set top [::twinpin::write::header $context]
+    foreach template [::twinpin::constraints::templates $table_records] {
+        lappend top [list group $template]
+    }
+    lappend top [list group [::twinpin::liberty::group cell {"flop"} $items]]
+    set folder [file join [temporaryDirectory] constraint_sta]
+    file mkdir $folder
+    ::twinpin::liberty::write_path [::twinpin::liberty::group library {test} $top] [file join $folder test.lib]
+    ::twinpin::write_file [file join $folder top.v] "module top (CLK, D, RESET_B, Q);\n  input CLK, D, RESET_B;\n  output Q;\n  flop u1 (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q));\nendmodule\n"
+    ::twinpin::write_file [file join $folder sta.tcl] [join [list  "read_liberty [file join $folder test.lib]" "read_verilog [file join $folder top.v]" "link_design top"  "set_input_transition 0.5 \[get_ports D\]" "set_input_transition 0.01 \[get_ports CLK\]"  "report_dcalc -from u1/CLK -to u1/D -max -digits 6"] \n]\n
+    set log [exec sta -no_init -no_splash -exit [file join $folder sta.tcl] 2>@1]
+    file delete -force $folder
+    list [regexp -nocase {warning|error} $log] [regexp -all -line {^Check = (\S+)} $log] [regexp -inline -all -line {^Check = (\S+)} $log]
+} -result {0 1 {{Check = 0.021000} 0.021000}}
 
 # decks on stand-in netlists, which must fail
 test constraints-27 {a deck whose output never settles fails at its reference run} -constraints ngspice -body {

@@ -753,8 +753,12 @@ proc ::twinpin::constraints::committed {context} {
     if {![file exists $path]} {
         return {}
     }
-    if {[::twinpin::samples::read_stamp $path] ne [::twinpin::samples::stamp $context]} {
-        return {}
+    set committed [::twinpin::samples::read_stamp $path]
+    set current [::twinpin::samples::stamp $context]
+    foreach part $::twinpin::samples::parts {
+        if {[dict get $committed $part] ne [dict get $current $part]} {
+            return {}
+        }
     }
     set values {}
     foreach record [sample_records $context [::twinpin::liberty::read_library $path] $path] {
@@ -1069,17 +1073,9 @@ proc ::twinpin::constraints::check_cell {context library path} {
     set where "[::twinpin::jobs::relative $path] [dict get $context cell]"
     set chosen {}
     foreach kind $kinds {
-        foreach search [searches $context $kind] {
-            set middle 1
-            foreach axis {constrained_slew related_slew} {
-                set slews [lsort -real -unique [lmap other [searches $context $kind] {
-                    expr {[dict get $other table] eq [dict get $search table] ? [dict get $other $axis] : [continue]}
-                }]]
-                if {[dict get $search $axis] ne "" && [dict get $search $axis] != [lindex $slews [expr {[llength $slews] / 2}]]} {
-                    set middle 0
-                }
-            }
-            if {!$middle} {
+        set all [searches $context $kind]
+        foreach search $all {
+            if {![middle $search $all]} {
                 continue
             }
             set key [point_key [dict get $search timing_type] [dict get $search pin] [dict get $search related] \
@@ -1192,4 +1188,24 @@ proc ::twinpin::constraints::verdict {label value short written_passed short_pas
         return "$label: [nanoseconds $short], [nanoseconds [expr {$value - $short}]] short of the written [nanoseconds $value], passes as well"
     }
     return ""
+}
+
+# whether a search lies at the middle point of its table on every axis
+proc ::twinpin::constraints::middle {search searches} {
+    foreach axis {constrained_slew related_slew} {
+        if {[dict get $search $axis] eq ""} {
+            continue
+        }
+        set slews {}
+        foreach other $searches {
+            if {[dict get $other pin] eq [dict get $search pin] && [dict get $other table] eq [dict get $search table]} {
+                lappend slews [dict get $other $axis]
+            }
+        }
+        set slews [lsort -real -unique $slews]
+        if {[dict get $search $axis] != [lindex $slews [expr {[llength $slews] / 2}]]} {
+            return 0
+        }
+    }
+    return 1
 }
