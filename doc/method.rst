@@ -328,6 +328,165 @@ counts for the axis whose one-axis estimate misses more. Refinement stops when n
 
 The figures are those written by ``make grid`` into the committed grid files.
 
+Constraints
+-----------
+
+The setup, hold, recovery, removal and pulse width tables of a flip-flop are found by bisection,
+one ngspice session for each kind of constraint (``lib/twinpin/constraints.tcl`` and
+``decks/constraint.sp``). The pins come from the kit's ff group: clocked_on is the clock (CLK),
+next_state the data pin (D), clear the clear pin and its asserted level (RESET_B, low), and the
+output whose function is the state variable is observed (Q). Only the index values of each table
+are read from the kit, by the variables of the kit's template, so the kit's order of axes does
+not matter. Q is loaded by the cell's first index_2 value, 0.5 fF in both kits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Pin, related pin
+     - Table
+     - Axes (written order)
+   * - setup_rising, hold_rising
+     - D, CLK
+     - rise_constraint, fall_constraint
+     - D slew, CLK slew
+   * - recovery_rising, removal_rising
+     - RESET_B, CLK
+     - rise_constraint
+     - RESET_B slew, CLK slew
+   * - min_pulse_width
+     - CLK, CLK
+     - rise_constraint (high pulse), fall_constraint (low pulse)
+     - CLK slew
+   * - min_pulse_width
+     - RESET_B, RESET_B
+     - fall_constraint (low pulse)
+     - RESET_B slew
+
+Two-axis tables are written on the template ``twinpin_constraint_3x3`` (variable_1
+constrained_pin_transition, variable_2 related_pin_transition) and pulse widths on
+``twinpin_pulse_3`` (related_pin_transition). A min_pulse_width group carries
+related_output_pin where the kit's group has it, which in hd it does and in hdll it does not.
+
+Trials
+~~~~~~
+
+Every trial is one transient from time 0 that first sets the stored state with a preamble of
+edges and then applies the event. No internal node is named, so one deck serves the hd netlist
+and the converted hdll netlist. Preamble edges are 50 ps rail to rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Step
+   * - 0
+     - operating point with RESET_B asserted, CLK low and D at the level to be stored
+   * - 0.2 ns
+     - RESET_B released, except for recovery and removal, where it stays asserted until the event
+   * - 0.6 ns, 1.2 ns
+     - CLK rises and falls, which stores D
+   * - 1.4 ns
+     - CLK moves to its level before the event (high only before a low pulse)
+   * - 1.6 ns
+     - D moves to its level before the event
+   * - 2.0 ns
+     - Q must lie within 10 % of VDD of the stored level
+
+A trial whose Q is wrong at 2.0 ns fails the job with the run folder, the point and the trial
+named, because every later verdict would rest on a wrong state. The event edges are ideal ramps
+of the table slews, made as in the delay tables, and every time below is taken at 50 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Event
+     - Q before, after
+     - Delay timed from
+     - Value
+   * - setup rise, fall
+     - D rises (falls) before CLK rises
+     - 0, 1 (1, 0)
+     - CLK rising
+     - t(CLK) - t(D)
+   * - hold rise, fall
+     - CLK rises with D low (high), then D rises (falls)
+     - 1, 0 (0, 1)
+     - CLK rising
+     - t(D) - t(CLK)
+   * - recovery
+     - RESET_B rises, then CLK rises with D high
+     - 0, 1
+     - CLK rising
+     - t(CLK) - t(RESET_B)
+   * - removal
+     - CLK rises with D high, then RESET_B rises
+     - 0, held at 0
+     - none
+     - t(RESET_B) - t(CLK)
+   * - CLK high pulse
+     - CLK rises and falls, D high
+     - 0, 1
+     - CLK rising (first edge)
+     - width
+   * - CLK low pulse
+     - D set high while CLK is high, CLK falls and rises
+     - 0, 1
+     - CLK rising (second edge)
+     - width
+   * - RESET_B low pulse
+     - RESET_B falls and rises, D high and CLK low
+     - 1, 0
+     - RESET_B falling
+     - width
+
+A trial passes when Q at the stop time lies within 10 % of VDD of its final level and the delay
+from the timed edge to Q's first 50 % crossing after 2.0 ns is positive and at most 110 % of the
+delay at the large margin. Removal leaves Q unchanged, so its trial passes when Q stays within
+10 % of VDD of its rail from 2.0 ns to the stop time. A pulse narrower than its own ramp is a
+triangle whose peak falls short of the rail, and a pulse of width 0 just reaches 50 %.
+
+The large margin L is 1.5 ns plus half of each event ramp (for a pulse, 1.5 ns plus the ramp),
+so that at L the two ramps are 1.5 ns apart. Values run from -L to L (pulse widths from 0 to
+L), and the fixed edge is placed so that the constrained edge at the end of that range starts
+0.1 ns after the state check. The stop time is 2 ns after the latest edge of the range ends, and
+the maximum step is 1/40 of the shorter event ramp but never below 5 ps. On hd setup at 0.01 ns
+slews, a floor of 0.42 ps (the plain 1/40), 2 ps and 5 ps gave the same constraint in 16
+trials each, with every delay short of the 110 % limit within 0.04 ps of the others, and the session took 37.7 s with
+the 2 ps floor against 24.2 s with 5 ps.
+
+Search
+~~~~~~
+
+Every constraint passes at large values, which the search takes as its direction. The session
+first runs the large margin, whose delay is the reference of that point, and a reference run
+whose Q does not settle at its final level fails the job. It then tries the pass end of the
+starting bracket, which must pass, and the fail end, which must fail. An end that does not hold
+is moved outward by the bracket width, doubled at each move, up to 12 moves for the two ends
+together and never past the range. An end that failed to hold becomes the other end of the new
+bracket. A bracket that still does not hold, or that reaches the end of its range, fails the
+job with the point named. Bisection then halves the bracket until it is at most 0.5 ps wide,
+in at most 24 steps, and the pass end is written. A bracket still wider after 24 steps fails.
+
+Without a committed value the bracket is the whole range, which takes 15 to 17 trials a point.
+Where the committed sample ``liberty/KIT/tt/KIT__dfrtp_1.lib`` exists and its stamp equals
+the digests of the current inputs (the stamp of a flip-flop also covers this deck and
+``constraints.tcl``), each point starts from its committed value v with the bracket v (pass)
+and v - 0.5 ps (fail). When both ends still hold, the point takes three trials and its value
+comes back unchanged, and where they do not, only the end that failed is widened.
+
+Each trial's figures (Q at 2.0 ns, Q at the stop time, the delay and the largest departure of Q)
+and the deck's verdict are written to ``trials.raw``. The job judges every trial again in Tcl
+and replays the search on those verdicts. A value, verdict or ending that differs from the
+replay fails the job, so the control language and the Tcl search cannot drift apart.
+
+``make check-constraints`` simulates again, for each flip-flop of the written library, the
+middle point (0.5 ns on each axis) of every table. The written value must pass, and a value 2 %
+or 1 ps short of it, whichever is larger, must fail. Each figure is printed, and a failure names
+the constraint, the point and both values. A written value twice too large or a setup table
+written as hold is caught there.
+
 Liberty
 -------
 
@@ -580,6 +739,10 @@ Checks
        reads the written copies, arc sample in OpenSTA
      - equal trees, equal counts, no warning, equal values
      - ``make check-roundtrip``
+   * - each flip-flop constraint table at its middle point, at the written value and 2 % or 1 ps
+       short of it
+     - the written value passes, the short one fails
+     - ``make check-constraints``
 
 The unseen points are drawn with a fixed seed: the last interval of each axis and six drawn
 table cells, each point one third into its intervals on both axes. Each of the four tables of an
