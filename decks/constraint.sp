@@ -29,6 +29,11 @@ let x_status = vector(c_count + 1) * 0
 let x_value = vector(c_count + 1) * 0
 let x_reference = vector(c_count + 1) * 0
 let x_rows = vector(c_count + 1) * 0
+let x_pass = vector(c_count + 1) * 0
+let x_fail = vector(c_count + 1) * 0
+let x_low = vector(c_count + 1) * 0
+let x_high = vector(c_count + 1) * 0
+let x_resolution = vector(c_count + 1) * 0
 let c_pwl = vector(@POINTS@) * 0
 let c_row = 0
 let c_tv = 0
@@ -80,6 +85,13 @@ while k < c_count
   let c_taken = 0
   let c_fail_known = 0
   let c_busy = 1
+
+  * the values as ngspice read them, from which the job replays the search
+  let x_pass[k] = c_pass
+  let x_fail[k] = c_fail
+  let x_low[k] = s_low[k]
+  let x_high[k] = s_high[k]
+  let x_resolution[k] = @RESOLUTION@
   while c_busy > 0
 
     * one trial at c_tv
@@ -241,6 +253,6 @@ end
 
 setplot const
 write @TRIALS@ r_search r_phase r_value r_passed r_start r_end r_delay r_deviation
-write @SEARCHES@ x_status x_value x_reference x_rows
+write @SEARCHES@ x_status x_value x_reference x_rows x_pass x_fail x_low x_high x_resolution
 .endc
 .end

@@ -299,7 +299,8 @@ proc ::twinpin::constraints::plan {context roles search committed} {
     foreach source {clock data clear} {
         if {![dict exists $edges $source]} {
             set before [lindex [dict get $levels $source] end]
-            dict set edges $source [dict create e0 $before e1 $before e2 $before  a1 [expr {$settled + $lead + $clock_ramp / 2.0}] b1 0 a2 [expr {$stop + 1e-9}] b2 0 ramp $clock_ramp]
+            dict set edges $source [dict create e0 $before e1 $before e2 $before \
+                a1 [expr {$settled + $lead + $clock_ramp / 2.0}] b1 0 a2 [expr {$stop + 1e-9}] b2 0 ramp $clock_ramp]
         }
     }
 
@@ -325,9 +326,9 @@ proc ::twinpin::constraints::plan {context roles search committed} {
         tmax [expr {max(min($pin_ramp, $clock_ramp) / $ramp_steps, $step_floor)}]]]
 }
 
-# the search itself, with the deck's rules: the reference run, the pass end, the fail end,
-# widening and bisection. ORACLE is called with a value and returns 1 for a pass; FIRST is
-# the reference run's verdict. Returns {status value trials widened steps}.
+# the search of one point after its reference run, by the deck's rules: the pass end, the
+# fail end, widening and bisection. ORACLE is called with a value and returns 1 for a pass.
+# Returns {status value trials widened steps}, trials as {value passed phase}.
 proc ::twinpin::constraints::search {limits oracle} {
     foreach name {pass fail low high resolution steps widenings} {
         set $name [dict get $limits $name]
@@ -611,7 +612,12 @@ proc ::twinpin::constraints::results {folder searches} {
             lappend trial_rows $trial
             incr row
         }
-        lappend results [dict create status [expr {int($status)}] value $value reference $reference trials $trial_rows]
+        set inputs {}
+        foreach name {pass fail low high resolution} {
+            dict set inputs $name [lindex [::twinpin::raw::vector $outcomes x_$name] [llength $results]]
+        }
+        lappend results [dict create status [expr {int($status)}] value $value reference $reference trials $trial_rows \
+            inputs $inputs]
         incr total $count
     }
     return [list $results $total]
@@ -646,7 +652,11 @@ proc ::twinpin::constraints::audit {search result limits vdd where} {
     }
     set reference [expr {[dict get $search held] ? "" : [dict get $first delay]}]
     set feed [dict create trials [lrange $trials 1 end] search $search vdd $vdd reference $reference where $where label $label]
-    lassign [search [dict merge $search $limits] ::twinpin::constraints::fed] status value replayed widened taken
+    set replay [dict merge $search $limits]
+    if {[dict exists $result inputs]} {
+        set replay [dict merge $replay [dict get $result inputs]]
+    }
+    lassign [search $replay ::twinpin::constraints::fed] status value replayed widened taken
     if {[llength [dict get $feed trials]]} {
         ::twinpin::fail $where "$label: the deck ran [llength [dict get $feed trials]] trials more than the search"
     }
