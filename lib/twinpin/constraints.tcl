@@ -314,7 +314,8 @@ proc ::twinpin::constraints::plan {context roles search committed} {
         set value [dict get $committed $key]
         if {$value - $resolution >= $low && $value <= $high} {
             set pass $value
-            set fail [expr {$value - $resolution}]
+            # a hair inside the resolution, so that rounding never asks for one more step
+            set fail [expr {$value - 0.999999 * $resolution}]
             set start committed
         }
     }
