@@ -473,13 +473,61 @@ Without a committed value the bracket is the whole range, which takes 15 to 17 t
 Where the committed sample ``liberty/KIT/tt/KIT__dfrtp_1.lib`` exists and its stamp equals
 the digests of the current inputs (the stamp of a flip-flop also covers this deck and
 ``constraints.tcl``), each point starts from its committed value v with the bracket v (pass)
-and v - 0.5 ps (fail). When both ends still hold, the point takes three trials and its value
-comes back unchanged, and where they do not, only the end that failed is widened.
+and v - 0.5 ps (fail), the fail end taken a hair inside so that rounding never asks for one
+more step. When both ends still hold, the point takes three trials and v is written again,
+and where they do not, only the end that failed is widened.
 
 Each trial's figures (Q at 2.0 ns, Q at the stop time, the delay and the largest departure of Q)
-and the deck's verdict are written to ``trials.raw``. The job judges every trial again in Tcl
-and replays the search on those verdicts. A value, verdict or ending that differs from the
-replay fails the job, so the control language and the Tcl search cannot drift apart.
+and the deck's verdict are written to ``trials.raw``, and the bracket and range as ngspice read
+them to ``searches.raw``. The job judges every trial again in Tcl and replays the search from
+those values on those verdicts. A value, verdict or ending that differs from the replay fails
+the job, so the control language and the Tcl search cannot drift apart. The replay starts from
+the values as read because ngspice parses decimal text to a slightly different double than Tcl
+does, and a bracket exactly 0.5 ps wide then ended in one and was halved once more in the other.
+
+.. list-table:: Cost of the constraint jobs of dfrtp_1, one core a job
+   :header-rows: 1
+
+   * - Job
+     - Searches
+     - hd, wide
+     - hdll, wide
+     - hdll, from the committed values
+   * - setup
+     - 18
+     - 300 transients, 186 s
+     - 300 transients, 206 s
+     - 54 transients, 45 s
+   * - hold
+     - 18
+     - 300 transients, 216 s
+     - 300 transients, 215 s
+     - 54 transients, 56 s
+   * - recovery
+     - 9
+     - 150 transients, 92 s
+     - 150 transients, 93 s
+     - 27 transients, 29 s
+   * - removal
+     - 9
+     - 150 transients, 88 s
+     - 150 transients, 87 s
+     - 27 transients, 28 s
+   * - pulse
+     - 9
+     - 141 transients, 75 s
+     - 141 transients, 92 s
+     - 27 transients, 30 s
+
+Seconds are those of the ngspice sessions. The wide runs were made on commit cd2447a and the
+runs from committed values on commit dec7e27, from a sample of the wide values, each job on its
+own core. The five hdll jobs from committed values took 107 s of wall time on two cores, and
+every one of the 63 points held its bracket in three trials and wrote its committed value
+again. On commit 6b6ff5d, with the fail end 0.5 ps below v exactly, one point (recovery at
+0.01 ns on both axes) passed at its fail end and moved by 0.25 ps, because near a shallow limit
+the delay varies by about 0.1 ps with the placement of the time points. A fresh recovery at 0.5 ns on both axes in hd rose from 0.2739 ns at its
+written value to 0.2742 ns 1.1 ps short of it, against a limit of 0.2739 ns, so the check's
+step is only a few times that variation there.
 
 ``make check-constraints`` simulates again, for each flip-flop of the written library, the
 middle point (0.5 ns on each axis) of every table. The written value must pass, and a value 2 %
