@@ -453,8 +453,8 @@ L), and the fixed edge is placed so that the constrained edge at the end of that
 0.1 ns after the state check. The stop time is 2 ns after the latest edge of the range ends, and
 the maximum step is 1/40 of the shorter event ramp but never below 5 ps. On hd setup at 0.01 ns
 slews, a floor of 0.42 ps (the plain 1/40), 2 ps and 5 ps gave the same constraint in 16
-trials each, with every delay short of the 110 % limit within 0.04 ps of the others, and the session took 37.7 s with
-the 2 ps floor against 24.2 s with 5 ps.
+trials each, with every delay short of the 110 % limit within 0.04 ps of the others, and the
+session took 37.7 s with the 2 ps floor against 24.2 s with 5 ps.
 
 Search
 ~~~~~~
