@@ -309,6 +309,14 @@ test constraints-30 {OpenSTA reads the written groups without a warning, on the 
     list [regexp -nocase {warning|error} $log] [regexp -all -line {^Check = (\S+)} $log] [regexp -inline -all -line {^Check = (\S+)} $log]
 } -result {0 1 {{Check = 0.021000} 0.021000}}
 
+test constraints-31 {a library without a flip-flop cannot be checked, which is a failure} -constraints kit -body {
+    set file [file join [temporaryDirectory] constraint_none.lib]
+    ::twinpin::write_file $file "library (test) \{\n    cell (\"sky130_fd_sc_hd__inv_8\") \{\n        area : 1;\n    \}\n\}\n"
+    set message [failure {::twinpin::constraints::check sky130_fd_sc_hd tt $file}]
+    file delete $file
+    set message
+} -match glob -result {*constraint_none.lib: holds no flip-flop, so no constraint can be checked}
+
 # decks on stand-in netlists, which must fail
 test constraints-27 {a deck whose output never settles fails at its reference run} -constraints ngspice -body {
     set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]

@@ -439,9 +439,6 @@ proc ::twinpin::constraints::judge {trial search vdd reference} {
 
 # vectors of the deck, one entry a search
 proc ::twinpin::constraints::vectors {searches vdd} {
-    variable resolution
-    variable steps
-    variable widenings
     set columns {}
     foreach search $searches {
         foreach name {pass fail low high large stop tmax timed_a timed_b held} {
@@ -464,6 +461,7 @@ proc ::twinpin::constraints::vectors {searches vdd} {
             }
         }
     }
+
     # compose makes a scalar of one value, which cannot be indexed, so every vector carries
     # its last entry twice
     set lines {}
@@ -530,7 +528,6 @@ proc ::twinpin::constraints::deck {context job searches {limits {}}} {
     set vdd [dict get $context vdd]
     set limits [dict merge [dict create steps $steps widenings $widenings resolution $resolution] $limits]
     set blocks {}
-    set length 0
     foreach source {clock data clear} {
         lassign [stimulus $source] length block
         lappend blocks $block
@@ -1048,7 +1045,6 @@ proc ::twinpin::constraints::shortfall {value} {
 }
 
 proc ::twinpin::constraints::check {kit corner {path {}}} {
-    variable kinds
     if {$path eq ""} {
         set path [::twinpin::write::library_path $kit $corner]
     }
