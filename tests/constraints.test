@@ -125,14 +125,15 @@ test constraints-12 {a held output passes within 10 % of VDD of its rail and fai
 proc deck_result {status value reference rows} {
     set trials {}
     foreach row $rows {
-        lassign $row phase value_of passed start end delay deviation
-        lappend trials [dict create search 0 phase $phase value $value_of passed $passed start $start end $end \
-            delay $delay deviation $deviation]
+        lassign [concat $row 0] phase value_of passed start end delay deviation case
+        lappend trials [dict create search 0 case $case phase $phase value $value_of passed $passed start $start \
+            end $end delay $delay deviation $deviation]
     }
     return [dict create status $status value $value reference $reference trials $trials]
 }
 set audit_search [dict create timing_type setup_rising pin D related CLK table rise_constraint constrained_slew 0.5 \
-    related_slew 0.5 output Q stored 0 final 1 held 0 large 2e-9 pass 2e-9 fail -2e-9 low -2e-9 high 2e-9]
+    related_slew 0.5 output Q large 2e-9 pass 2e-9 fail -2e-9 low -2e-9 high 2e-9 \
+    cases [list [dict create state {} stored 0 final 1 held 0]]]
 set audit_limits [dict create resolution 2e-9 steps 24 widenings 12]
 
 test constraints-13 {a deck that agrees with the search is accepted} -body {
@@ -166,6 +167,23 @@ test constraints-17 {a bracket that does not hold is reported with the job and p
     set result [deck_result 4 -2e-9 2e-10 $rows]
     failure {::twinpin::constraints::audit $audit_search $result $audit_limits 1.8 run/constraint_setup}
 } -result {run/constraint_setup: setup_rising D rise_constraint at D 0.5, CLK 0.5: the bracket 2.0000 ns (pass) and -2.0000 ns (fail) reached the end of its range at -2.0000 ns without holding}
+
+test constraints-32 {a trial of two cases passes only when both pass, and stops at the first that fails} -body {
+    set search [dict replace $audit_search cases [list [dict create state D=1 stored 0 final 1 held 0] \
+        [dict create state D=0 stored 1 final 0 held 0]]]
+    set result [deck_result 0 2e-9 2e-10 {
+        {0 2e-9 1 0 1.8 2e-10 1.9 0} {0 2e-9 1 1.8 0 2e-10 1.9 1}
+        {1 2e-9 1 0 1.8 2e-10 1.9 0} {1 2e-9 1 1.8 0 2e-10 1.9 1}
+        {2 -2e-9 0 0 0 5e-9 1.8 0}
+        {3 0.0 1 0 1.8 2.1e-10 1.9 0} {3 0.0 0 1.8 0 2.3e-10 1.9 1}
+    }]
+    set good [::twinpin::constraints::audit $search $result $audit_limits 1.8 run/constraint_pulse]
+    set missing [deck_result 0 2e-9 2e-10 {
+        {0 2e-9 1 0 1.8 2e-10 1.9 0} {0 2e-9 1 1.8 0 2e-10 1.9 1}
+        {1 2e-9 1 0 1.8 2e-10 1.9 0} {2 -2e-9 0 0 0 5e-9 1.8 0}
+    }]
+    list $good [failure {::twinpin::constraints::audit $search $missing $audit_limits 1.8 run/constraint_pulse}]
+} -result {{2e-9 {2e-10 2e-10} 7} {run/constraint_pulse: setup_rising D rise_constraint at D 0.5, CLK 0.5: the deck's trial at 2.0000 ns lacks case 1 (D=0)}}
 
 # the check
 test constraints-18 {the check's step is 1 ps below 50 ps and 2 % above, on either sign} -body {
@@ -340,6 +358,6 @@ test constraints-28 {a deck whose starting state is wrong fails with its run fol
         [::twinpin::constraints::default_limits] [dict get $context vdd] $folder}]
     file delete -force $folder
     set message
-} -match glob -result {*constraint_start: min_pulse_width RESET_B fall_constraint at RESET_B 0.01, trial 0 at 1.5167 ns: Q was 0.0* V before the event, expected 1.800 V, so the starting state is wrong}
+} -match glob -result {*constraint_start: min_pulse_width RESET_B fall_constraint at RESET_B 0.01 (CLK=0), trial 0 at 1.5167 ns: Q was 0.0* V before the event, expected 1.800 V, so the starting state is wrong}
 
 cleanupTests

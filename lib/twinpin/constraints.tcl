@@ -200,8 +200,20 @@ proc ::twinpin::constraints::point_key {timing_type pin related table constraine
     return $key
 }
 
-# levels, edges and limits of one search. Levels are stored values (0 or 1); every source
-# holds a level at time 0, one after each preamble time and two after the event edges.
+# the cases of a search: a pulse width must hold whatever the other pins store, so the clock
+# pulses are tried with D high and low and the clear pulse with CLK low and high, and a trial
+# passes only when every case passes
+proc ::twinpin::constraints::cases {roles search} {
+    if {[dict get $search kind] ne "pulse"} {
+        return {{}}
+    }
+    if {[dict get $search pin] eq [dict get $roles clock]} {
+        return [list [list [dict get $roles data]=1 1] [list [dict get $roles data]=0 0]]
+    }
+    return [list [list [dict get $roles clock]=0 0] [list [dict get $roles clock]=1 1]]
+}
+
+# range, stop time and starting bracket of one search, and its cases
 proc ::twinpin::constraints::plan {context roles search committed} {
     variable gap
     variable settle
@@ -213,23 +225,73 @@ proc ::twinpin::constraints::plan {context roles search committed} {
     set header [dict get $context header]
     set time_unit [dict get $context time_unit]
     set kind [dict get $search kind]
-    set table [dict get $search table]
-    set asserted [dict get $roles asserted]
-    set released [expr {!$asserted}]
 
-    set pin_ramp [::twinpin::deck::ramp $header [expr {[dict get $search related_slew] * $time_unit}]]
+    set clock_ramp [::twinpin::deck::ramp $header [expr {[dict get $search related_slew] * $time_unit}]]
+    set pin_ramp $clock_ramp
     if {[dict get $search constrained_slew] ne ""} {
         set pin_ramp [::twinpin::deck::ramp $header [expr {[dict get $search constrained_slew] * $time_unit}]]
     }
-    set clock_ramp [::twinpin::deck::ramp $header [expr {[dict get $search related_slew] * $time_unit}]]
+    if {$kind eq "pulse"} {
+        set limit [expr {$gap + $clock_ramp}]
+        set anchor [expr {$settled + $lead + $clock_ramp / 2.0}]
+        set stop [expr {$anchor + $limit + $clock_ramp / 2.0 + $settle}]
+        set low 0.0
+    } else {
+        set limit [expr {$gap + ($pin_ramp + $clock_ramp) / 2.0}]
+        set anchor [expr {$settled + $lead + $pin_ramp / 2.0 + $limit}]
+        set stop [expr {$anchor + $limit + max($pin_ramp, $clock_ramp) / 2.0 + $settle}]
+        set low [expr {-$limit}]
+    }
+    set high $limit
+    set shape [dict create anchor $anchor stop $stop pin_ramp $pin_ramp clock_ramp $clock_ramp \
+        tmax [expr {max(min($pin_ramp, $clock_ramp) / $ramp_steps, $step_floor)}]]
+    set cases [lmap variant [cases $roles $search] {
+        lassign $variant state level
+        dict merge [dict create state $state] [case $roles $search $shape $level]
+    }]
 
-    # preamble: clear asserted at time 0 and released at the first time, a clock pulse that
-    # stores the data level, the clock's and data's levels before the event
+    # every constraint passes at large values; the reference run is at the pass end of the range
+    set pass $high
+    set fail $low
+    set start wide
+    set key [point_key [dict get $search timing_type] [dict get $search pin] [dict get $search related] \
+        [dict get $search table] [dict get $search constrained_slew] [dict get $search related_slew]]
+    if {[dict exists $committed $key]} {
+        set value [dict get $committed $key]
+        if {$value - $resolution >= $low && $value <= $high} {
+            set pass $value
+            # a hair inside the resolution, so that rounding never asks for one more step
+            set fail [expr {$value - 0.999999 * $resolution}]
+            set start committed
+        }
+    }
+    return [dict merge $search [dict create cases $cases low $low high $high large $high \
+        pass $pass fail $fail start $start]]
+}
+
+# levels and edges of one case. Levels are stored values (0 or 1); every source holds a level
+# at time 0, one after each preamble time and two after the event edges, each edge at a + b x
+# value, and an edge between equal levels is none. LEVEL is the data level of a clock pulse
+# or the clock level of a clear pulse.
+proc ::twinpin::constraints::case {roles search shape level} {
+    variable settled
+    variable lead
+    set kind [dict get $search kind]
+    set rising [expr {[dict get $search table] eq "rise_constraint"}]
+    set asserted [dict get $roles asserted]
+    set released [expr {!$asserted}]
+    foreach name {anchor stop pin_ramp clock_ramp} {
+        set $name [dict get $shape $name]
+    }
+
+    # preamble: the clear asserted at time 0 and released at the first time, a clock pulse
+    # that stores the data level, then the clock's and the data's levels before the event;
+    # recovery and removal keep the clear asserted and need no clock pulse
     set data_store 0
     set data_before 0
+    set clock_pulse 1
     set clock_before 0
-    set hold_clear 0
-    set rising [expr {$table eq "rise_constraint"}]
+    set clear_level $released
     switch -- $kind {
         setup {
             set data_store [expr {!$rising}]
@@ -242,89 +304,59 @@ proc ::twinpin::constraints::plan {context roles search committed} {
         recovery - removal {
             set data_store 1
             set data_before 1
-            set hold_clear 1
+            set clock_pulse 0
+            set clear_level $asserted
         }
         pulse {
             if {[dict get $search pin] eq [dict get $roles clock]} {
-                set data_before 1
+                set data_store [expr {!$level}]
+                set data_before $level
                 set clock_before [expr {!$rising}]
             } else {
                 set data_store 1
                 set data_before 1
+                set clock_before $level
             }
         }
     }
-    set stored [expr {$hold_clear ? 0 : $data_store}]
-    set clear_level [expr {$hold_clear ? $asserted : $released}]
+    set stored [expr {$clear_level == $asserted ? 0 : $data_store}]
     set levels [dict create \
-        clock [list 0 0 1 0 $clock_before $clock_before] \
+        clock [list 0 0 $clock_pulse 0 $clock_before $clock_before] \
         data [list $data_store $data_store $data_store $data_store $data_store $data_before] \
         clear [list $asserted $clear_level $clear_level $clear_level $clear_level $clear_level]]
 
-    # event edges: each source has two, at a + b x value, and an edge between equal levels is none
     set edges [dict create]
+    set later [expr {$stop + 1e-9}]
     if {$kind eq "pulse"} {
-        set ramp $clock_ramp
-        set limit [expr {$gap + $ramp}]
-        set anchor [expr {$settled + $lead + $ramp / 2.0}]
-        set stop [expr {$anchor + $limit + $ramp / 2.0 + $settle}]
         set source [expr {[dict get $search pin] eq [dict get $roles clock] ? "clock" : "clear"}]
         set before [lindex [dict get $levels $source] end]
         dict set edges $source [dict create e0 $before e1 [expr {!$before}] e2 $before \
-            a1 $anchor b1 0 a2 $anchor b2 1 ramp $ramp]
-        set low 0.0
-        set high $limit
+            a1 $anchor b1 0 a2 $anchor b2 1 ramp $clock_ramp]
         set timed_b [expr {$source eq "clock" && !$rising ? 1 : 0}]
-        set timed_a $anchor
-        set final [expr {$source eq "clear" ? 0 : 1}]
+        set final [expr {$source eq "clear" ? 0 : $data_before}]
         set held 0
     } else {
-        set limit [expr {$gap + ($pin_ramp + $clock_ramp) / 2.0}]
-        set anchor [expr {$settled + $lead + $pin_ramp / 2.0 + $limit}]
-        set stop [expr {$anchor + $limit + max($pin_ramp, $clock_ramp) / 2.0 + $settle}]
         set sign [expr {$kind in {setup recovery} ? -1 : 1}]
-        dict set edges clock [dict create e0 0 e1 1 e2 1 a1 $anchor b1 0 a2 [expr {$stop + 1e-9}] b2 0 ramp $clock_ramp]
+        dict set edges clock [dict create e0 0 e1 1 e2 1 a1 $anchor b1 0 a2 $later b2 0 ramp $clock_ramp]
         set source [expr {$kind in {setup hold} ? "data" : "clear"}]
         set before [lindex [dict get $levels $source] end]
         dict set edges $source [dict create e0 $before e1 [expr {!$before}] e2 [expr {!$before}] \
-            a1 $anchor b1 $sign a2 [expr {$stop + 1e-9}] b2 0 ramp $pin_ramp]
-        set low [expr {-$limit}]
-        set high $limit
-        set timed_a $anchor
+            a1 $anchor b1 $sign a2 $later b2 0 ramp $pin_ramp]
         set timed_b 0
         set final [expr {$kind eq "setup" ? $rising : $kind eq "hold" ? !$rising : $kind eq "recovery" ? 1 : 0}]
         set held [expr {$kind eq "removal"}]
     }
-
     foreach source {clock data clear} {
         if {![dict exists $edges $source]} {
             set before [lindex [dict get $levels $source] end]
             dict set edges $source [dict create e0 $before e1 $before e2 $before \
-                a1 [expr {$settled + $lead + $clock_ramp / 2.0}] b1 0 a2 [expr {$stop + 1e-9}] b2 0 ramp $clock_ramp]
-        }
-    }
-
-    # every constraint passes at large values; the reference run is at the pass end of the range
-    set pass $high
-    set fail $low
-    set start wide
-    set key [point_key [dict get $search timing_type] [dict get $search pin] [dict get $search related] $table \
-        [dict get $search constrained_slew] [dict get $search related_slew]]
-    if {[dict exists $committed $key]} {
-        set value [dict get $committed $key]
-        if {$value - $resolution >= $low && $value <= $high} {
-            set pass $value
-            # a hair inside the resolution, so that rounding never asks for one more step
-            set fail [expr {$value - 0.999999 * $resolution}]
-            set start committed
+                a1 [expr {$settled + $lead + $clock_ramp / 2.0}] b1 0 a2 $later b2 0 ramp $clock_ramp]
         }
     }
     set inverted [dict get $roles inverted]
-    return [dict merge $search [dict create levels $levels edges $edges \
-        stored [expr {$stored ^ $inverted}] final [expr {$final ^ $inverted}] held $held \
-        low $low high $high large $high pass $pass fail $fail start $start \
-        timed_a $timed_a timed_b $timed_b stop $stop \
-        tmax [expr {max(min($pin_ramp, $clock_ramp) / $ramp_steps, $step_floor)}]]]
+    return [dict create levels $levels edges $edges stored [expr {$stored ^ $inverted}] \
+        final [expr {$final ^ $inverted}] held $held timed_a $anchor timed_b $timed_b \
+        stop $stop tmax [dict get $shape tmax]]
 }
 
 # the search of one point after its reference run, by the deck's rules: the pass end, the
@@ -418,15 +450,15 @@ proc ::twinpin::constraints::search {limits oracle} {
     }
 }
 
-# verdict of one trial: {start passed}, from Q at the settled time, Q at the stop time, the
-# delay from the timed edge and the largest departure of Q from its final level
-proc ::twinpin::constraints::judge {trial search vdd reference} {
+# verdict of one case of a trial: {start passed}, from Q at the settled time, Q at the stop
+# time, the delay from the timed edge and the largest departure of Q from its final level
+proc ::twinpin::constraints::judge {trial case vdd reference} {
     variable band
     variable degrade
     set limit [expr {$band * $vdd}]
-    set start_ok [expr {abs([dict get $trial start] - [dict get $search stored] * $vdd) <= $limit}]
-    set end_ok [expr {abs([dict get $trial end] - [dict get $search final] * $vdd) <= $limit}]
-    if {[dict get $search held]} {
+    set start_ok [expr {abs([dict get $trial start] - [dict get $case stored] * $vdd) <= $limit}]
+    set end_ok [expr {abs([dict get $trial end] - [dict get $case final] * $vdd) <= $limit}]
+    if {[dict get $case held]} {
         set passed [expr {$end_ok && [dict get $trial deviation] <= $limit}]
     } elseif {$reference eq ""} {
         set passed [expr {$end_ok && [dict get $trial delay] > 0}]
@@ -437,27 +469,36 @@ proc ::twinpin::constraints::judge {trial search vdd reference} {
     return [list $start_ok $passed]
 }
 
-# vectors of the deck, one entry a search
+# vectors of the deck, one entry a search (s_) or a case (q_ and the sources)
 proc ::twinpin::constraints::vectors {searches vdd} {
     set columns {}
+    set first 0
     foreach search $searches {
-        foreach name {pass fail low high large stop tmax timed_a timed_b held} {
+        foreach name {pass fail low high large} {
             dict lappend columns s_$name [dict get $search $name]
         }
-        dict lappend columns s_start [expr {[dict get $search stored] * $vdd}]
-        dict lappend columns s_final [expr {[dict get $search final] * $vdd}]
-        dict lappend columns s_rise [expr {[dict get $search final] > [dict get $search stored]}]
-        foreach source {clock data clear} {
-            set index 0
-            foreach level [dict get $search levels $source] {
-                dict lappend columns ${source}_l$index [expr {$level * $vdd}]
-                incr index
+        dict lappend columns s_first $first
+        dict lappend columns s_cases [llength [dict get $search cases]]
+        incr first [llength [dict get $search cases]]
+        foreach case [dict get $search cases] {
+            foreach name {stop tmax timed_a timed_b held} {
+                dict lappend columns q_$name [dict get $case $name]
             }
-            dict for {name value} [dict get $search edges $source] {
-                if {[string match e? $name]} {
-                    set value [expr {$value * $vdd}]
+            dict lappend columns q_start [expr {[dict get $case stored] * $vdd}]
+            dict lappend columns q_final [expr {[dict get $case final] * $vdd}]
+            dict lappend columns q_rise [expr {[dict get $case final] > [dict get $case stored]}]
+            foreach source {clock data clear} {
+                set index 0
+                foreach level [dict get $case levels $source] {
+                    dict lappend columns ${source}_l$index [expr {$level * $vdd}]
+                    incr index
                 }
-                dict lappend columns ${source}_$name $value
+                dict for {name value} [dict get $case edges $source] {
+                    if {[string match e? $name]} {
+                        set value [expr {$value * $vdd}]
+                    }
+                    dict lappend columns ${source}_$name $value
+                }
             }
         }
     }
@@ -471,49 +512,49 @@ proc ::twinpin::constraints::vectors {searches vdd} {
     return $lines
 }
 
-# control lines that load one source's waveform for the value c_tv
+# control lines that load one source's waveform of case j for the value c_tv
 proc ::twinpin::constraints::stimulus {source} {
     variable preamble
     variable fast
     set lines {}
-    lappend lines "  let c_pwl\[0\] = 0" "  let c_pwl\[1\] = ${source}_l0\[k\]"
+    lappend lines "      let c_pwl\[0\] = 0" "      let c_pwl\[1\] = ${source}_l0\[j\]"
     set index 2
     set level 0
     foreach time $preamble {
         foreach {at which} [list [expr {$time - $fast / 2.0}] $level [expr {$time + $fast / 2.0}] [expr {$level + 1}]] {
-            lappend lines "  let c_pwl\[$index\] = [::twinpin::deck::number $at]" \
-                "  let c_pwl\[[expr {$index + 1}]\] = ${source}_l$which\[k\]"
+            lappend lines "      let c_pwl\[$index\] = [::twinpin::deck::number $at]" \
+                "      let c_pwl\[[expr {$index + 1}]\] = ${source}_l$which\[j\]"
             incr index 2
         }
         incr level
     }
     set first $index
     lappend lines \
-        "  let c_t1 = ${source}_a1\[k\] + ${source}_b1\[k\] * c_tv" \
-        "  let c_t2 = ${source}_a2\[k\] + ${source}_b2\[k\] * c_tv" \
-        "  let c_half = ${source}_ramp\[k\] / 2" \
-        "  let c_pwl\[$first\] = c_t1 - c_half" \
-        "  let c_pwl\[[expr {$first + 1}]\] = ${source}_e0\[k\]" \
-        "  if c_t1 + c_half < c_t2 - c_half" \
-        "    let c_pwl\[[expr {$first + 2}]\] = c_t1 + c_half" \
-        "    let c_pwl\[[expr {$first + 3}]\] = ${source}_e1\[k\]" \
-        "    let c_pwl\[[expr {$first + 4}]\] = c_t2 - c_half" \
-        "    let c_pwl\[[expr {$first + 5}]\] = ${source}_e1\[k\]" \
-        "    let c_pwl\[[expr {$first + 6}]\] = c_t2 + c_half" \
-        "    let c_pwl\[[expr {$first + 7}]\] = ${source}_e2\[k\]" \
-        "    let c_pwl\[[expr {$first + 8}]\] = c_t2 + c_half + 1e-9" \
-        "    let c_pwl\[[expr {$first + 9}]\] = ${source}_e2\[k\]" \
-        "  else" \
-        "    let c_pwl\[[expr {$first + 2}]\] = (c_t1 + c_t2) / 2" \
-        "    let c_pwl\[[expr {$first + 3}]\] = ${source}_e0\[k\] + (${source}_e1\[k\] - ${source}_e0\[k\]) * (0.5 + (c_t2 - c_t1) / (2 * ${source}_ramp\[k\]))" \
-        "    let c_pwl\[[expr {$first + 4}]\] = c_t2 + c_half" \
-        "    let c_pwl\[[expr {$first + 5}]\] = ${source}_e2\[k\]" \
-        "    let c_pwl\[[expr {$first + 6}]\] = c_t2 + c_half + 1e-9" \
-        "    let c_pwl\[[expr {$first + 7}]\] = ${source}_e2\[k\]" \
-        "    let c_pwl\[[expr {$first + 8}]\] = c_t2 + c_half + 2e-9" \
-        "    let c_pwl\[[expr {$first + 9}]\] = ${source}_e2\[k\]" \
-        "  end" \
-        "  alter @v$source\[pwl\] = c_pwl"
+        "      let c_t1 = ${source}_a1\[j\] + ${source}_b1\[j\] * c_tv" \
+        "      let c_t2 = ${source}_a2\[j\] + ${source}_b2\[j\] * c_tv" \
+        "      let c_half = ${source}_ramp\[j\] / 2" \
+        "      let c_pwl\[$first\] = c_t1 - c_half" \
+        "      let c_pwl\[[expr {$first + 1}]\] = ${source}_e0\[j\]" \
+        "      if c_t1 + c_half < c_t2 - c_half" \
+        "        let c_pwl\[[expr {$first + 2}]\] = c_t1 + c_half" \
+        "        let c_pwl\[[expr {$first + 3}]\] = ${source}_e1\[j\]" \
+        "        let c_pwl\[[expr {$first + 4}]\] = c_t2 - c_half" \
+        "        let c_pwl\[[expr {$first + 5}]\] = ${source}_e1\[j\]" \
+        "        let c_pwl\[[expr {$first + 6}]\] = c_t2 + c_half" \
+        "        let c_pwl\[[expr {$first + 7}]\] = ${source}_e2\[j\]" \
+        "        let c_pwl\[[expr {$first + 8}]\] = c_t2 + c_half + 1e-9" \
+        "        let c_pwl\[[expr {$first + 9}]\] = ${source}_e2\[j\]" \
+        "      else" \
+        "        let c_pwl\[[expr {$first + 2}]\] = (c_t1 + c_t2) / 2" \
+        "        let c_pwl\[[expr {$first + 3}]\] = ${source}_e0\[j\] + (${source}_e1\[j\] - ${source}_e0\[j\]) * (0.5 + (c_t2 - c_t1) / (2 * ${source}_ramp\[j\]))" \
+        "        let c_pwl\[[expr {$first + 4}]\] = c_t2 + c_half" \
+        "        let c_pwl\[[expr {$first + 5}]\] = ${source}_e2\[j\]" \
+        "        let c_pwl\[[expr {$first + 6}]\] = c_t2 + c_half + 1e-9" \
+        "        let c_pwl\[[expr {$first + 7}]\] = ${source}_e2\[j\]" \
+        "        let c_pwl\[[expr {$first + 8}]\] = c_t2 + c_half + 2e-9" \
+        "        let c_pwl\[[expr {$first + 9}]\] = ${source}_e2\[j\]" \
+        "      end" \
+        "      alter @v$source\[pwl\] = c_pwl"
     return [list [expr {$first + 10}] [join $lines \n]]
 }
 
@@ -532,7 +573,11 @@ proc ::twinpin::constraints::deck {context job searches {limits {}}} {
         lassign [stimulus $source] length block
         lappend blocks $block
     }
-    set rows [expr {[llength $searches] * (3 + [dict get $limits widenings] + [dict get $limits steps])}]
+    set cases 0
+    foreach search $searches {
+        incr cases [llength [dict get $search cases]]
+    }
+    set rows [expr {$cases * (3 + [dict get $limits widenings] + [dict get $limits steps])}]
     set load [expr {[lindex [dict get $context info index_2] 0] * [dict get $context capacitance_unit]}]
     set map [concat [::twinpin::deck::common_map $context] [list \
         @JOB@ $job \
@@ -579,22 +624,28 @@ proc ::twinpin::constraints::results {folder searches} {
     set trials [lindex [::twinpin::run::plots $folder trials.raw 1] 0]
     set outcomes [lindex [::twinpin::run::plots $folder searches.raw 1] 0]
     set columns {}
-    foreach name {search phase value passed start end delay deviation} {
+    foreach name {search case phase value passed start end delay deviation} {
         dict set columns $name [::twinpin::raw::vector $trials r_$name]
     }
+
     # the deck's vectors are longer than their use, and the plot pads them further
     set last [llength $searches]
-    set rows [lmap count [::twinpin::raw::vector $outcomes x_rows] {expr {int($count)}}]
-    if {[llength $rows] < $last} {
-        ::twinpin::fail $folder "searches.raw holds [llength $rows] searches, expected $last"
+    set outcome {}
+    foreach name {status value rows pass fail low high resolution} {
+        set column [::twinpin::raw::vector $outcomes x_$name]
+        if {[llength $column] < $last} {
+            ::twinpin::fail $folder "searches.raw holds [llength $column] searches, expected $last"
+        }
+        dict set outcome $name [lrange $column 0 $last-1]
     }
-    set rows [lrange $rows 0 $last-1]
     set results {}
     set row 0
+    set first 0
     set total 0
-    foreach search $searches count $rows status [lrange [::twinpin::raw::vector $outcomes x_status] 0 $last-1] \
-            value [lrange [::twinpin::raw::vector $outcomes x_value] 0 $last-1] \
-            reference [lrange [::twinpin::raw::vector $outcomes x_reference] 0 $last-1] {
+    foreach search $searches count [dict get $outcome rows] status [dict get $outcome status] \
+            value [dict get $outcome value] pass [dict get $outcome pass] fail [dict get $outcome fail] \
+            low [dict get $outcome low] high [dict get $outcome high] resolution [dict get $outcome resolution] {
+        set count [expr {int($count)}]
         set trial_rows {}
         for {set index 0} {$index < $count} {incr index} {
             set trial {}
@@ -607,18 +658,51 @@ proc ::twinpin::constraints::results {folder searches} {
             if {int([dict get $trial search]) != [llength $results]} {
                 ::twinpin::fail $folder "row $row of trials.raw belongs to search [dict get $trial search], expected [llength $results]"
             }
+            dict set trial case [expr {int([dict get $trial case]) - $first}]
             lappend trial_rows $trial
             incr row
         }
-        set inputs {}
-        foreach name {pass fail low high resolution} {
-            dict set inputs $name [lindex [::twinpin::raw::vector $outcomes x_$name] [llength $results]]
-        }
-        lappend results [dict create status [expr {int($status)}] value $value reference $reference trials $trial_rows \
-            inputs $inputs]
+        lappend results [dict create status [expr {int($status)}] value $value trials $trial_rows \
+            inputs [dict create pass $pass fail $fail low $low high $high resolution $resolution]]
+        incr first [llength [dict get $search cases]]
         incr total $count
     }
     return [list $results $total]
+}
+
+proc ::twinpin::constraints::case_label {search index} {
+    set state [dict get [lindex [dict get $search cases] $index] state]
+    return [expr {$state eq "" ? "" : " ($state)"}]
+}
+
+# rows of one trial, from the front of ROWS: its cases in order up to the first that fails,
+# each verdict judged again; returns {passed rows rest}
+proc ::twinpin::constraints::trial_rows {search rows vdd references where label} {
+    set cases [dict get $search cases]
+    if {![llength $rows]} {
+        ::twinpin::fail $where "$label: the deck ran no trial where the search asks for one"
+    }
+    set value [dict get [lindex $rows 0] value]
+    set taken {}
+    set passed 1
+    foreach case $cases reference $references {
+        set index [llength $taken]
+        set row [lindex $rows $index]
+        if {$row eq "" || [dict get $row case] != $index || ![same [dict get $row value] $value]} {
+            ::twinpin::fail $where "$label: the deck's trial at [nanoseconds $value] lacks case $index[case_label $search $index]"
+        }
+        lassign [judge $row $case $vdd $reference] - case_passed
+        if {$case_passed != int([dict get $row passed])} {
+            ::twinpin::fail $where "$label: the deck judged [nanoseconds $value][case_label $search $index]\
+                [expr {$case_passed ? "a failure" : "a pass"}], the rule [expr {$case_passed ? "a pass" : "a failure"}]"
+        }
+        lappend taken $row
+        if {!$case_passed} {
+            set passed 0
+            break
+        }
+    }
+    return [list $passed $taken [lrange $rows [llength $taken] end]]
 }
 
 # the deck's trials replayed through the search above: every verdict is judged again from the
@@ -627,36 +711,52 @@ proc ::twinpin::constraints::audit {search result limits vdd where} {
     variable statuses
     variable feed
     set label [point_label $search]
-    set trials [dict get $result trials]
-    if {![llength $trials]} {
+    set cases [dict get $search cases]
+    set rows [dict get $result trials]
+    if {![llength $rows]} {
         ::twinpin::fail $where "$label: the deck ran no trial"
     }
     set number 0
-    foreach trial $trials {
-        lassign [judge $trial $search $vdd ""] start_ok
+    foreach row $rows {
+        set index [dict get $row case]
+        if {$index < 0 || $index >= [llength $cases]} {
+            ::twinpin::fail $where "$label: row $number names case $index of [llength $cases]"
+        }
+        set case [lindex $cases $index]
+        lassign [judge $row $case $vdd ""] start_ok
         if {!$start_ok} {
-            ::twinpin::fail $where "$label, trial $number at [nanoseconds [dict get $trial value]]:\
-                [dict get $search output] was [format %.3f [dict get $trial start]] V before the event,\
-                expected [format %.3f [expr {[dict get $search stored] * $vdd}]] V, so the starting state is wrong"
+            ::twinpin::fail $where "$label[case_label $search $index], trial $number at [nanoseconds [dict get $row value]]:\
+                [dict get $search output] was [format %.3f [dict get $row start]] V before the event,\
+                expected [format %.3f [expr {[dict get $case stored] * $vdd}]] V, so the starting state is wrong"
         }
         incr number
     }
-    set first [lindex $trials 0]
-    lassign [judge $first $search $vdd ""] - reference_ok
-    if {!$reference_ok} {
-        ::twinpin::fail $where "$label: at the large margin [nanoseconds [dict get $search large]]\
-            [dict get $search output] did not settle at [format %.3f [expr {[dict get $search final] * $vdd}]] V\
-            (at the stop time [format %.3f [dict get $first end]] V, delay [nanoseconds [dict get $first delay]])"
+
+    # the reference run: every case at the large margin
+    set references {}
+    foreach case $cases {
+        set index [llength $references]
+        set row [lindex $rows $index]
+        if {$row eq "" || [dict get $row case] != $index || [dict get $row phase] != 0} {
+            ::twinpin::fail $where "$label: the deck's reference run lacks case $index[case_label $search $index]"
+        }
+        lassign [judge $row $case $vdd ""] - reference_ok
+        if {!$reference_ok} {
+            ::twinpin::fail $where "$label[case_label $search $index]: at the large margin [nanoseconds [dict get $search large]]\
+                [dict get $search output] did not settle at [format %.3f [expr {[dict get $case final] * $vdd}]] V\
+                (at the stop time [format %.3f [dict get $row end]] V, delay [nanoseconds [dict get $row delay]])"
+        }
+        lappend references [expr {[dict get $case held] ? "" : [dict get $row delay]}]
     }
-    set reference [expr {[dict get $search held] ? "" : [dict get $first delay]}]
-    set feed [dict create trials [lrange $trials 1 end] search $search vdd $vdd reference $reference where $where label $label]
+    set feed [dict create rows [lrange $rows [llength $cases] end] search $search vdd $vdd \
+        references $references where $where label $label]
     set replay [dict merge $search $limits]
     if {[dict exists $result inputs]} {
         set replay [dict merge $replay [dict get $result inputs]]
     }
     lassign [search $replay ::twinpin::constraints::fed] status value replayed widened taken
-    if {[llength [dict get $feed trials]]} {
-        ::twinpin::fail $where "$label: the deck ran [llength [dict get $feed trials]] trials more than the search"
+    if {[llength [dict get $feed rows]]} {
+        ::twinpin::fail $where "$label: the deck ran [llength [dict get $feed rows]] transients more than the search"
     }
     set deck_status [dict get $statuses [dict get $result status]]
     if {$deck_status ne $status || ($status eq "done" && ![same $value [dict get $result value]])} {
@@ -680,28 +780,25 @@ proc ::twinpin::constraints::audit {search result limits vdd where} {
             ::twinpin::fail $where "$label: the search ended $status"
         }
     }
-    return [list $value $reference [llength $trials]]
+    return [list $value $references [llength $rows]]
 }
 
 # the oracle of a replay: the next trial of the deck, judged again
 proc ::twinpin::constraints::fed {value} {
     variable feed
-    set trials [dict get $feed trials]
+    set rows [dict get $feed rows]
     set label [dict get $feed label]
-    if {![llength $trials]} {
-        ::twinpin::fail [dict get $feed where] "$label: the search asks for [nanoseconds $value] after the deck's last trial"
+    set where [dict get $feed where]
+    if {![llength $rows]} {
+        ::twinpin::fail $where "$label: the search asks for [nanoseconds $value] after the deck's last trial"
     }
-    set trial [lindex $trials 0]
-    dict set feed trials [lrange $trials 1 end]
-    if {![same [dict get $trial value] $value]} {
-        ::twinpin::fail [dict get $feed where] "$label: the deck tried [nanoseconds [dict get $trial value]]\
+    if {![same [dict get [lindex $rows 0] value] $value]} {
+        ::twinpin::fail $where "$label: the deck tried [nanoseconds [dict get [lindex $rows 0] value]]\
             where the search asks for [nanoseconds $value]"
     }
-    lassign [judge $trial [dict get $feed search] [dict get $feed vdd] [dict get $feed reference]] - passed
-    if {$passed != int([dict get $trial passed])} {
-        ::twinpin::fail [dict get $feed where] "$label: the deck judged [nanoseconds $value]\
-            [expr {$passed ? "a failure" : "a pass"}], the rule [expr {$passed ? "a pass" : "a failure"}]"
-    }
+    lassign [trial_rows [dict get $feed search] $rows [dict get $feed vdd] [dict get $feed references] $where $label] \
+        passed taken rest
+    dict set feed rows $rest
     return $passed
 }
 
@@ -730,9 +827,11 @@ proc ::twinpin::constraints::job {kit corner cell kind} {
     set records {}
     set index 0
     foreach search $searches result $results {
-        lassign [audit $search $result $limits [dict get $context vdd] $try] value reference trials
+        lassign [audit $search $result $limits [dict get $context vdd] $try] value references count
         set record [dict create quantity constraint value $value unit s run $try index $index \
-            reference [expr {$reference eq "" ? 0.0 : $reference}] trials $trials start [dict get $search start]]
+            states [lmap case [dict get $search cases] {dict get $case state}] \
+            references [lmap reference $references {expr {$reference eq "" ? 0.0 : $reference}}] \
+            transients $count start [dict get $search start]]
         foreach key {timing_type pin related table constrained_slew related_slew related_output_pin} {
             dict set record $key [dict get $search $key]
         }
@@ -1109,38 +1208,40 @@ proc ::twinpin::constraints::check_cell {context library path} {
     set failures {}
     foreach search $chosen result $results {
         set label "[dict get $context cell] [point_label $search]"
-        set trials [dict get $result trials]
-        set reference ""
+        set rows [dict get $result trials]
+        set references {}
+        foreach case [dict get $search cases] {
+            set row [lindex $rows [llength $references]]
+            lassign [judge $row $case $vdd ""] start_ok passed
+            if {!$start_ok || !$passed || [dict get $row phase] != 0} {
+                ::twinpin::fail $folder "$label[case_label $search [llength $references]]: the large margin\
+                    [nanoseconds [dict get $row value]] fails or starts in the wrong state"
+            }
+            lappend references [expr {[dict get $case held] ? "" : [dict get $row delay]}]
+        }
+        set rows [lrange $rows [llength $references] end]
         set verdicts {}
-        foreach trial $trials {
-            lassign [judge $trial $search $vdd $reference] start_ok passed
-            if {!$start_ok} {
-                ::twinpin::fail $folder "$label: the starting state is wrong at [nanoseconds [dict get $trial value]]"
+        while {[llength $rows]} {
+            lassign [trial_rows $search $rows $vdd $references $folder $label] passed taken rows
+            set figures {}
+            foreach row $taken {
+                set index [dict get $row case]
+                set case [lindex [dict get $search cases] $index]
+                lappend figures [string trim "[case_label $search $index] [figure $row $case [dict get $search output] [lindex $references $index] $vdd]"]
             }
-            if {$passed != int([dict get $trial passed])} {
-                ::twinpin::fail $folder "$label: the deck and the rule disagree at [nanoseconds [dict get $trial value]]"
-            }
-            if {[int_phase $trial] == 0} {
-                if {!$passed} {
-                    ::twinpin::fail $folder "$label: the large margin [nanoseconds [dict get $trial value]] fails"
-                }
-                set reference [expr {[dict get $search held] ? "" : [dict get $trial delay]}]
-                continue
-            }
-            lappend verdicts [list [dict get $trial value] $passed [figure $trial $search $reference $vdd]]
+            lappend verdicts [list $passed [join $figures "; "]]
         }
         set value [dict get $search pass]
         set short [dict get $search fail]
-        lassign [lindex $verdicts 0] - written_passed written_figure
+        lassign [lindex $verdicts 0] written_passed written_figure
         set line "$label: written [nanoseconds $value] [expr {$written_passed ? "passes" : "fails"}] ($written_figure)"
+        set short_passed ""
         if {[llength $verdicts] > 1} {
-            lassign [lindex $verdicts 1] - short_passed short_figure
+            lassign [lindex $verdicts 1] short_passed short_figure
             append line ", [nanoseconds $short] [expr {$short_passed ? "passes" : "fails"}] ($short_figure)"
-        } else {
-            set short_passed 0
         }
         puts $line
-        set failure [verdict $label $value $short $written_passed [expr {[llength $verdicts] > 1 ? $short_passed : ""}]]
+        set failure [verdict $label $value $short $written_passed $short_passed]
         if {$failure ne ""} {
             lappend failures $failure
         }
@@ -1149,15 +1250,11 @@ proc ::twinpin::constraints::check_cell {context library path} {
     return $failures
 }
 
-proc ::twinpin::constraints::int_phase {trial} {
-    return [expr {int([dict get $trial phase])}]
-}
-
 # what decided a trial, as a reader checks it
-proc ::twinpin::constraints::figure {trial search reference vdd} {
+proc ::twinpin::constraints::figure {trial case output reference vdd} {
     variable degrade
-    set text "[dict get $search output] [format %.3f [dict get $trial end]] V at the stop time"
-    if {[dict get $search held]} {
+    set text "$output [format %.3f [dict get $trial end]] V at the stop time"
+    if {[dict get $case held]} {
         append text ", departs [format %.3f [dict get $trial deviation]] V"
     } else {
         append text ", delay [nanoseconds [dict get $trial delay]] against [nanoseconds [expr {$degrade * $reference}]]"
