@@ -385,9 +385,11 @@ and the converted hdll netlist. Preamble edges are 50 ps rail to rail.
    * - 0.2 ns
      - RESET_B released, except for recovery and removal, where it stays asserted until the event
    * - 0.6 ns, 1.2 ns
-     - CLK rises and falls, which stores D
+     - CLK rises and falls, which stores D, except for recovery and removal, whose Q the
+       asserted RESET_B sets
    * - 1.4 ns
-     - CLK moves to its level before the event (high only before a low pulse)
+     - CLK moves to its level before the event (high before a low CLK pulse and in one case of
+       the RESET_B pulse)
    * - 1.6 ns
      - D moves to its level before the event
    * - 2.0 ns
@@ -426,17 +428,17 @@ of the table slews, made as in the delay tables, and every time below is taken a
      - none
      - t(RESET_B) - t(CLK)
    * - CLK high pulse
-     - CLK rises and falls, D high
-     - 0, 1
+     - CLK rises and falls, D high (low)
+     - 0, 1 (1, 0)
      - CLK rising (first edge)
      - width
    * - CLK low pulse
-     - D set high while CLK is high, CLK falls and rises
-     - 0, 1
+     - D set high (low) while CLK is high, CLK falls and rises
+     - 0, 1 (1, 0)
      - CLK rising (second edge)
      - width
    * - RESET_B low pulse
-     - RESET_B falls and rises, D high and CLK low
+     - RESET_B falls and rises, D high and CLK low (high)
      - 1, 0
      - RESET_B falling
      - width
@@ -446,6 +448,17 @@ from the timed edge to Q's first 50 % crossing after 2.0 ns is positive and at m
 delay at the large margin. Removal leaves Q unchanged, so its trial passes when Q stays within
 10 % of VDD of its rail from 2.0 ns to the stop time. A pulse narrower than its own ramp is a
 triangle whose peak falls short of the rail, and a pulse of width 0 just reaches 50 %.
+
+A pulse width must hold whatever the other pins hold, so each pulse table has two cases, the
+alternatives given in parentheses above. A trial runs its cases in turn and passes only when
+every case passes, and the first case that fails ends it. The written width is therefore the
+larger of the two, and each case has its own reference delay. On hd at a 0.01 ns RESET_B slew
+the RESET_B pulse came out 118 ps with CLK low alone and 187 ps with both cases.
+
+Recovery and removal start from the operating point with RESET_B asserted, as after a long
+reset. With a clock pulse under reset in the preamble, removal in hd at 0.5 ns RESET_B and
+0.01 ns CLK slews came out 264 ps, where a trial from the operating point still failed at
+277 ps and the search from it gave 327 ps.
 
 The large margin L is 1.5 ns plus half of each event ramp (for a pulse, 1.5 ns plus the ramp),
 so that at L the two ramps are 1.5 ns apart. Values run from -L to L (pulse widths from 0 to
@@ -489,51 +502,51 @@ does, and a bracket exactly 0.5 ps wide then ended in one and was halved once mo
    :header-rows: 1
 
    * - Job
-     - Searches
+     - Points
      - hd, wide
      - hdll, wide
      - hdll, from the committed values
    * - setup
      - 18
-     - 300 transients, 186 s
-     - 300 transients, 206 s
+     - 300 transients, 214 s
+     - 300 transients, 221 s
      - 54 transients, 45 s
    * - hold
      - 18
-     - 300 transients, 216 s
-     - 300 transients, 215 s
-     - 54 transients, 56 s
+     - 300 transients, 244 s
+     - 300 transients, 250 s
+     - 54 transients, 46 s
    * - recovery
      - 9
-     - 150 transients, 92 s
-     - 150 transients, 93 s
-     - 27 transients, 29 s
+     - 150 transients, 73 s
+     - 150 transients, 80 s
+     - 27 transients, 21 s
    * - removal
      - 9
-     - 150 transients, 88 s
-     - 150 transients, 87 s
-     - 27 transients, 28 s
+     - 150 transients, 81 s
+     - 150 transients, 79 s
+     - 27 transients, 22 s
    * - pulse
      - 9
-     - 141 transients, 75 s
-     - 141 transients, 92 s
-     - 27 transients, 30 s
+     - 241 transients, 151 s
+     - 235 transients, 163 s
+     - 48 transients, 40 s
 
-Seconds are those of the ngspice sessions. The wide runs were made on commit cd2447a and the
-runs from committed values on commit dec7e27, from a sample of the wide values, each job on its
-own core. The five hdll jobs from committed values took 107 s of wall time on two cores, and
-every one of the 63 points held its bracket in three trials and wrote its committed value
-again. On commit 6b6ff5d, with the fail end 0.5 ps below v exactly, one point (recovery at
+Seconds are those of the ngspice sessions, each job on its own core, all on commit ccf72a3.
+The runs from committed values started from a sample of the wide hdll values. Their five jobs
+took 109 s of wall time on two cores, and every point held its bracket at once (three
+transients, five or six for a pulse point with its two cases) and wrote its committed value
+again. On commit 6b6ff5d, with the fail end exactly 0.5 ps below v, one point (recovery at
 0.01 ns on both axes) passed at its fail end and moved by 0.25 ps, because near a shallow limit
-the delay varies by about 0.1 ps with the placement of the time points. A fresh recovery at 0.5 ns on both axes in hd rose from 0.2739 ns at its
-written value to 0.2742 ns 1.1 ps short of it, against a limit of 0.2739 ns, so the check's
-step is only a few times that variation there.
+the delay varies by about 0.1 ps with the placement of the time points. A fresh recovery at
+0.5 ns on both axes in hd gave 0.2739 ns at its written value and 0.2742 ns 1.2 ps short of it,
+against a limit of 0.2739 ns, so the check's step is only a few times that variation there.
 
 ``make check-constraints`` simulates again, for each flip-flop of the written library, the
-middle point (0.5 ns on each axis) of every table. The written value must pass, and a value 2 %
-or 1 ps short of it, whichever is larger, must fail. Each figure is printed, and a failure names
-the constraint, the point and both values. A written value twice too large or a setup table
-written as hold is caught there.
+middle point (0.5 ns on each axis) of every table. The written value must pass in every case,
+and a value 2 % or 1 ps short of it, whichever is larger, must fail in at least one. Each
+figure is printed, and a failure names the constraint, the point and both values. A written
+value twice too large or a setup table written as hold is caught there.
 
 Liberty
 -------

@@ -86,7 +86,7 @@ The ngspice sessions of the 2-core run spent 0.21 s a capacitance transient and 
 | both kits at tt | 6704 | 16 min | 30 min | 46 min |
 | both kits at tt, ss and ff | 20112 | 49 min | 90 min | 139 min |
 
-The constraint jobs of dfrtp_1 have been measured alone. Started from the committed values, as CI runs hdll dfrtp_1, its five jobs took 189 transients, 188 s of ngspice and 107 s of wall time on 2 cores (commit dec7e27), and the session of `make check-constraints` took 22 s a kit (commit cd2447a). Without committed values they take 1041 transients and 11 to 12 minutes of ngspice a kit (commit cd2447a).
+The constraint jobs of dfrtp_1 have been measured alone (commit ccf72a3). Started from the committed values, as CI runs hdll dfrtp_1, its five jobs took 210 transients, 175 s of ngspice and 109 s of wall time on 2 cores, and the session of `make check-constraints` took 28 s a kit. Without committed values they take about 1140 transients and 13 minutes of ngspice a kit.
 
 Both kits at tt fit within 60 minutes on 2 cores. Three corners with the same sample at every corner do not, so the ss and ff builds must rebuild less than tt (for example capacitance only and one timing cell a kit), and this table is to be measured again when they are built.
 
