@@ -145,7 +145,7 @@ proc plan_context {cell inputs output function {slews {0.01 0.02 0.05 0.1}}} {
         dict set pins $pin [dict create direction input]
     }
     dict create cell $cell inputs $inputs outputs [list $output] vdd 1.8 time_unit 1e-9 capacitance_unit 1e-12 \
-        info [dict create pins $pins index_1 $slews index_2 {0.0005 0.001 0.002 0.005}] \
+        info [dict create kind combinational pins $pins index_1 $slews index_2 {0.0005 0.001 0.002 0.005}] \
         header {slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 slew_derate_from_library 1.0}
 }
 

@@ -96,7 +96,7 @@ set index 0
 foreach slew {0.01 0.5 1.5} row {0 1 2} {
     foreach load {0.001 0.01} column {0 1} {
         foreach out {rise fall} shift {0 5} {
-            set common [dict create pin A output Y sense negative_unate side {} output_edge $out \
+            set common [dict create pin A output Y sense negative_unate timing_type combinational side {} output_edge $out \
                 table_slew $slew table_load $load run case index $index unit s]
             lappend timing [dict merge $common [dict create quantity delay value [expr {(10 + $row + 2 * $column + $shift) * 1e-12}]]]
             lappend timing [dict merge $common [dict create quantity transition value [expr {(20 + 3 * $row + $column + $shift) * 1e-12}]]]

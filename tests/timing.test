@@ -216,7 +216,7 @@ file delete -force $point_base
 # job, sense and side vector of every arc of a cell as arcs sees it
 proc arc_list {inputs output function} {
     set pins [dict create $output [dict create direction output function $function]]
-    set context [dict create cell case inputs $inputs outputs [list $output] info [dict create pins $pins]]
+    set context [dict create cell case inputs $inputs outputs [list $output] info [dict create kind combinational pins $pins]]
     lmap arc [::twinpin::timing::arcs $context] {list [dict get $arc job] [dict get $arc sense] [dict get $arc side]}
 }
 

@@ -68,10 +68,10 @@ set text {library (x) {
 }
 }
 
-test unseen-arcs-1 {a timing group without all four tables fails} -body {
+test unseen-arcs-1 {a delay table without its transition table fails} -body {
     set cell [::twinpin::liberty::child [lindex [::twinpin::liberty::parse_text $text case] 0] cell c]
     failure {::twinpin::unseen::arcs $cell}
-} -match glob -result {*no cell_fall table}
+} -match glob -result {*no rise_transition table}
 
 # four tables on four grids, values linear in slew and load so that interpolation is exact
 proc grid_arc {} {
@@ -81,7 +81,7 @@ proc grid_arc {} {
         rise_transition {{0.05 0.2} {0.01 0.02 0.05 0.08}}
         fall_transition {{0.1 0.6} {0.005 0.05}}
     }
-    set arc [dict create pin A sense negative_unate]
+    set arc [dict create pin A sense negative_unate types {cell_rise cell_fall rise_transition fall_transition}]
     dict for {type grid} $grids {
         lassign $grid first second
         set values [lmap slew $first {lmap load $second {expr {0.5 * $slew + 3.0 * $load}}}]

@@ -33,7 +33,7 @@ set index 0
 foreach slew {0.01 0.5} row {0 1} {
     foreach load {0.001 0.01} column {0 1} {
         foreach out {rise fall} {
-            set common [dict create pin A output Y sense negative_unate side {} output_edge $out \
+            set common [dict create pin A output Y sense negative_unate timing_type combinational side {} output_edge $out \
                 table_slew $slew table_load $load run case index $index unit s]
             lappend records [dict merge $common [dict create quantity delay value [expr {(10 + $row + 2 * $column) * 1e-12}]]]
             lappend records [dict merge $common [dict create quantity transition value 20e-12]]
@@ -132,13 +132,17 @@ test write-11 {the written tables are checked, so that a grid with a repeated sl
 # delay records of mux2i arcs, select in both senses
 set split {}
 foreach {pin sense} {S positive_unate A1 negative_unate S negative_unate A0 negative_unate} {
-    lappend split [dict create quantity delay output Y pin $pin sense $sense value 1e-11 run case index 0]
-    lappend split [dict create quantity delay output Z pin $pin sense $sense value 1e-11 run case index 0]
+    foreach out {fall rise} {
+        lappend split [dict create quantity delay output Y pin $pin sense $sense timing_type combinational \
+            output_edge $out value 1e-11 run case index 0]
+        lappend split [dict create quantity delay output Z pin $pin sense $sense timing_type combinational \
+            output_edge $out value 1e-11 run case index 0]
+    }
 }
 
 test write-12 {one timing group a pin and sense, negative ones first, in either record order} -body {
     lmap order [list $split [lreverse $split]] {::twinpin::write::arcs_of $order Y}
-} -result {{{A0 negative_unate} {A1 negative_unate} {S negative_unate} {S positive_unate}} {{A0 negative_unate} {A1 negative_unate} {S negative_unate} {S positive_unate}}}
+} -result [lrepeat 2 {{A0 negative_unate combinational {rise fall}} {A1 negative_unate combinational {rise fall}} {S negative_unate combinational {rise fall}} {S positive_unate combinational {rise fall}}}]
 
 test write-13 {an output with no delay record has no arc} -body {
     ::twinpin::write::arcs_of $split X

@@ -7,6 +7,9 @@ namespace eval ::twinpin::capacitance {
 
 # run list of one pin: switching vectors, then held ones
 proc ::twinpin::capacitance::plan {context pin} {
+    if {[dict get $context info kind] eq "flip_flop"} {
+        return [::twinpin::sequential::capacitance_plan $context $pin]
+    }
     lassign [::twinpin::deck::function_output $context] output function
     set inputs [dict get $context inputs]
     set sides [::twinpin::logic::sides $function $inputs $pin]
@@ -59,6 +62,9 @@ proc ::twinpin::capacitance::deck {context pin runs} {
     variable tail
     variable extensions
     variable settle
+    if {[dict get $context info kind] eq "flip_flop"} {
+        return [::twinpin::sequential::capacitance_deck $context $pin $runs]
+    }
     set vdd [dict get $context vdd]
     set output [dict get [lindex $runs 0] output]
     set others [lsearch -all -inline -not -exact [dict get $context inputs] $pin]
@@ -169,7 +175,11 @@ proc ::twinpin::capacitance::simulate {context pin runs folder} {
     set records {}
     set index 0
     foreach run $runs plot $plots {
-        lappend records {*}[measure $try $index $run $plot]
+        if {[dict get $context info kind] eq "flip_flop"} {
+            lappend records {*}[::twinpin::sequential::capacitance_measure $context $try $index $run $plot]
+        } else {
+            lappend records {*}[measure $try $index $run $plot]
+        }
         incr index
     }
     return [list [::twinpin::run::keep $try $folder $records] $seconds]
@@ -179,13 +189,16 @@ proc ::twinpin::capacitance::same_slew {a b} {
     return [expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}]
 }
 
-# figures of one pin in farads: written rise and fall, ranges, miller part per edge
+# figures of one pin in farads: written rise and fall, ranges, miller part per edge; an edge
+# whose plan found no switching vector is written from its largest held figure and has no
+# miller part
 proc ::twinpin::capacitance::summary {records pin slew} {
     set mine [::twinpin::records::select $records quantity capacitance pin $pin]
     if {[llength $mine] == 0} {
         ::twinpin::fail $pin "no capacitance records"
     }
     set figures [dict create]
+    set methods {}
     foreach edge {rise fall} {
         set written {}
         set low {}
@@ -199,8 +212,17 @@ proc ::twinpin::capacitance::summary {records pin slew} {
                 set written $record
             }
         }
+        dict set figures ${edge}_range [list $low $high]
         if {$written eq ""} {
-            ::twinpin::fail $pin "no switching $edge capacitance at slew $slew s"
+            set written [largest_held $mine $pin $edge $slew]
+            set held [settled $mine $edge held [dict get $written side] $slew]
+            dict set figures $edge [dict get $written value]
+            dict set figures ${edge}_side [dict get $written side]
+            dict set figures ${edge}_settled {}
+            dict set figures ${edge}_held [dict get [lindex $held 0] value]
+            dict set figures ${edge}_miller {}
+            lappend methods $edge "largest held"
+            continue
         }
 
         # miller part: settled switching less settled held, same side vector and slew
@@ -219,13 +241,36 @@ proc ::twinpin::capacitance::summary {records pin slew} {
         }
         dict set figures $edge [dict get $written value]
         dict set figures ${edge}_side $side
-        dict set figures ${edge}_range [list $low $high]
         dict set figures ${edge}_settled [dict get [lindex $switching 0] value]
         dict set figures ${edge}_held $held_value
         dict set figures ${edge}_miller [expr {[dict get [lindex $switching 0] value] - $held_value}]
-        dict set figures held_method $held_method
+        lappend methods $edge $held_method
+    }
+    if {[dict get $methods rise] eq [dict get $methods fall]} {
+        dict set figures held_method [dict get $methods rise]
+    } else {
+        dict set figures held_method "rise [dict get $methods rise], fall [dict get $methods fall]"
     }
     return $figures
+}
+
+# the largest held ramp figure of an edge at the slew, where the plan ruled that the edge is
+# written from it; without that rule, or with no such run, there is nothing to write
+proc ::twinpin::capacitance::largest_held {records pin edge slew} {
+    set ruled [::twinpin::records::select $records edge $edge window ramp kind held rule largest_held]
+    if {[llength $ruled] == 0} {
+        ::twinpin::fail $pin "no switching $edge capacitance at slew $slew s"
+    }
+    set chosen {}
+    foreach record $ruled {
+        if {[same_slew [dict get $record slew] $slew] && ($chosen eq "" || [dict get $record value] > [dict get $chosen value])} {
+            set chosen $record
+        }
+    }
+    if {$chosen eq ""} {
+        ::twinpin::fail $pin "no held $edge capacitance at slew $slew s, and the $edge edge switches nothing, so there is no figure to write"
+    }
+    return $chosen
 }
 
 proc ::twinpin::capacitance::settled {records edge kind side slew} {

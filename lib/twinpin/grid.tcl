@@ -79,9 +79,9 @@ proc ::twinpin::grid::checks {grid} {
 proc ::twinpin::grid::errors {index arcs grid slew load} {
     set found {}
     foreach arc $arcs {
-        lassign $arc pin sense
-        set tables [::twinpin::timing::tables {} $pin $sense $grid $index]
-        foreach out {rise fall} {
+        lassign $arc pin sense edges
+        set tables [::twinpin::timing::tables {} $pin $sense $grid $index $edges]
+        foreach out $edges {
             lassign [::twinpin::timing::lookup $index $pin $sense $out $slew $load] delay transition
             foreach {kind value} [list cell_$out $delay ${out}_transition $transition] {
                 set table [dict get $tables $kind]
@@ -135,13 +135,7 @@ proc ::twinpin::grid::refine {kit corner cell} {
     set info [dict get $context info]
     set grid [dict create index_1 [dict get $info index_1] index_2 [dict get $info index_2]]
     set jobs [::twinpin::timing::arcs $context]
-    set arcs {}
-    foreach arc $jobs {
-        set pair [list [dict get $arc pin] [dict get $arc sense]]
-        if {$pair ni $arcs} {
-            lappend arcs $pair
-        }
-    }
+    set arcs [arc_edges $jobs]
 
     set records {}
     set done [dict create]
@@ -255,6 +249,30 @@ proc ::twinpin::grid::refine {kit corner cell} {
     ::twinpin::write_file $path $text
     accept $path $worst $worst_text
     return $path
+}
+
+# {pin sense edges} of every arc of a cell's jobs, with the output edges its jobs give
+proc ::twinpin::grid::arc_edges {jobs} {
+    set edges [dict create]
+    foreach job $jobs {
+        set pair [list [dict get $job pin] [dict get $job sense]]
+        foreach out [dict get $job out_edges] {
+            if {![dict exists $edges $pair] || $out ni [dict get $edges $pair]} {
+                dict lappend edges $pair $out
+            }
+        }
+    }
+    set arcs {}
+    dict for {pair found} $edges {
+        set kept {}
+        foreach out {rise fall} {
+            if {$out in $found} {
+                lappend kept $out
+            }
+        }
+        lappend arcs [concat $pair [list $kept]]
+    }
+    return $arcs
 }
 
 # a check point at 80 % of the bound asks for a new point

@@ -39,8 +39,10 @@ proc ::twinpin::kits::pairs {first_kit first_rows second_kit second_rows} {
         set other [dict get $index $key]
         set pair [dict create cell [lindex $key 0] pin [lindex $key 1]]
         foreach key {rise fall rise_miller fall_miller} {
-            dict set pair first_$key [expr {[dict get $row $key] * [dict get $row unit] / 1e-15}]
-            dict set pair second_$key [expr {[dict get $other $key] * [dict get $other unit] / 1e-15}]
+            foreach side {first second} source [list $row $other] {
+                set value [dict get $source $key]
+                dict set pair ${side}_$key [expr {$value eq "" ? "" : $value * [dict get $source unit] / 1e-15}]
+            }
         }
         lappend pairs $pair
         dict unset index [list [dict get $pair cell] [dict get $pair pin]]
@@ -148,6 +150,10 @@ proc ::twinpin::kits::text {corner pairs alone devices} {
         foreach key {rise fall rise_miller fall_miller} {
             set a [dict get $pair first_$key]
             set b [dict get $pair second_$key]
+            if {$a eq "" || $b eq ""} {
+                lappend cells [expr {$a eq "" ? "none" : [format %.3f $a]}] [expr {$b eq "" ? "none" : [format %.3f $b]}] -
+                continue
+            }
             set floor [expr {[string match *miller $key] ? $miller_floor : 0.0}]
             set change [difference $a $b $floor]
             lappend cells [format %.3f $a] [format %.3f $b]

@@ -255,7 +255,8 @@ proc ::twinpin::report::pin_rows {kit corner} {
                 ::twinpin::fail $records_path $summary
             }
             foreach edge {rise fall} {
-                dict set row ${edge}_miller [expr {[dict get $summary ${edge}_miller] / $unit}]
+                set miller [dict get $summary ${edge}_miller]
+                dict set row ${edge}_miller [expr {$miller eq "" ? "" : $miller / $unit}]
             }
             dict set row held_method [dict get $summary held_method]
             lappend rows $row
@@ -692,7 +693,11 @@ proc ::twinpin::report::capacitance_file {kit corner} {
             lappend cells "[femto $low $unit] to [femto $high $unit]"
         }
         foreach key {rise_miller fall_miller} {
-            lappend cells [femto [dict get $row $key] $unit]
+            if {[dict get $row $key] eq ""} {
+                lappend cells none
+            } else {
+                lappend cells [femto [dict get $row $key] $unit]
+            }
         }
         lappend cells [dict get $row held_method]
         foreach key {kit_rise kit_fall kit_capacitance} {
@@ -816,7 +821,10 @@ proc ::twinpin::report::capacitance_file {kit corner} {
         They differ from the ramp figures only through the charge still outstanding when the ramp ends.\
         The Miller columns are the settled switching figure less the settled figure with the output held." "" \
         "The held column names how the output was held: `side` where a side vector holds it,\
-        `source` where no side vector does and an ideal source keeps it at its starting level."
+        `source` where no side vector does and an ideal source keeps it at its starting level,\
+        and `state` on a flip-flop, where the held runs are the states in which the edge changes no stored node.\
+        `largest held` marks an edge that changes no stored node in any state (a clear's release):\
+        its written figure is the largest held figure, and it has no Miller part (none)."
 
     set path [file join $folder $name.md]
     ::twinpin::write_file $path [join $lines \n]\n

@@ -1,10 +1,10 @@
 namespace eval ::twinpin::samples {
     # code of the stages that simulate and measure; a change to any of these needs make samples
     variable stages {
-        capacitance {lib/twinpin/capacitance.tcl decks/capacitance.sp}
-        timing {lib/twinpin/timing.tcl lib/twinpin/grid.tcl decks/timing.sp}
+        capacitance {lib/twinpin/capacitance.tcl decks/capacitance.sp decks/sequential_capacitance.sp}
+        timing {lib/twinpin/timing.tcl lib/twinpin/grid.tcl decks/timing.sp decks/sequential_timing.sp}
         common {lib/twinpin/util.tcl lib/twinpin/records.tcl lib/twinpin/numeric.tcl lib/twinpin/raw.tcl
-            lib/twinpin/kit.tcl lib/twinpin/logic.tcl lib/twinpin/deck.tcl lib/twinpin/run.tcl
+            lib/twinpin/kit.tcl lib/twinpin/logic.tcl lib/twinpin/deck.tcl lib/twinpin/run.tcl lib/twinpin/sequential.tcl
             src/twinpin_numeric.cpp}
     }
     variable parts {netlist header decks code grid}
@@ -146,7 +146,19 @@ proc ::twinpin::samples::timing_records {context path} {
         foreach timing [::twinpin::liberty::children $pin timing] {
             set related [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]]
             set sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]]
+            set type [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_type]]
+
+            # a clear arc has only its falling tables, every other arc both
+            set edges {}
             foreach out {rise fall} {
+                if {[llength [::twinpin::liberty::children $timing cell_$out]]} {
+                    lappend edges $out
+                }
+            }
+            if {[llength $edges] == 0} {
+                ::twinpin::fail $where "$output from $related ($sense): [::twinpin::liberty::label $timing] has no cell_rise or cell_fall table"
+            }
+            foreach out $edges {
                 set delays [table $timing cell_$out $where]
                 set transitions [table $timing ${out}_transition $where]
                 if {[lrange $delays 0 1] ne [lrange $transitions 0 1]} {
@@ -156,7 +168,7 @@ proc ::twinpin::samples::timing_records {context path} {
                 set transition_rows [lindex $transitions 2]
                 foreach slew $slews delay_row $delay_rows transition_row $transition_rows {
                     foreach load $loads delay $delay_row transition $transition_row {
-                        set point [dict create pin $related output $output sense $sense output_edge $out \
+                        set point [dict create pin $related output $output sense $sense timing_type $type output_edge $out \
                             table_slew $slew table_load $load run $path index $index unit s]
                         lappend records [dict merge $point [dict create quantity delay value [expr {$delay * $time_unit}]]]
                         lappend records [dict merge $point [dict create quantity transition value [expr {$transition * $time_unit}]]]

@@ -20,6 +20,9 @@ proc ::twinpin::timing::grid {context} {
 }
 
 proc ::twinpin::timing::arcs {context} {
+    if {[dict get $context info kind] eq "flip_flop"} {
+        return [::twinpin::sequential::arcs $context]
+    }
     lassign [::twinpin::deck::function_output $context] output function
     set arcs {}
     foreach pin [dict get $context inputs] {
@@ -27,7 +30,7 @@ proc ::twinpin::timing::arcs {context} {
         set index 0
         foreach entry [dict get $sides switching] {
             lappend arcs [dict create pin $pin output $output side [dict get $entry side] \
-                sense [dict get $entry sense] job timing_${pin}_$index]
+                sense [dict get $entry sense] timing_type combinational out_edges {rise fall} job timing_${pin}_$index]
             incr index
         }
     }
@@ -46,6 +49,9 @@ proc ::twinpin::timing::points {grid} {
 
 # points are {slew load} pairs in library units
 proc ::twinpin::timing::plan {context arc points} {
+    if {[dict get $context info kind] eq "flip_flop"} {
+        return [::twinpin::sequential::timing_plan $context $arc $points]
+    }
     set vdd [dict get $context vdd]
     set runs {}
     foreach point $points {
@@ -72,6 +78,9 @@ proc ::twinpin::timing::deck {context arc runs} {
     variable extensions
     variable ramp_steps
     variable edge_steps
+    if {[dict get $context info kind] eq "flip_flop"} {
+        return [::twinpin::sequential::timing_deck $context $arc $runs]
+    }
     set header [dict get $context header]
     set vdd [dict get $context vdd]
     set pin [dict get $arc pin]
@@ -142,7 +151,8 @@ proc ::twinpin::timing::slew_levels {header vdd edge} {
     return $levels
 }
 
-proc ::twinpin::timing::measure {context folder index run plot} {
+# crossings are taken after AFTER, where a preamble moved the pins before the measured edge
+proc ::twinpin::timing::measure {context folder index run plot {after {}}} {
     set header [dict get $context header]
     set vdd [dict get $context vdd]
     set where "$folder (run $index)"
@@ -155,11 +165,14 @@ proc ::twinpin::timing::measure {context folder index run plot} {
     set in_level [expr {$vdd * [dict get $header input_threshold_pct_$edge] / 100.0}]
     set out_level [expr {$vdd * [dict get $header output_threshold_pct_$out] / 100.0}]
     lassign [slew_levels $header $vdd $out] lower upper
+    if {$after eq ""} {
+        set after [lindex $time 0]
+    }
     if {[catch {
-        set t_in [::twinpin::num::crossing $time $input $in_level $edge]
-        set t_out [::twinpin::num::crossing $time $output $out_level $out]
-        set t_lower [::twinpin::num::crossing $time $output $lower $out]
-        set t_upper [::twinpin::num::crossing $time $output $upper $out]
+        set t_in [::twinpin::num::crossing $time $input $in_level $edge $after]
+        set t_out [::twinpin::num::crossing $time $output $out_level $out $after]
+        set t_lower [::twinpin::num::crossing $time $output $lower $out $after]
+        set t_upper [::twinpin::num::crossing $time $output $upper $out $after]
     } message]} {
         ::twinpin::fail $where "output [dict get $run output] did not complete its $out edge: $message"
     }
@@ -185,7 +198,7 @@ proc ::twinpin::timing::job {kit corner cell job {part 1} {parts 1}} {
     set folder [::twinpin::run::folder $kit $corner $name [part_name $job $part $parts]]
     set path [::twinpin::records::path $kit $corner $name [part_name $job $part $parts]]
     set notice [::twinpin::progress::notice [label $kit $corner $cell $job $part $parts] \
-        [expr {2 * [llength $slews] * [llength [dict get $grid index_2]]}] $path]
+        [expr {[llength [dict get $chosen out_edges]] * [llength $slews] * [llength [dict get $grid index_2]]}] $path]
     if {$notice ne ""} {
         puts $notice
         flush stdout
@@ -246,7 +259,11 @@ proc ::twinpin::timing::sweep {context arc points folder} {
     set records {}
     set index 0
     foreach run $runs plot $plots {
-        lappend records {*}[measure $context $try $index $run $plot]
+        if {[dict get $context info kind] eq "flip_flop"} {
+            lappend records {*}[::twinpin::sequential::timing_measure $context $try $index $run $plot]
+        } else {
+            lappend records {*}[measure $context $try $index $run $plot]
+        }
         incr index
     }
     return [list [::twinpin::run::keep $try $folder $records] $seconds [llength $runs]]
@@ -301,13 +318,13 @@ proc ::twinpin::timing::lookup {index pin sense out slew load} {
     return [dict get $index $key]
 }
 
-# tables of one arc (pin and sense), slowest side vector at every point
-proc ::twinpin::timing::tables {records pin sense grid {index {}}} {
+# tables of one arc (pin and sense) for its output edges, slowest side vector at every point
+proc ::twinpin::timing::tables {records pin sense grid {index {}} {edges {rise fall}}} {
     if {$index eq ""} {
         set index [index [::twinpin::records::select $records pin $pin sense $sense]]
     }
     set tables {}
-    foreach out {rise fall} {
+    foreach out $edges {
         set delays {}
         set transitions {}
         foreach slew [dict get $grid index_1] {

@@ -5,7 +5,7 @@ namespace eval ::twinpin {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {util records numeric raw liberty kit logic netlist deck run capacitance timing grid second extracted write report kits jobs progress samples unseen paths pending roundtrip arcs synth} {
+foreach part {util records numeric raw liberty kit logic netlist deck run capacitance timing sequential grid second extracted write report kits jobs progress samples unseen paths pending roundtrip arcs synth} {
     set path [file join $::twinpin::libdir $part.tcl]
     if {[file exists $path]} {
         source $path

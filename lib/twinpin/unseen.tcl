@@ -33,7 +33,8 @@ proc ::twinpin::unseen::third {low high} {
     return [::twinpin::write::number [expr {$low + ($high - $low) / 3.0}]]
 }
 
-# timing groups of one written cell: pin, sense, index and the four tables
+# timing groups of one written cell: pin, sense, index and the tables of each output edge
+# that has them, which for a clear arc is the falling edge alone
 proc ::twinpin::unseen::arcs {cell} {
     set arcs {}
     foreach pin [::twinpin::liberty::children $cell pin] {
@@ -41,11 +42,25 @@ proc ::twinpin::unseen::arcs {cell} {
             set arc [dict create \
                 pin [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]] \
                 sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]]]
-            foreach type {cell_rise cell_fall rise_transition fall_transition} {
-                set table [lindex [::twinpin::liberty::children $timing $type] 0]
-                if {$table eq ""} {
-                    ::twinpin::fail [::twinpin::liberty::label $timing] "no $type table"
+            set types {}
+            foreach out {rise fall} {
+                set present [lmap type [list cell_$out ${out}_transition] {llength [::twinpin::liberty::children $timing $type]}]
+                if {$present eq "0 0"} {
+                    continue
                 }
+                foreach type [list cell_$out ${out}_transition] count $present {
+                    if {!$count} {
+                        ::twinpin::fail [::twinpin::liberty::label $timing] "no $type table"
+                    }
+                    lappend types $type
+                }
+            }
+            if {[llength $types] == 0} {
+                ::twinpin::fail [::twinpin::liberty::label $timing] "no cell_rise or cell_fall table"
+            }
+            dict set arc types $types
+            foreach type $types {
+                set table [lindex [::twinpin::liberty::children $timing $type] 0]
                 set first [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_1] 0 0]]
                 set second [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_2] 0 0]]
                 set values [lmap row [lindex [::twinpin::liberty::complexes $table values] 0] {::twinpin::liberty::numbers $row}]
@@ -119,7 +134,7 @@ proc ::twinpin::unseen::check {kit corner} {
 # points of all four tables, each table's taken from its own indices
 proc ::twinpin::unseen::arc_points {arc} {
     set points {}
-    foreach type {cell_rise cell_fall rise_transition fall_transition} {
+    foreach type [dict get $arc types] {
         lassign [dict get $arc $type] first second
         foreach point [points $first $second] {
             if {$point ni $points} {
@@ -133,7 +148,7 @@ proc ::twinpin::unseen::arc_points {arc} {
 # every table of one arc at its own points against the simulated index
 proc ::twinpin::unseen::arc_rows {name arc index time_unit} {
     set rows {}
-    foreach type {cell_rise cell_fall rise_transition fall_transition} {
+    foreach type [dict get $arc types] {
         lassign [dict get $arc $type] first second values
         set out [expr {$type in {cell_rise rise_transition} ? "rise" : "fall"}]
         foreach point [points $first $second] {

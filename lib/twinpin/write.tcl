@@ -113,6 +113,9 @@ proc ::twinpin::write::cell {context records grid area} {
     set slew_limit [simple_number max_transition [tcl::mathfunc::max {*}[dict get $grid index_1]]]
 
     set items [list [::twinpin::liberty::simple area [number $area]]]
+    if {[dict get $info kind] eq "flip_flop"} {
+        lappend items [list group [flip_flop [dict get $info storage]]]
+    }
     dict for {name pg} [dict get $info pg_pins] {
         lappend items [list group [::twinpin::liberty::group pg_pin [list [::twinpin::liberty::quote $name]] [list \
             [::twinpin::liberty::simple pg_type [dict get $pg pg_type]] \
@@ -121,6 +124,9 @@ proc ::twinpin::write::cell {context records grid area} {
 
     dict for {pin pinfo} [dict get $info pins] {
         set pin_items [list [::twinpin::liberty::simple direction [dict get $pinfo direction]]]
+        if {[dict exists $pinfo clock] && [::twinpin::liberty::unquote [dict get $pinfo clock]] eq "true"} {
+            lappend pin_items [::twinpin::liberty::simple clock true]
+        }
         if {[dict get $pinfo direction] eq "input"} {
             set figures [pin_capacitance $context $records $pin]
             set rise [dict get $figures rise]
@@ -144,33 +150,71 @@ proc ::twinpin::write::cell {context records grid area} {
         }
         if {[dict get $pinfo direction] eq "output"} {
             foreach arc [arcs_of $records $pin] {
-                lassign $arc related sense
-                set tables [::twinpin::timing::tables $records $related $sense $grid]
+                lassign $arc related sense type edges
+                set tables [::twinpin::timing::tables $records $related $sense $grid {} $edges]
                 set timing_items [list \
                     [::twinpin::liberty::simple related_pin [::twinpin::liberty::quote $related]] \
                     [::twinpin::liberty::simple timing_sense $sense] \
-                    [::twinpin::liberty::simple timing_type combinational]]
-                foreach type {cell_rise rise_transition cell_fall fall_transition} {
-                    lappend timing_items [list group [table $type $template $grid [dict get $tables $type] $unit_time]]
+                    [::twinpin::liberty::simple timing_type $type]]
+                foreach out $edges {
+                    foreach kind [list cell_$out ${out}_transition] {
+                        lappend timing_items [list group [table $kind $template $grid [dict get $tables $kind] $unit_time]]
+                    }
                 }
                 lappend pin_items [list group [::twinpin::liberty::group timing {} $timing_items]]
             }
+        } else {
+            lappend pin_items {*}[input_timing $context $records $pin $grid]
         }
         lappend items [list group [::twinpin::liberty::group pin [list [::twinpin::liberty::quote $pin]] $pin_items]]
     }
     return [::twinpin::liberty::group cell [list [::twinpin::liberty::quote [dict get $context cell]]] $items]
 }
 
-# arcs present in the records, in input order, negative sense first
+# ff group as the kit states it
+proc ::twinpin::write::flip_flop {storage} {
+    set items {}
+    foreach attribute {clear preset clear_preset_var1 clear_preset_var2 clocked_on next_state} {
+        if {[dict exists $storage $attribute]} {
+            lappend items [::twinpin::liberty::simple $attribute [::twinpin::liberty::quote [dict get $storage $attribute]]]
+        }
+    }
+    return [::twinpin::liberty::group ff [list [::twinpin::liberty::quote [dict get $storage state]] \
+        [::twinpin::liberty::quote [dict get $storage inverted]]] $items]
+}
+
+# timing groups of an input pin, where constraint groups (setup, hold, recovery, removal and
+# pulse width against the clock) are written; the pins built so far have none
+proc ::twinpin::write::input_timing {context records pin grid} {
+    return {}
+}
+
+# arcs present in the records, in input order, negative sense first: related pin, sense,
+# timing type and the output edges that have tables
 proc ::twinpin::write::arcs_of {records output} {
     set arcs {}
+    set edges [dict create]
     foreach record [::twinpin::records::select $records quantity delay output $output] {
-        set arc [list [dict get $record pin] [dict get $record sense]]
+        if {![dict exists $record timing_type]} {
+            ::twinpin::fail [dict get $record run] "delay record [dict get $record index] has no timing_type; the records are older than the writer, run make lib"
+        }
+        set arc [list [dict get $record pin] [dict get $record sense] [dict get $record timing_type]]
         if {$arc ni $arcs} {
             lappend arcs $arc
         }
+        dict lappend edges $arc [dict get $record output_edge]
     }
-    return [lsort -index 1 [lsort -index 0 $arcs]]
+    set found {}
+    foreach arc [lsort -index 1 [lsort -index 0 $arcs]] {
+        set kept {}
+        foreach out {rise fall} {
+            if {$out in [dict get $edges $arc]} {
+                lappend kept $out
+            }
+        }
+        lappend found [concat $arc [list $kept]]
+    }
+    return $found
 }
 
 # default_max_transition is the least pin limit, so that it holds for every cell
