@@ -18,11 +18,7 @@ save @SAVES@
 
 let k = 0
 while k < length(run_ramp)
-  let v0 = run_start[k]
-  let v1 = run_end[k]
-  let t0 = @DELAY@
-  let t1 = t0 + run_ramp[k]
-  alter @vin[pwl] = [ 0 $&v0 $&t0 $&v0 $&t1 $&v1 1 $&v1 ]
+@WAVEFORMS@
 
   * the step is set once from the ramp and a fixed cap, so a longer run keeps its time points
   let tmax = run_ramp[k] / 40

@@ -40,7 +40,17 @@ test netlist-cdl-2 {all eight hdll cells convert to X lines on sky130_fd_pr__ mo
         }
         list $cell [lsort -unique $keys] [lsort [dict keys $models]] [llength [::twinpin::netlist::devices $subckt]]
     }
-} -result {{inv_8 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 2} {xnor2_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 10} {a2bb2oi_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 10} {mux2i_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 10} {einvp_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 6} {dfrtp_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 28} {nand2_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 4} {buf_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 4}}
+} -result {{inv_8 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 2} {xnor2_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 10} {a2bb2oi_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 10} {mux2i_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 10} {einvp_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 6} {dfrtp_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__special_nfet_01v8} 28} {nand2_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 4} {buf_1 {{m w l mult sa sb sd}} {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} 4}}
+
+test netlist-narrow-1 {an nfet_01v8 narrower than 0.42 um takes special_nfet_01v8, and no other model changes} -body {
+    lmap row [::twinpin::netlist::devices [::twinpin::netlist::subcircuit [file join $cases narrow.cdl] twinpin_pass]] {
+        lindex $row 5
+    }
+} -result {sky130_fd_pr__special_nfet_01v8 sky130_fd_pr__nfet_01v8 sky130_fd_pr__special_nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
+
+test netlist-narrow-2 {an nfet_01v8 without a width fails at its line} -body {
+    string map [list $cases CASES] [failure {::twinpin::netlist::subcircuit [file join $cases narrow.cdl] twinpin_no_width}]
+} -result {CASES/narrow.cdl:9: device MN1 has no width in microns (w=)}
 
 test netlist-cdl-3 {hdll inv_8 keeps m=8 on both devices and the values as written} -body {
     ::twinpin::netlist::subcircuit $hdll_cdl sky130_fd_sc_hdll__inv_8

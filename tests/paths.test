@@ -122,6 +122,22 @@ test paths-parse-2 {stages carry edge, slew, load and delay} -body {
         [format %.4f [expr {[dict get $stage delay] * 1e12}]]
 } -result {u1 sky130_fd_sc_hd__xnor2_1 A Y rise fall 11.5699 16.4432 116.7140}
 
+test paths-parse-7 {a path from a flip-flop starts at its clock pin, which opens its stage} -body {
+    set reports [::twinpin::paths::parse_report [::twinpin::read_file [file join $cases clock0.log]] clock0.log]
+    set report [paths_report_of $reports small fall]
+    set head [lindex [dict get $report stages] 0]
+    list [llength $reports] [dict get $report start] [llength [dict get $report stages]] \
+        [format %.4f [expr {[dict get $report delay] * 1e12}]] \
+        [dict get $head instance] [dict get $head pin] [dict get $head output] [dict get $head in_edge] \
+        [dict get $head out_edge] [format %.4f [expr {[dict get $head delay] * 1e12}]]
+} -result {4 u0 4 501.9913 u0 CLK Q rise fall 262.0698}
+
+test paths-parse-8 {a clock row before the start point's own pin fails} -body {
+    set text [string map {"^ u0/CLK (sky130_fd_sc_hd__dfrtp_1)" "^ u9/CLK (sky130_fd_sc_hd__dfrtp_1)"} \
+        [::twinpin::read_file [file join $cases clock0.log]]]
+    paths_failure {::twinpin::paths::parse_report $text changed.log}
+} -result {changed.log:9: path row before the start point u0}
+
 test paths-parse-3 {a truncated report fails} -body {
     paths_failure {::twinpin::paths::parse_report [::twinpin::read_file [file join $cases truncated.log]] truncated.log}
 } -result {truncated.log:55: the OpenSTA log ends where a path row was expected}
@@ -185,6 +201,92 @@ test paths-table-3 {a sense the library lacks fails} -body {
 
 set cells [::twinpin::paths::cells [::twinpin::paths::tree $library]]
 set plan [::twinpin::paths::plan $cells]
+
+test paths-cells-1 {a flip-flop and a cell with no timed first input are named with their reasons} -body {
+    set text {library (x) {
+        cell (nand) {
+            pin (A) { direction : input ; }
+            pin (B) { direction : input ; }
+            pin (Y) { direction : output ; function : "!(A&B)" ;
+                timing () { related_pin : "A" ; timing_sense : negative_unate ; } }
+        }
+        cell (flop) {
+            ff ("IQ", "IQ_N") { clocked_on : "CLK" ; next_state : "D" ; }
+            pin (CLK) { direction : input ; clock : true ; }
+            pin (D) { direction : input ; }
+            pin (Q) { direction : output ; function : "IQ" ;
+                timing () { related_pin : "CLK" ; timing_type : rising_edge ; } }
+        }
+        cell (untimed) {
+            pin (A) { direction : input ; }
+            pin (Y) { direction : output ; function : "!A" ; }
+        }
+    }}
+    set found [::twinpin::paths::cells [lindex [::twinpin::liberty::parse_text $text case] 0] left]
+    list [lmap cell $found {dict get $cell name}] $left
+} -result {nand {{flop {it has a ff group, and no path is timed through a stored state; CLK is a clock pin}} {untimed {its first input A has no timing group to Y}}}}
+
+# a flip-flop at the head of a path
+
+set flop_text {library (x) {
+    cell (inv) {
+        pin (A) { direction : input ; }
+        pin (Y) { direction : output ; function : "!A" ;
+            timing () { related_pin : "A" ; timing_sense : negative_unate ; } }
+    }
+    cell (flop) {
+        ff ("IQ", "IQ_N") { clocked_on : "CLK" ; next_state : "D" ; clear : "!RESET_B" ; }
+        pin (CLK) { direction : input ; clock : true ; }
+        pin (D) { direction : input ; }
+        pin (RESET_B) { direction : input ; }
+        pin (Q) { direction : output ; function : "IQ" ;
+            timing () { related_pin : "CLK" ; timing_type : rising_edge ; } }
+    }
+    cell (latch_like) {
+        ff ("IQ", "IQ_N") { clocked_on : "CLK" ; next_state : "D" ; }
+        pin (CLK) { direction : input ; clock : true ; }
+        pin (D) { direction : input ; }
+        pin (Q) { direction : output ; function : "IQ" ;
+            timing () { related_pin : "CLK" ; timing_type : falling_edge ; } }
+    }
+}}
+set flop_tree [lindex [::twinpin::liberty::parse_text $flop_text case] 0]
+set flop_path [lindex [::twinpin::paths::head_paths [::twinpin::paths::heads $flop_tree] \
+    [::twinpin::paths::cells $flop_tree]] 0]
+
+test paths-head-1 {a flip-flop with a rising_edge arc from its clock heads one path of three more stages} -body {
+    list [lmap head [::twinpin::paths::heads $flop_tree] {dict get $head name}] [dict get $flop_path name] \
+        [lmap stage [dict get $flop_path stages] {list [dict get $stage cell] [dict get $stage pin] [dict get $stage side]}]
+} -result {flop clock0 {{flop CLK {D 0 RESET_B 0}} {inv A {}} {inv A {}} {inv A {}}}}
+
+test paths-head-2 {the edge of such a path is Q's, and the stages after it turn it as usual} -body {
+    list [::twinpin::paths::stage_edges $flop_path rise] [::twinpin::paths::stage_edges $flop_path fall]
+} -result {{rise fall rise fall} {fall rise fall rise}}
+
+test paths-head-3 {OpenSTA times it from the clock pin through Q's edge, with no case on the head's inputs} -body {
+    set script [::twinpin::paths::sta_script $flop_path lib.lib path.v {small 2e-11} 1e-14]
+    list [regexp {create_clock -name clock -period 1000000 \[get_ports path_in\]} $script] \
+        [regexp {set_propagated_clock} $script] \
+        [regexp -- {-rise_from \[get_pins u0/CLK\] -\$\{edge\}_through \[get_pins u0/Q\] -\$\{out\}_to} $script] \
+        [regexp {set_case_analysis} $script]
+} -result {1 1 1 0}
+
+test paths-head-4 {its runs raise the clock from the state in which Q takes the edge} -body {
+    set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
+    lmap run [::twinpin::paths::head_runs $context {small 2e-11} {rise fall fall rise}] {
+        list [dict get $run edge] [dict get $run input_edge] [dict get $run start] [dict get $run end] \
+            [dict get $run side] [dict get $run out_before] [dict get $run state_net]
+    }
+} -result {{rise rise 0.0 1.8 {D 1 RESET_B 1 IQ 0} 0 n1} {fall rise 0.0 1.8 {D 0 RESET_B 1 IQ 1} 1 n1}}
+
+test paths-head-5 {a head run whose Q is not at the stored level fails before any crossing is read} -body {
+    set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
+    set run [lindex [::twinpin::paths::head_runs $context {small 2e-11} {rise fall}] 0]
+    set t0 [dict get $run t0]
+    set plot [dict create plotname case variables {time v(path_in) v(path_out) v(n1)} vectors [dict create \
+        time [list 0.0 $t0 [expr {$t0 + 1e-9}]] v(path_in) {0.0 0.0 1.8} v(path_out) {1.8 1.8 0.0} v(n1) {1.8 1.8 1.8}]]
+    paths_failure {::twinpin::paths::measure $context case 0 $run $plot}
+} -result {case (run 0): Q is at 1.8 V when the rise edge of CLK starts, not at 0 V as the state D=1 RESET_B=1 IQ=0 needs; the preamble did not set the state}
 
 test paths-plan-1 {three paths of three to six stages, each mixing cells} -body {
     set shape {}

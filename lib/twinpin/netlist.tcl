@@ -5,6 +5,10 @@ namespace eval ::twinpin::netlist {
 
     # the core MOS devices of sky130_fd_pr that the combined models define as subcircuits
     variable cdl_models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt}
+
+    # nfet_01v8 has no bin below 0.42 um in the combined models, so a narrower one (the 0.36 um
+    # pass devices of hdll dfrtp_1) takes special_nfet_01v8, as the hd SPICE netlist writes them
+    variable cdl_narrow {nfet_01v8 {0.42 special_nfet_01v8}}
 }
 
 proc ::twinpin::netlist::source_path {kit} {
@@ -39,6 +43,7 @@ proc ::twinpin::netlist::from_cdl {path cell} {
     variable cdl_kept
     variable cdl_dropped
     variable cdl_models
+    variable cdl_narrow
 
     # the lines from the cell's .SUBCKT on, physical lines joined into logical ones, each with
     # the number of its first line
@@ -93,6 +98,7 @@ proc ::twinpin::netlist::from_cdl {path cell} {
             ::twinpin::fail $where "device [lindex $words 0] is on model '$model', expected one of [join $cdl_models {, }]"
         }
         set row [concat X[lindex $words 0] [lrange $words 1 4] sky130_fd_pr__$model]
+        set width ""
         foreach word [lrange $words 6 end] {
             if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> name value]} {
                 ::twinpin::fail $where "device [lindex $words 0] has '$word', which is not a parameter NAME=VALUE"
@@ -102,6 +108,18 @@ proc ::twinpin::netlist::from_cdl {path cell} {
                 lappend row $name=$value
             } elseif {$name ni $cdl_dropped} {
                 ::twinpin::fail $where "device [lindex $words 0] has parameter '$name', expected one of [join [concat $cdl_kept $cdl_dropped] {, }]"
+            }
+            if {$name eq "w"} {
+                set width $value
+            }
+        }
+        if {[dict exists $cdl_narrow $model]} {
+            lassign [dict get $cdl_narrow $model] narrowest other
+            if {![string is double -strict $width]} {
+                ::twinpin::fail $where "device [lindex $words 0] has no width in microns (w=$width)"
+            }
+            if {$width < $narrowest} {
+                lset row 5 sky130_fd_pr__$other
             }
         }
         lappend out [join $row]

@@ -15,16 +15,21 @@ proc ::twinpin::paths::folder {} {
 
 # path selection
 
-# cells a path can pass: combinational, one output with a function, a first input that switches it
-proc ::twinpin::paths::cells {tree} {
+# cells a path can pass: combinational, one output with a function, a first input that switches
+# it; every other cell goes into the variable LEFTNAME as {cell reason}, so that it is named
+proc ::twinpin::paths::cells {tree {leftName {}}} {
     variable sequential
+    if {$leftName ne ""} {
+        upvar 1 $leftName left
+    }
+    set left {}
     set found {}
     foreach cell [::twinpin::liberty::children $tree cell] {
         set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
-        set usable 1
+        set reasons {}
         foreach type $sequential {
             if {[llength [::twinpin::liberty::children $cell $type]]} {
-                set usable 0
+                lappend reasons "it has a $type group, and no path is timed through a stored state"
             }
         }
         set inputs {}
@@ -35,7 +40,7 @@ proc ::twinpin::paths::cells {tree} {
             set function [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin function {}]]
             set clock [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin clock false]]
             if {$clock eq "true"} {
-                set usable 0
+                lappend reasons "$pin_name is a clock pin"
             }
             switch -- $direction {
                 input {lappend inputs $pin_name}
@@ -44,10 +49,17 @@ proc ::twinpin::paths::cells {tree} {
                         lappend outputs [list $pin_name $function $pin]
                     }
                 }
-                default {set usable 0}
+                default {lappend reasons "$pin_name has direction [expr {$direction eq "" ? "none" : $direction}]"}
             }
         }
-        if {!$usable || [llength $inputs] == 0 || [llength $outputs] != 1} {
+        if {[llength $inputs] == 0} {
+            lappend reasons "it has no input"
+        }
+        if {[llength $outputs] != 1} {
+            lappend reasons "it has [llength $outputs] outputs with a function, not one"
+        }
+        if {[llength $reasons]} {
+            lappend left [list $name [join $reasons {; }]]
             continue
         }
         lassign [lindex $outputs 0] output function group
@@ -59,13 +71,93 @@ proc ::twinpin::paths::cells {tree} {
             }
         }
         set switching [dict get [::twinpin::logic::sides $function $inputs $first] switching]
-        if {!$timed || [llength $switching] == 0} {
+        if {!$timed} {
+            lappend left [list $name "its first input $first has no timing group to $output"]
+            continue
+        }
+        if {[llength $switching] == 0} {
+            lappend left [list $name "its first input $first never switches $output"]
             continue
         }
         lappend found [dict create name $name inputs $inputs first $first output $output \
             function $function switching $switching]
     }
     return $found
+}
+
+# flip-flops that can start a path: an ff group, one clock pin with a rising_edge group to the
+# one output with a function
+proc ::twinpin::paths::heads {tree} {
+    set found {}
+    foreach cell [::twinpin::liberty::children $tree cell] {
+        if {[llength [::twinpin::liberty::children $cell ff]] != 1} {
+            continue
+        }
+        set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
+        set clocks {}
+        set inputs {}
+        set outputs {}
+        foreach pin [::twinpin::liberty::children $cell pin] {
+            set pin_name [::twinpin::liberty::unquote [lindex [dict get $pin names] 0]]
+            set direction [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin direction {}]]
+            if {$direction eq "input"} {
+                lappend inputs $pin_name
+                if {[::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $pin clock false]] eq "true"} {
+                    lappend clocks $pin_name
+                }
+            } elseif {$direction eq "output" && [::twinpin::liberty::attribute_or $pin function {}] ne ""} {
+                lappend outputs [list $pin_name $pin]
+            }
+        }
+        if {[llength $clocks] != 1 || [llength $outputs] != 1} {
+            continue
+        }
+        lassign [lindex $outputs 0] output group
+        foreach timing [::twinpin::liberty::children $group timing] {
+            if {[::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing related_pin {}]] eq [lindex $clocks 0]
+                    && [::twinpin::liberty::attribute_or $timing timing_type {}] eq "rising_edge"} {
+                lappend found [dict create name $name clock [lindex $clocks 0] output $output inputs $inputs]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# one path a flip-flop, from its clock through Q and three combinational stages; the edge of
+# such a path is Q's edge after the rising clock, and its head's other inputs are set by the
+# preamble of its state, so they are never held by case analysis
+proc ::twinpin::paths::head_paths {heads cells} {
+    if {[llength $heads] && [llength $cells] == 0} {
+        ::twinpin::fail paths "no combinational cell can follow a flip-flop in a path"
+    }
+    set byname [dict create]
+    foreach cell $cells {
+        dict set byname [dict get $cell name] $cell
+    }
+    set names [lsort -dictionary [dict keys $byname]]
+    set paths {}
+    set index 0
+    foreach head $heads {
+        set side {}
+        foreach pin [dict get $head inputs] {
+            if {$pin ne [dict get $head clock]} {
+                dict set side $pin 0
+            }
+        }
+        set stages [list [dict create instance u0 cell [dict get $head name] pin [dict get $head clock] \
+            output [dict get $head output] side $side sense non_unate head 1]]
+        for {set position 1} {$position <= 3} {incr position} {
+            set cell [dict get $byname [lindex $names [expr {($index + $position - 1) % [llength $names]}]]]
+            set choice [lindex [dict get $cell switching] 0]
+            lappend stages [dict create instance u$position cell [dict get $cell name] \
+                pin [dict get $cell first] output [dict get $cell output] \
+                side [dict get $choice side] sense [dict get $choice sense]]
+        }
+        lappend paths [dict create name clock$index stages $stages head 1]
+        incr index
+    }
+    return $paths
 }
 
 # chains of 3 to 6 stages, one path per cell but three at least; cells are taken in name
@@ -136,10 +228,14 @@ proc ::twinpin::paths::opposite {edge} {
     return [dict get {rise fall fall rise} $edge]
 }
 
-# output edge of every stage for an input edge
+# output edge of every stage for an input edge, or for Q's edge where a flip-flop heads the path
 proc ::twinpin::paths::stage_edges {path edge} {
     set edges {}
     foreach stage [dict get $path stages] {
+        if {[dict exists $stage head]} {
+            lappend edges $edge
+            continue
+        }
         if {[dict get $stage sense] eq "negative_unate"} {
             set edge [opposite $edge]
         }
@@ -204,7 +300,14 @@ proc ::twinpin::paths::verilog {path} {
 # slews are {label seconds ...}, the load is in farads
 proc ::twinpin::paths::sta_script {path library verilog slews load} {
     set cases {}
+    set clock ""
+    set from {-${edge}_from [get_ports path_in]}
     foreach stage [dict get $path stages] {
+        if {[dict exists $stage head]} {
+            set clock "create_clock -name clock -period 1000000 \[get_ports path_in\]\nset_propagated_clock \[all_clocks\]"
+            set from "-rise_from \[get_pins [dict get $stage instance]/[dict get $stage pin]\] -\${edge}_through \[get_pins [dict get $stage instance]/[dict get $stage output]\]"
+            continue
+        }
         dict for {pin level} [dict get $stage side] {
             lappend cases "set_case_analysis $level \[get_ports [side_port $stage $pin]\]"
         }
@@ -219,7 +322,7 @@ proc ::twinpin::paths::sta_script {path library verilog slews load} {
     }
     set map [list @LIBRARY@ $library @VERILOG@ $verilog @TOP@ [dict get $path name] \
         @CASES@ [join $cases \n] @LOAD@ [::twinpin::deck::number [expr {$load * 1e15}]] \
-        @SLEWS@ $picoseconds @EDGES@ $edges]
+        @SLEWS@ $picoseconds @EDGES@ $edges @CLOCK@ $clock @FROM@ $from]
     return [::twinpin::fill_template [file join $::twinpin::home sta paths.tcl] $map]
 }
 
@@ -338,7 +441,7 @@ proc ::twinpin::paths::expect {lines numberName source pattern what} {
 
 proc ::twinpin::paths::parse_path {lines numberName source} {
     upvar 1 $numberName number
-    set line [expect $lines number $source {^Startpoint: \S+ \(input port\)$} "the start point"]
+    set line [expect $lines number $source {^Startpoint: \S+ \((input port|rising edge-triggered flip-flop clocked by \S+)\)$} "the start point"]
     regexp {^Startpoint: (\S+)} $line - start
     set line [expect $lines number $source {^Endpoint: \S+ \(output port\)$} "the end point"]
     regexp {^Endpoint: (\S+)} $line - end
@@ -409,6 +512,11 @@ proc ::twinpin::paths::stages {rows start end source} {
         if {$name eq $start && $begin eq ""} {
             set begin [dict get $row time]
             continue
+        }
+
+        # a flip-flop start point is an instance, whose clock pin row also opens its stage
+        if {$begin eq "" && [string match $start/* $name]} {
+            set begin [dict get $row time]
         }
         if {$begin eq ""} {
             ::twinpin::fail $where "path row before the start point $start"
@@ -524,6 +632,35 @@ proc ::twinpin::paths::runs {context slews edges_out} {
     return $runs
 }
 
+# runs of a path that a flip-flop heads: the clock rises after the preamble of the state in
+# which Q takes the edge, D at the other level; Q waits as for the cell's largest load
+proc ::twinpin::paths::head_runs {context slews edges_out} {
+    set roles [::twinpin::sequential::roles $context]
+    set vdd [dict get $context vdd]
+    set clock [dict get $roles clock]
+    set active [dict get $roles clock_active]
+    set load [expr {[lindex [dict get $context info index_2] end] * [dict get $context capacitance_unit]}]
+    set runs {}
+    foreach {label seconds} $slews {
+        foreach {edge out} $edges_out {
+            set stored [expr {$edge eq "fall"}]
+            set levels [dict create $clock [expr {1 - $active}] [dict get $roles data] [expr {1 - $stored}]]
+            if {[dict get $roles clear] ne ""} {
+                dict set levels [dict get $roles clear] [expr {1 - [dict get $roles clear_active]}]
+            }
+            set preamble [::twinpin::sequential::preamble $context $roles $levels $stored $clock $load]
+            lappend runs [dict create label $label slew $seconds edge $edge out $out \
+                ramp [::twinpin::deck::ramp [dict get $context header] $seconds] \
+                start [expr {(1 - $active) * $vdd}] end [expr {$active * $vdd}] \
+                pin $clock input_edge [expr {$active ? "rise" : "fall"}] output [dict get $roles output] state_net n1 \
+                out_before [::twinpin::sequential::output_level $roles $stored] \
+                side [::twinpin::sequential::side $roles $levels $stored $clock] \
+                phases [dict get $preamble phases] times [dict get $preamble times] t0 [dict get $preamble t0]]
+        }
+    }
+    return $runs
+}
+
 # contexts is a dict cell -> deck context
 proc ::twinpin::paths::deck {path contexts load runs} {
     variable delay
@@ -537,6 +674,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
     set includes {}
     set supplies [dict create]
     set sides {}
+    set head_nodes {}
     set instances {}
     set saves [list v(path_in)]
     set position 0
@@ -564,12 +702,17 @@ proc ::twinpin::paths::deck {path contexts load runs} {
                 lappend nodes $port
             } else {
                 set node [side_port $stage $port]
-                if {[dict exists $stage side $port]} {
+                if {[dict exists $stage head]} {
+                    dict set head_nodes $port [list vside_$node $node]
+                } elseif {[dict exists $stage side $port]} {
                     set level [expr {[dict get $stage side $port] * $vdd}]
                     lappend sides "vside_$node $node 0 dc [::twinpin::deck::number $level]"
                 }
                 lappend nodes $node
             }
+        }
+        if {[dict exists $stage head]} {
+            dict set head_nodes [dict get $stage pin] {vin path_in}
         }
         lappend instances "x[dict get $stage instance] [join $nodes { }] $cell"
         incr position
@@ -578,6 +721,25 @@ proc ::twinpin::paths::deck {path contexts load runs} {
 
     set vectors [::twinpin::deck::run_vectors $runs {run_start start run_end end run_ramp ramp}]
     lappend vectors [::twinpin::deck::compose run_out_rise [lmap run $runs {expr {[dict get $run out] eq "rise"}}]]
+
+    # a flip-flop at the head takes the preamble of its state on every input, path_in included
+    if {[dict size $head_nodes]} {
+        set pin [dict get [lindex [dict get $path stages] 0] pin]
+        lassign [::twinpin::sequential::sources $context $pin $runs $head_nodes] sources more waveforms
+        foreach line [split $sources \n] {
+            if {[lindex $line 0] ne "vin"} {
+                lappend sides $line
+            }
+        }
+        lappend vectors {*}$more
+    } else {
+        set waveforms [join [list \
+            "  let v0 = run_start\[k\]" \
+            "  let v1 = run_end\[k\]" \
+            "  let t0 = [::twinpin::deck::number $delay]" \
+            "  let t1 = t0 + run_ramp\[k\]" \
+            "  alter @vin\[pwl\] = \[ 0 \$&v0 \$&t0 \$&v0 \$&t1 \$&v1 1 \$&v1 \]"] \n]
+    }
     set high [expr {$vdd * ([dict get $header slew_upper_threshold_pct_rise] + 100.0) / 200.0}]
     set low [expr {$vdd * [dict get $header slew_lower_threshold_pct_fall] / 200.0}]
 
@@ -597,7 +759,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         @LOAD@ [::twinpin::deck::number $load] \
         @SAVES@ [join $saves " "] \
         @VECTORS@ [join $vectors \n] \
-        @DELAY@ [::twinpin::deck::number $delay] \
+        @WAVEFORMS@ $waveforms \
         @TAIL@ [::twinpin::deck::number $tail] \
         @STEP@ [::twinpin::deck::number $step] \
         @EXTENSIONS@ $extensions \
@@ -617,11 +779,22 @@ proc ::twinpin::paths::measure {context folder index run plot} {
     set output [::twinpin::raw::vector $plot v(path_out)]
     set edge [dict get $run edge]
     set out [dict get $run out]
+    set after [lindex $time 0]
+    set start $delay
+
+    # behind a flip-flop the input is its clock, and the preamble's own edges come before t0
+    if {[dict exists $run state_net]} {
+        ::twinpin::sequential::check_state $where [dict replace $run edge [dict get $run input_edge]] $time \
+            [::twinpin::raw::vector $plot v([dict get $run state_net])] $vdd
+        set edge [dict get $run input_edge]
+        set after [dict get $run t0]
+        set start $after
+    }
     set in_level [expr {$vdd * [dict get $header input_threshold_pct_$edge] / 100.0}]
     set out_level [expr {$vdd * [dict get $header output_threshold_pct_$out] / 100.0}]
     if {[catch {
-        set t_in [::twinpin::num::crossing $time $input $in_level $edge]
-        set t_out [::twinpin::num::crossing $time $output $out_level $out $delay]
+        set t_in [::twinpin::num::crossing $time $input $in_level $edge $after]
+        set t_out [::twinpin::num::crossing $time $output $out_level $out $start]
     } message]} {
         ::twinpin::fail $where "path output did not complete its $out edge: $message"
     }
@@ -772,7 +945,8 @@ proc ::twinpin::paths::spice_delays {path contexts folder slews load {keys {}}} 
         lappend edges $edge [output_edge $path $edge]
     }
     set runs {}
-    foreach run [runs $context $slews $edges] {
+    set planned [expr {[dict exists $path head] ? [head_runs $context $slews $edges] : [runs $context $slews $edges]}]
+    foreach run $planned {
         if {![llength $keys] || [list [dict get $run label] [dict get $run edge]] in $keys} {
             lappend runs $run
         }
@@ -815,7 +989,15 @@ proc ::twinpin::paths::check {kit corner} {
     # OpenSTA and the stage checks read one copy, since make lib can rewrite the library meanwhile
     set library [file join [folder] [file tail $written]]
     ::twinpin::write_file $library [::twinpin::read_file $written]
-    set paths [plan [cells [tree $library]]]
+    set cells [cells [tree $library] left]
+    set heads [heads [tree $library]]
+    set paths [concat [plan $cells] [head_paths $heads $cells]]
+    set heading [lmap head $heads {dict get $head name}]
+    foreach entry $left {
+        if {[lindex $entry 0] ni $heading} {
+            puts "check-paths: [lindex $entry 0] is left out of the paths: [lindex $entry 1]"
+        }
+    }
     set contexts [dict create]
     foreach path $paths {
         foreach cell [cell_names $path] {
@@ -904,7 +1086,7 @@ proc ::twinpin::paths::slowest_sides {kit corner paths contexts timed} {
             foreach stage [dict get $path stages] condition $stage_conditions {
                 set context [dict get $contexts [dict get $stage cell]]
                 set arcs [candidates $context $stage]
-                if {[llength $arcs] < 2} {
+                if {[llength $arcs] < 2 || [dict exists $stage head]} {
                     continue
                 }
                 set point [list [format %.6g [expr {[dict get $condition slew] / [dict get $context time_unit]}]] \
@@ -946,6 +1128,10 @@ proc ::twinpin::paths::slowest_sides {kit corner paths contexts timed} {
             foreach stage [dict get $path stages] condition $stage_conditions {
                 set context [dict get $contexts [dict get $stage cell]]
                 set arcs [candidates $context $stage]
+                if {[dict exists $stage head]} {
+                    lappend sides [head_side $arcs [dict get $condition out_edge]]
+                    continue
+                }
                 if {[llength $arcs] < 2} {
                     lappend sides [dict get [lindex $arcs 0] side]
                     continue
@@ -965,6 +1151,20 @@ proc ::twinpin::paths::slowest_sides {kit corner paths contexts timed} {
         dict set choices [dict get $path name] $sets
     }
     return $choices
+}
+
+# state of a flip-flop heading a path: the one clock arc that moves Q to the edge asked for
+proc ::twinpin::paths::head_side {arcs out} {
+    set found {}
+    foreach arc $arcs {
+        if {[dict get $arc out_edges] eq $out} {
+            lappend found [dict get $arc side]
+        }
+    }
+    if {[llength $found] != 1} {
+        ::twinpin::fail paths "[llength $found] states of the clock arc move Q to $out, expected one"
+    }
+    return [lindex $found 0]
 }
 
 # side vector of the largest delay from a list of side and delay pairs; the first wins a tie

@@ -284,8 +284,9 @@ proc ::twinpin::sequential::timing_plan {context arc points} {
     return $runs
 }
 
-# sources of every input and the control lines that set their waveforms for run k
-proc ::twinpin::sequential::sources {context pin runs} {
+# sources of every input and the control lines that set their waveforms for run k; NODES maps
+# an input to its source and node where they are not vpin or vside_PIN on the pin's own name
+proc ::twinpin::sequential::sources {context pin runs {nodes {}}} {
     variable edge
     variable phases
     set vdd [dict get $context vdd]
@@ -303,7 +304,11 @@ proc ::twinpin::sequential::sources {context pin runs} {
     }
     foreach input [dict get $context inputs] {
         set source [expr {$input eq $pin ? "vpin" : "vside_$input"}]
-        lappend sources "$source $input 0 pwl(0 0 1 0)"
+        set node $input
+        if {[dict exists $nodes $input]} {
+            lassign [dict get $nodes $input] source node
+        }
+        lappend sources "$source $node 0 pwl(0 0 1 0)"
         set points {}
         for {set phase 0} {$phase < $phases} {incr phase} {
             set name level_[string tolower $input]_$phase
