@@ -107,11 +107,18 @@ test extracted-choose-1 {each edge takes its own side vector at the slew, plan i
 
 test extracted-choose-2 {a slew with no switching run fails} -body {
     failure {::twinpin::extracted::choose $plan {rise_side {B 1} fall_side {B 0}} 3e-10 case}
-} -result {case: no single switching run of each edge at slew 3e-10 s and the written side vector}
+} -result {case: no single run of each edge that gave the written figure at slew 3e-10 s and the written side vector}
+
+test extracted-choose-4 {an edge written from its largest held figure takes that held run, and a plain held run never} -body {
+    set ruled [list [dict merge [plan_run rise {B 1} 1.2e-10 held] {rule largest_held}] \
+        [plan_run rise {B 0} 1.2e-10 held] [plan_run fall {B 0} 1.2e-10]]
+    list [lmap run [::twinpin::extracted::choose $ruled {rise_side {B 1} fall_side {B 0}} 1.2e-10 case] {list [dict get $run edge] [dict get $run kind]}] \
+        [failure {::twinpin::extracted::choose $ruled {rise_side {B 0} fall_side {B 0}} 1.2e-10 case}]
+} -result {{{rise held} {fall switching}} {case: no single run of each edge that gave the written figure at slew 1.2e-10 s and the written side vector}}
 
 test extracted-choose-3 {a side vector the plan lacks fails} -body {
     failure {::twinpin::extracted::choose $plan {rise_side {B 1} fall_side {B 2}} 1.2e-10 case}
-} -match glob -result {case: no single switching run*}
+} -match glob -result {case: no single run of each edge*}
 
 # output change of the plain run behind the written figure
 

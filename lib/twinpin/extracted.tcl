@@ -83,26 +83,32 @@ proc ::twinpin::extracted::estimate {wiring pin_change changes} {
     return [list $total [lsort $unknown]]
 }
 
-# the switching run of each edge at the slew and side vector of the written figure
+# the run of each edge at the slew and side vector of the written figure: a switching one, or
+# the held one of an edge that is written from its largest held figure
 proc ::twinpin::extracted::choose {runs summary slew where} {
     set chosen {}
     foreach run $runs {
         set edge [dict get $run edge]
-        if {[dict get $run kind] eq "switching" && [dict get $run side] eq [dict get $summary ${edge}_side]
+        if {[written_kind $run] && [dict get $run side] eq [dict get $summary ${edge}_side]
                 && [::twinpin::capacitance::same_slew [dict get $run slew] $slew]} {
             lappend chosen $run
         }
     }
     if {[lsort [lmap run $chosen {dict get $run edge}]] ne {fall rise}} {
-        ::twinpin::fail $where "no single switching run of each edge at slew $slew s and the written side vector"
+        ::twinpin::fail $where "no single run of each edge that gave the written figure at slew $slew s and the written side vector"
     }
     return $chosen
 }
 
+proc ::twinpin::extracted::written_kind {run} {
+    return [expr {[dict get $run kind] eq "switching"
+        || ([dict exists $run rule] && [dict get $run rule] eq "largest_held" && [dict get $run kind] eq "held")}]
+}
+
 # output change over the ramp of the plain run that gave the written figure
 proc ::twinpin::extracted::plain_output_change {records summary edge slew where} {
-    foreach record [::twinpin::records::select $records kind switching window ramp edge $edge] {
-        if {[dict get $record side] eq [dict get $summary ${edge}_side]
+    foreach record [::twinpin::records::select $records window ramp edge $edge] {
+        if {[written_kind $record] && [dict get $record side] eq [dict get $summary ${edge}_side]
                 && [::twinpin::capacitance::same_slew [dict get $record slew] $slew]
                 && [dict get $record value] == [dict get $summary $edge]} {
             if {![dict exists $record ramp_output_change]} {
