@@ -199,6 +199,41 @@ test sequential-measure-4 {a plot without the output vector fails} -body {
     failure {::twinpin::sequential::capacitance_measure $context case 0 $edge_run $plot}
 } -match glob -result {*has no vector v(q)*}
 
+# the clear arc's tables over two clock states
+
+proc clear_result {run delay transition {rule largest}} {
+    set common [dict create pin RESET_B sense positive_unate output_edge fall table_slew 1.5 table_load 0.01 \
+        run $run index 0 unit s transition_rule $rule]
+    list [dict merge $common [dict create quantity delay value $delay]] \
+        [dict merge $common [dict create quantity transition value $transition]]
+}
+
+test sequential-index-1 {the largest delay and the largest transition of the point, in either order} -body {
+    set records [concat [clear_result low 683e-12 87e-12] [clear_result high 680e-12 101e-12]]
+    lmap order [list $records [lreverse $records]] {
+        ::twinpin::timing::lookup [::twinpin::timing::index $order] RESET_B positive_unate fall 1.5 0.01
+    }
+} -result {{6.83e-10 1.01e-10} {6.83e-10 1.01e-10}}
+
+test sequential-index-2 {the other state wins both where it is the slower and the slower-edged} -body {
+    set records [concat [clear_result low 683e-12 87e-12] [clear_result high 699e-12 112e-12]]
+    lmap order [list $records [lreverse $records]] {
+        ::twinpin::timing::lookup [::twinpin::timing::index $order] RESET_B positive_unate fall 1.5 0.01
+    }
+} -result {{6.99e-10 1.12e-10} {6.99e-10 1.12e-10}}
+
+test sequential-index-3 {without the rule the slowest state's own transition stays, as on a combinational cell} -body {
+    set records [concat [clear_result low 683e-12 87e-12 slowest] [clear_result high 680e-12 101e-12 slowest]]
+    lmap order [list $records [lreverse $records]] {
+        ::twinpin::timing::lookup [::twinpin::timing::index $order] RESET_B positive_unate fall 1.5 0.01
+    }
+} -result {{683e-12 87e-12} {683e-12 87e-12}}
+
+test sequential-index-4 {every flip-flop run carries the rule} -body {
+    set arc [::twinpin::timing::job_arc $context timing_RESET_B_1]
+    lsort -unique [lmap run [::twinpin::timing::plan $context $arc {{0.01 0.0005} {1.5 0.17}}] {dict get $run transition_rule}]
+} -result largest
+
 # the largest held rule of RESET_B rising
 
 proc held {side value {slew 1e-10} {rule largest_held}} {

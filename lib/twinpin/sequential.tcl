@@ -263,7 +263,8 @@ proc ::twinpin::sequential::arcs {context} {
     return $arcs
 }
 
-# one run a point, with the arc's own input edge
+# one run a point, with the arc's own input edge; where several states share a table, it takes
+# the largest delay and, apart from it, the largest transition of the point
 proc ::twinpin::sequential::timing_plan {context arc points} {
     set roles [roles $context]
     set vdd [dict get $context vdd]
@@ -274,7 +275,7 @@ proc ::twinpin::sequential::timing_plan {context arc points} {
         set seconds [expr {$slew * [dict get $context time_unit]}]
         set farads [expr {$load * [dict get $context capacitance_unit]}]
         set preamble [preamble $context $roles [dict get $arc levels] [dict get $arc stored] [dict get $arc pin] $farads]
-        lappend runs [dict merge $arc [dict create \
+        lappend runs [dict merge $arc [dict create transition_rule largest \
             slew $seconds table_slew $slew table_load $load load $farads \
             ramp [::twinpin::deck::ramp [dict get $context header] $seconds] \
             start [expr {$start * $vdd}] end [expr {(1 - $start) * $vdd}] \

@@ -282,7 +282,9 @@ proc ::twinpin::timing::point_key {pin sense out slew load} {
     return [list $pin $sense $out [format %.10g $slew] [format %.10g $load]]
 }
 
-# slowest side vector at every point: key -> {delay transition} of the run with the largest delay
+# slowest side vector at every point: key -> {delay transition} of the run with the largest
+# delay; a record with transition_rule largest takes the largest transition of the point instead,
+# because the transition of the slowest state jumps where two states' delays cross
 proc ::twinpin::timing::index {records} {
     set transitions [dict create]
     foreach record $records {
@@ -298,14 +300,21 @@ proc ::twinpin::timing::index {records} {
         set key [point_key [dict get $record pin] [dict get $record sense] [dict get $record output_edge] \
             [dict get $record table_slew] [dict get $record table_load]]
         set delay [dict get $record value]
-        if {[dict exists $index $key] && [lindex [dict get $index $key] 0] >= $delay} {
+        set largest [expr {[dict exists $record transition_rule] && [dict get $record transition_rule] eq "largest"}]
+        if {!$largest && [dict exists $index $key] && [lindex [dict get $index $key] 0] >= $delay} {
             continue
         }
         set run [list [dict get $record run] [dict get $record index]]
         if {![dict exists $transitions $run]} {
             ::twinpin::fail [dict get $record run] "run [dict get $record index] has no transition"
         }
-        dict set index $key [list $delay [dict get $transitions $run]]
+        set transition [dict get $transitions $run]
+        if {$largest && [dict exists $index $key]} {
+            lassign [dict get $index $key] kept_delay kept_transition
+            set delay [expr {max($delay, $kept_delay)}]
+            set transition [expr {max($transition, $kept_transition)}]
+        }
+        dict set index $key [list $delay $transition]
     }
     return $index
 }
