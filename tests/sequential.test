@@ -46,12 +46,14 @@ test sequential-roles-2 {a preset, a data function and an input outside the ff g
     list [failure {::twinpin::sequential::roles [flop {clocked_on CLK next_state D preset !SET_B} {CLK D SET_B}]}] \
         [failure {::twinpin::sequential::roles [flop {clocked_on CLK next_state "D&E"} {CLK D E}]}] \
         [failure {::twinpin::sequential::roles [flop {clocked_on CLK next_state !D} {CLK D}]}] \
-        [failure {::twinpin::sequential::roles [flop {clocked_on CLK next_state D} {CLK D SCE}]}]
+        [failure {::twinpin::sequential::roles [flop {clocked_on CLK next_state D} {CLK D SCE}]}] \
+        [failure {::twinpin::sequential::roles [flop {clocked_on CLK next_state CLK} {CLK}]}]
 } -result [list \
     {case_flop: the ff group has a preset, and only flip-flops with a clear or neither are characterised} \
     {case_flop: next_state "D&E" of the ff group is not one input pin, which is all that is characterised} \
     {case_flop: next_state !D inverts its pin, which is not characterised} \
-    {case_flop: input SCE has no part in the ff group, which is not characterised}]
+    {case_flop: input SCE has no part in the ff group, which is not characterised} \
+    {case_flop: one pin has two parts in the ff group}]
 
 test sequential-step-1 {the active clock edge takes the data, the clear empties the slave} -body {
     list \

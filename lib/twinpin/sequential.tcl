@@ -30,13 +30,14 @@ proc ::twinpin::sequential::roles {context} {
         dict set roles clear $clear
         dict set roles clear_active $clear_active
     }
+    set parts [lsearch -all -inline -not -exact [list $clock $data [dict get $roles clear]] ""]
+    if {[llength [lsort -unique $parts]] != [llength $parts]} {
+        ::twinpin::fail $name "one pin has two parts in the ff group"
+    }
     foreach pin $inputs {
-        if {$pin ni [list $clock $data [dict get $roles clear]]} {
+        if {$pin ni $parts} {
             ::twinpin::fail $name "input $pin has no part in the ff group, which is not characterised"
         }
-    }
-    if {[llength [lsort -unique [list $clock $data [dict get $roles clear]]]] != 3 && [dict get $roles clear] ne ""} {
-        ::twinpin::fail $name "one pin has two parts in the ff group"
     }
 
     lassign [::twinpin::deck::function_output $context] output function
