@@ -88,7 +88,8 @@ SHA-256 digest of each input:
    * - header
      - the kit's Liberty header as read
    * - decks
-     - ``decks/capacitance.sp`` and ``decks/timing.sp``
+     - ``decks/capacitance.sp``, ``decks/timing.sp`` and their two flip-flop forms,
+       ``decks/sequential_capacitance.sp`` and ``decks/sequential_timing.sp``
    * - code
      - the Tcl and C++ of the stages that simulate and measure
    * - grid
@@ -122,6 +123,11 @@ file and line named. Only the core devices nfet_01v8, nfet_01v8_lvt, pfet_01v8, 
 and pfet_01v8_lvt are accepted, so the kit's resistor cells such as conb_1 are refused. The
 written netlist says on its first line that it was converted.
 
+The combined models bin nfet_01v8 from a width of 0.42 um, and ngspice finds no model for a
+narrower one. The four pass devices of hdll dfrtp_1 are 0.36 um wide, so an nfet_01v8 narrower
+than 0.42 um is written on special_nfet_01v8, the model that the hd SPICE netlist gives the
+same four devices of hd dfrtp_1. No other cell of the eight has such a device.
+
 Simulation
 ----------
 
@@ -135,6 +141,83 @@ one plot a run to the raw file. Only the vectors that are read are saved.
 The input is an ideal ramp. A table slew s is ramped rail to rail in s x derate / (upper -
 lower), and a measured output transition is written as t(upper - lower) / derate. The derate is
 1.0 in hd and 0.75 in hdll.
+
+Storage state
+-------------
+
+A flip-flop is put into a known state inside the transient of every run, by a preamble of edges
+on its own pins ahead of the measured edge (``decks/sequential_capacitance.sp`` and
+``decks/sequential_timing.sp``). The preamble was chosen over ``.ic`` or ``.nodeset`` on the
+internal nodes because it needs no node names, which differ between the hd SPICE netlist, the
+converted hdll CDL and a Magic netlist, and because it reaches only states that the cell can
+reach from its pins. The cost is simulated time. ngspice takes one maximum step for the whole
+transient, so the preamble is stepped as finely as the measured edge.
+
+Every input is a piecewise-linear source with six levels, and each change between two levels
+takes 50 ps. The operating point at time 0 has RESET_B asserted, which empties the slave, and
+CLK low, where the master follows D. The capture edge of CLK then takes the stored bit into the
+slave. A state with CLK high keeps CLK high from the capture on, so that D changes only while
+the master is closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Starts at
+     - CLK
+     - D
+     - RESET_B
+   * - cleared
+     - 0
+     - low
+     - stored bit
+     - low
+   * - released
+     - 0.1 ns
+     - low
+     - stored bit
+     - high
+   * - capture
+     - 0.55 ns
+     - high
+     - stored bit
+     - high
+   * - clock set
+     - capture + 0.45 ns, + 60 kOhm x load where the capture moves Q
+     - state
+     - stored bit
+     - high
+   * - state
+     - clock set + 0.35 ns
+     - state
+     - state
+     - state
+   * - measured edge (t0)
+     - state + 0.55 ns
+     - the measured pin moves, the others stay
+
+The load term gives Q about eight time constants to settle at the heaviest load. Q's rising
+output resistance is 7.6 kOhm on hd, from a rise_transition of 1842 ps at the 10 ps slew and
+175 fF (``make lib CELLS=dfrtp_1 FULL=1`` on commit 90e49b1). RESET_B is asserted again in the
+state phase only where the state has it asserted, and such a state holds a stored 0.
+
+Everything is measured from t0. Crossings are taken after t0, the pin charge is integrated from
+t0, and the settling bound of the capacitance run is a share of the peak pin current after t0,
+so the preamble's own edges on the measured pin add nothing.
+
+A run whose state is not the one set fails with its run folder and the state named. When the
+measured edge starts, Q must lie within 1 % of VDD of the level of the stored bit, and a
+capacitance run must end with Q at the level that the state model gives after the edge, within
+10 % of VDD. The master is not observed directly. A master in the wrong state shows as a Q that
+does not move on a switching clock edge.
+
+The state model gives the master and the slave after an edge from the levels before it. The
+master follows D while CLK is low and keeps the captured bit while CLK is high, the rising CLK
+edge copies the master into the slave, and an asserted RESET_B empties the slave and a closed
+master. An edge switches where it changes the master or the slave, and is held otherwise. Only
+the ff groups of the kits' dfrtp_1 are characterised (clocked_on, next_state and clear each one
+pin), and a preset, a next_state function or an input outside the ff group stops the job with
+the cell named.
 
 Pin capacitance
 ---------------
@@ -201,6 +284,75 @@ in 2.5 ns) would read 2.0 ns, 33 % long.
 
 Every attribute that lies more than 25 % from the kit is listed by cell and pin with its error,
 in the report and in the output of ``make check-capacitance``. The list is not gated.
+
+Flip-flops
+~~~~~~~~~~
+
+The pins of dfrtp_1 are measured in the states of the state model (section Storage state), each
+state at every kit slew and in both edges. An edge is switching in a state where it changes the
+master or the slave, and held where it changes neither. RESET_B stays released in the states of
+D and CLK, and takes every state in its own runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Switching states
+     - Held states
+   * - D
+     - CLK low, where the master is open (IQ low and high)
+     - CLK high
+   * - CLK, both edges
+     - D differs from IQ, so the rising edge moves Q and the falling edge the master
+     - D equals IQ
+   * - RESET_B falling
+     - IQ high (CLK and D low and high)
+     - IQ low
+   * - RESET_B rising
+     - none
+     - every state, which has IQ low
+
+Q is loaded by the cell's fourth index_2 value and is left free, as on a combinational cell
+whose side vectors hold its output. Every held state is simulated, and the Miller part is the
+settled switching figure less the largest settled held figure at the same slew. The report
+names this held method ``state``. The release of RESET_B changes no stored node in any state,
+so its edge has no switching run. Its written rise figure is the largest held figure at the
+fourth slew, it has no Miller part, and the report names its method ``largest held``. The
+writer refuses an edge that has neither a switching run nor such a held run at that slew.
+
+.. list-table:: dfrtp_1 pin capacitance in fF at the fourth slew and load, against the kit
+   (``make lib CELLS=dfrtp_1 FULL=1`` on both kits at commit @COMMIT@)
+   :header-rows: 1
+
+   * - Pin
+     - hd rise, fall
+     - hd kit rise, fall
+     - hdll rise, fall
+     - hdll kit rise, fall
+@ROWS@
+
+D and RESET_B lie about 40 to 50 % below the kit and CLK about 25 to 30 %, against 10 to 25 % on
+the combinational pins. D reaches two gates of 0.42 um and RESET_B four, so that D's figure is
+close to that of nand2_1 A scaled by the gate width (1.77 fF x 0.84 / 1.65 = 0.90 fF). The gap
+is the wiring, which the kit's netlists lack. On the Magic netlist of hd dfrtp_1 the extracted
+stage gave the figures below, each within 7 % of the kit (``bin/twinpin extracted
+sky130_fd_sc_hd tt dfrtp_1 PIN`` for each pin at commit a76d10f).
+
+.. list-table:: hd dfrtp_1 pin capacitance in fF on the Magic netlist
+   :header-rows: 1
+
+   * - Pin
+     - Extracted rise, fall
+     - Kit rise, fall
+   * - CLK (D = 0, IQ = 1)
+     - 1.945, 1.708
+     - 1.871, 1.706
+   * - D (CLK = 0, IQ = 0)
+     - 2.088, 1.874
+     - 2.006, 1.949
+   * - RESET_B (CLK = 0, D = 1)
+     - 3.804, 3.805
+     - 3.632, 3.561
 
 Extracted netlists
 ~~~~~~~~~~~~~~~~~~
@@ -293,6 +445,46 @@ first tail therefore adds time points after the edge and none before it. With fi
 where a step capped at 1/100 of the tail had moved a transition by up to 0.68 % and a delay by
 up to 0.33 % (``tclsh bench/tails.tcl sky130_fd_sc_hd tt 2e-10 3e-10 inv_8 xnor2_1`` at commit
 0d00a97, and with the deck and ``timing.tcl`` of commit 45057b2).
+
+Flip-flop arcs
+~~~~~~~~~~~~~~
+
+The arcs of dfrtp_1 come from the state model. An arc is an edge of an input that moves Q in
+some state, and each such state is a timing job of one run a grid point, with the state set by
+the preamble and the measured edge at t0. index_1 is the slew of the arc's input and index_2
+the load on Q, as in the kit. The delay runs from the input's 50 % point to Q's 50 % point and
+the transition is measured between the slew thresholds and divided by the derate, as for a
+combinational cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - timing_type
+     - timing_sense
+     - Tables and the state before the edge
+   * - CLK rising to Q
+     - rising_edge
+     - non_unate
+     - cell_rise and rise_transition from D = 1, IQ = 0; cell_fall and fall_transition from
+       D = 0, IQ = 1; RESET_B released
+   * - RESET_B falling to Q
+     - clear
+     - positive_unate
+     - cell_fall and fall_transition from IQ = 1, D = 1, with CLK low and with CLK high
+
+The clear arc holds, at every grid point, the largest delay of its two clock levels and, apart
+from it, the largest transition. The transition of the slower level alone would jump where the
+two delays cross. On hd at the 1.5 ns slew the delays cross near 15 fF, where CLK low gave
+683.3 ps and 87.0 ps and CLK high 680.6 ps and 101.1 ps at 13.2 fF (the second iteration of
+``make grid CELLS=dfrtp_1`` on commit 90e49b1, before this rule), and the jump of 14 % between
+neighbouring points kept the refinement from meeting the bound. Every run of a flip-flop
+carries this rule (transition_rule largest in its records),
+and it changes nothing on the CLK arc, which has one state a point. @CLEAR@ D stands at the
+stored bit in the clear runs, as it does after the capture, because D reaches only the master.
+With CLK low, where D does reach the master, hd runs with D = 0 and D = 1 gave the same delay
+within 0.1 ps at the 10 ps slew and every kit load. Those runs were made while the method was
+built, before commit 90e49b1, and their records were not kept.
 
 Grids are refined by ``make grid`` and committed in ``grids/``. Starting from the kit's grid,
 every interval midpoint on the grid lines and every table-cell centre is simulated and compared
@@ -595,6 +787,16 @@ them at those conditions, and the transistor-level path is run with every stage 
 Timed through the fastest vector instead, a path through a2bb2oi_1 came out 17.4 % faster in
 ngspice than in OpenSTA (path4 of ``.ci/run`` on commit 21dc8b8, with B1 and B2 both low).
 
+A flip-flop heads a path of its own (``clock0`` for the first), from its clock pin through Q
+and three combinational stages, and never stands inside a chain. OpenSTA times it with a clock
+on path_in, propagated to the CLK pin, and reports it from the CLK pin through the rising or
+falling Q (``-rise_from`` the clock pin and ``-rise_through`` or ``-fall_through`` Q), so the
+edge of such a path is that of Q. In ngspice the flip-flop takes the preamble of the state in
+which Q makes that edge (D = 1 and IQ = 0 for a rising Q), with the wait of its largest load,
+and the path runs from path_in's 50 % point after t0. Its inputs other than the clock are driven
+by the preamble and never held by case analysis. Any other cell that no path can pass is printed
+by name with the reason, and is not timed.
+@PATHS@
 rise_capacitance_range and fall_capacitance_range run from the least to the largest figure over
 the kit's slews and every switching vector, and OpenSTA takes the top of the range for a
 maximum delay. On the six-cell library of commit 67bb29e the worst path row was +5.99 % with the

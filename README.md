@@ -29,6 +29,12 @@ Every ngspice session is single-threaded, so give `-j` the number of cores. The 
 
 signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name all eight cells of the request in each kit, while `make lib` builds six of them. einvp_1 and dfrtp_1 of both kits stand in signoff/pending until they are characterised, so both sign-off runs end SIGNOFF OPEN.
 
+dfrtp_1 has its pin capacitance, its CLK to Q and RESET_B to Q tables, a committed grid and a committed sample in both kits, and is built when CELLS names it:
+
+    make -j8 lib CELLS="inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1 dfrtp_1"
+
+It stays out of the default list, so its pending rows still stand for the default build. Sign-off simulates hdll dfrtp_1 on the netlist that Twinpin converts (a `[[cell]]` entry in signoff/twinpin_hdll.toml), because ngspice finds no model for the 0.36 um nfet_01v8 devices of the kit's CDL.
+
 `tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
 
 `make lib` builds the extension, writes one run folder a job under build/run, one record file a job under build/records, one Liberty file a cell, and merges them into one library.
@@ -76,7 +82,7 @@ Every check target takes KIT, and CI runs each on both kits. `make check-capacit
 | signoff run | 267 s | 170 s | cells, faults |
 | total | 927 s | 510 s | |
 
-The ngspice sessions of the 2-core run spent 0.21 s a capacitance transient and 0.33 s a timing transient. From those rates, a library of eight cells a kit with the code-path sample of the design (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1) is projected below. einvp_1 is counted as xnor2_1 and dfrtp_1 as 1500 timing transients with its constraint bisections, and the steps other than `make lib` are scaled by the cell count from the run above. None of the projected figures has been run.
+The ngspice sessions of the 2-core run spent 0.21 s a capacitance transient and 0.33 s a timing transient. From those rates, a library of eight cells a kit with the code-path sample of the design (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1) is projected below. einvp_1 is counted as xnor2_1 and dfrtp_1 as 1500 timing transients with its constraint bisections, and the steps other than `make lib` are scaled by the cell count from the run above. None of the projected figures has been run. A dfrtp_1 transient is slower than that, because the preamble that sets its state is stepped as finely as the measured edge. `make lib CELLS=dfrtp_1 FULL=1` on the kit's grid spent 3.13 s a timing and 1.04 s a capacitance transient on hd, and 2.77 s and 0.86 s on hdll (196 of each, 2 cores, commit 90e49b1), so the projection understates dfrtp_1's share about ninefold.
 
 | Projection, 2 cores | Transients | make lib | Other steps | Total |
 | --- | --- | --- | --- | --- |
