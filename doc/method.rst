@@ -88,7 +88,7 @@ SHA-256 digest of each input:
    * - header
      - the kit's Liberty header as read
    * - decks
-     - the capacitance and timing decks in ``decks/``, three-state ones included
+     - the capacitance and timing decks in ``decks/``, three-state and flip-flop ones included
    * - code
      - the Tcl and C++ of the stages that simulate and measure
    * - grid
@@ -122,6 +122,12 @@ file and line named. Only the core devices nfet_01v8, nfet_01v8_lvt, pfet_01v8, 
 and pfet_01v8_lvt are accepted, so the kit's resistor cells such as conb_1 are refused. The
 written netlist says on its first line that it was converted.
 
+The combined models bin nfet_01v8 from a width of 0.42 um, and ngspice finds no model for a
+narrower one. The four pass devices of hdll dfrtp_1 are 0.36 um wide, so an nfet_01v8 narrower
+than 0.42 um is written on special_nfet_01v8, the model that the hd SPICE netlist gives the
+same four devices of hd dfrtp_1. No other cell of the eight has such a device.
+
+
 Simulation
 ----------
 
@@ -135,6 +141,84 @@ one plot a run to the raw file. Only the vectors that are read are saved.
 The input is an ideal ramp. A table slew s is ramped rail to rail in s x derate / (upper -
 lower), and a measured output transition is written as t(upper - lower) / derate. The derate is
 1.0 in hd and 0.75 in hdll.
+
+Storage state
+-------------
+
+A flip-flop is put into a known state inside the transient of every run, by a preamble of edges
+on its own pins ahead of the measured edge (``decks/sequential_capacitance.sp`` and
+``decks/sequential_timing.sp``). The preamble was chosen over ``.ic`` or ``.nodeset`` on the
+internal nodes because it needs no node names, which differ between the hd SPICE netlist, the
+converted hdll CDL and a Magic netlist, and because it reaches only states that the cell can
+reach from its pins. The cost is simulated time. ngspice takes one maximum step for the whole
+transient, so the preamble is stepped as finely as the measured edge.
+
+Every input is a piecewise-linear source with six levels, and each change between two levels
+takes 50 ps. The operating point at time 0 has RESET_B asserted, which empties the slave, and
+CLK low, where the master follows D. The capture edge of CLK then takes the stored bit into the
+slave. A state with CLK high keeps CLK high from the capture on, so that D changes only while
+the master is closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Starts at
+     - CLK
+     - D
+     - RESET_B
+   * - cleared
+     - 0
+     - low
+     - stored bit
+     - low
+   * - released
+     - 0.1 ns
+     - low
+     - stored bit
+     - high
+   * - capture
+     - 0.55 ns
+     - high
+     - stored bit
+     - high
+   * - clock set
+     - capture + 0.45 ns, + 60 kOhm x load where the capture moves Q
+     - state
+     - stored bit
+     - high
+   * - state
+     - clock set + 0.35 ns
+     - state
+     - state
+     - state
+   * - measured edge (t0)
+     - state + 0.55 ns
+     - the measured pin moves, the others stay
+
+The load term gives Q about eight time constants to settle at the heaviest load. Q's rising
+output resistance is 7.6 kOhm on hd, from a rise_transition of 1842 ps at the 10 ps slew and
+175 fF (``make lib CELLS=dfrtp_1 FULL=1`` on commit 90e49b1). RESET_B is asserted again in the
+state phase only where the state has it asserted, and such a state holds a stored 0.
+
+Everything is measured from t0. Crossings are taken after t0, the pin charge is integrated from
+t0, and the settling bound of the capacitance run is a share of the peak pin current after t0,
+so the preamble's own edges on the measured pin add nothing.
+
+A run whose state is not the one set fails with its run folder and the state named. When the
+measured edge starts, Q must lie within 1 % of VDD of the level of the stored bit, and a
+capacitance run must end with Q at the level that the state model gives after the edge, within
+10 % of VDD. The master is not observed directly. A master in the wrong state shows as a Q that
+does not move on a switching clock edge.
+
+The state model gives the master and the slave after an edge from the levels before it. The
+master follows D while CLK is low and keeps the captured bit while CLK is high, the rising CLK
+edge copies the master into the slave, and an asserted RESET_B empties the slave and a closed
+master. An edge switches where it changes the master or the slave, and is held otherwise. Only
+the ff groups of the kits' dfrtp_1 are characterised (clocked_on, next_state and clear each one
+pin), and a preset, a next_state function or an input outside the ff group stops the job with
+the cell named.
+
 
 Pin capacitance
 ---------------
@@ -283,6 +367,90 @@ against 1.692 fF in hdll (+2.9 %).
 
 Every figure lies 12 to 30 % below the kit, as the input pins of the other cells do on the
 kit's netlists, which carry no source or drain areas.
+
+Flip-flops
+~~~~~~~~~~
+
+The pins of dfrtp_1 are measured in the states of the state model (section Storage state), each
+state at every kit slew and in both edges. An edge is switching in a state where it changes the
+master or the slave, and held where it changes neither. RESET_B stays released in the states of
+D and CLK, and takes every state in its own runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Switching states
+     - Held states
+   * - D
+     - CLK low, where the master is open (IQ low and high)
+     - CLK high
+   * - CLK, both edges
+     - D differs from IQ, so the rising edge moves Q and the falling edge the master
+     - D equals IQ
+   * - RESET_B falling
+     - IQ high (CLK and D low and high)
+     - IQ low
+   * - RESET_B rising
+     - none
+     - every state, which has IQ low
+
+Q is loaded by the cell's fourth index_2 value and is left free, as on a combinational cell
+whose side vectors hold its output. Every held state is simulated, and the Miller part is the
+settled switching figure less the largest settled held figure at the same slew. The report
+names this held method ``state``. The release of RESET_B changes no stored node in any state,
+so its edge has no switching run. Its written rise figure is the largest held figure at the
+fourth slew, it has no Miller part, and the report names its method ``largest held``. The
+writer refuses an edge that has neither a switching run nor such a held run at that slew.
+
+.. list-table:: dfrtp_1 pin capacitance in fF at the fourth slew and load, against the kit
+   (``make samples CELLS=dfrtp_1`` on both kits at commit dd6e767)
+   :header-rows: 1
+
+   * - Pin
+     - hd rise, fall
+     - hd kit rise, fall
+     - hdll rise, fall
+     - hdll kit rise, fall
+   * - CLK
+     - 1.327, 1.187
+     - 1.871, 1.706
+     - 1.418, 1.245
+     - 1.875, 1.666
+   * - D
+     - 1.076, 0.957
+     - 2.006, 1.949
+     - 1.123, 0.999
+     - 1.880, 1.767
+   * - RESET_B
+     - 1.925, 1.895
+     - 3.632, 3.561
+     - 2.068, 2.009
+     - 3.589, 3.458
+
+D and RESET_B lie 40 to 51 % below the kit and CLK 24 to 30 %, where no combinational pin of hd
+lies more than 26 % below it. D reaches two gates of 0.42 um and RESET_B four, so that D's figure is
+close to that of nand2_1 A scaled by the gate width (1.77 fF x 0.84 / 1.65 = 0.90 fF). The gap
+is the wiring, which the kit's netlists lack. On the Magic netlist of hd dfrtp_1 the extracted
+stage gave the figures below, each within 7 % of the kit (``bin/twinpin extracted
+sky130_fd_sc_hd tt dfrtp_1 PIN`` for each pin at commit a76d10f).
+
+.. list-table:: hd dfrtp_1 pin capacitance in fF on the Magic netlist
+   :header-rows: 1
+
+   * - Pin
+     - Extracted rise, fall
+     - Kit rise, fall
+   * - CLK (D = 0, IQ = 1)
+     - 1.945, 1.708
+     - 1.871, 1.706
+   * - D (CLK = 0, IQ = 0)
+     - 2.088, 1.874
+     - 2.006, 1.949
+   * - RESET_B (CLK = 0, D = 1)
+     - 3.804, 3.805
+     - 3.632, 3.561
+
 
 Extracted netlists
 ~~~~~~~~~~~~~~~~~~
@@ -439,6 +607,52 @@ tables are simulated with the table load alone on the output and the cell's own 
 inside its netlist. An einvp_1 stage is therefore timed in OpenSTA with the 1.4 to 1.7 fF of its
 own Z on top of the load that ngspice sees.
 
+Flip-flop arcs
+~~~~~~~~~~~~~~
+
+The arcs of dfrtp_1 come from the state model. An arc is an edge of an input that moves Q in
+some state, and each such state is a timing job of one run a grid point, with the state set by
+the preamble and the measured edge at t0. index_1 is the slew of the arc's input and index_2
+the load on Q, as in the kit. The delay runs from the input's 50 % point to Q's 50 % point and
+the transition is measured between the slew thresholds and divided by the derate, as for a
+combinational cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - timing_type
+     - timing_sense
+     - Tables and the state before the edge
+   * - CLK rising to Q
+     - rising_edge
+     - non_unate
+     - cell_rise and rise_transition from D = 1, IQ = 0; cell_fall and fall_transition from
+       D = 0, IQ = 1; RESET_B released
+   * - RESET_B falling to Q
+     - clear
+     - positive_unate
+     - cell_fall and fall_transition from IQ = 1, D = 1, with CLK low and with CLK high
+
+The clear arc holds, at every grid point, the largest delay of its two clock levels and, apart
+from it, the largest transition. On the committed grids CLK low gave the larger delay at 33 of
+the 49 points of hd and 34 of hdll, and CLK high at the others, by at most 2.5 %. The larger
+transition came from the other level at 10 points of hd and 7 of hdll (records of ``make
+samples CELLS=dfrtp_1`` on commit dd6e767).
+
+The transition of the slower level alone would jump where the two delays cross. On hd at the
+1.5 ns slew they cross near 15 fF, and at 13.2 fF CLK low gave 683.3 ps and 87.0 ps, CLK high
+680.6 ps and 101.1 ps (the second iteration of ``make grid CELLS=dfrtp_1`` on commit 90e49b1,
+before this rule). That jump of 14 % between neighbouring points kept the refinement from
+meeting the bound. Every run of a flip-flop carries the rule (transition_rule largest in its
+records), and it changes nothing on the CLK arc, which has one state a point.
+
+D stands at the stored bit in the clear runs, as it does after the capture, because D reaches
+only the master. With CLK low, where D does reach the master, hd runs with D = 0 and D = 1 gave
+the same delay within 0.1 ps at the 10 ps slew and every kit load. Those runs were made while
+the method was built, before commit 90e49b1, and their records were not kept.
+
+
 Grids are refined by ``make grid`` and committed in ``grids/``. Starting from the kit's grid,
 every interval midpoint on the grid lines and every table-cell centre is simulated and compared
 with the bilinear estimate against the bound of 5 % or 2 ps, whichever is larger. On each axis
@@ -476,9 +690,15 @@ counts for the axis whose one-axis estimate misses more. Refinement stops when n
    * - sky130_fd_sc_hdll__einvp_1
      - 10 x 8
      - 66 %
+   * - sky130_fd_sc_hd__dfrtp_1
+     - 7 x 7
+     - 60 %
 
 The figures are those written by ``make grid`` into the committed grid files. On both einvp_1
-grids the worst point was a 0 to Z delay of the disable arc.
+grids the worst point was a 0 to Z delay of the disable arc. hdll dfrtp_1
+keeps the kit's 7 x 7 grid, with a worst check point at 52 % of the bound, so neither kit's
+dfrtp_1 needed a point beyond the kit's. Each of the two took one iteration of about 13 minutes
+on two cores (``make grid CELLS=dfrtp_1`` on commit 7e1fe66).
 
 Constraints
 -----------
@@ -1092,7 +1312,10 @@ arc takes its points from its own index_1 and index_2, and the arc is simulated 
 those points. The enable and disable arcs of a three-state cell are checked in the same way, each
 against its own job. On the einvp_1 libraries of commit 370dc91 the worst of 96 figures was 54 %
 of the bound in hd (the enable arc's cell_fall at 1.217 ns and 5.78 fF) and 31 % in hdll
-(``make check-unseen CELLS=einvp_1`` of each kit).
+(``make check-unseen CELLS=einvp_1`` of each kit). A clear arc has only its falling tables and is checked on those two. On the
+seven-cell libraries of commit 1f9bc26 the 48 figures of dfrtp_1 came within 50 % of the bound
+on hd and 46 % on hdll, the worst of each on the clear arc's cell_fall at a RESET_B slew of
+0.934 ns (484.7 ps in the table against 497.0 ps in ngspice on hd).
 
 The path check builds one path a cell (three at least) of three to six stages, so that every
 cell of the library is timed in a path. OpenSTA times each path first, and its stage report
@@ -1102,6 +1325,34 @@ vectors of its sense (a2bb2oi_1 A1_N has three, mux2i_1 A0 two) is simulated alo
 them at those conditions, and the transistor-level path is run with every stage in its slowest.
 Timed through the fastest vector instead, a path through a2bb2oi_1 came out 17.4 % faster in
 ngspice than in OpenSTA (path4 of ``.ci/run`` on commit 21dc8b8, with B1 and B2 both low).
+
+A flip-flop heads a path of its own (``clock0`` for the first), from its clock pin through Q
+and three combinational stages, and never stands inside a chain. OpenSTA times it with a clock
+on path_in, propagated to the CLK pin, and reports it from the CLK pin through the rising or
+falling Q (``-rise_from`` the clock pin and ``-rise_through`` or ``-fall_through`` Q), so the
+edge of such a path is that of Q. In ngspice the flip-flop takes the preamble of the state in
+which Q makes that edge (D = 1 and IQ = 0 for a rising Q), with the wait of its largest load,
+and the path runs from path_in's 50 % point after t0. Its inputs other than the clock are driven
+by the preamble and never held by case analysis. Any other cell that no path can pass is printed
+by name with the reason, and is not timed.
+
+.. list-table:: clock0 through a2bb2oi_1, buf_1 and inv_8, OpenSTA against ngspice
+   (``make check-paths FULL=1 CELLS="inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1 dfrtp_1"``
+   on each kit at commit 1f9bc26)
+   :header-rows: 1
+
+   * - Kit
+     - Q rising, 23.1 ps and 650.7 ps
+     - Q falling, 23.1 ps and 650.7 ps
+     - Worst row of the seven paths
+   * - hd
+     - +0.42 %, +0.36 %
+     - +2.57 %, +2.17 %
+     - +5.99 % (path5)
+   * - hdll
+     - -0.40 %, -0.35 %
+     - +3.18 %, +2.68 %
+     - +5.84 % (path5)
 
 rise_capacitance_range and fall_capacitance_range run from the least to the largest figure over
 the kit's slews and every switching vector, and OpenSTA takes the top of the range for a

@@ -136,12 +136,12 @@ test tristate-written-1 {the falling TE figure is the largest held one, with une
 test tristate-written-2 {the rising Miller part takes the preset held run of the same A level} -body {
     set summary [::twinpin::capacitance::summary [te_records 1.6e-15 1.8e-15] TE 1e-10]
     list [format %.3g [dict get $summary rise_miller]] [dict get $summary held_method]
-} -result {3.5e-16 preset}
+} -result {3.5e-16 {rise preset, fall largest held}}
 
 test tristate-written-3 {no held figure at the slew is refused, never written as a default} -body {
     set records [::twinpin::records::select [te_records 1.6e-15 1.8e-15] edge rise]
     list [failure {::twinpin::capacitance::summary $records TE 1e-10}] \
-        [failure {::twinpin::tristate::largest_held {} TE fall 1e-10}] \
+        [failure {::twinpin::capacitance::largest_held {} TE fall 1e-10}] \
         [failure {::twinpin::capacitance::summary [te_records 1.6e-15 1.8e-15] TE 2e-10}]
 } -result {{TE: no switching fall capacitance at slew 1e-10 s} {TE: no switching fall capacitance at slew 1e-10 s} {TE: no switching rise capacitance at slew 2e-10 s}}
 

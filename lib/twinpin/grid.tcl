@@ -79,12 +79,9 @@ proc ::twinpin::grid::checks {grid} {
 proc ::twinpin::grid::errors {index arcs grid slew load} {
     set found {}
     foreach arc $arcs {
-        lassign $arc pin sense type
-        if {$type eq ""} {
-            set type combinational
-        }
-        set tables [::twinpin::timing::tables {} $pin $sense $grid $index $type]
-        foreach out {rise fall} {
+        lassign $arc pin sense type edges
+        set tables [::twinpin::timing::tables {} $pin $sense $grid $index $type $edges]
+        foreach out $edges {
             lassign [::twinpin::timing::lookup $index $pin $sense $out $slew $load $type] delay transition
             foreach {kind value} [list cell_$out $delay ${out}_transition $transition] {
                 set table [dict get $tables $kind]
@@ -145,13 +142,7 @@ proc ::twinpin::grid::refine {kit corner cell} {
     set info [dict get $context info]
     set grid [dict create index_1 [dict get $info index_1] index_2 [dict get $info index_2]]
     set jobs [::twinpin::timing::arcs $context]
-    set arcs {}
-    foreach arc $jobs {
-        set triple [list [dict get $arc pin] [dict get $arc sense] [::twinpin::timing::type_of $arc]]
-        if {$triple ni $arcs} {
-            lappend arcs $triple
-        }
-    }
+    set arcs [arc_edges $jobs]
 
     set records {}
     set done [dict create]
@@ -265,6 +256,30 @@ proc ::twinpin::grid::refine {kit corner cell} {
     ::twinpin::write_file $path $text
     accept $path $worst $worst_text
     return $path
+}
+
+# {pin sense type edges} of every arc of a cell's jobs, with the output edges its jobs give
+proc ::twinpin::grid::arc_edges {jobs} {
+    set edges [dict create]
+    foreach job $jobs {
+        set triple [list [dict get $job pin] [dict get $job sense] [::twinpin::timing::type_of $job]]
+        foreach out [::twinpin::timing::out_edges $job] {
+            if {![dict exists $edges $triple] || $out ni [dict get $edges $triple]} {
+                dict lappend edges $triple $out
+            }
+        }
+    }
+    set arcs {}
+    dict for {triple found} $edges {
+        set kept {}
+        foreach out {rise fall} {
+            if {$out in $found} {
+                lappend kept $out
+            }
+        }
+        lappend arcs [concat $triple [list $kept]]
+    }
+    return $arcs
 }
 
 # a check point at 80 % of the bound asks for a new point

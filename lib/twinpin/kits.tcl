@@ -150,6 +150,10 @@ proc ::twinpin::kits::text {corner pairs alone devices} {
         foreach key {rise fall rise_miller fall_miller} {
             set a [dict get $pair first_$key]
             set b [dict get $pair second_$key]
+            if {$a eq "" || $b eq ""} {
+                lappend cells [expr {$a eq "" ? "none" : [format %.3f $a]}] [expr {$b eq "" ? "none" : [format %.3f $b]}] -
+                continue
+            }
             set floor [expr {[string match *miller $key] ? $miller_floor : 0.0}]
             if {$a eq "" || $b eq ""} {
                 foreach value [list $a $b] {

@@ -258,13 +258,7 @@ proc ::twinpin::report::pin_rows {kit corner} {
                 set miller [dict get $summary ${edge}_miller]
                 dict set row ${edge}_miller [expr {$miller eq "" ? "" : $miller / $unit}]
             }
-            set held [dict get $summary held_method]
-            foreach edge {rise fall} {
-                if {[dict get $summary ${edge}_method] eq "largest_held"} {
-                    append held ", $edge largest held"
-                }
-            }
-            dict set row held_method $held
+            dict set row held_method [dict get $summary held_method]
             lappend rows $row
         }
     }
@@ -831,8 +825,10 @@ proc ::twinpin::report::capacitance_file {kit corner} {
         `source` where no side vector does and an ideal source keeps it at its starting level.\
         On a three-state cell, `disabled` is a side vector that turns the driver off while an ideal source\
         keeps the floating output at its starting level, and `preset` an output that an ideal source holds\
-        at a level until just before the ramp. An edge that never switches the output, such as the\
-        disabling edge of an enable pin, writes its largest held figure and has no Miller part (`none`)."
+        at a level until just before the ramp. On a flip-flop, `state` means that the held runs are the states\
+        in which the edge changes no stored node. `largest held` marks an edge that changes no stored node\
+        or output in any state (a clear's release, the disabling edge of an enable pin):\
+        its written figure is the largest held figure, and it has no Miller part (none)."
 
     set path [file join $folder $name.md]
     ::twinpin::write_file $path [join $lines \n]\n

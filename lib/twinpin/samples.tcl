@@ -1,11 +1,13 @@
 namespace eval ::twinpin::samples {
     # code of the stages that simulate and measure; a change to any of these needs make samples
     variable stages {
-        capacitance {lib/twinpin/capacitance.tcl decks/capacitance.sp decks/three_state_capacitance.sp}
-        timing {lib/twinpin/timing.tcl lib/twinpin/grid.tcl decks/timing.sp decks/three_state.sp}
+        capacitance {lib/twinpin/capacitance.tcl decks/capacitance.sp decks/three_state_capacitance.sp
+            decks/sequential_capacitance.sp}
+        timing {lib/twinpin/timing.tcl lib/twinpin/grid.tcl decks/timing.sp decks/three_state.sp
+            decks/sequential_timing.sp}
         common {lib/twinpin/util.tcl lib/twinpin/records.tcl lib/twinpin/numeric.tcl lib/twinpin/raw.tcl
             lib/twinpin/kit.tcl lib/twinpin/logic.tcl lib/twinpin/deck.tcl lib/twinpin/run.tcl
-            lib/twinpin/tristate.tcl src/twinpin_numeric.cpp}
+            lib/twinpin/tristate.tcl lib/twinpin/sequential.tcl src/twinpin_numeric.cpp}
     }
     variable parts {netlist header decks code grid}
 }
@@ -155,10 +157,21 @@ proc ::twinpin::samples::timing_records {context path} {
             set related [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]]
             set sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]]
             set type [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing timing_type combinational]]
-            if {$type ni {combinational three_state_enable three_state_disable}} {
+            if {$type ni {combinational three_state_enable three_state_disable rising_edge clear}} {
                 ::twinpin::fail $where "$output from $related has timing_type $type, which the writer never writes"
             }
+
+            # a clear arc has only its falling tables, every other arc both
+            set edges {}
             foreach out {rise fall} {
+                if {[llength [::twinpin::liberty::children $timing cell_$out]]} {
+                    lappend edges $out
+                }
+            }
+            if {[llength $edges] == 0} {
+                ::twinpin::fail $where "$output from $related ($sense): [::twinpin::liberty::label $timing] has no cell_rise or cell_fall table"
+            }
+            foreach out $edges {
                 set delays [table $timing cell_$out $where]
                 set transitions [table $timing ${out}_transition $where]
                 if {[lrange $delays 0 1] ne [lrange $transitions 0 1]} {

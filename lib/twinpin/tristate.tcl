@@ -294,22 +294,6 @@ proc ::twinpin::tristate::measure_output {folder index run plot} {
         last_current [lindex $into end] run $folder index $index]]
 }
 
-# the written figure of an edge that never switches the output, such as the disabling edge of
-# an enable pin: the largest held figure at the slew; an empty set is an error
-proc ::twinpin::tristate::largest_held {records pin edge slew} {
-    set found {}
-    foreach record [::twinpin::records::select $records edge $edge kind held method largest_held window ramp] {
-        if {[::twinpin::capacitance::same_slew [dict get $record slew] $slew]
-                && ($found eq "" || [dict get $record value] > [dict get $found value])} {
-            set found $record
-        }
-    }
-    if {$found eq ""} {
-        ::twinpin::fail $pin "no switching $edge capacitance at slew $slew s"
-    }
-    return $found
-}
-
 # figures of a three-state output in farads, measured with the driver off: the largest of
 # each edge over the side vectors at the slew, and the largest of both as capacitance
 proc ::twinpin::tristate::output_summary {records pin slew} {

@@ -29,6 +29,12 @@ Every ngspice session is single-threaded, so give `-j` the number of cores. The 
 
 signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name all eight cells of the request in each kit, while `make lib` builds six of them. einvp_1 and dfrtp_1 of both kits stand in signoff/pending until they are characterised, so both sign-off runs end SIGNOFF OPEN.
 
+dfrtp_1 has its pin capacitance, its CLK to Q and RESET_B to Q tables, a committed grid and a committed sample in both kits, and is built when CELLS names it:
+
+    make -j8 lib CELLS="inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1 dfrtp_1"
+
+It stays out of the default list, so its pending rows still stand for the default build. Sign-off simulates hdll dfrtp_1 on the netlist that Twinpin converts (a `[[cell]]` entry in signoff/twinpin_hdll.toml), because ngspice finds no model for the 0.36 um nfet_01v8 devices of the kit's CDL.
+
 `tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
 
 `make lib` builds the extension, writes one run folder a job under build/run, one record file a job under build/records, one Liberty file a cell, and merges them into one library.
