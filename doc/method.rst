@@ -321,7 +321,7 @@ fourth slew, it has no Miller part, and the report names its method ``largest he
 writer refuses an edge that has neither a switching run nor such a held run at that slew.
 
 .. list-table:: dfrtp_1 pin capacitance in fF at the fourth slew and load, against the kit
-   (``make lib CELLS=dfrtp_1 FULL=1`` on both kits at commit @COMMIT@)
+   (``make samples CELLS=dfrtp_1`` on both kits at commit dd6e767)
    :header-rows: 1
 
    * - Pin
@@ -329,7 +329,21 @@ writer refuses an edge that has neither a switching run nor such a held run at t
      - hd kit rise, fall
      - hdll rise, fall
      - hdll kit rise, fall
-@ROWS@
+   * - CLK
+     - 1.327, 1.187
+     - 1.871, 1.706
+     - 1.418, 1.245
+     - 1.875, 1.666
+   * - D
+     - 1.076, 0.957
+     - 2.006, 1.949
+     - 1.123, 0.999
+     - 1.880, 1.767
+   * - RESET_B
+     - 1.925, 1.895
+     - 3.632, 3.561
+     - 2.068, 2.009
+     - 3.589, 3.458
 
 D and RESET_B lie about 40 to 50 % below the kit and CLK about 25 to 30 %, against 10 to 25 % on
 the combinational pins. D reaches two gates of 0.42 um and RESET_B four, so that D's figure is
@@ -474,17 +488,22 @@ combinational cell.
      - cell_fall and fall_transition from IQ = 1, D = 1, with CLK low and with CLK high
 
 The clear arc holds, at every grid point, the largest delay of its two clock levels and, apart
-from it, the largest transition. The transition of the slower level alone would jump where the
-two delays cross. On hd at the 1.5 ns slew the delays cross near 15 fF, where CLK low gave
-683.3 ps and 87.0 ps and CLK high 680.6 ps and 101.1 ps at 13.2 fF (the second iteration of
-``make grid CELLS=dfrtp_1`` on commit 90e49b1, before this rule), and the jump of 14 % between
-neighbouring points kept the refinement from meeting the bound. Every run of a flip-flop
-carries this rule (transition_rule largest in its records),
-and it changes nothing on the CLK arc, which has one state a point. @CLEAR@ D stands at the
-stored bit in the clear runs, as it does after the capture, because D reaches only the master.
-With CLK low, where D does reach the master, hd runs with D = 0 and D = 1 gave the same delay
-within 0.1 ps at the 10 ps slew and every kit load. Those runs were made while the method was
-built, before commit 90e49b1, and their records were not kept.
+from it, the largest transition. On the committed grids CLK low gave the larger delay at 33 of
+the 49 points of hd and 34 of hdll, and CLK high at the others, by at most 2.5 %. The larger
+transition came from the other level at 10 points of hd and 7 of hdll (records of ``make
+samples CELLS=dfrtp_1`` on commit dd6e767).
+
+The transition of the slower level alone would jump where the two delays cross. On hd at the
+1.5 ns slew they cross near 15 fF, and at 13.2 fF CLK low gave 683.3 ps and 87.0 ps, CLK high
+680.6 ps and 101.1 ps (the second iteration of ``make grid CELLS=dfrtp_1`` on commit 90e49b1,
+before this rule). That jump of 14 % between neighbouring points kept the refinement from
+meeting the bound. Every run of a flip-flop carries the rule (transition_rule largest in its
+records), and it changes nothing on the CLK arc, which has one state a point.
+
+D stands at the stored bit in the clear runs, as it does after the capture, because D reaches
+only the master. With CLK low, where D does reach the master, hd runs with D = 0 and D = 1 gave
+the same delay within 0.1 ps at the 10 ps slew and every kit load. Those runs were made while
+the method was built, before commit 90e49b1, and their records were not kept.
 
 Grids are refined by ``make grid`` and committed in ``grids/``. Starting from the kit's grid,
 every interval midpoint on the grid lines and every table-cell centre is simulated and compared
@@ -517,8 +536,14 @@ counts for the axis whose one-axis estimate misses more. Refinement stops when n
    * - sky130_fd_sc_hd__buf_1
      - 8 x 7
      - 67 %
+   * - sky130_fd_sc_hd__dfrtp_1
+     - 7 x 7
+     - 60 %
 
-The figures are those written by ``make grid`` into the committed grid files.
+The figures are those written by ``make grid`` into the committed grid files. hdll dfrtp_1 also
+keeps the kit's 7 x 7 grid, with a worst check point at 52 % of the bound, so neither kit's
+dfrtp_1 needed a point beyond the kit's. Each of the two took one iteration of about 13 minutes
+on two cores (``make grid CELLS=dfrtp_1`` on commit 7e1fe66).
 
 Liberty
 -------
@@ -776,7 +801,10 @@ Checks
 The unseen points are drawn with a fixed seed: the last interval of each axis and six drawn
 table cells, each point one third into its intervals on both axes. Each of the four tables of an
 arc takes its points from its own index_1 and index_2, and the arc is simulated at the union of
-those points.
+those points. A clear arc has only its falling tables and is checked on those two. On the
+seven-cell libraries of commit 1f9bc26 the 48 figures of dfrtp_1 came within 50 % of the bound
+on hd and 46 % on hdll, the worst of each on the clear arc's cell_fall at a RESET_B slew of
+0.934 ns (484.7 ps in the table against 497.0 ps in ngspice on hd).
 
 The path check builds one path a cell (three at least) of three to six stages, so that every
 cell of the library is timed in a path. OpenSTA times each path first, and its stage report
@@ -796,7 +824,25 @@ which Q makes that edge (D = 1 and IQ = 0 for a rising Q), with the wait of its 
 and the path runs from path_in's 50 % point after t0. Its inputs other than the clock are driven
 by the preamble and never held by case analysis. Any other cell that no path can pass is printed
 by name with the reason, and is not timed.
-@PATHS@
+
+.. list-table:: clock0 through a2bb2oi_1, buf_1 and inv_8, OpenSTA against ngspice
+   (``make check-paths FULL=1 CELLS="inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1 dfrtp_1"``
+   on each kit at commit 1f9bc26)
+   :header-rows: 1
+
+   * - Kit
+     - Q rising, 23.1 ps and 650.7 ps
+     - Q falling, 23.1 ps and 650.7 ps
+     - Worst row of the seven paths
+   * - hd
+     - +0.42 %, +0.36 %
+     - +2.57 %, +2.17 %
+     - +5.99 % (path5)
+   * - hdll
+     - -0.40 %, -0.35 %
+     - +3.18 %, +2.68 %
+     - +5.84 % (path5)
+
 rise_capacitance_range and fall_capacitance_range run from the least to the largest figure over
 the kit's slews and every switching vector, and OpenSTA takes the top of the range for a
 maximum delay. On the six-cell library of commit 67bb29e the worst path row was +5.99 % with the
