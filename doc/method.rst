@@ -345,8 +345,8 @@ writer refuses an edge that has neither a switching run nor such a held run at t
      - 2.068, 2.009
      - 3.589, 3.458
 
-D and RESET_B lie about 40 to 50 % below the kit and CLK about 25 to 30 %, against 10 to 25 % on
-the combinational pins. D reaches two gates of 0.42 um and RESET_B four, so that D's figure is
+D and RESET_B lie 40 to 51 % below the kit and CLK 24 to 30 %, where no combinational pin of hd
+lies more than 26 % below it. D reaches two gates of 0.42 um and RESET_B four, so that D's figure is
 close to that of nand2_1 A scaled by the gate width (1.77 fF x 0.84 / 1.65 = 0.90 fF). The gap
 is the wiring, which the kit's netlists lack. On the Magic netlist of hd dfrtp_1 the extracted
 stage gave the figures below, each within 7 % of the kit (``bin/twinpin extracted
