@@ -1,13 +1,13 @@
 KIT ?= sky130_fd_sc_hd
 CORNER ?= tt
-CELLS ?= inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1
+CELLS ?= inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1 einvp_1 dfrtp_1
 
 # cells whose timing tables CI simulates, chosen by code path a kit; the others come from
 # their committed samples in liberty/, and FULL=1 simulates every cell
 ifeq ($(KIT),sky130_fd_sc_hdll)
-REBUILT = xnor2_1 mux2i_1
+REBUILT = xnor2_1 mux2i_1 dfrtp_1
 else
-REBUILT = inv_8 xnor2_1
+REBUILT = inv_8 xnor2_1 einvp_1
 endif
 ifdef FULL
 REBUILT = $(CELLS)

@@ -65,15 +65,15 @@ proc fake_index {slews loads} {
 test grid-errors-1 {a surface bilinear in slew misses only along the load axis} -body {
     set index [fake_index {0.1 0.15 0.2} {0.001 0.0055 0.01}]
     set grid [dict create index_1 {0.1 0.2} index_2 {0.001 0.01}]
-    set along_slew [::twinpin::grid::largest [::twinpin::grid::errors $index {{A negative_unate {rise fall}}} $grid 0.15 0.001]]
-    set along_load [::twinpin::grid::largest [::twinpin::grid::errors $index {{A negative_unate {rise fall}}} $grid 0.1 0.0055]]
+    set along_slew [::twinpin::grid::largest [::twinpin::grid::errors $index {{A negative_unate combinational {rise fall}}} $grid 0.15 0.001]]
+    set along_load [::twinpin::grid::largest [::twinpin::grid::errors $index {{A negative_unate combinational {rise fall}}} $grid 0.1 0.0055]]
     list [expr {$along_slew < 1e-9}] [expr {$along_load > 1.0}] \
-        [::twinpin::grid::centre_axis $index {{A negative_unate {rise fall}}} $grid 0 0 0.15 0.0055]
+        [::twinpin::grid::centre_axis $index {{A negative_unate combinational {rise fall}}} $grid 0 0 0.15 0.0055]
 } -result {1 1 load}
 
 test grid-errors-2 {a missing simulated point is an error} -body {
     set index [fake_index {0.1 0.2} {0.001 0.01}]
-    failure {::twinpin::grid::errors $index {{A negative_unate {rise fall}}} {index_1 {0.1 0.2} index_2 {0.001 0.01}} 0.15 0.001}
+    failure {::twinpin::grid::errors $index {{A negative_unate combinational {rise fall}}} {index_1 {0.1 0.2} index_2 {0.001 0.01}} 0.15 0.001}
 } -match glob -result {timing: no rise delay of A (negative_unate) at slew 0.15*}
 
 test grid-due-1 {a miss of 79 % of the bound is left alone and one of 81 % asks for a point} -body {

@@ -38,7 +38,7 @@ test make-2 {a changed cell list rebuilds the jobs, and the merge takes only the
         $second_code [regexp {capacitance sky130_fd_sc_hd tt sky130_fd_sc_hd__xnor2_1 A} $second] \
         [regexp {sky130_fd_sc_hd__inv_8} $second] \
         [string trim [::twinpin::read_file [file join $tree build jobs sky130_fd_sc_hd_tt.cells]]]
-} -result {0 1 0 1 0 {xnor2_1 | inv_8 xnor2_1}}
+} -result {0 1 0 1 0 {xnor2_1 | inv_8 xnor2_1 einvp_1}}
 
 test make-3 {a made-up cell fails with the kit's no cell error} -body {
     lassign [make_in_copy lib CELLS=nokit_1] code output

@@ -402,7 +402,7 @@ test tristate-paths-1 {check-paths names every cell it leaves out, and times a b
     set tree [lindex [::twinpin::liberty::parse_file [file join $cases paths.lib]] 0]
     set found [::twinpin::paths::cells $tree left]
     list [lmap cell $found {list [dict get $cell name] [dict get $cell switching]}] $left
-} -result {{{inv {{side {} sense negative_unate}}} {einvp_bare {{side {TE 1} sense negative_unate}}}} {einvp_loaded {OpenSTA adds the capacitance written on Z to the load of Z's own arcs, which the tables already hold inside the simulated cell} flop {it has a ff group} untimed {its first input A has no timing group to Y}}}
+} -result {{{inv {{side {} sense negative_unate}}} {einvp_bare {{side {TE 1} sense negative_unate}}}} {{einvp_loaded {OpenSTA adds the capacitance written on Z to the load of Z's own arcs, which the tables already hold inside the simulated cell}} {flop {it has a ff group, and no path is timed through a stored state; CLK is a clock pin}} {untimed {its first input A has no timing group to Y}}}}
 
 # the output's charge figure against a hand value and a second simulation
 

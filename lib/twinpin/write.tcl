@@ -198,7 +198,10 @@ proc ::twinpin::write::arcs_of {records output} {
     set arcs {}
     set edges [dict create]
     foreach record [::twinpin::records::select $records quantity delay output $output] {
-        set arc [list [dict get $record pin] [dict get $record sense] [::twinpin::timing::type_of $record]]
+        if {![dict exists $record timing_type]} {
+            ::twinpin::fail [dict get $record run] "delay record [dict get $record index] has no timing_type; the records are older than the writer, run make lib"
+        }
+        set arc [list [dict get $record pin] [dict get $record sense] [dict get $record timing_type]]
         if {$arc ni $arcs} {
             lappend arcs $arc
         }
