@@ -258,7 +258,7 @@ proc ::twinpin::timing::parts {context} {
 
 # one ngspice session over a list of points, returns {records seconds transients}
 proc ::twinpin::timing::sweep {context arc points folder} {
-    if {[type_of $arc] ne "combinational"} {
+    if {[string match three_state_* [type_of $arc]]} {
         return [::twinpin::tristate::sweep $context $arc $points $folder]
     }
     set runs [plan $context $arc $points]

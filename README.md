@@ -15,7 +15,7 @@ The two commands are:
     make -j8 lib   # characterise and write build/lib/sky130_fd_sc_hd/tt/twinpin_sky130_fd_sc_hd_tt.lib
     make test      # the tests; the last line reads 'N passed, N failed'
 
-`make lib` builds six sky130_fd_sc_hd cells at the tt corner by default: inv_8, xnor2_1, a2bb2oi_1, mux2i_1, nand2_1 and buf_1. KIT, CORNER and CELLS choose others, and cells are named short or in full. The same six cells of sky130_fd_sc_hdll are built with
+`make lib` builds eight sky130_fd_sc_hd cells at the tt corner by default: inv_8, xnor2_1, a2bb2oi_1, mux2i_1, nand2_1, buf_1, the three-state inverter einvp_1 and the flip-flop dfrtp_1 with its setup, hold, recovery, removal and pulse-width constraints. KIT, CORNER and CELLS choose others, and cells are named short or in full. The same eight cells of sky130_fd_sc_hdll are built with
 
     make -j8 lib KIT=sky130_fd_sc_hdll
 
@@ -23,17 +23,11 @@ which writes build/lib/sky130_fd_sc_hdll/tt/twinpin_sky130_fd_sc_hdll_tt.lib wit
 
     make -j8 lib KIT=sky130_fd_sc_hd CORNER=tt CELLS="inv_8 xnor2_1"
 
-Every ngspice session is single-threaded, so give `-j` the number of cores. The default build is 33 ngspice jobs of 8 to 35 s each. From empty records it took 206 s on 2 cores (`taskset -c 0,1`) in .ci/run on commit 69bbcbe, and the section CI budget gives every step. `make lib FULL=1` simulates all six cells in 98 jobs, which took 3.5 minutes on 8 cores (`make samples` on commit d049619). `make lib` prints one line a finished job (`[12/33] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
+Every ngspice session is single-threaded, so give `-j` the number of cores. The section CI budget gives the time of every step of the default build. `make lib` prints one line a finished job (`[12/33] capacitance sky130_fd_sc_hd__xnor2_1 A  14.2 s`), and a closing line with the library written, its cells, the corner and the wall time. A changed cell list rebuilds the jobs file and the merged library. Only one build at a time runs in a tree, and a second `make` is refused with a message naming the first. A stopped build stops its ngspice sessions, keeps the last good run folder of every job, and reruns from the job that was stopped.
 
-`make lib` simulates the timing tables of hd inv_8 and xnor2_1, or of hdll xnor2_1 and mux2i_1 (REBUILT in the Makefile), and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/KIT/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
+`make lib` simulates the timing tables of hd inv_8, xnor2_1 and einvp_1, or of hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints (REBUILT in the Makefile, chosen so that every deck and the hdll derate run in CI), and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/KIT/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
 
-signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name all eight cells of the request in each kit, while `make lib` builds six of them. einvp_1 and dfrtp_1 of both kits stand in signoff/pending until they are characterised, so both sign-off runs end SIGNOFF OPEN.
-
-dfrtp_1 has its pin capacitance, its CLK to Q and RESET_B to Q tables, a committed grid and a committed sample in both kits, and is built when CELLS names it:
-
-    make -j8 lib CELLS="inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1 dfrtp_1"
-
-It stays out of the default list, so its pending rows still stand for the default build. Sign-off simulates hdll dfrtp_1 on the netlist that Twinpin converts (a `[[cell]]` entry in signoff/twinpin_hdll.toml), because ngspice finds no model for the 0.36 um nfet_01v8 devices of the kit's CDL.
+signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of the request in each kit, and both written libraries hold them. Sign-off simulates hdll dfrtp_1 on the netlist that Twinpin converts (a `[[cell]]` entry in signoff/twinpin_hdll.toml), because ngspice finds no model for the 0.36 um nfet_01v8 devices of the kit's CDL, which Twinpin writes on special_nfet_01v8 as the hd SPICE netlist does for the same devices.
 
 `tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
 
