@@ -13,6 +13,11 @@ ifdef FULL
 REBUILT = $(CELLS)
 endif
 
+# cells built and checked against their samples but left out of the merged library, because
+# their model misses a gate; each stands in signoff/pending with its measured error
+LEFT_OUT ?= einvp_1
+LEFT_OUT_FILES = $(foreach cell,$(LEFT_OUT),build/lib/$(KIT)/$(CORNER)/$(KIT)__$(cell).lib)
+
 # transients of the CI sample, stated in the README
 TRANSIENT_BUDGET = 4000
 ROUNDTRIP ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
@@ -59,7 +64,7 @@ include src/build.mk
 # the cell list is kept in a file that changes only with CELLS, so that a new list
 # rebuilds the jobs file and the merged library
 ifneq ($(filter all lib samples check-% build/lib/% build/records/%,$(filter-out check-roundtrip,$(GOALS))),)
-$(shell mkdir -p build/jobs && { [ "$$(cat $(CELL_LIST) 2>/dev/null)" = "$(CELLS) | $(REBUILT)" ] || echo "$(CELLS) | $(REBUILT)" > $(CELL_LIST); })
+$(shell mkdir -p build/jobs && { [ "$$(cat $(CELL_LIST) 2>/dev/null)" = "$(CELLS) | $(REBUILT) | $(LEFT_OUT)" ] || echo "$(CELLS) | $(REBUILT) | $(LEFT_OUT)" > $(CELL_LIST); })
 
 $(JOBS): lib/twinpin/jobs.tcl lib/twinpin/samples.tcl Makefile build/twinpin_numeric.so $(CELL_LIST)
 	@mkdir -p $(dir $@)

@@ -28,7 +28,7 @@ proc make_in_copy {args} {
 test make-1 {the merged library depends on the cell list and merges only library files} -body {
     set text [::twinpin::jobs::makefile sky130_fd_sc_hd tt inv_8]
     list [regexp -line {^build/lib/sky130_fd_sc_hd/tt/twinpin_sky130_fd_sc_hd_tt.lib: .*build/jobs/sky130_fd_sc_hd_tt.cells$} $text] \
-        [regexp {lib merge \$@ \$\(filter %\.lib,\$\^\)} $text]
+        [regexp {lib merge \$@ \$\(filter-out \$\(LEFT_OUT_FILES\),\$\(filter %\.lib,\$\^\)\)} $text]
 } -result {1 1}
 
 test make-2 {a changed cell list rebuilds the jobs, and the merge takes only the new cells} -body {
@@ -38,7 +38,18 @@ test make-2 {a changed cell list rebuilds the jobs, and the merge takes only the
         $second_code [regexp {capacitance sky130_fd_sc_hd tt sky130_fd_sc_hd__xnor2_1 A} $second] \
         [regexp {sky130_fd_sc_hd__inv_8} $second] \
         [string trim [::twinpin::read_file [file join $tree build jobs sky130_fd_sc_hd_tt.cells]]]
-} -result {0 1 0 1 0 {xnor2_1 | inv_8 xnor2_1 einvp_1}}
+} -result {0 1 0 1 0 {xnor2_1 | inv_8 xnor2_1 einvp_1 | einvp_1}}
+
+test make-2.1 {a left-out cell is built but not merged, and a changed LEFT_OUT rewrites the cell list} -body {
+    lassign [make_in_copy -n lib {CELLS=inv_8 einvp_1} LEFT_OUT=einvp_1] code output
+    set merge [lsearch -inline -regexp [split $output \n] {lib merge }]
+    lassign [make_in_copy -n lib {CELLS=inv_8 einvp_1} LEFT_OUT=] code2 output2
+    set merge2 [lsearch -inline -regexp [split $output2 \n] {lib merge }]
+    list $code [regexp {timing sky130_fd_sc_hd tt sky130_fd_sc_hd__einvp_1} $output] \
+        [regexp {sky130_fd_sc_hd__inv_8\.lib} $merge] [regexp {einvp_1} $merge] \
+        $code2 [regexp {sky130_fd_sc_hd__einvp_1\.lib} $merge2] \
+        [string trim [::twinpin::read_file [file join $tree build jobs sky130_fd_sc_hd_tt.cells]]]
+} -result {0 1 1 0 0 1 {inv_8 einvp_1 | inv_8 xnor2_1 einvp_1 |}}
 
 test make-3 {a made-up cell fails with the kit's no cell error} -body {
     lassign [make_in_copy lib CELLS=nokit_1] code output

@@ -489,4 +489,37 @@ foreach kit {sky130_fd_sc_hd sky130_fd_sc_hdll} {
 }
 
 file delete -force $scratch
+# a counter cell left out of the written library
+
+proc pending_file {name rows} {
+    set path [file join [::tcltest::temporaryDirectory] synth_pending_$name]
+    ::twinpin::write_file $path "[join $rows \n]\n"
+    return $path
+}
+
+test synth-left-out-1 {the counter is a listed skip where its missing cell stands as left out, and not otherwise} -body {
+    set listed [pending_file listed {"twinpin_hd:liberty:tiny_einvp/tt/present  left out for the test"}]
+    set other [pending_file other {"twinpin_hd:liberty:tiny_einvp/ss/present  another corner"}]
+    list [::twinpin::synth::left_out $tiny_counter {tiny_einvp tiny_dfrtp} tt $listed] \
+        [::twinpin::synth::left_out $tiny_counter {nokit_einvp tiny_dfrtp} tt $listed] \
+        [::twinpin::synth::left_out $tiny_counter {tiny_einvp nokit_dfrtp} tt $listed] \
+        [::twinpin::synth::left_out $tiny_counter {nokit_einvp tiny_dfrtp} tt $other]
+} -cleanup {
+    file delete $listed $other
+} -result {{} {} {} {}}
+
+test synth-left-out-2 {every missing cell must be listed, in either order} -body {
+    set one [pending_file one {"twinpin_hd:liberty:nokit_einvp/tt/present  left out" "twinpin_hd:liberty:nokit_dfrtp/tt/present  left out"}]
+    set two [pending_file two {"twinpin_hd:liberty:nokit_dfrtp/tt/present  left out"}]
+    list [::twinpin::synth::left_out $tiny_counter {nokit_einvp nokit_dfrtp} tt $one] \
+        [::twinpin::synth::left_out $tiny_counter {nokit_einvp nokit_dfrtp} tt $two] \
+        [::twinpin::synth::left_out $tiny_counter {nokit_dfrtp nokit_einvp} tt $two]
+} -cleanup {
+    file delete $one $two
+} -match glob -result {{counter not mapped: nokit_einvp, nokit_dfrtp are left out of the written library and listed in *} {} {}}
+
+test synth-left-out-3 {a missing pending list fails} -body {
+    synth_failure {::twinpin::synth::left_out $tiny_counter {nokit_einvp} tt [file join $cases nokit_pending]}
+} -match glob -result {*nokit_pending: cannot read file}
+
 cleanupTests

@@ -61,7 +61,7 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
     lappend lines "RECORDS_${kit}_$corner = $all_records"
     set merged build/lib/$kit/$corner/[::twinpin::write::library_name $kit $corner].lib
     lappend lines "CELLS_FILES_${kit}_$corner = $cell_files"
-    lappend lines "$merged: $cell_files build/jobs/${kit}_$corner.cells" "\t@\$(TWINPIN) lib merge \$@ \$(filter %.lib,\$^)" ""
+    lappend lines "$merged: $cell_files build/jobs/${kit}_$corner.cells" "\t@\$(TWINPIN) lib merge \$@ \$(filter-out \$(LEFT_OUT_FILES),\$(filter %.lib,\$^))" ""
     return [join $lines "\n"]\n
 }
 

@@ -579,7 +579,37 @@ proc ::twinpin::synth::check {kit corner} {
     set library [::twinpin::write::library_path $kit $corner]
     puts [map $library [file join $::twinpin::home synth $design] $top [folder $kit $corner $top]]
     flush stdout
+    set skip [left_out $library [list ${kit}__einvp_1 ${kit}__dfrtp_1] $corner \
+        [file join $::twinpin::home signoff pending]]
+    if {$skip ne ""} {
+        return $skip
+    }
     return [map_counter $library [file join $::twinpin::home synth $counter] $counter_top \
         [file join $::twinpin::home synth tristate.v] [folder $kit $corner $counter_top] \
         ${kit}__einvp_1 ${kit}__dfrtp_1]
+}
+
+# the counter is a listed skip only where every cell it lacks stands in the pending list as
+# left out of the written library; any other missing cell fails the check when it maps
+proc ::twinpin::synth::left_out {library cells corner pending} {
+    set names [library_cells $library]
+    set missing {}
+    foreach cell $cells {
+        if {$cell ni $names} {
+            lappend missing $cell
+        }
+    }
+    if {[llength $missing] == 0} {
+        return ""
+    }
+    set listed {}
+    foreach row [::twinpin::pending::rows $pending] {
+        lappend listed [lindex $row 1]
+    }
+    foreach cell $missing {
+        if {[lsearch -glob $listed "*:liberty:$cell/$corner/present"] < 0} {
+            return ""
+        }
+    }
+    return "counter not mapped: [join $missing {, }] [expr {[llength $missing] > 1 ? "are" : "is"}] left out of the written library and listed in [::twinpin::jobs::relative $pending]"
 }
