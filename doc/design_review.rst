@@ -385,3 +385,74 @@ Findings while building hdll
      - The conversion accepts only the five core MOS models of sky130_fd_pr and stops with
        the CDL line named on anything else.
      - ``tests/netlist.test`` netlist-cdl-4 and netlist-case-2 to -4
+
+Review of the three-state and flip-flop work
+--------------------------------------------
+
+The changes made while einvp_1 and dfrtp_1 were built (the conversion of narrow hdll devices,
+the sign-off netlist of hdll dfrtp_1, the state preamble, the largest transition of a flip-flop
+point, the disable transition, einvp_1 in timed paths, the constraint cases and the CI sample)
+were read by a reviewer who had only the request, the plan and a list of those changes. Rows
+marked "reasoning" rest on the reviewer's reasoning and were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OpenSTA adds the capacitance written on einvp_1 Z to the load of Z's own arcs, while the
+       tables simulate it inside the cell, so a chain of einvp_1 times 26 to 52 % slow against
+       ngspice. Leaving the cell out of the path check alone would swap a failing case for one
+       that passes.
+     - high
+     - einvp_1 is left out of both written libraries (LEFT_OUT in the Makefile) and stands in
+       signoff/pending with its measured error. It is still built in CI and compared with its
+       sample. Taking the load index as the total net load (the external load plus Z's own
+       capacitance) is the fix still to be built; the sign-off command simulates the index as
+       the external load, so that fix will need a row of its own.
+     - ``tests/make.test`` make-2.1; signoff/pending; ``signoff run`` liberty
+   * - Nothing independent checks the disable delay and transition of einvp_1: the sign-off
+       command does not simulate them, and the grid and off-grid checks use the same deck. A
+       factor of 2, or the 0 to Z and 1 to Z tables swapped, would pass.
+     - high
+     - None yet. While einvp_1 is left out no disable table reaches a written library. A hand
+       calculation (Z relaxing through 10 kOhm into the load) and a swap fault are to come with
+       the cell's return.
+     - open, with einvp_1 in signoff/pending
+   * - Every dfrtp_1 transient carries its state preamble, the clear arc has two clock levels and
+       each pulse width two cases, so the CI budget counted in transients understates the time
+       (reasoning).
+     - medium
+     - The budget is measured again on 2 cores with the eight-cell sample, and the README gives
+       the step times of that run.
+     - README, section CI budget
+   * - Sign-off checks hdll dfrtp_1 against the netlist Twinpin converts, so a conversion error
+       on that cell would no longer be seen by sign-off.
+     - medium
+     - The conversion tests compare the converted lines with the CDL parameter by parameter, and
+       the model change is allowed only below 0.42 um.
+     - ``tests/netlist.test`` netlist-cdl-6.1 and netlist-narrow-1
+   * - The largest transition of a point is taken apart from the largest delay only on
+       flip-flops, so a combinational arc whose side vectors cross can still jump (reasoning).
+     - medium
+     - None: no combinational grid stopped on such a jump, and every combinational grid met its
+       bound (section Delay tables of the method).
+     - ``make grid`` logs in ``grids/``
+   * - Disable delays of einvp_1 reach -631 ps, because under the 10 kOhm pull the driver holds Z
+       only 0.5 to 0.6 V from its rail.
+     - medium
+     - None yet; the 10 kOhm pull is the plan's definition, and the cell is left out.
+     - open, with einvp_1 in signoff/pending
+   * - Recovery is bisected only from a long clear, although removal moved from 264 to 327 ps
+       with the history (reasoning).
+     - low
+     - None yet; the own constraint check passes at the written recovery on both kits.
+     - ``make check-constraints``
+   * - Two short to a negative hold might move toward passing.
+     - low
+     - None needed: the short value is the written value less max(2 % of its magnitude, 1 ps),
+       which is always toward failing.
+     - ``tests/constraints.test``

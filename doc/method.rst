@@ -94,10 +94,13 @@ SHA-256 digest of each input:
    * - grid
      - the cell's committed grid file
 
-``make lib`` simulates the timing of the cells named by REBUILT in the Makefile (hd inv_8 and
-xnor2_1, hdll xnor2_1 and mux2i_1, chosen by code path a kit), measures the
+``make lib`` simulates the timing of the cells named by REBUILT in the Makefile (hd inv_8,
+xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1, chosen by code path a kit), measures the
 capacitance of every cell afresh, and writes every other cell from the tables of its sample
-through the current writer with the fresh capacitance. The writer refuses a sample whose stamp
+through the current writer with the fresh capacitance. LEFT_OUT in the Makefile names cells
+that are built and compared with their samples but left out of the merged library, because
+their model misses a gate, and each of them stands in signoff/pending with its measured error.
+The writer refuses a sample whose stamp
 differs from its current inputs, and ``make check-samples`` checks every stamp, naming the
 inputs that changed. The [[rebuilt]] entry of the sign-off configuration compares every
 per-cell file with its sample, so the rebuilt cells are compared whole and the others on their
@@ -606,6 +609,14 @@ OpenSTA adds the capacitance written on Z to the load of every arc that drives Z
 tables are simulated with the table load alone on the output and the cell's own capacitance
 inside its netlist. An einvp_1 stage is therefore timed in OpenSTA with the 1.4 to 1.7 fF of its
 own Z on top of the load that ngspice sees.
+
+A chain of einvp_1 stages timed 26 to 52 % slow in OpenSTA against ngspice for that reason,
+and 3 to 9 % with Z's capacitance removed from a copy of the library (measured while einvp_1 was
+built, before commit b3ab4fa). einvp_1 is therefore left out of both written libraries
+(LEFT_OUT in the Makefile) and stands in signoff/pending with that error. It is still simulated
+in CI, written to its own cell file and compared with its committed sample, so its decks and
+tables stay checked. It returns to the libraries once its tables take the load index as the
+total net load, which is the external load plus Z's own capacitance.
 
 Flip-flop arcs
 ~~~~~~~~~~~~~~

@@ -120,4 +120,38 @@ test netlist-case-6 {a missing file is named} -body {
     failure {::twinpin::netlist::subcircuit [file join $cases nokit.cdl] twinpin_inv}
 } -result "[file join $cases nokit.cdl]: cannot read file"
 
+test netlist-cdl-6.1 {every converted device of the eight hdll cells equals its CDL line, the narrow model change apart} -body {
+    set text [::twinpin::read_file $hdll_cdl]
+    regsub -all {\n\+} $text " " text
+    set problems {}
+    set count 0
+    foreach cell {inv_8 xnor2_1 a2bb2oi_1 mux2i_1 einvp_1 dfrtp_1 nand2_1 buf_1} {
+        set name sky130_fd_sc_hdll__$cell
+        set start [string first ".SUBCKT $name " $text]
+        set body [string range $text $start [string first "\n.ENDS" $text $start]]
+        set expected {}
+        foreach line [split $body \n] {
+            if {[string match M* $line]} {
+                set words [regexp -all -inline {\S+} $line]
+                set kept [lmap word [lrange $words 6 end] {
+                    if {[lindex [split $word =] 0] in {topography area perim}} continue
+                    set word
+                }]
+                set model [lindex $words 5]
+                set width [lindex [split [lsearch -inline -glob $kept w=*] =] 1]
+                if {$model eq "nfet_01v8" && $width < 0.42} {
+                    set model special_nfet_01v8
+                }
+                lappend expected [concat X[lindex $words 0] [lrange $words 1 4] sky130_fd_pr__$model $kept]
+            }
+        }
+        set converted [::twinpin::netlist::devices [::twinpin::netlist::subcircuit $hdll_cdl $name]]
+        incr count [llength $converted]
+        if {$converted ne $expected} {
+            lappend problems $cell
+        }
+    }
+    list $count $problems
+} -result {74 {}}
+
 cleanupTests

@@ -15,7 +15,7 @@ The two commands are:
     make -j8 lib   # characterise and write build/lib/sky130_fd_sc_hd/tt/twinpin_sky130_fd_sc_hd_tt.lib
     make test      # the tests; the last line reads 'N passed, N failed'
 
-`make lib` builds eight sky130_fd_sc_hd cells at the tt corner by default: inv_8, xnor2_1, a2bb2oi_1, mux2i_1, nand2_1, buf_1, the three-state inverter einvp_1 and the flip-flop dfrtp_1 with its setup, hold, recovery, removal and pulse-width constraints. KIT, CORNER and CELLS choose others, and cells are named short or in full. The same eight cells of sky130_fd_sc_hdll are built with
+`make lib` builds eight sky130_fd_sc_hd cells at the tt corner by default: inv_8, xnor2_1, a2bb2oi_1, mux2i_1, nand2_1, buf_1, the three-state inverter einvp_1 and the flip-flop dfrtp_1 with its setup, hold, recovery, removal and pulse-width constraints. einvp_1 is built and compared with its committed sample but left out of the written library (LEFT_OUT in the Makefile), because OpenSTA counts the capacitance written on its Z twice and paths through it time 26 to 52 % slow; signoff/pending gives the details. KIT, CORNER and CELLS choose others, and cells are named short or in full. The same eight cells of sky130_fd_sc_hdll are built with
 
     make -j8 lib KIT=sky130_fd_sc_hdll
 
@@ -27,7 +27,7 @@ Every ngspice session is single-threaded, so give `-j` the number of cores. The 
 
 `make lib` simulates the timing tables of hd inv_8, xnor2_1 and einvp_1, or of hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints (REBUILT in the Makefile, chosen so that every deck and the hdll derate run in CI), and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/KIT/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
 
-signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of the request in each kit, and both written libraries hold them. Sign-off simulates hdll dfrtp_1 on the netlist that Twinpin converts (a `[[cell]]` entry in signoff/twinpin_hdll.toml), because ngspice finds no model for the 0.36 um nfet_01v8 devices of the kit's CDL, which Twinpin writes on special_nfet_01v8 as the hd SPICE netlist does for the same devices.
+signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of the request in each kit, and both written libraries hold seven of them, einvp_1 standing in signoff/pending until it can be merged. Sign-off simulates hdll dfrtp_1 on the netlist that Twinpin converts (a `[[cell]]` entry in signoff/twinpin_hdll.toml), because ngspice finds no model for the 0.36 um nfet_01v8 devices of the kit's CDL, which Twinpin writes on special_nfet_01v8 as the hd SPICE netlist does for the same devices.
 
 `tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
 
