@@ -55,7 +55,7 @@ signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of th
 | `make check-synth` | Yosys maps a 4-bit adder with a bank of 2-to-1 multiplexers, and a 4-bit counter with asynchronous reset and three-state outputs, onto written cells only, with einvp_1 and dfrtp_1 placed in the counter. `check -assert` finds no problem, `equiv_status -assert` proves every adder output bit equal to the RTL, and `sat` proves the counter outputs equal to the RTL in 40 steps from reset with high impedance read as 0 and as 1. Until the written library holds einvp_1 and dfrtp_1, the check fails naming them |
 | `make check-samples` | every committed sample's stamp equals the digests of its current inputs |
 | `make check-count` | the records of the CI build hold at most TRANSIENT_BUDGET transients (4000) |
-| `make check-constraints` | at the middle point of each flip-flop constraint table (setup, hold, recovery, removal, pulse width), a fresh simulation passes at the written value and fails 2 % or 1 ps short of it, whichever is larger |
+| `make check-constraints` | at the middle point of each flip-flop constraint table (setup, hold, recovery, removal, pulse width), a fresh simulation passes at the written value and fails 2 % or 1 ps short of it, whichever is larger; the figures go to reports/constraints_KIT_tt.md |
 | `make check-roundtrip` | the shipped hd and hdll tt Liberty files parse, write and parse again to an equal tree with equal token counts, OpenSTA reads the written copies without a warning, and a fixed sample of arcs and input pin loads reports the same delays, slews, constraints and pin capacitances in OpenSTA for the original and the copy at five points |
 
 `tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read or does not hold exactly one library group. `tclsh bin/twinpin lib merge OUT IN...` checks every table of every input against its indices and template and names the input file in each error. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
