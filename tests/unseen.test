@@ -73,6 +73,46 @@ test unseen-arcs-1 {a delay table without its transition table fails} -body {
     failure {::twinpin::unseen::arcs $cell}
 } -match glob -result {*no rise_transition table}
 
+test unseen-arcs-2 {constraint groups on input pins are left to check-constraints} -body {
+    set library [lindex [::twinpin::liberty::parse_text {library (l) {
+    cell (f) {
+        pin (D) {
+            direction : input ;
+            timing () {
+                related_pin : "CLK" ;
+                timing_type : setup_rising ;
+                rise_constraint (c) {
+                    index_1 ("0.01, 0.5") ;
+                    index_2 ("0.01, 0.5") ;
+                    values ("0.1, 0.2", "0.3, 0.4") ;
+                }
+            }
+        }
+        pin (Q) {
+            direction : output ;
+            timing () {
+                related_pin : "CLK" ;
+                timing_sense : non_unate ;
+                timing_type : rising_edge ;
+                cell_rise (t) {
+                    index_1 ("0.1, 0.2") ;
+                    index_2 ("0.01, 0.02") ;
+                    values ("1, 2", "3, 4") ;
+                }
+                rise_transition (t) {
+                    index_1 ("0.1, 0.2") ;
+                    index_2 ("0.01, 0.02") ;
+                    values ("1, 2", "3, 4") ;
+                }
+            }
+        }
+    }
+}
+} case] 0]
+    set arcs [::twinpin::unseen::arcs [::twinpin::liberty::child $library cell f]]
+    lmap arc $arcs {list [dict get $arc pin] [dict get $arc sense] [dict get $arc timing_type] [dict get $arc types]}
+} -result {{CLK non_unate rising_edge {cell_rise rise_transition}}}
+
 # four tables on four grids, values linear in slew and load so that interpolation is exact
 proc grid_arc {} {
     set grids {

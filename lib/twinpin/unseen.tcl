@@ -33,12 +33,16 @@ proc ::twinpin::unseen::third {low high} {
     return [::twinpin::write::number [expr {$low + ($high - $low) / 3.0}]]
 }
 
-# timing groups of one written cell: pin, sense, index and the tables of each output edge
-# that has them, which for a clear arc is the falling edge alone
+# delay groups of one written cell: pin, sense, index and the tables of each output edge
+# that has them, which for a clear arc is the falling edge alone; constraints are checked by
+# make check-constraints
 proc ::twinpin::unseen::arcs {cell} {
     set arcs {}
     foreach pin [::twinpin::liberty::children $cell pin] {
         foreach timing [::twinpin::liberty::children $pin timing] {
+            if {[::twinpin::constraints::is_constraint $timing]} {
+                continue
+            }
             set arc [dict create \
                 pin [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]] \
                 sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]] \
