@@ -64,24 +64,23 @@ Every check target takes KIT, and CI runs each on both kits. `make check-capacit
 
 ## CI budget
 
-.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on a fresh clone with an empty HOME, run on 2 cores (`taskset -c 0,1`) on commit 69bbcbe while other jobs kept the machine's remaining six cores busy. Each kit's `make lib` rebuilds the timing tables of its two REBUILT cells and the capacitance of all six cells: 1768 transients in 33 ngspice jobs for hd and 1876 in 43 for hdll. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
+.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on fresh clones of commit fbb8250 with an empty HOME, run at the same time on 6 cores (`taskset -c 2-7`) and on 2 cores (`taskset -c 0,1`) of the same machine, so each run slowed the other. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
 
-| Step | hd | hdll | Grows with |
+| Step | hd, 6 cores | hdll, 6 cores | Grows with |
 | --- | --- | --- | --- |
-| install, build, test, pending, check-roundtrip | 72 s | | nothing |
-| check-samples, check-count | 2 s | 1 s | cells |
-| lib | 206 s | 306 s | cells (capacitance), rebuilt cells (timing) |
-| check-capacitance | 55 s | 63 s | cells (one extracted pin a cell) |
-| check-unseen | 136 s | 145 s | cells (26 ngspice jobs for six) |
-| check-paths | 122 s | 109 s | cells (one path a cell) |
-| check-synth | 1 s | 0 s | nothing |
-| report-kits | 1 s | | nothing |
-| signoff run | 275 s | 11 s | cells; the hd run also plants the nine faults |
-| total | 1505 s (25 min) | | |
+| install, build, test, pending, check-roundtrip | 192 s | | tests that run ngspice |
+| check-samples, check-count | 9 s | 13 s | cells |
+| lib | 359 s | 427 s | cells (capacitance), rebuilt cells (timing, constraints) |
+| check-capacitance | 134 s | 139 s | cells (one extracted pin a cell) |
+| check-unseen | 139 s | 108 s | cells |
+| check-paths | 191 s | 168 s | cells (one path a cell) |
+| check-synth | 1 s | 1 s | nothing |
+| check-constraints | 37 s | 41 s | flip-flops |
+| report-kits | 7 s | | nothing |
+| signoff run | 352 s | 18 s | cells; the hd run also plants the nine faults |
+| total | 2336 s (39 min) | | |
 
-The ngspice jobs of this run were somewhat slower than on an idle machine (hdll `make lib` took 306 s here, against 4 x 68 s = 272 s scaled from the 8-core benchmark below). einvp_1 and dfrtp_1 of both kits, with einvp_1 rebuilt in hd and dfrtp_1 with its constraint bisections rebuilt in hdll, are still to be added, and the table is to be measured again then. Three corners with the same sample at every corner would not fit within 60 minutes, so the ss and ff builds must rebuild less than tt (for example capacitance only and one timing cell a kit).
-
-The constraint jobs of dfrtp_1 have been measured alone (commit ccf72a3). Started from the committed values, as CI runs hdll dfrtp_1, its five jobs took 210 transients, 175 s of ngspice and 109 s of wall time on 2 cores, and the session of `make check-constraints` took 28 s a kit. Without committed values they take about 1140 transients and 13 minutes of ngspice a kit.
+On 2 cores the same commit took 4030 s (67 min), past the 60 minutes that CI may take: `make lib` took 804 s for hd and 1105 s for hdll, the tests 151 s and `signoff run` on hd 491 s. Of the 3691 s of ngspice jobs in the two `make lib` steps, dfrtp_1 took 1570 s, because its decks step the state preamble as finely as the measured edge. The run shared the machine with the 6-core run for its first 40 minutes. The budget is therefore not met, and signoff/pending lists it (twinpin:ci-budget).
 
 ## Benchmark
 
