@@ -352,6 +352,7 @@ int run(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 } // namespace
 
 void register_liberty_lexer(Tcl_Interp *interp);
+void register_fit(Tcl_Interp *interp);
 
 extern "C" DLLEXPORT int Twinpin_numeric_Init(Tcl_Interp *interp)
 {
@@ -368,5 +369,6 @@ extern "C" DLLEXPORT int Twinpin_numeric_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::twinpin::num::interpolate1", run<interpolate1>, nullptr,
                          nullptr);
     register_liberty_lexer(interp);
+    register_fit(interp);
     return Tcl_PkgProvide(interp, "twinpin_numeric", "0.1");
 }
