@@ -33,7 +33,7 @@ PROGRESS = build/jobs/$(KIT)_$(CORNER).progress
 WRITER = lib/twinpin/write.tcl lib/twinpin/liberty.tcl lib/twinpin/samples.tcl
 GOALS := $(or $(MAKECMDGOALS),all)
 
-.PHONY: all lib samples grid test check-capacitance check-unseen check-paths check-synth check-roundtrip report-kits check-constraints \
+.PHONY: all lib samples grid test check-fit check-admittance check-capacitance check-unseen check-paths check-synth check-roundtrip report-kits check-constraints \
 	check-samples check-count bench bench-liberty clean
 .DELETE_ON_ERROR:
 
@@ -114,6 +114,15 @@ $(addprefix extracted-,$(CELLS)): extracted-%: $(LIBRARY) extract
 # both kits' libraries must be built first (make lib, and make lib KIT=sky130_fd_sc_hdll)
 report-kits: build/twinpin_numeric.so
 	$(TWINPIN) report kits $(CORNER)
+
+# the spiral-inductor paper's elements from one ngspice run of its Table I
+check-fit: build/twinpin_numeric.so
+	$(TWINPIN) check fit
+
+# one AC session a cell; the check reads the capacitance records of make lib, which it
+# does not remake
+check-admittance: $(ADMITTANCE_$(KIT)_$(CORNER))
+	$(TWINPIN) check admittance $(KIT) $(CORNER) $(CELLS)
 
 check-unseen: $(LIBRARY)
 	$(TWINPIN) unseen $(KIT) $(CORNER)

@@ -16,9 +16,11 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
     # reruns only the jobs it reaches; netlist files are written with this file, and only
     # where their text changed
     lappend lines "STAGE_CAPACITANCE = [join [::twinpin::samples::stage_files capacitance]]" \
-        "STAGE_TIMING = [join [::twinpin::samples::stage_files timing]]" ""
+        "STAGE_TIMING = [join [::twinpin::samples::stage_files timing]]" \
+        "STAGE_ADMITTANCE = [join [::twinpin::admittance::stage_files]]" ""
     set cell_files {}
     set all_records {}
+    set admittance {}
     foreach cell $cells {
         set context [::twinpin::deck::context $kit $corner $cell]
         set name [dict get $context cell]
@@ -31,6 +33,10 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
             lappend lines "$target: \$(STAGE_CAPACITANCE) $netlist | build/twinpin_numeric.so" \
                 "\t@\$(TWINPIN) capacitance $kit $corner $name $pin" ""
         }
+        set target [relative [::twinpin::admittance::path $kit $corner $name]]
+        lappend admittance $target
+        lappend lines "$target: \$(STAGE_ADMITTANCE) $netlist | build/twinpin_numeric.so" \
+            "\t@\$(TWINPIN) admittance $kit $corner $name" ""
         set sources $records
         if {$rebuilt eq "*" || $name in $simulated} {
             if {[dict get $context info kind] eq "flip_flop"} {
@@ -59,6 +65,7 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
         lappend all_records {*}$records
     }
     lappend lines "RECORDS_${kit}_$corner = $all_records"
+    lappend lines "ADMITTANCE_${kit}_$corner = $admittance"
     set merged build/lib/$kit/$corner/[::twinpin::write::library_name $kit $corner].lib
     lappend lines "CELLS_FILES_${kit}_$corner = $cell_files"
     lappend lines "$merged: $cell_files build/jobs/${kit}_$corner.cells" "\t@\$(TWINPIN) lib merge \$@ \$(filter-out \$(LEFT_OUT_FILES),\$(filter %.lib,\$^))" ""
