@@ -760,7 +760,7 @@ proc ::twinpin::admittance::check {kit corner cells} {
     if {[llength $problems]} {
         ::twinpin::fail "check admittance $kit $corner" "[llength $problems] unmet: [join $problems {; }]"
     }
-    puts [format "admittance: %d of %d pins of %s %s in the fitted set, worst held-out error %.2f %% (bound 5 %%); every agreement and Miller part within 0.2 fF or 3 %% or listed" \
+    puts [format "admittance: %d of %d pins of %s %s in the fitted set, worst held-out error %.3f %% (bound 5 %%); every agreement and Miller part within 0.2 fF or 3 %% or listed" \
         $fitted $pins $kit $corner [expr {100 * $worst}]]
 }
 
