@@ -119,9 +119,8 @@ report-kits: build/twinpin_numeric.so
 check-fit: build/twinpin_numeric.so
 	$(TWINPIN) check fit
 
-# one AC session a cell; the check reads the capacitance records of make lib, which it
-# does not remake
-check-admittance: $(ADMITTANCE_$(KIT)_$(CORNER))
+# one AC session a cell, compared with the capacitance records of every pin
+check-admittance: $(ADMITTANCE_$(KIT)_$(CORNER)) $(CAPACITANCE_$(KIT)_$(CORNER))
 	$(TWINPIN) check admittance $(KIT) $(CORNER) $(CELLS)
 
 check-unseen: $(LIBRARY)

@@ -2,7 +2,10 @@
 .lib "@MODELS@" @SECTION@
 .include "@NETLIST@"
 .temp @TEMP@
-.option reltol=1e-6 abstol=1e-16 vntol=1e-9
+* 1000 iterations before ngspice falls back to gmin or source stepping, which drops the
+* nodesets of a flip-flop (hd dfrtp_1 stepped at two biases with the default 100, and a
+* stored 1 came out as 0)
+.option reltol=1e-6 abstol=1e-16 vntol=1e-9 itl1=1000
 
 @SUPPLIES@
 

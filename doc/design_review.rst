@@ -32,7 +32,8 @@ run that covers it. A row whose part is not built yet names its line in ``signof
      - high
      - Fit (Z - R_dc - jwL_dc) / w^2 scaled to unit magnitude, R_dc and L_dc from w^2 fits over
        the lowest decade, sweep 1 MHz to 100 GHz.
-     - not built (``twinpin:admittance``)
+     - ``make check-fit`` in CI, every element of both models within 2 % (the largest error
+       +0.10 %, double-loop Rs2); ``tests/selfcheck.test``
    * - dfrtp_1 RESET_B rising and einvp_1 TE falling have no switching vector, and einvp_1 Z has
        no rule, so required attributes would be missing.
      - high
@@ -456,3 +457,97 @@ marked "reasoning" rest on the reviewer's reasoning and were not run.
      - None needed: the short value is the written value less max(2 % of its magnitude, 1 ps),
        which is always toward failing.
      - ``tests/constraints.test``
+
+Findings while building the admittance fit
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Held pins behind an off series transistor (hd nand2_1 A with B low) carry a remainder
+       whose real part at the lowest frequencies is a few parts in 1e4 of |Z| and of either sign
+       (-3 pS), which outweighed the sections on plain rows: 366 of the 3069 hd fits found no
+       order within 5 %.
+     - high
+     - Rows weighted by 1/|Z| and reweighted by 1/|D| over 3 further solutions; 6 fits of the
+       3069 stay without an order.
+     - ``tests/fit.test`` fit-weights-1 and fit-weights-2 (the nand2_1 case)
+   * - Simpson's rule on the planned 9 bias points missed the charge of hd xnor2_1 B (A high,
+       output held at 1.8 V) by 0.21 fF, because C(V) peaks at 9.2 fF within 0.1 V of 0.79 V.
+     - high
+     - 33 bias points, which agree with 65 within 0.02 fF on that state.
+     - every held agreement of ``make check-admittance`` on both kits
+   * - A nodeset on the clock buffer's nodes at the wrong clock level opened the master while the
+       operating point was found, and a stored 1 came out as Q at 0 V.
+     - high
+     - Only the nodes whose levels differ between the stored bits are set.
+     - the output check of every flip-flop job
+
+Review of the admittance fit
+----------------------------
+
+The admittance plan as built (the states, the bias grid, the flip-flop nodesets, the weighted
+fit, the gates and pending rows, the self-check, the two faults and the budget) was read by a
+reviewer who had only the request and that plan, with short ngspice probes of hd cells. The
+plan was changed as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - hd einvp_1 Z with the driver off conducts about 2.7 nS at mid-supply, so the series C of
+       the network does not exist there, and no network of positive sections fits it (32.9 % at
+       best with C fixed at the merged value, probe).
+     - high
+     - None: a pin with a DC path is outside the paper's shunt branch. Z stays out of the fitted
+       set in both kits and stands listed with its figure.
+     - ``twinpin:admittance-fitted`` rows of einvp_1 Z
+   * - The Miller comparison is the held comparison a second time, because the settled
+       switching figure stands on both sides, so a switching run that never switched passes.
+     - medium
+     - The switching states of combinational cells and of the three-state data pin are compared
+       with their settled switching figures too.
+     - ``make check-admittance``; ``tests/admittance.test`` admittance-switching-1
+   * - The sign of a Miller part within the bound of zero is set by where a peak of C(V) falls
+       in the bias grid (buf_1 A: -0.038 to +0.016 fF against 0.000 fF), so eight pins failed
+       on sign for good.
+     - medium
+     - Figures of opposite sign past the bound cannot agree within it, so the bound judges the
+       sign; the report marks a sign within the bound as not resolved.
+     - ``tests/admittance.test`` admittance-bound-3
+   * - With the output free, einvp_1 Z sits at a leakage level that no transient starts from
+       (1.34 V with A low and TE low).
+     - medium
+     - A free three-state output is tied through 1 GOhm to the level it starts from. TE with A
+       high then misses 5 % at 0.45 V (6.1 % hd, 6.7 % hdll) and stands listed.
+     - ``twinpin:admittance-fitted`` rows of einvp_1 TE
+   * - With the nodeset levels of the clock away from its active level, a held state swept on
+       the clock lost its bit from 0.79 V up, and the check read Q only at the ends.
+     - low
+     - Levels of the active clock level first; held states checked at every bias; 1000
+       iterations before stepping, and a flip-flop job that steps fails, because stepping
+       drops the nodesets (two biases of hd dfrtp_1 stepped at the default). Switching states of
+       a flip-flop are reported and not compared.
+     - the output check of every flip-flop job; ``tests/admittance.test`` admittance-levels-*
+   * - A pin listed as left out of the fitted set could regress without bound.
+     - medium
+     - Each row gives "at most X % in N states", and the gate fails past it.
+     - ``tests/admittance.test`` admittance-gate-regressed
+   * - The check read capacitance records that it did not depend on.
+     - medium
+     - make check-admittance depends on every capacitance record, so the Miller-sign fault
+       remakes them before it fails on value.
+     - ``[[fault]] miller_sign``
+   * - The budget left out the reruns of the Miller-sign fault and was not measured on 2 cores.
+     - low
+     - Measured in ``.ci/run`` on 2 cores (README, CI budget).
+     - ``.ci/run`` step times

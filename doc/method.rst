@@ -520,6 +520,150 @@ because the added drain areas slow the output, which rises 1.171 V over the ramp
 on the kit's netlist, and so take charge off the transistors' own overlap capacitance. No hand
 figure is given where the pin couples to an internal net, whose voltage is not saved.
 
+Admittance fit
+--------------
+
+One ngspice session a cell runs an AC analysis of the input admittance of every pin at each DC
+input state, from 1 MHz to 100 GHz at 10 points a decade. A state is each distinct side vector,
+output hold and stored bit of the pin's charge runs, so every switching and every held vector of
+every pin is covered, and a pin held by a source (inv_8, xnor2_1, buf_1) has one held state for
+each output level its edges start from. Each state is an instance of the cell in one deck, and
+the instances share only the ideal supplies. The pin source of each instance carries the DC bias
+and an AC magnitude of 1 V, a free output carries the cell's fourth index_2 load, and a held
+output is tied through 1 ohm to a source at its level, as in the charge runs. The pin is biased
+at 33 points from 0 V to the supply, with an operating point and an AC analysis at each.
+
+33 bias points are used rather than 9, because C(V) has a narrow peak where an internal node
+switches. On hd xnor2_1 B with A high and the output held at 1.8 V the low-frequency C is
+9.2 fF at 0.79 V and about 4 fF on either side. Simpson's rule on 9 points put that state's
+charge 0.21 fF (5.5 %) below the 65-point figure, and 33 points agree with 65 points within
+0.02 fF.
+
+A three-state output that the state leaves free is tied through 1 GOhm to the level it starts
+from, so that with the driver off its operating point is that level rather than where leakage
+puts it (1.34 V for hd einvp_1 Z with A low and TE low). The pole of that tie lies far below the
+sweep.
+
+A flip-flop's stored bit is set by ``.nodeset``. A transient of four instances comes first in
+the same run folder. The clear is asserted and released, the data pin takes the bit, the clock
+captures it, and the data pin returns to 0, so every instance ends at the same input levels
+with the bit stored and the clock at either level. The internal nodes whose end levels differ
+by more than half the supply between the two bits, at either clock level, hold the bit, and only
+those are set, at their levels with the clock at its active level where a node differs at
+both. A nodeset on nodes that follow the inputs is harmful: with the clock buffer's nodes set at
+the wrong clock level the master opened while the operating point was found, and a stored 1
+came out as Q at 0 V. With the levels of the clock away from its active level, a held state
+swept on the clock (hd dfrtp_1 with D and the bit high) lost its bit from 0.79 V up.
+
+ngspice drops the nodesets when it falls back to gmin or source stepping, which it did at two
+biases of hd dfrtp_1 with its default of 100 iterations, so the deck allows 1000, and a
+flip-flop job whose log shows stepping fails. The output of every state is read at the first
+and last bias, and of every held state at every bias, and must stand where its inputs and
+stored bit put it, within 10 % of the supply. A driven three-state output is judged only where
+its driver is on, and a held output and an output that is the pin are not judged. A job whose
+operating point misses fails with its run folder named. A flip-flop's operating points capture
+nothing, so a state in which the clock edge would store another bit keeps its own bit at every
+bias, and its figures are reported and not compared.
+
+The input impedance Z = 1/Y is modelled as the shunt branch of the wide-band spiral-inductor
+paper (section II, equation 2), a capacitor C in series with G-C sections:
+
+    Z(jw) = 1/(jwC) + sum of 1/(G_i + jwC_i)
+
+Every other frequency is held out of the fit. C is read from the lowest decade of the fitted
+points, where w Im Z is fitted as (a + bx)/(1 + gx) in x = (w/w_lowest)^2 and read at x = 0. A
+pole below the start of the sweep (g above 1) is merged into C by the same form in 1/x. The
+remainder Z - 1/(jwC) is a sum of terms r_i/(jw - p_i), with r_i = 1/C_i and p_i = -G_i/C_i.
+Cauchy's method of the paper (section III) writes it as N(jw)/D(jw) of degrees N - 1 and N,
+sets T(jw_m) D(jw_m) - N(jw_m) = 0 at every fitted frequency, splits real and imaginary rows,
+and takes the coefficient vector of unit norm as the right singular vector of the least
+singular value (Eigen BDCSVD). Frequencies are normalised by their geometric mean and the data
+by its geometric-mean magnitude.
+
+The rows of each frequency are weighted by 1/|Z|, and 3 further solutions divide them by |D| of
+the solution before (the iteration of Sanathanan and Koerner), so that every row measures the
+relative error of the fitted impedance, as the held-out check does. Without weights the real
+part of the remainder at the lowest frequencies, a few parts in 1e4 of |Z| that the device
+models give with either sign (-3 pS on hd nand2_1 A with B low), outweighed the sections at
+gigahertz and refused every order on held pins behind an off series transistor. Of the 3069
+fits of the hd states at 33 biases, plain rows left 366 without an order within 5 %, 1/|Z| rows
+55, and 1/|Z| rows with 1 to 5 further solutions 6 or 7.
+
+Poles must be real and negative and residues positive. Orders 0 to 3 are tried in turn and the
+least order whose network reproduces the admittance within 5 % at every held-out frequency is
+kept. A pin with any state at any bias past 5 % at every order is left out of the fitted set,
+and stands in ``signoff/pending`` under ``twinpin:admittance-fitted`` with its measured error
+until it passes.
+
+``make check-admittance`` depends on the capacitance records of every pin and compares the fit
+with their charge figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Bound
+   * - admittance of every state of a pin in the fitted set, at every bias
+     - the held-out frequencies
+     - 5 %
+   * - C of a held state, or of a switching state whose output the pin drives, integrated over
+       the bias by Simpson's rule, over the swing
+     - the settled figure of the same state at the cell's fourth slew
+     - 0.2 fF or 3 % of the settled figure, whichever is larger
+   * - Miller part of the capacitance report
+     - the settled switching figure less the AC charge of the held state behind the Miller part
+     - 0.2 fF or 3 % of the AC figure
+
+The switching states compared are those of combinational cells and of a three-state cell's data
+pin, whose DC sweep takes the output where the ramp takes it. A Miller part alone compares the
+held AC charge with the settled held figure a second time, because the settled switching
+figure stands on both sides, so the switching states are compared on their own. A Miller part
+that lies past the bound from zero cannot agree with one of the other sign, so the bound judges
+the sign as well. Nearer zero the sign is set by where a peak of C(V) falls in the bias grid:
+buf_1 A, whose Miller part is 0.000 fF, came out between -0.038 and +0.016 fF from AC as its
+peak was moved within the grid. The report marks such a sign as not resolved.
+
+A miss of the last two stands in ``signoff/pending`` under ``twinpin:admittance-agreement`` or
+``twinpin:admittance-miller`` by cell and pin, and a row of ``twinpin:admittance-fitted`` gives
+its figure as "at most X % in N states". The check fails on a miss that is not listed, on a
+listed fit miss grown past its figure, on a listed pin that passes, on two rows of one pin,
+and on a row of a measured cell that names a pin it did not measure. A row of a cell outside
+the run's cell list is printed as not judged. A three-state output is measured with its driver
+off over the ramp only, so it has no settled figure to compare.
+
+The report ``reports/admittance_KIT_CORNER.md`` gives each pin's worst held-out error and
+whether it is in the fitted set, each state's C at 0 V and at the supply, its charge, its
+highest order, its worst held-out error and bias and its sections at the middle bias, and the
+held charge and Miller tables.
+
+Self-check
+~~~~~~~~~~
+
+``make check-fit`` builds the circuit of the spiral-inductor paper's Table I in one ngspice deck,
+the single-loop and the double-loop model with both shunt circuits, and sweeps it from 1 MHz to
+100 GHz at 10 points a decade. The table is kept in ``tests/fixtures/spiral_inductor_table1.tcl``
+as the project reads the scanned copy: the loop inductances as 1 uH, because 1 pH would give a
+coupling factor far above one, and the loop resistances as printed, 42427 Ohm and 2080.3 Ohm
+(29470 Ohm for the single loop), which puts the double-loop poles at 6.75 GHz and 331 MHz. The
+loops couple to the series inductor only.
+
+The series impedance is read from the source that shorts port 2, and the shunt admittances from
+both ports driven by equal sources, so that no difference of nearly equal currents is formed.
+R_dc and L_dc come from lines of R against w^2 and of L against w^2 over the lowest decade,
+because reading them at the lowest point leaves an error as large as the remainder there. The
+remainder (Z - R_dc - jwL_dc)/w^2 equals the sum of M_i^2/(R_si + jwL_si), with positive
+residues M_i^2/L_si, and is fitted by the same order search on plain rows with the 5 % bound on
+the remainder at the held-out frequencies. The shunts are fitted as a pin is. Every element of
+both models must be recovered within 2 %.
+
+The analytical extraction of the BiCMOS inductor paper (section II) runs on the same data as a
+second method and is printed beside, not gated: its equations 3 to 5 on the single-loop series
+branch and 8 to 12 on the shunts, whose topology it covers with R_R2 = 0. k and tau are read
+where k_ex and tau_ex are flat, taken as the longest run of at least 3 points whose logarithmic
+slope stays within 0.02. Equations 11 and 12 are applied with the inverse of the bracket, which
+the scanned copy lacks and the units need.
+
 Delay tables
 ------------
 
@@ -1316,6 +1460,16 @@ Checks
        short of it
      - the written value passes, the short one fails
      - ``make check-constraints``
+   * - every element of both models of the spiral-inductor paper's Table I, from one ngspice run
+     - 2 %
+     - ``make check-fit``
+   * - admittance of every state of a fitted pin at the frequencies held out of its fit
+     - 5 %
+     - ``make check-admittance``
+   * - AC charge of each held state against the settled held figure; Miller part against the
+       settled switching figure less the held AC charge
+     - 0.2 fF or 3 %, the Miller part also of the same sign
+     - ``make check-admittance``
 
 The unseen points are drawn with a fixed seed: the last interval of each axis and six drawn
 table cells, each point one third into its intervals on both axes. Each of the four tables of an
@@ -1422,8 +1576,14 @@ fail on a value.
    * - the rows of every values table sorted in decreasing order on reading
      - the Liberty grammar
      - ``make check-roundtrip`` (OpenSTA arc sample)
-
-The Miller sign and fit order faults need the admittance fit and stand in ``signoff/pending``.
+   * - the fit's orders cut to the bare C
+     - the order list of the fit
+     - ``make check-fit`` (no order meets the held-out bound, so no loop or shunt section is
+       recovered)
+   * - the Miller part of the capacitance summary taken as held less switching
+     - the Miller computation
+     - ``make -j check-admittance`` (hd inv_8 A, whose Miller parts are 2.5 and 2.8 fF, against
+       the AC figure); the patch reaches the code of the admittance stage, so the jobs run again
 
 Rules for parts not built yet
 -----------------------------

@@ -378,12 +378,23 @@ test admittance-bound-2 {the allowed difference is 0.2 fF at 6.6 fF and 3 % at 6
     }
 } -result {0.200 0.201}
 
-test admittance-bound-3 {a Miller part of the wrong sign fails within 0.2 fF, one of the right sign passes, and 3 % holds above 6.67 fF} -body {
-    lmap pair {{0.05e-15 -0.05e-15} {-0.05e-15 0.05e-15} {0.05e-15 0.2e-15} {-0.05e-15 -0.2e-15} {10.299e-15 10e-15} {10.301e-15 10e-15}} {
+test admittance-switching-1 {a switching run whose output the pin drives is paired with its AC state; a flip-flop's are not, and a run with no state fails} -body {
+    set record [dict create quantity capacitance pin A edge rise kind switching method output side {B 0} \
+        window settled slew 1.2e-10 out_before 1 value 2e-15]
+    set states [dict create {A switching output {B 0} 0 {}} {charge 2.1e-15}]
+    set paired [::twinpin::admittance::switching_pairs $bare [list $record] A rise 1.2e-10 $states]
+    set flop [::twinpin::admittance::switching_pairs [dict create vdd 1.8 info {kind flip_flop}] [list $record] A rise 1.2e-10 $states]
+    set missing [failure {::twinpin::admittance::switching_pairs [dict merge $bare {cell case}] [list $record] A rise 1.2e-10 {}}]
+    list [llength $paired] [dict get [lindex $paired 0 1] charge] [llength $flop] $missing
+} -result {1 2.1e-15 0 {case: pin A: no AC state for the switching rise run with side {B 0}}}
+
+test admittance-bound-3 {Miller parts of opposite sign within 0.2 fF of zero pass with the sign not resolved, a pair past it fails, and 3 % holds above 6.67 fF} -body {
+    lmap pair {{-0.002e-15 0.03e-15} {0.05e-15 -0.05e-15} {0.25e-15 -0.25e-15} {-2.5e-15 2.5e-15} {0.05e-15 0.2e-15} {10.299e-15 10e-15} {10.301e-15 10e-15}} {
         lassign $pair charge ac
-        dict get [::twinpin::admittance::miller_entry rise {} $charge $ac] pass
+        set entry [::twinpin::admittance::miller_entry rise {} $charge $ac]
+        list [dict get $entry pass] [dict get $entry resolved]
     }
-} -result {0 0 1 1 1 0}
+} -result {{1 0} {1 0} {0 1} {0 1} {1 0} {1 1} {0 1}}
 
 # the gate against a list of unmet figures written here
 
@@ -417,7 +428,7 @@ test admittance-gate-2 {a fit miss not listed fails naming the pin} -body {
 } -result {{{sky130_fd_sc_hd__nand2_1/A: held-out error 8.10 %, past 5 % at every order in 1 states}} {}}
 
 test admittance-gate-3 {a listed fit miss passes with a line} -body {
-    gate_with [list "twinpin:admittance-fitted:$cell/A  held pin A misses 5 % at every order"] [list [pin_result A {*}$fitted_miss]]
+    gate_with [list "twinpin:admittance-fitted:$cell/A  held pin A misses 5 % at every order, at most 8.10 % in 1 state"] [list [pin_result A {*}$fitted_miss]]
 } -cleanup {
     file delete -force $scratch
 } -result {{} {{sky130_fd_sc_hd__nand2_1/A: listed miss in signoff/pending (twinpin:admittance-fitted): held-out error 8.10 %, past 5 % at every order in 1 states}}}
@@ -437,7 +448,7 @@ test admittance-gate-5 {a row naming a pin that was not measured fails; a row of
 } -result {{{signoff/pending line 1 names sky130_fd_sc_hd__nand2_1/C, which this check did not measure}} {}}
 
 test admittance-gate-duplicate {two rows of one pin under one check fail, naming both lines} -body {
-    gate_with [list "twinpin:admittance-fitted:$cell/A  first" "twinpin:admittance-fitted:$cell/A  second"] [list [pin_result A {*}$fitted_miss]]
+    gate_with [list "twinpin:admittance-fitted:$cell/A  first, at most 8.1 % in 1 state" "twinpin:admittance-fitted:$cell/A  second, at most 8.1 % in 1 state"] [list [pin_result A {*}$fitted_miss]]
 } -cleanup {
     file delete -force $scratch
 } -result {{{signoff/pending names sky130_fd_sc_hd__nand2_1/A under twinpin:admittance-fitted on lines 1, 2; keep one row}} {{sky130_fd_sc_hd__nand2_1/A: listed miss in signoff/pending (twinpin:admittance-fitted): held-out error 8.10 %, past 5 % at every order in 1 states}}}
@@ -462,13 +473,23 @@ test admittance-gate-6 {an agreement just past the bound fails and one just insi
     file delete -force $scratch
 } -result {{{sky130_fd_sc_hd__nand2_1/A: fall held (B=0) 10.301 fF by AC against 10.000 fF settled, allowed 0.300 fF}} {}}
 
-test admittance-gate-7 {a Miller part of the wrong sign fails though within 0.2 fF, and a listed one passes with a line} -body {
-    set wrong [::twinpin::admittance::miller_entry rise $held_state 0.05e-15 -0.05e-15]
+test admittance-gate-7 {a Miller part of the wrong sign and past the bound fails, and a listed one passes with a line} -body {
+    set wrong [::twinpin::admittance::miller_entry rise $held_state 0.30e-15 -0.05e-15]
     gate_with [list "twinpin:admittance-miller:$cell/B  sign differs"] \
         [list [pin_result A miller [list $wrong]] [pin_result B miller [list $wrong]]]
 } -cleanup {
     file delete -force $scratch
-} -result {{{sky130_fd_sc_hd__nand2_1/A: rise Miller part 0.050 fF from charge against -0.050 fF from the switching charge less the held AC charge (bound: the same sign and within 0.2 fF or 3 %)}} {{sky130_fd_sc_hd__nand2_1/B: listed miss in signoff/pending (twinpin:admittance-miller): rise Miller part 0.050 fF from charge against -0.050 fF from the switching charge less the held AC charge (bound: the same sign and within 0.2 fF or 3 %)}}}
+} -result {{{sky130_fd_sc_hd__nand2_1/A: rise Miller part 0.300 fF from charge against -0.050 fF from the switching charge less the held AC charge (bound: 0.2 fF or 3 %)}} {{sky130_fd_sc_hd__nand2_1/B: listed miss in signoff/pending (twinpin:admittance-miller): rise Miller part 0.300 fF from charge against -0.050 fF from the switching charge less the held AC charge (bound: 0.2 fF or 3 %)}}}
+
+test admittance-gate-regressed {a listed fit miss grown past its figure fails, by error or by count of states, and one without a figure fails} -body {
+    set worse [gate_with [list "twinpin:admittance-fitted:$cell/A  at most 8.09 % in 1 state"] [list [pin_result A {*}$fitted_miss]]]
+    set more [gate_with [list "twinpin:admittance-fitted:$cell/A  at most 9 % in 1 state"] \
+        [list [pin_result A missed {{A held side {B 0} 0 {}} {A held side {B 1} 0 {}}} worst 0.081]]]
+    set unfigured [gate_with [list "twinpin:admittance-fitted:$cell/A  misses"] [list [pin_result A {*}$fitted_miss]]]
+    list [lindex $worse 0] [lindex $more 0] [lindex $unfigured 0]
+} -cleanup {
+    file delete -force $scratch
+} -result {{{sky130_fd_sc_hd__nand2_1/A: held-out error 8.10 % in 1 states, worse than the 8.09 % in 1 states of its row in signoff/pending}} {{sky130_fd_sc_hd__nand2_1/A: held-out error 8.10 % in 2 states, worse than the 9 % in 1 states of its row in signoff/pending}} {{the row of sky130_fd_sc_hd__nand2_1/A in signoff/pending must give its figure as 'at most X % in N states'}}}
 
 test admittance-gate-8 {a listed agreement row does not cover a fit miss of the same pin} -body {
     set past [::twinpin::admittance::agreement_entry fall $held_state 10e-15 10.301e-15]

@@ -9,6 +9,11 @@ namespace eval ::twinpin::admittance {
     variable per_decade 10
     variable hold_ohms 1.0
 
+    # a three-state output left free is tied to the level it starts from through this, so that
+    # with the driver off its operating point is that level rather than where leakage puts it
+    # (1.34 V for hd einvp_1 Z with A low); its pole lies far below the sweep
+    variable keep_ohms 1e9
+
     # times of the storage preamble: clear asserted, released, clock edge, data set to its
     # end level, end of the run
     variable release 5e-10
@@ -55,7 +60,8 @@ proc ::twinpin::admittance::states {context} {
             lassign $key - - - - hold level
             lappend states [dict create pin $pin output [dict get $run output] kind [dict get $run kind] \
                 method [dict get $run method] side [dict get $run side] hold $hold level $level \
-                stored $stored load [dict get $run load]]
+                stored $stored load [dict get $run load] \
+                start [expr {[dict get $run out_before] * $vdd}] keep [expr {$kind eq "three_state" && !$hold}]]
         }
     }
     return $states
@@ -73,6 +79,7 @@ proc ::twinpin::admittance::biases {vdd} {
 # instance N of the cell: the pin's source, the other inputs at their levels, outputs loaded
 proc ::twinpin::admittance::instance {context number state} {
     variable hold_ohms
+    variable keep_ohms
     set vdd [dict get $context vdd]
     set pin [dict get $state pin]
     set side [dict get $state side]
@@ -99,10 +106,13 @@ proc ::twinpin::admittance::instance {context number state} {
         }
         lappend lines "cload_${number}_$output s${number}_$output 0 [::twinpin::deck::number [dict get $state load]]"
     }
+    set output [dict get $state output]
     if {[dict get $state hold]} {
-        set output [dict get $state output]
         lappend lines "rhold_$number s${number}_$output hold_$number [::twinpin::deck::number $hold_ohms]" \
             "vhold_$number hold_$number 0 dc [::twinpin::deck::number [dict get $state level]]"
+    } elseif {[dict exists $state keep] && [dict get $state keep] && $output ne $pin} {
+        lappend lines "rkeep_$number s${number}_$output keep_$number [::twinpin::deck::number $keep_ohms]" \
+            "vkeep_$number keep_$number 0 dc [::twinpin::deck::number [dict get $state start]]"
     }
     return [join $lines \n]
 }
@@ -207,9 +217,11 @@ proc ::twinpin::admittance::state_deck {context roles} {
 }
 
 # nodesets of a flip-flop's stored bit: the internal nodes whose end levels differ between the
-# two stored bits at either clock level, at the level of that bit. Nodes that follow the
-# inputs are left free, because a nodeset on them would open the wrong latch while the
-# operating point is found.
+# two stored bits at either clock level, at the level of that bit, taken with the clock at its
+# active level where a node differs at both. Nodes that follow the inputs are left free,
+# because a nodeset on them would open the wrong latch while the operating point is found,
+# and with the levels of the clock away from its active level a held state swept on the clock
+# lost its bit from 0.79 V up (hd dfrtp_1 with D and the bit high).
 proc ::twinpin::admittance::storage_levels {context roles folder} {
     lassign [state_deck $context $roles] variants text
     ::twinpin::run::ngspice $folder $text
@@ -247,7 +259,7 @@ proc ::twinpin::admittance::storage_levels {context roles folder} {
 proc ::twinpin::admittance::storage_nodes {ends vdd where} {
     variable storage_share
     set levels [dict create 0 {} 1 {}]
-    foreach {low high} {0 2 1 3} {
+    foreach {low high} {1 3 0 2} {
         if {![dict exists $ends $low] || ![dict exists $ends $high]} {
             ::twinpin::fail $where "no internal node of instance [expr {[dict exists $ends $low] ? $high : $low}]"
         }
@@ -314,21 +326,31 @@ proc ::twinpin::admittance::expected_ends {context state roles} {
 }
 
 # every state's output at the first and last bias must stand where its input levels and
-# stored bit put it, which shows that the operating point is the state meant
+# stored bit put it, and a held state's at every bias, which shows that the operating points
+# are the state meant
 proc ::twinpin::admittance::check_levels {context folder states roles plots} {
     set vdd [dict get $context vdd]
     set number 0
     foreach state $states {
         set name v(s${number}_[string tolower [dict get $state output]])
-        foreach end [expected_ends $context $state $roles] plot [list [lindex $plots 0] [lindex $plots end]] \
-                bias [list 0.0 $vdd] {
+        lassign [expected_ends $context $state $roles] low high
+        set checks [list 0 $low [expr {[llength $plots] - 1}] $high]
+        if {[dict get $state kind] eq "held" && $low ne "" && $low eq $high} {
+            set checks {}
+            for {set index 0} {$index < [llength $plots]} {incr index} {
+                lappend checks $index $low
+            }
+        }
+        foreach {index end} $checks {
             if {$end eq ""} {
                 continue
             }
-            set level [lindex [::twinpin::raw::vector $plot $name] 0]
+            set level [lindex [::twinpin::raw::vector [lindex $plots $index] $name] 0]
             if {abs($level - $end * $vdd) > 0.1 * $vdd} {
+                set bias [expr {$vdd * $index / max(1, [llength $plots] - 1)}]
                 ::twinpin::fail $folder [format "state %d (%s, pin %s at %g V): %s stands at %.4g V, not at %g V" \
-                    $number [state_label $state] [dict get $state pin] $bias [dict get $state output] $level [expr {$end * $vdd}]]
+                    $number [state_label $state] [dict get $state pin] $bias \
+                    [dict get $state output] $level [expr {$end * $vdd}]]
             }
         }
         incr number
@@ -400,6 +422,9 @@ proc ::twinpin::admittance::job {kit corner cell} {
         incr sessions
     }
     set seconds [expr {$seconds + [::twinpin::run::ngspice $try [deck $context $states $nodesets]]}]
+    if {[llength $nodesets] && [regexp -nocase -line {^.*(gmin|source) stepping.*$} [::twinpin::read_file [file join $try run.log]] line]} {
+        ::twinpin::fail $try "the operating point fell back to stepping, which drops the nodesets of the stored bit (run.log: [string trim $line])"
+    }
     set count [llength [biases [dict get $context vdd]]]
     check_levels $context $try $states $roles [::twinpin::run::plots $try levels.raw $count]
     set plots [::twinpin::run::plots $try admittance.raw $count]
@@ -538,24 +563,78 @@ proc ::twinpin::admittance::summary_held {pairs summary edge} {
     return $chosen
 }
 
-proc ::twinpin::admittance::same_sign {a b} {
-    return [expr {($a > 0.0) == ($b > 0.0)}]
-}
-
 # a settled held figure against the AC charge of its state
 proc ::twinpin::admittance::agreement_entry {edge state settled ac} {
     return [dict create edge $edge state $state settled $settled ac $ac \
         allowed [::twinpin::fit::allowed $settled] pass [::twinpin::fit::agree $ac $settled]]
 }
 
-# the Miller part from charge against the one from the AC charge
-proc ::twinpin::admittance::miller_entry {edge state charge ac} {
-    return [dict create edge $edge state $state charge $charge ac $ac allowed [::twinpin::fit::allowed $ac] \
-        pass [expr {[same_sign $charge $ac] && [::twinpin::fit::agree $charge $ac]}]]
+# switching states whose DC sweep takes the output the way the ramp does: the output driven
+# by the pin. A flip-flop's operating points capture nothing, and a three-state output that
+# starts held at the far rail is left out.
+proc ::twinpin::admittance::switching_pairs {context records pin edge slew states} {
+    set pairs {}
+    if {[dict get $context info kind] eq "flip_flop"} {
+        return $pairs
+    }
+    set vdd [dict get $context vdd]
+    foreach record [::twinpin::records::select $records quantity capacitance pin $pin edge $edge kind switching method output window settled] {
+        if {![::twinpin::capacitance::same_slew [dict get $record slew] $slew]} {
+            continue
+        }
+        set key [key_of [dict get $context info kind] $record $vdd]
+        if {![dict exists $states $key]} {
+            ::twinpin::fail [dict get $context cell] "pin $pin: no AC state for the switching $edge run with side {[dict get $record side]}"
+        }
+        lappend pairs [list $record [dict get $states $key]]
+    }
+    return $pairs
 }
 
-# line numbers of the rows of the project's list of unmet figures under one check, by item
-proc ::twinpin::admittance::listed {check {path {}}} {
+# the Miller part from charge and the one from the AC charge must agree within the bound. Where
+# either lies past the bound from zero, figures of opposite sign differ by more than the bound,
+# so the bound judges the sign too; nearer zero the sign is set by the quadrature of a peak of
+# C(V) against the bias grid (buf_1 A, whose Miller part is 0.000 fF, came out between -0.038
+# and +0.016 fF from AC as its peak was moved within the grid), and is reported as not resolved
+proc ::twinpin::admittance::miller_entry {edge state charge ac} {
+    set allowed [::twinpin::fit::allowed $ac]
+    return [dict create edge $edge state $state charge $charge ac $ac allowed $allowed \
+        resolved [expr {max(abs($charge), abs($ac)) > $allowed}] pass [::twinpin::fit::agree $charge $ac]]
+}
+
+proc ::twinpin::admittance::agreement_entry {edge state settled ac} {
+    return [dict create edge $edge state $state settled $settled ac $ac \
+        allowed [::twinpin::fit::allowed $settled] pass [::twinpin::fit::agree $ac $settled]]
+}
+
+# switching states whose DC sweep takes the output the way the ramp does: the output driven
+# by the pin. A flip-flop's operating points capture nothing, and a three-state output that
+# starts held at the far rail is left out.
+proc ::twinpin::admittance::switching_pairs {context records pin edge slew states} {
+    set pairs {}
+    if {[dict get $context info kind] eq "flip_flop"} {
+        return $pairs
+    }
+    set vdd [dict get $context vdd]
+    foreach record [::twinpin::records::select $records quantity capacitance pin $pin edge $edge kind switching method output window settled] {
+        if {![::twinpin::capacitance::same_slew [dict get $record slew] $slew]} {
+            continue
+        }
+        set key [key_of [dict get $context info kind] $record $vdd]
+        if {![dict exists $states $key]} {
+            ::twinpin::fail [dict get $context cell] "pin $pin: no AC state for the switching $edge run with side {[dict get $record side]}"
+        }
+        lappend pairs [list $record [dict get $states $key]]
+    }
+    return $pairs
+}
+
+# line numbers of the rows of the project's list of unmet figures under one check, by item,
+# and the reason of each as reasons(ITEM,NUMBER) in the caller
+proc ::twinpin::admittance::listed {check {path {}} {reasonsName {}}} {
+    if {$reasonsName ne ""} {
+        upvar 1 $reasonsName reasons
+    }
     set found [dict create]
     if {$path eq ""} {
         set path [file join $::twinpin::home signoff pending]
@@ -564,9 +643,25 @@ proc ::twinpin::admittance::listed {check {path {}}} {
         lassign $row number key reason
         if {[regexp "^twinpin:$check:(.+)\$" $key -> item]} {
             dict lappend found $item $number
+            set reasons($item,$number) $reason
         }
     }
     return $found
+}
+
+# a listed fit miss gives its worst error and count of states, and a pin that has grown worse
+# than that is a new miss
+proc ::twinpin::admittance::fitted_regression {item reason result} {
+    if {![regexp {at most ([0-9.]+) % in ([0-9]+) states?} $reason -> listed_error listed_states]} {
+        return "the row of $item in signoff/pending must give its figure as 'at most X % in N states'"
+    }
+    set error [expr {100 * [dict get $result worst]}]
+    set states [llength [dict get $result missed]]
+    if {$error > $listed_error + 0.005 || $states > $listed_states} {
+        return [format "%s: held-out error %.2f %% in %d states, worse than the %s %% in %s states of its row in signoff/pending" \
+            $item $error $states $listed_error $listed_states]
+    }
+    return ""
 }
 
 proc ::twinpin::admittance::femto {value} {
@@ -630,7 +725,7 @@ proc ::twinpin::admittance::results {kit corner cells} {
                 }
                 foreach edge {rise fall} {
                     set pairs [held_pairs $context $charge_records $pin $edge $slew $mine]
-                    foreach pair $pairs {
+                    foreach pair [concat $pairs [switching_pairs $context $charge_records $pin $edge $slew $mine]] {
                         lassign $pair record figure
                         lappend agreement [agreement_entry $edge [dict get $figure state] \
                             [dict get $record value] [dict get $figure charge]]
@@ -677,7 +772,7 @@ proc ::twinpin::admittance::gate {kit results {pending {}}} {
         lappend measured [dict get $result cell]
     }
     foreach check {admittance-fitted admittance-agreement admittance-miller} {
-        set rows($check) [dict filter [listed $check $pending] key ${kit}__*]
+        set rows($check) [dict filter [listed $check $pending reasons] key ${kit}__*]
         dict for {item numbers} $rows($check) {
             if {[llength $numbers] > 1} {
                 lappend problems "signoff/pending names $item under twinpin:$check on lines [join $numbers {, }]; keep one row"
@@ -697,7 +792,7 @@ proc ::twinpin::admittance::gate {kit results {pending {}}} {
         set texts {}
         foreach entry [dict get $result agreement] {
             if {![dict get $entry pass]} {
-                lappend texts "[dict get $entry edge] held ([side_text [dict get $entry state side]]) [femto [dict get $entry ac]] fF by AC against [femto [dict get $entry settled]] fF settled, allowed [femto [dict get $entry allowed]] fF"
+                lappend texts "[dict get $entry edge] [dict get $entry state kind] ([side_text [dict get $entry state side]]) [femto [dict get $entry ac]] fF by AC against [femto [dict get $entry settled]] fF settled, allowed [femto [dict get $entry allowed]] fF"
             }
         }
         if {[llength $texts]} {
@@ -710,7 +805,7 @@ proc ::twinpin::admittance::gate {kit results {pending {}}} {
             }
         }
         if {[llength $texts]} {
-            dict set misses admittance-miller "[join $texts {, }] (bound: the same sign and within 0.2 fF or 3 %)"
+            dict set misses admittance-miller "[join $texts {, }] (bound: 0.2 fF or 3 %)"
         }
         foreach check {admittance-fitted admittance-agreement admittance-miller} {
             set listed [dict exists $rows($check) $item]
@@ -718,6 +813,13 @@ proc ::twinpin::admittance::gate {kit results {pending {}}} {
                 lappend problems "$item: [dict get $misses $check]"
             } elseif {[dict exists $misses $check]} {
                 lappend lines "$item: listed miss in signoff/pending (twinpin:$check): [dict get $misses $check]"
+                if {$check eq "admittance-fitted"} {
+                    set number [lindex [dict get $rows($check) $item] 0]
+                    set regression [fitted_regression $item $reasons($item,$number) $result]
+                    if {$regression ne ""} {
+                        lappend problems $regression
+                    }
+                }
             } elseif {$listed} {
                 lappend problems "$item passes $check but stands in signoff/pending (line [lindex [dict get $rows($check) $item] 0]); remove the row"
             }
@@ -819,10 +921,12 @@ proc ::twinpin::admittance::report_file {kit corner results} {
         }
     }
 
-    lappend lines "" "## Held charge" "" \
-        "The settled held-output figure of make lib at the cell's fourth slew against the AC charge of the same state.\
-         The bound is 0.2 fF or 3 % of the settled figure, whichever is larger. A three-state output measured with its\
-         driver off has no settled figure and is not compared." "" \
+    lappend lines "" "## Charge" "" \
+        "The settled figure of make lib at the cell's fourth slew against the AC charge of the same state,\
+         for every held state and every switching state whose output the pin drives. The bound is 0.2 fF or\
+         3 % of the settled figure, whichever is larger. A three-state output measured with its driver off\
+         has no settled figure, and a flip-flop's switching states capture nothing in a DC sweep, so\
+         neither is compared." "" \
         [$row {Cell Pin Edge State Settled {AC charge} Difference Allowed Agrees}] \
         [$row [lrepeat 9 ---]]
     foreach result $results {
@@ -836,15 +940,16 @@ proc ::twinpin::admittance::report_file {kit corner results} {
 
     lappend lines "" "## Miller part" "" \
         "The Miller part of the capacitance report (settled switching less settled held) against the settled switching\
-         figure less the AC charge of the held state behind it. They must agree in sign and within 0.2 fF or 3 %.\
-         An edge written from its largest held figure has no Miller part." "" \
-        [$row {Cell Pin Edge {Held state} {From charge} {From AC} Allowed Agrees}] \
-        [$row [lrepeat 8 ---]]
+         figure less the AC charge of the held state behind it, within 0.2 fF or 3 %. Figures within the bound of\
+         zero have no resolved sign. An edge written from its largest held figure has no Miller part." "" \
+        [$row {Cell Pin Edge {Held state} {From charge} {From AC} Allowed {Sign resolved} Agrees}] \
+        [$row [lrepeat 9 ---]]
     foreach result $results {
         foreach entry [dict get $result miller] {
             lappend lines [$row [list [dict get $result cell] [dict get $result pin] [dict get $entry edge] \
                 [state_label [dict get $entry state]] [femto [dict get $entry charge]] [femto [dict get $entry ac]] \
-                [femto [dict get $entry allowed]] [expr {[dict get $entry pass] ? "yes" : "no"}]]]
+                [femto [dict get $entry allowed]] [expr {[dict get $entry resolved] ? "yes" : "no"}] \
+                [expr {[dict get $entry pass] ? "yes" : "no"}]]]
         }
     }
 

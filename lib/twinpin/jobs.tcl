@@ -21,6 +21,7 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
     set cell_files {}
     set all_records {}
     set admittance {}
+    set capacitance {}
     foreach cell $cells {
         set context [::twinpin::deck::context $kit $corner $cell]
         set name [dict get $context cell]
@@ -30,6 +31,7 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
         foreach pin [::twinpin::capacitance::pins $context] {
             set target [relative [::twinpin::records::path $kit $corner $name capacitance_$pin]]
             lappend records $target
+            lappend capacitance $target
             lappend lines "$target: \$(STAGE_CAPACITANCE) $netlist | build/twinpin_numeric.so" \
                 "\t@\$(TWINPIN) capacitance $kit $corner $name $pin" ""
         }
@@ -66,6 +68,7 @@ proc ::twinpin::jobs::makefile {kit corner cells {rebuilt *}} {
     }
     lappend lines "RECORDS_${kit}_$corner = $all_records"
     lappend lines "ADMITTANCE_${kit}_$corner = $admittance"
+    lappend lines "CAPACITANCE_${kit}_$corner = $capacitance"
     set merged build/lib/$kit/$corner/[::twinpin::write::library_name $kit $corner].lib
     lappend lines "CELLS_FILES_${kit}_$corner = $cell_files"
     lappend lines "$merged: $cell_files build/jobs/${kit}_$corner.cells" "\t@\$(TWINPIN) lib merge \$@ \$(filter-out \$(LEFT_OUT_FILES),\$(filter %.lib,\$^))" ""

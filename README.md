@@ -1,6 +1,6 @@
 # Twinpin
 
-Twinpin characterises the input pins of sky130 standard cells in ngspice and writes the result as Liberty. Pin capacitance is measured by charge, split into rise, fall and Miller parts, and NLDM delay and transition tables come from a plain ngspice sweep. Everything runs under tclsh. The numerics (waveform integration, threshold crossings and table interpolation) and the Liberty lexer sit in a small C++ extension built on tcl-dev stubs and Eigen. The product contains no Python.
+Twinpin characterises the input pins of sky130 standard cells in ngspice and writes the result as Liberty. Pin capacitance is measured by charge, split into rise, fall and Miller parts, and NLDM delay and transition tables come from a plain ngspice sweep. The AC admittance of every pin at each DC input state is fitted as a capacitor in series with G-C sections by the least-squares rational (Cauchy) method of a wide-band spiral-inductor model, and compared with the charge figures. Everything runs under tclsh. The numerics (waveform integration, threshold crossings, table interpolation and the rational fit) and the Liberty lexer sit in a small C++ extension built on tcl-dev stubs and Eigen. The product contains no Python.
 
 The kit's Liberty header supplies units, thresholds, voltages and each cell's index grid, and nothing else is taken from the kit's Liberty. Every table value comes from Twinpin's own ngspice runs on the kits' netlists with the models of libs.tech/combined: the hd SPICE netlist as shipped, and the hdll CDL netlist converted for ngspice.
 
@@ -55,12 +55,14 @@ signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of th
 | `make check-synth` | Yosys maps a 4-bit adder with a bank of 2-to-1 multiplexers, and a 4-bit counter with asynchronous reset and three-state outputs, onto written cells only, with einvp_1 and dfrtp_1 placed in the counter. `check -assert` finds no problem, `equiv_status -assert` proves every adder output bit equal to the RTL, and `sat` proves the counter outputs equal to the RTL in 40 steps from reset with high impedance read as 0 and as 1. Until the written library holds einvp_1 and dfrtp_1, the check fails naming them |
 | `make check-samples` | every committed sample's stamp equals the digests of its current inputs |
 | `make check-count` | the records of the CI build hold at most TRANSIENT_BUDGET transients (4000) |
+| `make check-fit` | every element of the spiral-inductor paper's Table I (single and double loop with both shunt circuits) recovered within 2 % from one ngspice run; the BiCMOS inductor paper's analytical extraction is printed beside and not gated |
+| `make check-admittance` | every state of a pin in the fitted set reproduces its AC admittance within 5 % at the frequencies held out of its fit; the AC charge of each held state, and of each switching state whose output the pin drives, within 0.2 fF or 3 % of its settled charge figure; each Miller part within 0.2 fF or 3 % of the settled switching figure less the held AC charge; every miss stands by name and figure in signoff/pending; the figures go to reports/admittance_KIT_tt.md |
 | `make check-constraints` | at the middle point of each flip-flop constraint table (setup, hold, recovery, removal, pulse width), a fresh simulation passes at the written value and fails 2 % or 1 ps short of it, whichever is larger; the figures go to reports/constraints_KIT_tt.md |
 | `make check-roundtrip` | the shipped hd and hdll tt Liberty files parse, write and parse again to an equal tree with equal token counts, OpenSTA reads the written copies without a warning, and a fixed sample of arcs and input pin loads reports the same delays, slews, constraints and pin capacitances in OpenSTA for the original and the copy at five points |
 
 `tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read or does not hold exactly one library group. `tclsh bin/twinpin lib merge OUT IN...` checks every table of every input against its indices and template and names the input file in each error. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
 
-Every check target takes KIT, and CI runs each on both kits. `make check-capacitance` also writes reports/capacitance_KIT_tt.md with a per-pin error histogram, the pins past 25 %, and one pin a cell measured again on the Magic netlist that `signoff extract` writes. `make report-kits` writes reports/hd_vs_hdll_tt.md, which lists the rise, fall and Miller parts of each pin in both kits with their difference and the devices of each netlist; no cause of the differences is measured yet. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
+Every check target takes KIT, and CI runs each on both kits. `make check-admittance` runs one AC job a cell (`tclsh bin/twinpin admittance KIT CORNER CELL`) and compares it with the capacitance records of every pin, which it remakes where they are out of date. `make check-capacitance` also writes reports/capacitance_KIT_tt.md with a per-pin error histogram, the pins past 25 %, and one pin a cell measured again on the Magic netlist that `signoff extract` writes. `make report-kits` writes reports/hd_vs_hdll_tt.md, which lists the rise, fall and Miller parts of each pin in both kits with their difference and the devices of each netlist; no cause of the differences is measured yet. `make grid` refines each cell's index grid and writes the committed files in grids/; `make lib` sweeps those values.
 
 ## CI budget
 
@@ -77,7 +79,7 @@ Every check target takes KIT, and CI runs each on both kits. `make check-capacit
 | check-synth | 1 s | 1 s | nothing |
 | check-constraints | 37 s | 41 s | flip-flops |
 | report-kits | 7 s | | nothing |
-| signoff run | 352 s | 18 s | cells; the hd run also plants the nine faults |
+| signoff run | 352 s | 18 s | cells; the hd run also plants the faults (nine then, eleven now) |
 | total | 2336 s (39 min) | | |
 
 On 2 cores the same commit took 4030 s (67 min), past the 60 minutes that CI may take: `make lib` took 804 s for hd and 1105 s for hdll, the tests 151 s and `signoff run` on hd 491 s. Of the 3691 s of ngspice jobs in the two `make lib` steps, dfrtp_1 took 1570 s, because its decks step the state preamble as finely as the measured edge. The run shared the machine with the 6-core run for its first 40 minutes. The budget is therefore not met, and signoff/pending lists it (twinpin:ci-budget).
