@@ -76,6 +76,16 @@ proc ::twinpin::admittance::biases {vdd} {
     return $levels
 }
 
+# the cell as instance xPREFIXN on nodes PREFIXN_PORT, sharing only the supplies
+proc ::twinpin::admittance::subcircuit_call {context prefix number} {
+    set pg [dict keys [dict get $context info pg_pins]]
+    set nodes {}
+    foreach port [dict get $context ports] {
+        lappend nodes [expr {$port in $pg ? $port : "$prefix${number}_$port"}]
+    }
+    return "x$prefix$number [join $nodes { }] [dict get $context cell]"
+}
+
 # instance N of the cell: the pin's source, the other inputs at their levels, outputs loaded
 proc ::twinpin::admittance::instance {context number state} {
     variable hold_ohms
@@ -83,13 +93,7 @@ proc ::twinpin::admittance::instance {context number state} {
     set vdd [dict get $context vdd]
     set pin [dict get $state pin]
     set side [dict get $state side]
-    set pg [dict keys [dict get $context info pg_pins]]
-    set lines {}
-    set nodes {}
-    foreach port [dict get $context ports] {
-        lappend nodes [expr {$port in $pg ? $port : "s${number}_$port"}]
-    }
-    lappend lines "xs$number [join $nodes { }] [dict get $context cell]"
+    set lines [list [subcircuit_call $context s $number]]
     lappend lines "vpin_$number s${number}_$pin 0 dc 0 ac 1"
     foreach input [dict get $context inputs] {
         if {$input eq $pin} {
@@ -165,7 +169,6 @@ proc ::twinpin::admittance::state_deck {context roles} {
     set active [dict get $roles clock_active]
     set data [dict get $roles data]
     set clear [dict get $roles clear]
-    set pg [dict keys [dict get $context info pg_pins]]
 
     set instances {}
     set variants {}
@@ -177,11 +180,7 @@ proc ::twinpin::admittance::state_deck {context roles} {
     set number 0
     foreach variant $variants {
         lassign $variant stored clock_end
-        set nodes {}
-        foreach port [dict get $context ports] {
-            lappend nodes [expr {$port in $pg ? $port : "f${number}_$port"}]
-        }
-        lappend instances "xf$number [join $nodes { }] [dict get $context cell]"
+        lappend instances [subcircuit_call $context f $number]
         foreach input [dict get $context inputs] {
             if {$input eq $clock} {
                 set points [list 0 [expr {1 - $active}] $capture [expr {1 - $active}] [expr {$capture + $edge}] $active]
@@ -600,33 +599,6 @@ proc ::twinpin::admittance::miller_entry {edge state charge ac} {
     set allowed [::twinpin::fit::allowed $ac]
     return [dict create edge $edge state $state charge $charge ac $ac allowed $allowed \
         resolved [expr {max(abs($charge), abs($ac)) > $allowed}] pass [::twinpin::fit::agree $charge $ac]]
-}
-
-proc ::twinpin::admittance::agreement_entry {edge state settled ac} {
-    return [dict create edge $edge state $state settled $settled ac $ac \
-        allowed [::twinpin::fit::allowed $settled] pass [::twinpin::fit::agree $ac $settled]]
-}
-
-# switching states whose DC sweep takes the output the way the ramp does: the output driven
-# by the pin. A flip-flop's operating points capture nothing, and a three-state output that
-# starts held at the far rail is left out.
-proc ::twinpin::admittance::switching_pairs {context records pin edge slew states} {
-    set pairs {}
-    if {[dict get $context info kind] eq "flip_flop"} {
-        return $pairs
-    }
-    set vdd [dict get $context vdd]
-    foreach record [::twinpin::records::select $records quantity capacitance pin $pin edge $edge kind switching method output window settled] {
-        if {![::twinpin::capacitance::same_slew [dict get $record slew] $slew]} {
-            continue
-        }
-        set key [key_of [dict get $context info kind] $record $vdd]
-        if {![dict exists $states $key]} {
-            ::twinpin::fail [dict get $context cell] "pin $pin: no AC state for the switching $edge run with side {[dict get $record side]}"
-        }
-        lappend pairs [list $record [dict get $states $key]]
-    }
-    return $pairs
 }
 
 # line numbers of the rows of the project's list of unmet figures under one check, by item,
