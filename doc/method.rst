@@ -1583,7 +1583,8 @@ fail on a value.
    * - the Miller part of the capacitance summary taken as held less switching
      - the Miller computation
      - ``make -j check-admittance`` (hd inv_8 A, whose Miller parts are 2.5 and 2.8 fF, against
-       the AC figure); the patch reaches the code of the admittance stage, so the jobs run again
+       the AC figure); the patch reaches the code of the capacitance and admittance stages, so
+       their jobs run again first
 
 Rules for parts not built yet
 -----------------------------
