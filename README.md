@@ -86,18 +86,31 @@ On 2 cores the same commit took 4030 s (67 min), past the 60 minutes that CI may
 
 ## Benchmark
 
-`make bench` runs `make lib` from empty records and prints its wall time beside the summed ngspice time of its jobs. The goal is a wall time close to the summed ngspice time divided by the cores.
+`make bench` runs `make lib` from empty records and prints its wall time beside the summed ngspice time of its jobs, then runs the admittance job of every cell and prints each cell's AC time and fit time a pin. The goal is a wall time close to the summed ngspice time divided by the cores.
 
-| Figure | hd | hdll |
-| --- | --- | --- |
-| wall time | 56.2 s | 68.0 s |
-| ngspice sessions | 33 | 43 |
-| transients | 1768 | 1876 |
-| summed ngspice time | 406.0 s | 484.9 s |
-| ngspice time / cores | 50.7 s | 60.6 s |
-| wall / (ngspice / cores) | 1.11 | 1.12 |
+| Figure | hd, six cells | hdll, six cells | hd, eight cells |
+| --- | --- | --- | --- |
+| wall time | 56.2 s | 68.0 s | 198.2 s |
+| ngspice sessions | 33 | 43 | 59 |
+| transients | 1768 | 1876 | 2656 |
+| summed ngspice time | 406.0 s | 484.9 s | 891.0 s |
+| ngspice time / cores | 50.7 s | 60.6 s | 148.5 s |
+| wall / (ngspice / cores) | 1.11 | 1.12 | 1.33 |
 
-The figures are from `make bench` and `make bench KIT=sky130_fd_sc_hdll` run on commit 8db8569 on an 8-core machine, each building the default six cells with its kit's rebuilt set (hd inv_8 and xnor2_1, hdll xnor2_1 and mux2i_1) and the capacitance of every cell.
+The six-cell figures are from `make bench` and `make bench KIT=sky130_fd_sc_hdll` run on commit 8db8569 on an 8-core machine, each building the default six cells of then with its kit's rebuilt set (hd inv_8 and xnor2_1, hdll xnor2_1 and mux2i_1) and the capacitance of every cell. The eight-cell figures are from `make bench` on commit 22f859c under `taskset -c 2-7` (6 cores) while a 2-core CI run used the other two; the rebuilt set then was inv_8, xnor2_1 and einvp_1, and dfrtp_1's capacitance jobs finished last. The admittance part of the same run took 60.0 s of wall time on the 6 cores:
+
+| Cell | Pins | States | AC session (s) | Fit a pin (s) |
+| --- | --- | --- | --- | --- |
+| inv_8 | 1 | 3 | 7.4 | 0.105 |
+| xnor2_1 | 2 | 12 | 10.5 | 0.244 |
+| a2bb2oi_1 | 4 | 32 | 19.1 | 0.451 |
+| mux2i_1 | 3 | 12 | 11.5 | 0.241 |
+| nand2_1 | 2 | 4 | 8.8 | 0.097 |
+| buf_1 | 1 | 3 | 8.4 | 0.102 |
+| einvp_1 | 3 | 11 | 10.2 | 0.193 |
+| dfrtp_1 | 3 | 16 | 49.2 | 0.262 |
+
+The AC time of a cell includes loading the models, and dfrtp_1's includes the transient that finds the nodeset levels of its stored bit. A pin's fit time covers 33 biases of each of its states.
 
 The method, the decks and the checks are described in doc/method.rst. The design review is kept in doc/design_review.rst.
 
