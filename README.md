@@ -66,23 +66,24 @@ Every check target takes KIT, and CI runs each on both kits. `make check-admitta
 
 ## CI budget
 
-.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on fresh clones of commit fbb8250 with an empty HOME, run at the same time on 6 cores (`taskset -c 2-7`) and on 2 cores (`taskset -c 0,1`) of the same machine, so each run slowed the other. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
+.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on fresh clones of commit 7f114a4 with an empty HOME, run on 6 cores (`taskset -c 2-7`) and on 2 cores (`taskset -c 0,1`) of the same machine. The two runs overlapped for the 32 minutes of the 6-core run, and `make bench` then used the 6 cores for a further 5 minutes, so each run slowed the other. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
 
-| Step | hd, 6 cores | hdll, 6 cores | Grows with |
-| --- | --- | --- | --- |
-| install, build, test, pending, check-roundtrip | 192 s | | tests that run ngspice |
-| check-samples, check-count | 9 s | 13 s | cells |
-| lib | 359 s | 427 s | cells (capacitance), rebuilt cells (timing, constraints) |
-| check-capacitance | 134 s | 139 s | cells (one extracted pin a cell) |
-| check-unseen | 139 s | 108 s | cells |
-| check-paths | 191 s | 168 s | cells (one path a cell) |
-| check-synth | 1 s | 1 s | nothing |
-| check-constraints | 37 s | 41 s | flip-flops |
-| report-kits | 7 s | | nothing |
-| signoff run | 352 s | 18 s | cells; the hd run also plants the faults (nine then, eleven now) |
-| total | 2336 s (39 min) | | |
+| Step | hd, 6 cores | hdll, 6 cores | hd, 2 cores | hdll, 2 cores | Grows with |
+| --- | --- | --- | --- | --- | --- |
+| install, build, test, pending, check-roundtrip, check-fit | 247 s | | 253 s | | tests that run ngspice |
+| check-samples, check-count | 3 s | 11 s | 5 s | 9 s | cells |
+| lib | 201 s | 323 s | 462 s | 791 s | cells (capacitance), rebuilt cells (timing, constraints) |
+| check-capacitance | 93 s | 101 s | 94 s | 99 s | cells (one extracted pin a cell) |
+| check-admittance | 62 s | 73 s | 120 s | 88 s | cells and their states |
+| check-unseen | 77 s | 84 s | 205 s | 197 s | cells |
+| check-paths | 117 s | 119 s | 166 s | 136 s | cells (one path a cell) |
+| check-synth | 1 s | 1 s | 0 s | 1 s | nothing |
+| check-constraints | 30 s | 24 s | 27 s | 29 s | flip-flops |
+| report-kits | 5 s | | 5 s | | nothing |
+| signoff run | 317 s | 12 s | 573 s | 16 s | cells; the hd run also plants the eleven faults |
+| total | 1901 s (32 min) | | 3277 s (55 min) | | |
 
-On 2 cores the same commit took 4030 s (67 min), past the 60 minutes that CI may take: `make lib` took 804 s for hd and 1105 s for hdll, the tests 151 s and `signoff run` on hd 491 s. Of the 3691 s of ngspice jobs in the two `make lib` steps, dfrtp_1 took 1570 s, because its decks step the state preamble as finely as the measured edge. The run shared the machine with the 6-core run for its first 40 minutes. The budget is therefore not met, and signoff/pending lists it (twinpin:ci-budget).
+The 2-core run met the 60 minutes, and an earlier 2-core run of commit fbb8250 took 4030 s (67 min) while it shared the machine with a 6-core run for 40 minutes, so the margin depends on what else the machine runs. The plan gives tt on both kits 40 minutes of the 60, and the admittance work, the editing proofs and the peer 10 minutes together. The steps other than check-fit and check-admittance took 3066 s (51 min) on 2 cores, past those 40 minutes, and signoff/pending lists it (twinpin:ci-budget). check-fit and check-admittance took 211 s. The Miller-sign fault, which remakes the capacitance and admittance records of hd inside `signoff run`, is part of its 573 s and was not timed apart.
 
 ## Benchmark
 
