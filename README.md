@@ -66,7 +66,7 @@ Every check target takes KIT, and CI runs each on both kits. `make check-admitta
 
 ## CI budget
 
-.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on fresh clones of commit 7f114a4 with an empty HOME, run on 6 cores (`taskset -c 2-7`) and on 2 cores (`taskset -c 0,1`) of the same machine. The two runs overlapped for the 32 minutes of the 6-core run, and `make bench` then used the 6 cores for a further 5 minutes, so each run slowed the other. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
+.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on fresh clones of commit 7f114a4 with an empty HOME, run on 6 cores (`taskset -c 2-7`) and on 2 cores (`taskset -c 0,1`) of the same machine. The other 6 cores were busy for most of the 2-core run, with the 6-core run, then `make bench`, then a 6-core run of a later commit, so the runs slowed each other. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
 
 | Step | hd, 6 cores | hdll, 6 cores | hd, 2 cores | hdll, 2 cores | Grows with |
 | --- | --- | --- | --- | --- | --- |
