@@ -11,6 +11,7 @@
 #include <cmath>
 #include <complex>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace {
@@ -223,18 +224,25 @@ Tcl_Obj *cauchy(int objc, Tcl_Obj *const objv[])
     return result;
 }
 
+// the X and Y lists of a command of two arguments, of equal length
+std::pair<VectorXd, VectorXd> get_pair(int objc, Tcl_Obj *const objv[], const std::string &command)
+{
+    if (objc != 3)
+        fail(command, "usage: " + command + " X Y");
+    VectorXd x = get_vector(objv[1], command, "X");
+    VectorXd y = get_vector(objv[2], command, "Y");
+    if (y.size() != x.size())
+        fail(command, "X and Y differ in length (" + std::to_string(x.size()) + " and " +
+                          std::to_string(y.size()) + ")");
+    return {x, y};
+}
+
 // composite Simpson over an odd number of equally spaced points
 Tcl_Obj *simpson(int objc, Tcl_Obj *const objv[])
 {
     const std::string command = "simpson";
-    if (objc != 3)
-        fail(command, "usage: simpson X Y");
-    VectorXd x = get_vector(objv[1], command, "X");
-    VectorXd y = get_vector(objv[2], command, "Y");
+    auto [x, y] = get_pair(objc, objv, command);
     Index count = x.size();
-    if (y.size() != count)
-        fail(command, "X and Y differ in length (" + std::to_string(count) + " and " +
-                          std::to_string(y.size()) + ")");
     if (count < 3 || count % 2 == 0)
         fail(command, "needs an odd number of points, at least 3, got " + std::to_string(count));
     double step = (x(count - 1) - x(0)) / (count - 1);
@@ -256,13 +264,7 @@ Tcl_Obj *simpson(int objc, Tcl_Obj *const objv[])
 Tcl_Obj *line(int objc, Tcl_Obj *const objv[])
 {
     const std::string command = "line";
-    if (objc != 3)
-        fail(command, "usage: line X Y");
-    VectorXd x = get_vector(objv[1], command, "X");
-    VectorXd y = get_vector(objv[2], command, "Y");
-    if (y.size() != x.size())
-        fail(command, "X and Y differ in length (" + std::to_string(x.size()) + " and " +
-                          std::to_string(y.size()) + ")");
+    auto [x, y] = get_pair(objc, objv, command);
     if (x.size() < 2 || !(x.maxCoeff() > x.minCoeff()))
         fail(command, "needs at least two distinct X values");
     double mean_x = x.mean(), mean_y = y.mean();

@@ -564,6 +564,39 @@ test admittance-raw-6 {an instance drawing no AC current fails naming the state 
     failure {::twinpin::admittance::measure $bare case [list $state $state] [list $plot]}
 } -result {case (state 1 at 0.0 V): the pin draws no AC current}
 
+# a stand-in for ngspice that sleeps, to pass a time limit of 1 s
+test admittance-limit-1 {an ngspice session past its time limit fails naming the folder and the limit, and SPICE is restored} -setup {
+    file mkdir $scratch
+    set sleeper [file join $scratch sleeper]
+    ::twinpin::write_file $sleeper "#!/bin/sh\nsleep 5\n"
+    file attributes $sleeper -permissions 0755
+    set had [info exists ::env(SPICE)]
+    set ::env(SPICE) $sleeper
+} -body {
+    set folder [file join $scratch limit]
+    list [failure {::twinpin::admittance::simulate $folder "* deck\n.end\n" 1}] $::env(SPICE)
+} -cleanup {
+    if {!$had} {
+        unset ::env(SPICE)
+    }
+    file delete -force $scratch
+} -match glob -result [list "*/limit: ngspice passed its time limit of 1 s" "*/sleeper"]
+
+test admittance-stepping-1 {a flip-flop's run whose operating point stepped fails; a run without nodesets or without stepping passes} -setup {
+    file mkdir $scratch
+} -body {
+    set folder [file join $scratch stepped]
+    file mkdir $folder
+    ::twinpin::write_file [file join $folder run.log] "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    set stepped [failure {::twinpin::admittance::refuse_stepping $folder {{.nodeset v(xs0.a)=0}}}]
+    set plain [failure {::twinpin::admittance::refuse_stepping $folder {}}]
+    ::twinpin::write_file [file join $folder run.log] "No. of Data Rows : 51\n"
+    set clean [failure {::twinpin::admittance::refuse_stepping $folder {{.nodeset v(xs0.a)=0}}}]
+    list [string match "*stepped: the operating point fell back to stepping*(run.log: Note: Starting dynamic gmin stepping)" $stepped] $plain $clean
+} -cleanup {
+    file delete -force $scratch
+} -result {1 {no error} {no error}}
+
 # a second simulation at one point: inv_8 held at 1.8 V, 9 biases, against the settled held rise
 # figure that make lib wrote for the same state
 

@@ -1,8 +1,8 @@
 namespace eval ::twinpin::admittance {
     # C(V) of a pin whose side input holds a stacked device on the edge of conduction has a
-    # peak about 0.1 V wide where an internal node switches (hd xnor2_1 B: 9.2 fF at 0.79 V
-    # against 4 fF beside it), which Simpson's rule on 9 points misses by up to 0.2 fF; 33
-    # points agree with 65 within 0.02 fF there
+    # peak about 0.1 V wide where an internal node switches (hd xnor2_1 B with A high: 9.4 fF at
+    # 0.79 V against about 4 fF beside it), which Simpson's rule on 9 points misses by 0.21 fF;
+    # 33 points agree with 65 within 0.01 fF there (bench/bias_points.tcl)
     variable bias_points 33
     variable start 1e6
     variable stop 1e11
@@ -11,7 +11,7 @@ namespace eval ::twinpin::admittance {
 
     # a three-state output left free is tied to the level it starts from through this, so that
     # with the driver off its operating point is that level rather than where leakage puts it
-    # (1.34 V for hd einvp_1 Z with A low); its pole lies far below the sweep
+    # (above mid-supply for hd einvp_1 Z with A low); its pole lies far below the sweep
     variable keep_ohms 1e9
 
     # times of the storage preamble: clear asserted, released, clock edge, data set to its
@@ -26,6 +26,10 @@ namespace eval ::twinpin::admittance {
     # a node whose end level differs by this share of the supply between the stored bits holds
     # the bit
     variable storage_share 0.5
+
+    # seconds an ngspice session may take, many times the longest measured (dfrtp_1, 52 s with
+    # eight jobs on 8 cores)
+    variable time_limit 900
 }
 
 proc ::twinpin::admittance::stage_files {} {
@@ -223,7 +227,7 @@ proc ::twinpin::admittance::state_deck {context roles} {
 # lost its bit from 0.79 V up (hd dfrtp_1 with D and the bit high).
 proc ::twinpin::admittance::storage_levels {context roles folder} {
     lassign [state_deck $context $roles] variants text
-    ::twinpin::run::ngspice $folder $text
+    simulate $folder $text
     set plot [lindex [::twinpin::run::plots $folder state.raw 1] 0]
     set vdd [dict get $context vdd]
     set output [dict get $roles output]
@@ -356,6 +360,39 @@ proc ::twinpin::admittance::check_levels {context folder states roles plots} {
     }
 }
 
+# one ngspice session that fails past the time limit. The limit goes in through SPICE, which
+# run.tcl reads, because run.tcl is a stamped input of every committed sample.
+proc ::twinpin::admittance::simulate {folder deck {limit {}}} {
+    global env
+    variable time_limit
+    if {$limit eq ""} {
+        set limit $time_limit
+    }
+    set saved [expr {[info exists env(SPICE)] ? [list $env(SPICE)] : {}}]
+    set env(SPICE) [concat timeout --kill-after=10 $limit [::twinpin::run::spice_command]]
+    set started [clock milliseconds]
+    set status [catch {::twinpin::run::ngspice $folder $deck} result options]
+    if {[llength $saved]} {
+        set env(SPICE) [lindex $saved 0]
+    } else {
+        unset env(SPICE)
+    }
+    if {$status} {
+        if {[clock milliseconds] - $started >= 1000 * $limit || [regexp {status (124|137)\M} $result]} {
+            ::twinpin::fail $folder "ngspice passed its time limit of $limit s"
+        }
+        return -options $options $result
+    }
+    return $result
+}
+
+# stepping drops the nodesets, so a flip-flop's operating points found by it may hold any bit
+proc ::twinpin::admittance::refuse_stepping {folder nodesets} {
+    if {[llength $nodesets] && [regexp -nocase -line {^.*(gmin|source) stepping.*$} [::twinpin::read_file [file join $folder run.log]] line]} {
+        ::twinpin::fail $folder "the operating point fell back to stepping, which drops the nodesets of the stored bit (run.log: [string trim $line])"
+    }
+}
+
 # input impedance of one instance at one bias: the pin takes the negative of the source
 # current, and the AC magnitude is 1 V
 proc ::twinpin::admittance::impedances {plot number where} {
@@ -420,10 +457,8 @@ proc ::twinpin::admittance::job {kit corner cell} {
         set nodesets [nodesets $states $levels]
         incr sessions
     }
-    set seconds [expr {$seconds + [::twinpin::run::ngspice $try [deck $context $states $nodesets]]}]
-    if {[llength $nodesets] && [regexp -nocase -line {^.*(gmin|source) stepping.*$} [::twinpin::read_file [file join $try run.log]] line]} {
-        ::twinpin::fail $try "the operating point fell back to stepping, which drops the nodesets of the stored bit (run.log: [string trim $line])"
-    }
+    set seconds [expr {$seconds + [simulate $try [deck $context $states $nodesets]]}]
+    refuse_stepping $try $nodesets
     set count [llength [biases [dict get $context vdd]]]
     check_levels $context $try $states $roles [::twinpin::run::plots $try levels.raw $count]
     set plots [::twinpin::run::plots $try admittance.raw $count]
@@ -592,9 +627,8 @@ proc ::twinpin::admittance::switching_pairs {context records pin edge slew state
 
 # the Miller part from charge and the one from the AC charge must agree within the bound. Where
 # either lies past the bound from zero, figures of opposite sign differ by more than the bound,
-# so the bound judges the sign too; nearer zero the sign is set by the quadrature of a peak of
-# C(V) against the bias grid (buf_1 A, whose Miller part is 0.000 fF, came out between -0.038
-# and +0.016 fF from AC as its peak was moved within the grid), and is reported as not resolved
+# so the bound judges the sign too; nearer zero the sign is set by where a peak of C(V) falls in
+# the bias grid, and is reported as not resolved
 proc ::twinpin::admittance::miller_entry {edge state charge ac} {
     set allowed [::twinpin::fit::allowed $ac]
     return [dict create edge $edge state $state charge $charge ac $ac allowed $allowed \

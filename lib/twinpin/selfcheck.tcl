@@ -9,6 +9,9 @@ namespace eval ::twinpin::selfcheck {
     }
     variable shunt_elements {Cox1 Csub1 Gsub1 Cox2 Csub2 Gsub2}
     variable units {R {Ohm 1.0} L {nH 1e-9} M {nH 1e-9} C {fF 1e-15} G {mS 1e-3}}
+
+    # the session takes about 0.2 s
+    variable time_limit 60
 }
 
 proc ::twinpin::selfcheck::fixture {} {
@@ -121,8 +124,9 @@ proc ::twinpin::selfcheck::deck {table} {
 }
 
 proc ::twinpin::selfcheck::simulate {table folder} {
+    variable time_limit
     set try [::twinpin::run::attempt $folder]
-    ::twinpin::run::ngspice $try [deck $table]
+    ::twinpin::admittance::simulate $try [deck $table] $time_limit
     set measured [measure [file join $try paper_loops.raw]]
     ::twinpin::run::keep $try $folder
     return $measured
