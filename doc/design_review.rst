@@ -33,7 +33,7 @@ run that covers it. A row whose part is not built yet names its line in ``signof
      - Fit (Z - R_dc - jwL_dc) / w^2 scaled to unit magnitude, R_dc and L_dc from w^2 fits over
        the lowest decade, sweep 1 MHz to 100 GHz.
      - ``make check-fit`` in CI, every element of both models within 2 % (the largest error
-       +0.10 %, double-loop Rs2); ``tests/selfcheck.test``
+       +0.10 %, double-loop Rs2, in ``.ci/run`` on commit 7f114a4); ``tests/selfcheck.test``
    * - dfrtp_1 RESET_B rising and einvp_1 TE falling have no switching vector, and einvp_1 Z has
        no rule, so required attributes would be missing.
      - high
@@ -471,16 +471,17 @@ Findings while building the admittance fit
      - Covered by
    * - Held pins behind an off series transistor (hd nand2_1 A with B low) carry a remainder
        whose real part at the lowest frequencies is a few parts in 1e4 of |Z| and of either sign
-       (-3 pS), which outweighed the sections on plain rows: 366 of the 3069 hd fits found no
-       order within 5 %.
+       (-3 pS), which outweighed the sections on plain rows: 373 of the 3069 hd fits found no
+       order within 5 % (``bench/weights.tcl`` on commit 0da83cb).
      - high
      - Rows weighted by 1/|Z| and reweighted by 1/|D| over 3 further solutions; 6 fits of the
-       3069 stay without an order.
+       3069 stay without an order (hdll: 354 and 4).
      - ``tests/fit.test`` fit-weights-1 and fit-weights-2 (the nand2_1 case)
    * - Simpson's rule on the planned 9 bias points missed the charge of hd xnor2_1 B (A high,
-       output held at 1.8 V) by 0.21 fF, because C(V) peaks at 9.2 fF within 0.1 V of 0.79 V.
+       output held at 1.8 V) by 0.21 fF, because C(V) peaks at 9.42 fF within 0.1 V of 0.79 V
+       (``bench/bias_points.tcl`` on commit 0da83cb).
      - high
-     - 33 bias points, which agree with 65 within 0.02 fF on that state.
+     - 33 bias points, which agree with 65 within 0.01 fF on that state.
      - every held agreement of ``make check-admittance`` on both kits
    * - A nodeset on the clock buffer's nodes at the wrong clock level opened the master while the
        operating point was found, and a stored 1 came out as Q at 0 V.

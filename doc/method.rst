@@ -535,13 +535,15 @@ at 33 points from 0 V to the supply, with an operating point and an AC analysis 
 
 33 bias points are used rather than 9, because C(V) has a narrow peak where an internal node
 switches. On hd xnor2_1 B with A high and the output held at 1.8 V the low-frequency C is
-9.2 fF at 0.79 V and about 4 fF on either side. Simpson's rule on 9 points put that state's
-charge 0.21 fF (5.5 %) below the 65-point figure, and 33 points agree with 65 points within
-0.02 fF.
+9.42 fF at 0.79 V and about 4 fF on either side. Simpson's rule on 9 points put that state's
+charge 0.21 fF (5.5 %) below its settled figure of 3.905 fF, 17 points 0.18 fF above it, 33
+points 0.009 fF below and 65 points 0.003 fF below (``tclsh bench/bias_points.tcl
+sky130_fd_sc_hd tt xnor2_1 B "A 1" 1.8`` on commit 0da83cb).
 
 A three-state output that the state leaves free is tied through 1 GOhm to the level it starts
 from, so that with the driver off its operating point is that level rather than where leakage
-puts it (1.34 V for hd einvp_1 Z with A low and TE low). The pole of that tie lies far below the
+puts it (1.34 V for hd einvp_1 Z with A low and TE low, in a probe of the review of this part).
+The pole of that tie lies far below the
 sweep.
 
 A flip-flop's stored bit is set by ``.nodeset``. A transient of four instances comes first in
@@ -553,7 +555,9 @@ those are set, at their levels with the clock at its active level where a node d
 both. A nodeset on nodes that follow the inputs is harmful: with the clock buffer's nodes set at
 the wrong clock level the master opened while the operating point was found, and a stored 1
 came out as Q at 0 V. With the levels of the clock away from its active level, a held state
-swept on the clock (hd dfrtp_1 with D and the bit high) lost its bit from 0.79 V up.
+swept on the clock (hd dfrtp_1 with D and the bit high) lost its bit from 0.79 V up. These
+cases, and the stepping below, were seen in admittance jobs run while the stage was built,
+before commit a6dea7e, whose run folders were not kept.
 
 ngspice drops the nodesets when it falls back to gmin or source stepping, which it did at two
 biases of hd dfrtp_1 with its default of 100 iterations, so the deck allows 1000, and a
@@ -584,10 +588,12 @@ The rows of each frequency are weighted by 1/|Z|, and 3 further solutions divide
 the solution before (the iteration of Sanathanan and Koerner), so that every row measures the
 relative error of the fitted impedance, as the held-out check does. Without weights the real
 part of the remainder at the lowest frequencies, a few parts in 1e4 of |Z| that the device
-models give with either sign (-3 pS on hd nand2_1 A with B low), outweighed the sections at
-gigahertz and refused every order on held pins behind an off series transistor. Of the 3069
-fits of the hd states at 33 biases, plain rows left 366 without an order within 5 %, 1/|Z| rows
-55, and 1/|Z| rows with 1 to 5 further solutions 6 or 7.
+models give with either sign (-3 pS on hd nand2_1 A with B low at 0.45 V, the case
+``tests/cases/admittance/nand2_1_held_b_low.tcl``), outweighed the sections at gigahertz and
+refused every order on held pins behind an off series transistor. Of the 3069 fits of each
+kit's states at 33 biases, plain rows left 373 (hd) and 354 (hdll) without an order within 5 %,
+1/|Z| rows 54 and 37, and 1/|Z| rows with 3 further solutions 7 and 4 (``tclsh bench/weights.tcl
+KIT tt`` on the runs of ``make check-admittance`` at commit 0da83cb).
 
 Poles must be real and negative and residues positive. Orders 0 to 3 are tried in turn and the
 least order whose network reproduces the admittance within 5 % at every held-out frequency is
@@ -622,7 +628,7 @@ figure stands on both sides, so the switching states are compared on their own. 
 that lies past the bound from zero cannot agree with one of the other sign, so the bound judges
 the sign as well. Nearer zero the sign is set by where a peak of C(V) falls in the bias grid:
 buf_1 A, whose Miller part is 0.000 fF, came out between -0.038 and +0.016 fF from AC as its
-peak was moved within the grid. The report marks such a sign as not resolved.
+peak was moved within the grid, in a probe of the review of this part. The report marks such a sign as not resolved.
 
 A miss of the last two stands in ``signoff/pending`` under ``twinpin:admittance-agreement`` or
 ``twinpin:admittance-miller`` by cell and pin, and a row of ``twinpin:admittance-fitted`` gives
