@@ -113,6 +113,8 @@ The six-cell figures are from `make bench` and `make bench KIT=sky130_fd_sc_hdll
 
 The AC time of a cell includes loading the models, and dfrtp_1's includes the transient that finds the nodeset levels of its stored bit. A pin's fit time covers 33 biases of each of its states.
 
+`tclsh bench/weights.tcl KIT tt` fits every state of a kit's admittance runs again with plain, 1/|Z| and reweighted rows and counts the fits that find no order within 5 %, and `tclsh bench/bias_points.tcl KIT tt CELL PIN SIDE LEVEL` integrates one held state on bias grids of 9 to 65 points against its settled figure. doc/method.rst gives their figures.
+
 The method, the decks and the checks are described in doc/method.rst. The design review is kept in doc/design_review.rst.
 
 `make bench-liberty` times the Liberty round trip of the shipped hd and hdll tt files against OpenSTA's `read_liberty` of the same file, which is timed inside sta so that its start-up is left out. The round trip is reading, parsing, writing to disk, parsing the copy from disk and comparing the two trees. Each figure is the best of five runs, each OpenSTA read in a fresh process. The goal is a round trip within 3 x OpenSTA's read time.
