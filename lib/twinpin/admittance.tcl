@@ -499,7 +499,6 @@ proc ::twinpin::admittance::key_of {kind run vdd} {
 proc ::twinpin::admittance::state_figures {context records path} {
     set vdd [dict get $context vdd]
     set biases [biases $vdd]
-    set kind [dict get $context info kind]
     set figures [dict create]
     foreach record $records {
         foreach key {pin kind method side hold level bias value order sections error} {
