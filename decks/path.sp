@@ -17,7 +17,7 @@ save @SAVES@
 @VECTORS@
 
 let k = 0
-while k < length(run_ramp)
+while k < @RUNS@
 @WAVEFORMS@
 
   * the step is set once from the ramp and a fixed cap, so a longer run keeps its time points

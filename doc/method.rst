@@ -100,7 +100,9 @@ capacitance of every cell afresh, and writes every other cell from the tables of
 through the current writer with the fresh capacitance. LEFT_OUT in the Makefile names cells
 that are built and compared with their samples but left out of the merged library, because
 their model misses a gate, and each of them stands in signoff/pending with its measured error.
-The writer refuses a sample whose stamp
+A combinational group of a sample is read back to its side vector by its ``when`` condition, and
+one whose condition is not a switching vector of that pin and sense is refused. The writer
+refuses a sample whose stamp
 differs from its current inputs, and ``make check-samples`` checks every stamp, naming the
 inputs that changed. The [[rebuilt]] entry of the sign-off configuration compares every
 per-cell file with its sample, so the rebuilt cells are compared whole and the others on their
@@ -262,13 +264,19 @@ and its held run uses the source. The report names the method of each pin.
    * - capacitance
      - mean of rise and fall
    * - rise_capacitance_range, fall_capacitance_range
-     - least and largest ramp-window figure over every slew and every side vector
+     - least and largest ramp-window figure at the same slew over the states the pin takes in a
+       circuit: every switching vector and every vector whose side inputs hold the output
    * - Miller part (report only)
      - settled switching figure less settled held figure at the same slew, of the same side
        vector where a source holds the output and the largest one where side vectors hold it
 
-Note that OpenSTA takes the top of a range for a maximum delay, so a stage driving such a pin
-sees the largest figure of the range rather than the written rise or fall figure.
+OpenSTA loads a net with the top of each range for a maximum delay and with the bottom for a
+minimum delay, so both ends must be states that occur. An output held by an ideal source never
+occurs on inv_8, xnor2_1 or buf_1, whose inputs always switch their output, and a ramp window at
+the fastest slew closes before the Miller charge has flowed. Both are therefore left out, and the
+range of such a pin spans its switching vectors alone (inv_8 A rise 16.43 fF at both ends, where
+the source-held run gave 13.93 fF). A nand2_1 A range runs from the held state with B low to the
+switching state with B high.
 
 The second simulation drives inv_8 A of each kit with a constant current I = C_mean x VDD / T_ramp
 after the pin is released from its start level. Its figure is I times the time the pin takes
@@ -675,14 +683,21 @@ Delay tables
 
 Every input of a combinational cell is swept for each side vector that lets it switch the
 output. The delay runs from the input's 50 % point to the output's 50 % point, and the
-transition between the slew thresholds is divided by the derate. An arc carries, at every grid
-point, the figures of the side vector with the largest delay that has the arc's sense. A timing
-job is split into parts of three slew rows, each its own ngspice session.
+transition between the slew thresholds is divided by the derate. A timing job is split into
+parts of three slew rows, each its own ngspice session.
+
+Each side vector is written as a timing group of its own, with ``when`` naming the levels of
+every other input and ``sdf_cond`` the same levels, as the sky130_fd_sc_hdll Liberty writes
+these cells. a2bb2oi_1 A1_N, for example, has three groups, with ``when`` ``!A2_N&!B1&!B2``,
+``!A2_N&!B1&B2`` and ``!A2_N&B1&!B2``. OpenSTA takes the slowest group of an arc for a late path
+and the fastest for an early one where the side inputs are not constant, and the one group
+that a constant side vector selects where they are. A cell with a single input (inv_8, buf_1)
+has one group without a condition. The groups are written negative sense first, then by
+related pin, then by side vector with the first side input most significant.
 
 The sense of a side vector comes from the function and never from the pin name, so the inverted
 inputs A1_N and A2_N of a2bb2oi_1 are positive_unate. An input that switches the output in both
-senses, as xnor2_1 A and B and mux2i_1 S do, is written as two timing groups of one related
-pin, one a sense, and each takes the slowest side vector of its own sense. mux2i_1 S is
+senses, as xnor2_1 A and B and mux2i_1 S do, has groups of both senses. mux2i_1 S is
 negative_unate with A0 low and A1 high and positive_unate the other way round.
 
 The maximum transient step is never taken from the stop time, because the crossings are
@@ -701,7 +716,8 @@ Three-state cells
 ~~~~~~~~~~~~~~~~~
 
 A data input of a three-state cell is swept only in the side vectors in which the three_state
-function leaves the driver on, so einvp_1 A is timed with TE high and never with TE low. TE gets
+function leaves the driver on, so einvp_1 A is timed with TE high and never with TE low, and its
+group carries ``when`` ``TE``. TE gets
 an enable job and a disable job for each level of A, swept in ``decks/three_state.sp`` with one
 run a grid point. The arcs are written as three timing groups of Z, each with four tables.
 
@@ -1447,7 +1463,8 @@ Checks
    * - worst delay and transition error one third into intervals the refinement never checked
      - 5 % or 2 ps
      - ``make check-unseen``
-   * - whole paths timed by OpenSTA against transistor-level ngspice
+   * - whole paths timed by OpenSTA, late and early, against transistor-level ngspice in the
+       slowest and the fastest side states
      - 10 %
      - ``make check-paths``
    * - a 4-bit adder and a multiplexer bank mapped by Yosys and ABC onto the written library,

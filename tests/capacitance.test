@@ -46,10 +46,30 @@ test capacitance-summary-2 {the same choice with the records in the other order}
     list [dict get $summary rise] [dict get $summary rise_side] [dict get $summary fall] [dict get $summary fall_side]
 } -result {3.2e-15 {B 1} 2.9e-15 {B 0}}
 
-test capacitance-summary-3 {ranges run over every slew and state, held ones too} -body {
+test capacitance-summary-3 {a range runs over the switching vectors at the written slew, never over an output an ideal source holds} -body {
     set summary [::twinpin::capacitance::summary $records A 1e-10]
     list [dict get $summary rise_range] [dict get $summary fall_range]
-} -result {{1e-15 3.9e-15} {2.1e-15 2.9e-15}}
+} -result {{3e-15 3.2e-15} {2.7e-15 2.9e-15}}
+
+# nand2_1 A: B high switches the output, B low holds it
+set sided [concat \
+    [pair switching {B 1} rise 1.77e-15 2.1e-15] \
+    [pair held {B 0} rise 1.45e-15 1.46e-15 1e-10 side] \
+    [pair held {B 0} rise 1.43e-15 1.44e-15 1e-11 side] \
+    [pair switching {B 1} rise 1.64e-15 2.0e-15 1e-11] \
+    [pair switching {B 1} fall 1.76e-15 2.1e-15] \
+    [pair held {B 0} fall 1.81e-15 1.82e-15 1e-10 side]]
+
+test capacitance-summary-9 {a vector whose side inputs hold the output counts at either end, in either record order} -body {
+    lmap order [list $sided [lreverse $sided]] {
+        set summary [::twinpin::capacitance::summary $order A 1e-10]
+        list [dict get $summary rise_range] [dict get $summary fall_range] [dict get $summary rise] [dict get $summary fall]
+    }
+} -result [lrepeat 2 {{1.45e-15 1.77e-15} {1.76e-15 1.81e-15} 1.77e-15 1.76e-15}]
+
+test capacitance-summary-10 {an edge written from a source-held run alone has no range and fails} -body {
+    failure {::twinpin::capacitance::summary [list [dict replace [record held {} rise ramp 1e-15 1e-10 source] rule largest_held]] A 1e-10}
+} -result {A: no rise capacitance at slew 1e-10 s in a state the pin takes in a circuit}
 
 test capacitance-summary-4 {miller part is settled switching less settled held of the same side vector} -body {
     set summary [::twinpin::capacitance::summary $records A 1e-10]

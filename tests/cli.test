@@ -24,7 +24,7 @@ test cli-1 {help gives every command a line of description and explains the argu
         [regexp -line {^  lib compare A B +print the first difference} $out] \
         [regexp {CELL is a cell of the kit by its\s+short or full name} $out] \
         [llength [regexp -all -inline -line {^  [a-z]} $out]]
-} -result {0 1 1 1 28}
+} -result {0 1 1 1 29}
 
 test cli-2 {no argument prints the help and exits 2} -body {
     lassign [twinpin] code out err

@@ -65,16 +65,26 @@ proc fake_index {slews loads} {
 test grid-errors-1 {a surface bilinear in slew misses only along the load axis} -body {
     set index [fake_index {0.1 0.15 0.2} {0.001 0.0055 0.01}]
     set grid [dict create index_1 {0.1 0.2} index_2 {0.001 0.01}]
-    set along_slew [::twinpin::grid::largest [::twinpin::grid::errors $index {{A negative_unate combinational {rise fall}}} $grid 0.15 0.001]]
-    set along_load [::twinpin::grid::largest [::twinpin::grid::errors $index {{A negative_unate combinational {rise fall}}} $grid 0.1 0.0055]]
+    set along_slew [::twinpin::grid::largest [::twinpin::grid::errors $index {{A negative_unate combinational {} {rise fall}}} $grid 0.15 0.001]]
+    set along_load [::twinpin::grid::largest [::twinpin::grid::errors $index {{A negative_unate combinational {} {rise fall}}} $grid 0.1 0.0055]]
     list [expr {$along_slew < 1e-9}] [expr {$along_load > 1.0}] \
-        [::twinpin::grid::centre_axis $index {{A negative_unate combinational {rise fall}}} $grid 0 0 0.15 0.0055]
+        [::twinpin::grid::centre_axis $index {{A negative_unate combinational {} {rise fall}}} $grid 0 0 0.15 0.0055]
 } -result {1 1 load}
 
 test grid-errors-2 {a missing simulated point is an error} -body {
     set index [fake_index {0.1 0.2} {0.001 0.01}]
-    failure {::twinpin::grid::errors $index {{A negative_unate combinational {rise fall}}} {index_1 {0.1 0.2} index_2 {0.001 0.01}} 0.15 0.001}
+    failure {::twinpin::grid::errors $index {{A negative_unate combinational {} {rise fall}}} {index_1 {0.1 0.2} index_2 {0.001 0.01}} 0.15 0.001}
 } -match glob -result {timing: no rise delay of A (negative_unate) at slew 0.15*}
+
+test grid-arcs-1 {every side vector of a2bb2oi_1 is an arc of its own, with both output edges} -body {
+    set arcs [::twinpin::grid::arc_edges [::twinpin::timing::arcs [::twinpin::deck::context sky130_fd_sc_hd tt a2bb2oi_1]]]
+    list [llength $arcs] [lindex $arcs 0] [lindex $arcs end]
+} -result {12 {A1_N positive_unate combinational !A2_N&!B1&!B2 {rise fall}} {B2 negative_unate combinational A1_N&A2_N&B1 {rise fall}}}
+
+test grid-arcs-2 {a three-state enable or disable arc gathers the one output edge of each of its jobs, and has no condition} -body {
+    set arcs [::twinpin::grid::arc_edges [::twinpin::timing::arcs [::twinpin::deck::context sky130_fd_sc_hd tt einvp_1]]]
+    lmap arc $arcs {lreplace $arc 0 0}
+} -result {{negative_unate combinational TE {rise fall}} {positive_unate three_state_enable {} {rise fall}} {negative_unate three_state_disable {} {rise fall}}}
 
 test grid-due-1 {a miss of 79 % of the bound is left alone and one of 81 % asks for a point} -body {
     list [::twinpin::grid::due 0.79] [::twinpin::grid::due 0.81]

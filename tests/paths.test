@@ -22,13 +22,13 @@ proc paths_row {path error} {
     dict create path $path cells "a b c" edge rise slew 23.05e-12 sta 1e-10 spice 1e-10 error $error
 }
 
-proc paths_report_of {reports label edge} {
+proc paths_report_of {reports label edge {analysis max}} {
     foreach report $reports {
-        if {[dict get $report label] eq $label && [dict get $report edge] eq $edge} {
+        if {[dict get $report label] eq $label && [dict get $report edge] eq $edge && [dict get $report analysis] eq $analysis} {
             return $report
         }
     }
-    error "no $label $edge report"
+    error "no $analysis $label $edge report"
 }
 
 # comparison
@@ -102,16 +102,18 @@ test paths-stimulus-3 {three loads are one too few} -body {
 
 # OpenSTA report
 
-test paths-parse-1 {captured report gives four delays in seconds} -body {
+test paths-parse-1 {captured report gives eight delays in seconds, late and early} -body {
     set reports [::twinpin::paths::parse_report [::twinpin::read_file [file join $cases path0.log]] path0.log]
     set delays {}
-    foreach label {small large} {
-        foreach edge {rise fall} {
-            lappend delays [format %.4f [expr {[dict get [paths_report_of $reports $label $edge] delay] * 1e12}]]
+    foreach analysis {max min} {
+        foreach label {small large} {
+            foreach edge {rise fall} {
+                lappend delays [format %.4f [expr {[dict get [paths_report_of $reports $label $edge $analysis] delay] * 1e12}]]
+            }
         }
     }
     list [llength $reports] $delays
-} -result {4 {382.8887 227.5182 392.8517 363.3292}}
+} -result {8 {382.8886 227.4325 392.8517 363.3292 333.1628 200.4088 340.8677 334.5794}}
 
 test paths-parse-2 {stages carry edge, slew, load and delay} -body {
     set reports [::twinpin::paths::parse_report [::twinpin::read_file [file join $cases path0.log]] path0.log]
@@ -144,7 +146,7 @@ test paths-parse-3 {a truncated report fails} -body {
 
 test paths-parse-4 {a garbled number fails with its line} -body {
     paths_failure {::twinpin::paths::parse_report [::twinpin::read_file [file join $cases garbled.log]] garbled.log}
-} -result {garbled.log:36: unparsed path row: 16.4432  131.8318  116.7l40  139.4856 v u1/Y (sky130_fd_sc_hd__xnor2_1)}
+} -result {garbled.log:36: unparsed path row: 16.4432  131.5791  116.7l40  139.4856 v u1/Y (sky130_fd_sc_hd__xnor2_1)}
 
 test paths-parse-5 {a library warning fails} -body {
     paths_failure {::twinpin::paths::parse_report [::twinpin::read_file [file join $cases warning.log]] warning.log}
@@ -166,7 +168,7 @@ test paths-parse-8 {a log without units fails} -body {
     set text [::twinpin::read_file [file join $cases path0.log]]
     set text [string range $text 0 [expr {[string first "twinpin units" $text] - 1}]]
     paths_failure {::twinpin::paths::parse_report $text nounits.log}
-} -result {nounits.log:86: the OpenSTA log ends without its time and capacitance units}
+} -result {nounits.log:174: the OpenSTA log ends without its time and capacitance units}
 
 # hand calculation: xnor2_1 A to Y falling with B at 0, slew 11.5699 ps and load 16.4432 fF
 # lie inside the first slew interval and the sixth load interval, off both grids
@@ -195,12 +197,13 @@ test paths-table-2 {last interval in both axes, four corners that all differ} -b
 test paths-table-3 {a sense the library lacks fails} -body {
     set stage [dict create cell sky130_fd_sc_hd__inv_8 pin A output Y sense positive_unate out_edge fall]
     paths_failure {::twinpin::paths::table_delay $library $stage 1e-11 1e-15}
-} -match glob -result {* sky130_fd_sc_hd__inv_8 A to Y: expected one positive_unate timing group, found 0}
+} -match glob -result {* sky130_fd_sc_hd__inv_8 A to Y: no positive_unate timing group}
 
 # path selection
 
 set cells [::twinpin::paths::cells [::twinpin::paths::tree $library]]
 set plan [::twinpin::paths::plan $cells]
+set plan_first [lindex $plan 0]
 
 test paths-cells-1 {a flip-flop and a cell with no timed first input are named with their reasons} -body {
     set text {library (x) {
@@ -267,9 +270,9 @@ test paths-head-3 {OpenSTA times it from the clock pin through Q's edge, with no
     set script [::twinpin::paths::sta_script $flop_path lib.lib path.v {small 2e-11} 1e-14]
     list [regexp {create_clock -name clock -period 1000000 \[get_ports path_in\]} $script] \
         [regexp {set_propagated_clock} $script] \
-        [regexp -- {-rise_from \[get_pins u0/CLK\] -\$\{edge\}_through \[get_pins u0/Q\] -\$\{out\}_to} $script] \
-        [regexp {set_case_analysis} $script]
-} -result {1 1 1 0}
+        [regexp -- {-path_delay min -rise_from \[get_pins u0/CLK\] -fall_through \[get_pins u0/Q\] -rise_through \[get_pins u1/Y\] -fall_through \[get_pins u2/Y\] -rise_to \[get_ports path_out\]} $script] \
+        [regexp {set_case_analysis} $script] [regexp -all -line {^set_disable_timing -from (D|RESET_B) -to Q \[get_cells u0\]$} $script]
+} -result {1 1 1 0 2}
 
 test paths-head-4 {its runs raise the clock from the state in which Q takes the edge} -body {
     set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
@@ -364,10 +367,11 @@ test paths-sta-1 {a live OpenSTA run repeats the captured report} -body {
     set captured [::twinpin::paths::parse_report [::twinpin::read_file [file join $cases path0.log]] path0.log]
     set same {}
     dict for {key value} $delays {
-        lappend same [paths_near $value [dict get [paths_report_of $captured {*}$key] delay] 1e-9]
+        lassign $key analysis label edge
+        lappend same [paths_near $value [dict get [paths_report_of $captured $label $edge $analysis] delay] 1e-9]
     }
     set same
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test paths-sta-2 {a library that draws a warning fails} -body {
     set broken [file join $scratch warning twinpin_sky130_fd_sc_hd_tt.lib]
@@ -443,15 +447,18 @@ test paths-measure-3 {an output that switches together with its input has no del
     paths_failure {::twinpin::paths::measure $context case 0 {edge rise out fall} $early}
 } -result {case (run 0): path delay 0.0 s is out of range}
 
-test paths-slowest-1 {the slowest side vector is taken whatever its place, the first on a tie} -body {
-    list [::twinpin::paths::slowest {{B1 0 B2 1} 1.2e-10 {B1 1 B2 0} 1.1e-10}] \
-        [::twinpin::paths::slowest {{B1 1 B2 0} 1.1e-10 {B1 0 B2 1} 1.2e-10}] \
-        [::twinpin::paths::slowest {{B1 0 B2 0} 1.0e-10 {B1 1 B2 0} 1.0e-10}]
-} -result {{B1 0 B2 1} {B1 0 B2 1} {B1 0 B2 0}}
+test paths-pick-1 {the slowest side vector for max and the fastest for min, whatever their places, the first on a tie} -body {
+    set vectors {{B1 0 B2 1} 1.2e-10 {B1 1 B2 0} 1.1e-10 {B1 0 B2 0} 1.15e-10}
+    set turned {{B1 0 B2 0} 1.15e-10 {B1 1 B2 0} 1.1e-10 {B1 0 B2 1} 1.2e-10}
+    list [::twinpin::paths::pick $vectors max] [::twinpin::paths::pick $turned max] \
+        [::twinpin::paths::pick $vectors min] [::twinpin::paths::pick $turned min] \
+        [::twinpin::paths::pick {{B1 0 B2 0} 1.0e-10 {B1 1 B2 0} 1.0e-10} min]
+} -result {{B1 0 B2 1} {B1 0 B2 1} {B1 1 B2 0} {B1 1 B2 0} {B1 0 B2 0}}
 
-test paths-slowest-2 {no vectors or a garbled delay fail} -body {
-    list [paths_failure {::twinpin::paths::slowest {}}] [paths_failure {::twinpin::paths::slowest {{B1 0} x}}]
-} -result {{paths: no side vectors with their delays to choose from} {paths: delay 'x' of side vector {B1 0} is not a number}}
+test paths-pick-2 {no vectors, a garbled delay or another analysis fail} -body {
+    list [paths_failure {::twinpin::paths::pick {} max}] [paths_failure {::twinpin::paths::pick {{B1 0} x} min}] \
+        [paths_failure {::twinpin::paths::pick {{B1 0} 1e-10} typ}]
+} -result {{paths: no side vectors with their delays to choose from} {paths: delay 'x' of side vector {B1 0} is not a number} {paths: analysis typ is neither max nor min}}
 
 test paths-candidates-1 {a2bb2oi_1 A1_N has three side vectors of one sense, xnor2_1 A one of each sense} -body {
     set a2bb2oi [::twinpin::deck::context sky130_fd_sc_hd tt a2bb2oi_1]
@@ -460,6 +467,133 @@ test paths-candidates-1 {a2bb2oi_1 A1_N has three side vectors of one sense, xno
         [llength [::twinpin::paths::candidates $xnor {cell sky130_fd_sc_hd__xnor2_1 pin A sense negative_unate}]] \
         [paths_failure {::twinpin::paths::candidates $xnor {cell sky130_fd_sc_hd__xnor2_1 pin A sense non_unate}}]
 } -result {3 1 {sky130_fd_sc_hd__xnor2_1: no non_unate side vector of A}}
+
+# a library whose arcs of ao A carry when conditions with tables 1, 2 and 1.5 times apart
+
+set when_library [file join $cases when.lib]
+set when_path [dict create name when0 stages [list \
+    [dict create instance u0 cell buf pin A output X side {} sense positive_unate] \
+    [dict create instance u1 cell ao pin A output Y side {B 0 C 1} sense positive_unate]]]
+
+test paths-when-1 {a stage takes the slowest group of its sense for max and the fastest for min, off the grid in the last interval} -body {
+    set stage [dict create cell ao pin A output Y sense positive_unate out_edge rise]
+    set x [expr {(0.7 - 0.01) / (1.0 - 0.01)}]
+    set y [expr {(0.06 - 0.001) / (0.1 - 0.001)}]
+    set hand {}
+    foreach base {0.1 0.2} {
+        lappend hand [expr {(1 - $x) * (1 - $y) * $base + (1 - $x) * $y * ($base + 0.3)
+            + $x * (1 - $y) * ($base + 0.2) + $x * $y * ($base + 0.7)}]
+    }
+    list [paths_near [::twinpin::paths::table_delay $when_library $stage 0.7e-9 0.06e-12 min] [expr {[lindex $hand 0] * 1e-9}] 1e-9] \
+        [paths_near [::twinpin::paths::table_delay $when_library $stage 0.7e-9 0.06e-12 max] [expr {[lindex $hand 1] * 1e-9}] 1e-9] \
+        [paths_failure {::twinpin::paths::table_delay $when_library $stage 0.7e-9 0.06e-12 typ}]
+} -match glob -result {1 1 {* ao A to Y: analysis typ is neither max nor min}}
+
+test paths-when-2 {OpenSTA, with the side inputs free, times the slowest state late and the fastest early} -body {
+    set delays [::twinpin::paths::sta_delays $when_path $when_library [file join $scratch when0] {small 0.1e-9} 10e-15]
+    list [format %.4f [expr {([dict get $delays {max small rise}] - [dict get $delays {min small rise}]) * 1e9}]] \
+        [format %.4f [expr {([dict get $delays {max small fall}] - [dict get $delays {min small fall}]) * 1e9}]] \
+        [format %.4f [expr {[dict get $delays {min small rise}] * 1e9}]]
+} -result {0.1000 0.0800 0.2622}
+
+# named paths
+
+proc paths_named {text} {
+    set file [file join $::scratch named paths.list]
+    ::twinpin::write_file $file $text
+    ::twinpin::paths::named $file sky130_fd_sc_hd $::cells
+}
+
+test paths-named-1 {a named path takes its slews in ns, its stages with the sense named where a pin has both, and its end load} -body {
+    set path [lindex [paths_named "# comment\n\nchain slews {0.05 0.5} stages {inv_8:A xnor2_1:A:positive} end xnor2_1:B load 1.5\n"] 0]
+    list [dict get $path name] [lmap {label value} [dict get $path slews] {list $label [format %.3g $value]}] \
+        [format %.3g [dict get $path load]] \
+        [lmap stage [dict get $path stages] {list [dict get $stage instance] [dict get $stage pin] [dict get $stage sense] [dict get $stage side]}] \
+        [lmap load [dict get $path loads] {list [dict get $load instance] [dict get $load cell] [dict get $load pin] [dict get $load inputs]}]
+} -result {chain {{slew0 5e-11} {slew1 5e-10}} 1.5e-15 {{u0 A negative_unate {}} {u1 A positive_unate {B 1}}} {{uend sky130_fd_sc_hd__xnor2_1 B {A B}}}}
+
+test paths-named-2 {a garbled line fails with its file and line} -body {
+    set found {}
+    foreach line {
+        "chain slews {0.05} stages {inv_8:A} colour red"
+        "chain slews {0.05}"
+        "chain slews {-0.05} stages {inv_8:A}"
+        "chain slews {0.05} stages {inv_8:A} load x"
+        "chain slews {0.05} stages {nand2_1:A}"
+        "chain slews {0.05} stages {xnor2_1:A}"
+        "chain slews {0.05} stages {xnor2_1:A:sideways}"
+        "chain slews {0.05} stages {inv_8:Z}"
+        "chain slews {0.05} stages {inv_8:A} end xnor2_1:Q"
+        "chain slews"
+    } {
+        lappend found [regsub {^.*/paths.list} [paths_failure {paths_named "\n$line\n"}] paths.list]
+    }
+    join $found \n
+} -result {paths.list:2: unknown key colour
+paths.list:2: no stages
+paths.list:2: slew '-0.05' is not a positive number of ns
+paths.list:2: load 'x' is not a number of fF
+paths.list:2: the library holds no sky130_fd_sc_hd__nand2_1 that a path can pass
+paths.list:2: xnor2_1:A: sky130_fd_sc_hd__xnor2_1 A switches Y in 2 senses; name one as CELL:PIN:positive or CELL:PIN:negative
+paths.list:2: xnor2_1:A:sideways: sense 'sideways' is neither positive nor negative
+paths.list:2: sky130_fd_sc_hd__inv_8 has no input Z
+paths.list:2: end xnor2_1:Q: sky130_fd_sc_hd__xnor2_1 has no input Q
+paths.list:2: expected a name and key value pairs}
+
+test paths-named-3 {the committed list names cells and pins that every kit's library holds} -body {
+    set found {}
+    foreach kit {sky130_fd_sc_hd sky130_fd_sc_hdll} {
+        set kit_cells {}
+        foreach short {buf_1 a2bb2oi_1 mux2i_1 nand2_1 inv_8 xnor2_1} {
+            set context [::twinpin::deck::context $kit tt $short]
+            lassign [::twinpin::deck::function_output $context] output function
+            lappend kit_cells [dict create name [dict get $context cell] inputs [dict get $context inputs] \
+                first [lindex [dict get $context inputs] 0] output $output function $function]
+        }
+        foreach path [::twinpin::paths::named [::twinpin::paths::named_file] $kit $kit_cells] {
+            lappend found [dict get $path name] [llength [dict get $path stages]] [llength [::twinpin::paths::loads $path]]
+        }
+    }
+    set found
+} -result {buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1 buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1}
+
+set named_path [lindex [paths_named "chain slews {0.05} stages {inv_8:A xnor2_1:A:negative} end xnor2_1:B\n"] 0]
+
+test paths-loads-1 {a load cell takes each side vector of its pin, switching and held, and two loads every pair} -body {
+    set twice [dict replace $named_path loads [concat [dict get $named_path loads] \
+        [list [dict replace [lindex [dict get $named_path loads] 0] instance uend2]]]]
+    list [lmap state [::twinpin::paths::load_states $named_path] {lmap load $state {dict get $load side}}] \
+        [llength [::twinpin::paths::load_states $twice]] [::twinpin::paths::load_states $plan_first]
+} -result {{{{A 0}} {{A 1}}} 4 {{}}}
+
+test paths-verilog-2 {the end load sits on the last net, its side inputs as ports and its output on a wire of its own} -body {
+    regexp -all -inline -line {^  (?:input uend_\S+|wire uend_\S+|sky130_fd_sc_hd__xnor2_1 uend .*)$} [::twinpin::paths::verilog $named_path]
+} -result {{  input uend_A;} {  wire uend_Y;} {  sky130_fd_sc_hd__xnor2_1 uend (.B(path_out), .A(uend_A), .Y(uend_Y));}}
+
+test paths-script-1 {the script leaves side inputs free with their arcs disabled, and names the edge of every stage} -body {
+    set script [::twinpin::paths::sta_script $named_path lib.lib path.v {slew0 5e-11} 0]
+    list [regexp -all -inline -line {^set_disable_timing .*$} $script] [regexp {set_case_analysis} $script] \
+        [regexp -all -line {^report_checks } $script] \
+        [regexp -inline -line {^report_checks -unconstrained -path_delay min -rise_from .*$} $script]
+} -result {{{set_disable_timing -from B -to Y [get_cells u1]} {set_disable_timing -from A -to Y [get_cells uend]}} 0 4 {{report_checks -unconstrained -path_delay min -rise_from [get_ports path_in] -fall_through [get_pins u0/Y] -rise_to [get_ports path_out] -format full -fields {slew cap input_pins} -digits 4}}}
+
+test paths-deck-3 {the end load is placed in its state, its output left open} -body {
+    set contexts [dict create]
+    foreach cell {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xnor2_1} {
+        dict set contexts $cell [::twinpin::deck::context sky130_fd_sc_hd tt $cell]
+    }
+    set state [lindex [::twinpin::paths::load_states $named_path] 1]
+    set runs [::twinpin::paths::runs [dict get $contexts sky130_fd_sc_hd__inv_8] {slew0 5e-11} {rise rise}]
+    set text [::twinpin::paths::deck [dict replace $named_path loads $state] $contexts 0 $runs]
+    list [regexp -all -inline -line {^(?:vside_uend_\S+|xuend) .*$} $text] [regexp -inline -line {^while k < .*$} $text] \
+        [regexp -all {compose run_ramp values (\S+) \1\n} $text]
+} -result {{{vside_uend_A uend_A 0 dc 1.8} {xuend uend_A path_out VGND VNB VPB VPWR uend_Y sky130_fd_sc_hd__xnor2_1}} {{while k < 1}} 1}
+
+test paths-job-1 {a path job without its keys fails naming the job file} -body {
+    set folder [file join $scratch job]
+    ::twinpin::write_file [file join $folder job.tcl] [dict create path $named_path slews {slew0 5e-11} load 0]\n
+    paths_failure {::twinpin::paths::job sky130_fd_sc_hd tt $folder}
+} -match glob -result {*/job/job.tcl: no keys}
 
 file delete -force $scratch
 cleanupTests

@@ -28,26 +28,61 @@ set records [concat \
     [result three {B 0} fall 0.1 0.01 25e-12 10e-12] \
     [result four {B 1} fall 0.1 0.01 22e-12 60e-12]]
 
-proc worst {records out slew load} {
-    ::twinpin::timing::lookup [::twinpin::timing::index $records] A negative_unate $out $slew $load
+proc worst {records out slew load {type combinational} {condition {}}} {
+    ::twinpin::timing::lookup [::twinpin::timing::index $records] A negative_unate $out $slew $load $type $condition
 }
 
-test timing-worst-1 {slowest side vector wins, with its own transition} -body {
-    list [worst $records rise 0.1 0.01] [worst $records fall 0.1 0.01]
+test timing-side-1 {each side vector of a combinational arc keeps its own delay and transition} -body {
+    list [worst $records rise 0.1 0.01 combinational !B] [worst $records rise 0.1 0.01 combinational B] \
+        [worst $records fall 0.1 0.01 combinational !B] [worst $records fall 0.1 0.01 combinational B]
+} -result {{30e-12 50e-12} {40e-12 20e-12} {25e-12 10e-12} {22e-12 60e-12}}
+
+test timing-side-2 {the same with the records in the other order} -body {
+    set reversed [lreverse $records]
+    list [worst $reversed rise 0.1 0.01 combinational !B] [worst $reversed fall 0.1 0.01 combinational B]
+} -result {{30e-12 50e-12} {22e-12 60e-12}}
+
+test timing-side-3 {a side vector that was never simulated is an error, never the slowest} -body {
+    failure {worst $records rise 0.1 0.01}
+} -result {timing: no rise delay of A (negative_unate) at slew 0.1 and load 0.01}
+
+# the two clock levels of a clear arc have no when condition, so the slowest level is kept
+set cleared [lmap record $records {dict replace $record timing_type clear side [string map {B CLK} [dict get $record side]]}]
+
+test timing-worst-1 {slowest state wins where the arc has no condition, with its own transition} -body {
+    list [worst $cleared rise 0.1 0.01 clear] [worst $cleared fall 0.1 0.01 clear]
 } -result {{40e-12 20e-12} {25e-12 10e-12}}
 
 test timing-worst-2 {the same with the records in the other order} -body {
-    set reversed [lreverse $records]
-    list [worst $reversed rise 0.1 0.01] [worst $reversed fall 0.1 0.01]
+    set reversed [lreverse $cleared]
+    list [worst $reversed rise 0.1 0.01 clear] [worst $reversed fall 0.1 0.01 clear]
 } -result {{40e-12 20e-12} {25e-12 10e-12}}
 
 test timing-worst-3 {a point with no run is an error, never a default} -body {
-    failure {worst $records rise 0.2 0.01}
-} -result {timing: no rise delay of A (negative_unate) at slew 0.2 and load 0.01}
+    failure {worst $records rise 0.2 0.01 combinational B}
+} -result {timing: no rise delay of A (negative_unate when B) at slew 0.2 and load 0.01}
 
 test timing-worst-4 {a delay without its transition is an error} -body {
-    failure {worst [lrange $records 0 0] rise 0.1 0.01}
+    failure {worst [lrange $records 0 0] rise 0.1 0.01 combinational !B}
 } -result {one: run 0 has no transition}
+
+test timing-condition-1 {a combinational side vector reads as the kit writes it, other types have none} -body {
+    list [::twinpin::timing::condition {timing_type combinational side {A2_N 0 B1 1 B2 0}}] \
+        [::twinpin::timing::condition {side {S 1}}] \
+        [::twinpin::timing::condition {timing_type clear side {CLK 0 D 1}}] \
+        [::twinpin::timing::condition {timing_type combinational side {}}] \
+        [::twinpin::timing::condition {timing_type combinational}]
+} -result {!A2_N&B1&!B2 S {} {} {}}
+
+test timing-condition-2 {a condition reads back to its side vector, and its sdf_cond names the levels} -body {
+    list [::twinpin::timing::side_of !A2_N&B1&!B2 here] [::twinpin::timing::side_of {} here] \
+        [::twinpin::timing::sdf_condition !B1&B2]
+} -result {{A2_N 0 B1 1 B2 0} {} {B1 == 1'b0 && B2 == 1'b1}}
+
+test timing-condition-3 {a garbled or repeated condition fails} -body {
+    list [failure {::twinpin::timing::side_of A&&B here}] [failure {::twinpin::timing::side_of A&!A here}] \
+        [failure {::twinpin::timing::side_of (A|B) here}]
+} -result {{here: when condition 'A&&B' is not a conjunction of distinct pins} {here: when condition 'A&!A' is not a conjunction of distinct pins} {here: when condition '(A|B)' is not a conjunction of distinct pins}}
 
 test timing-tables-1 {tables follow the grid, rows by slew} -body {
     set grid {index_1 {0.1 0.2} index_2 {0.01 0.02}}

@@ -262,13 +262,13 @@ test tristate-deck-3 {a job of another timing type is refused} -body {
 
 # committed samples
 
-set sample_context [dict create cell sky130_fd_sc_hd__einvp_1 time_unit 1e-9]
+set sample_context $einvp
 
 test tristate-sample-1 {a sample's three timing groups come back as records of their own type} -body {
     set records [::twinpin::samples::timing_records $sample_context [file join $cases sample.lib]]
     set index [::twinpin::timing::index $records]
     list [llength $records] {*}[lmap found [list \
-        [::twinpin::timing::lookup $index A negative_unate rise 0.5 0.01] \
+        [::twinpin::timing::lookup $index A negative_unate rise 0.5 0.01 combinational TE] \
         [::twinpin::timing::lookup $index TE negative_unate rise 0.01 0.001 three_state_disable] \
         [::twinpin::timing::lookup $index TE positive_unate fall 0.5 0.001 three_state_enable]] {
             lmap value $found {format %.4g $value}
@@ -284,6 +284,13 @@ test tristate-sample-3 {a timing type the writer never writes, and a missing tra
     list [failure {::twinpin::samples::timing_records $sample_context [file join $cases split_type.lib]}] \
         [failure {::twinpin::samples::timing_records $sample_context [file join $cases no_transition.lib]}]
 } -match glob -result {{*split_type.lib: Z from TE has timing_type three_state_enable_rise, which the writer never writes} {*no_transition.lib: * has no rise_transition table}}
+
+test tristate-sample-4 {a combinational group without the when condition of its side vector is refused} -body {
+    set scratch_sample [file join $::twinpin::home build tests tristate no_when.lib]
+    set text [::twinpin::read_file [file join $cases sample.lib]]
+    ::twinpin::write_file $scratch_sample [string map [list "when : \"TE\" ;" "" "sdf_cond : \"TE == 1'b1\" ;" ""] $text]
+    failure {::twinpin::samples::timing_records $sample_context $scratch_sample}
+} -match glob -result {*no_when.lib: Z from A (negative_unate) has when '', where the cell's arcs give: TE}
 
 # writer
 

@@ -121,7 +121,7 @@ proc grid_arc {} {
         rise_transition {{0.05 0.2} {0.01 0.02 0.05 0.08}}
         fall_transition {{0.1 0.6} {0.005 0.05}}
     }
-    set arc [dict create pin A sense negative_unate types {cell_rise cell_fall rise_transition fall_transition}]
+    set arc [dict create pin A sense negative_unate condition {} types {cell_rise cell_fall rise_transition fall_transition}]
     dict for {type grid} $grids {
         lassign $grid first second
         set values [lmap slew $first {lmap load $second {expr {0.5 * $slew + 3.0 * $load}}}]
@@ -130,13 +130,13 @@ proc grid_arc {} {
     return $arc
 }
 
-proc grid_index {arc} {
+proc grid_index {arc {condition {}} {scale 1.0}} {
     set index [dict create]
     foreach point [::twinpin::unseen::arc_points $arc] {
         lassign $point slew load
-        set value [expr {(0.5 * $slew + 3.0 * $load) * 1e-9}]
+        set value [expr {$scale * (0.5 * $slew + 3.0 * $load) * 1e-9}]
         foreach out {rise fall} {
-            dict set index [::twinpin::timing::point_key A negative_unate $out $slew $load] [list $value $value]
+            dict set index [::twinpin::timing::point_key A negative_unate $out $slew $load combinational $condition] [list $value $value]
         }
     }
     return $index
@@ -166,5 +166,13 @@ test unseen-grids-2 {a point missing from the simulated index fails, naming the 
     dict unset index [::twinpin::timing::point_key A negative_unate fall $slew $load]
     failure {::twinpin::unseen::arc_rows c $arc $index 1e-9}
 } -match glob -result {*no fall delay of A (negative_unate) at slew*}
+
+test unseen-grids-3 {a group with a when condition is held to its own side vector, not to a slower one} -body {
+    set arc [dict replace [grid_arc] condition B]
+    set index [dict merge [grid_index $arc B] [grid_index $arc !B 1.5]]
+    set rows [::twinpin::unseen::arc_rows c $arc $index 1e-9]
+    list [expr {[::twinpin::unseen::judge $rows] < 1e-9}] \
+        [failure {::twinpin::unseen::arc_rows c $arc [grid_index $arc !B] 1e-9}]
+} -match glob -output {*} -result {1 {*no * delay of A (negative_unate when B) at slew*}}
 
 cleanupTests

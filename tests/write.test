@@ -60,9 +60,9 @@ test write-2 {pin capacitance is written in pF: rise 16 fF, fall 15 fF, capacita
     lmap name {rise_capacitance fall_capacitance capacitance} {::twinpin::liberty::attribute $pin $name}
 } -result {0.016 0.015 0.0155}
 
-test write-3 {ranges run from the least to the largest ramp figure of every state and slew} -body {
+test write-3 {ranges run over the switching states at the fourth slew, leaving out the source-held runs and the 10 ps slew} -body {
     list [::twinpin::liberty::complexes $pin rise_capacitance_range] [::twinpin::liberty::complexes $pin fall_capacitance_range]
-} -result {{{0.0139 0.016}} {{0.0136 0.015}}}
+} -result {{{0.016 0.016}} {{0.015 0.015}}}
 
 test write-4 {delay tables in ns, rows by slew, and the largest load as max_capacitance} -body {
     set output [::twinpin::liberty::child [::twinpin::liberty::child $parsed cell sky130_fd_sc_hd__inv_8] pin Y]
@@ -142,10 +142,64 @@ foreach {pin sense} {S positive_unate A1 negative_unate S negative_unate A0 nega
 
 test write-12 {one timing group a pin and sense, negative ones first, in either record order} -body {
     lmap order [list $split [lreverse $split]] {::twinpin::write::arcs_of $order Y}
-} -result [lrepeat 2 {{A0 negative_unate combinational {rise fall}} {A1 negative_unate combinational {rise fall}} {S negative_unate combinational {rise fall}} {S positive_unate combinational {rise fall}}}]
+} -result [lrepeat 2 {{A0 negative_unate combinational {} {rise fall}} {A1 negative_unate combinational {} {rise fall}} {S negative_unate combinational {} {rise fall}} {S positive_unate combinational {} {rise fall}}}]
 
 test write-13 {an output with no delay record has no arc} -body {
     ::twinpin::write::arcs_of $split X
 } -result {}
+
+# a2bb2oi_1 A1_N in its three side vectors, delays 30, 10 and 20 ps, and B1 in one
+proc a2bb2oi_records {order} {
+    set records {}
+    set index 0
+    foreach {pin side base} $order {
+        foreach slew {0.01 0.5} row {0 1} {
+            foreach load {0.001 0.01} column {0 1} {
+                foreach out {rise fall} {
+                    set common [dict create pin $pin output Y sense [expr {$pin eq "B1" ? "negative_unate" : "positive_unate"}] \
+                        timing_type combinational side $side output_edge $out \
+                        table_slew $slew table_load $load run case index [incr index] unit s]
+                    lappend records [dict merge $common [dict create quantity delay value [expr {($base + $row + 2 * $column) * 1e-12}]]]
+                    lappend records [dict merge $common [dict create quantity transition value [expr {($base + 5) * 1e-12}]]]
+                }
+            }
+        }
+    }
+    return $records
+}
+set sided {A1_N {A2_N 0 B1 1 B2 0} 20 B1 {A1_N 1 A2_N 0 B2 1} 40 A1_N {A2_N 0 B1 0 B2 0} 30 A1_N {A2_N 0 B1 0 B2 1} 10}
+
+test write-14 {a timing group a side vector, negative sense first, then by pin, then first side input most significant, in either record order} -body {
+    set reversed {}
+    foreach {pin side base} $sided {
+        set reversed [linsert $reversed 0 $pin $side $base]
+    }
+    lmap order [list $sided $reversed] {::twinpin::write::arcs_of [a2bb2oi_records $order] Y}
+} -result [lrepeat 2 {{B1 negative_unate combinational A1_N&!A2_N&B2 {rise fall}} {A1_N positive_unate combinational !A2_N&!B1&!B2 {rise fall}} {A1_N positive_unate combinational !A2_N&!B1&B2 {rise fall}} {A1_N positive_unate combinational !A2_N&B1&!B2 {rise fall}}}]
+
+test write-15 {each group carries its own vector's tables under its when and sdf_cond, never the slowest} -body {
+    set a2bb2oi [::twinpin::deck::context sky130_fd_sc_hd tt a2bb2oi_1]
+    set pins {}
+    foreach pin {A1_N A2_N B1 B2} {
+        foreach record [lrange $records 0 9] {
+            lappend pins [dict replace $record pin $pin]
+        }
+    }
+    set group [::twinpin::write::cell $a2bb2oi [concat [a2bb2oi_records $sided] $pins] $grid 8.7584]
+    set text [::twinpin::liberty::write_text [::twinpin::write::library $a2bb2oi [list $group] [list [::twinpin::write::template 2 2]]]]
+    set output [::twinpin::liberty::child [::twinpin::liberty::child [lindex [::twinpin::liberty::parse_text $text written] 0] \
+        cell sky130_fd_sc_hd__a2bb2oi_1] pin Y]
+    lmap timing [::twinpin::liberty::children $output timing] {
+        set table [lindex [::twinpin::liberty::children $timing cell_rise] 0]
+        list [::twinpin::liberty::attribute $timing related_pin] [::twinpin::liberty::attribute $timing when] \
+            [::twinpin::liberty::attribute $timing sdf_cond] \
+            [lmap row [lindex [::twinpin::liberty::complexes $table values] 0] {::twinpin::liberty::numbers $row}]
+    }
+} -result {{{"B1"} {"A1_N&!A2_N&B2"} {"A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1"} {{0.04 0.042} {0.041 0.043}}} {{"A1_N"} {"!A2_N&!B1&!B2"} {"A2_N == 1'b0 && B1 == 1'b0 && B2 == 1'b0"} {{0.03 0.032} {0.031 0.033}}} {{"A1_N"} {"!A2_N&!B1&B2"} {"A2_N == 1'b0 && B1 == 1'b0 && B2 == 1'b1"} {{0.01 0.012} {0.011 0.013}}} {{"A1_N"} {"!A2_N&B1&!B2"} {"A2_N == 1'b0 && B1 == 1'b1 && B2 == 1'b0"} {{0.02 0.022} {0.021 0.023}}}}
+
+test write-16 {an inverter's one group has no when} -body {
+    set output [::twinpin::liberty::child [::twinpin::liberty::child $parsed cell sky130_fd_sc_hd__inv_8] pin Y]
+    lmap timing [::twinpin::liberty::children $output timing] {::twinpin::liberty::attribute_or $timing when none}
+} -result none
 
 cleanupTests

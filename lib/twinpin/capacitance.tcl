@@ -206,7 +206,9 @@ proc ::twinpin::capacitance::same_slew {a b} {
 
 # figures of one pin in farads: written rise and fall, ranges, miller part per edge; an edge
 # whose plan found no switching vector is written from its largest held figure and has no
-# miller part
+# miller part. A range runs over the states the pin takes in a circuit, at the written slew:
+# every switching vector and every vector whose side inputs hold the output, never a run whose
+# output an ideal source holds
 proc ::twinpin::capacitance::summary {records pin slew} {
     set mine [::twinpin::records::select $records quantity capacitance pin $pin]
     if {[llength $mine] == 0} {
@@ -220,16 +222,25 @@ proc ::twinpin::capacitance::summary {records pin slew} {
         set high {}
         foreach record [::twinpin::records::select $mine edge $edge window ramp] {
             set value [dict get $record value]
-            set low [expr {$low eq "" ? $value : min($low, $value)}]
-            set high [expr {$high eq "" ? $value : max($high, $value)}]
-            if {[dict get $record kind] eq "switching" && [same_slew [dict get $record slew] $slew]
-                    && ($written eq "" || $value > [dict get $written value])} {
+            if {![same_slew [dict get $record slew] $slew]} {
+                continue
+            }
+            if {[dict get $record method] ne "source"} {
+                set low [expr {$low eq "" ? $value : min($low, $value)}]
+                set high [expr {$high eq "" ? $value : max($high, $value)}]
+            }
+            if {[dict get $record kind] eq "switching" && ($written eq "" || $value > [dict get $written value])} {
                 set written $record
             }
         }
-        dict set figures ${edge}_range [list $low $high]
         if {$written eq ""} {
             set written [largest_held $mine $pin $edge $slew]
+        }
+        if {$low eq ""} {
+            ::twinpin::fail $pin "no $edge capacitance at slew $slew s in a state the pin takes in a circuit"
+        }
+        dict set figures ${edge}_range [list $low $high]
+        if {[dict get $written kind] ne "switching"} {
             dict set figures $edge [dict get $written value]
             dict set figures ${edge}_side [dict get $written side]
             dict set figures ${edge}_method largest_held

@@ -79,25 +79,29 @@ proc ::twinpin::grid::checks {grid} {
 proc ::twinpin::grid::errors {index arcs grid slew load} {
     set found {}
     foreach arc $arcs {
-        lassign $arc pin sense type edges
-        set tables [::twinpin::timing::tables {} $pin $sense $grid $index $type $edges]
+        lassign $arc pin sense type condition edges
+        set tables [::twinpin::timing::tables {} $pin $sense $grid $index $type $edges $condition]
         foreach out $edges {
-            lassign [::twinpin::timing::lookup $index $pin $sense $out $slew $load $type] delay transition
+            lassign [::twinpin::timing::lookup $index $pin $sense $out $slew $load $type $condition] delay transition
             foreach {kind value} [list cell_$out $delay ${out}_transition $transition] {
                 set table [dict get $tables $kind]
                 set estimate [::twinpin::num::interpolate [dict get $grid index_1] [dict get $grid index_2] $table $slew $load]
-                lappend found [list $pin [arc_name $sense $type] $kind $value $estimate [expr {($estimate - $value) / [bound $value]}]]
+                lappend found [list $pin [arc_name $sense $type $condition] $kind $value $estimate [expr {($estimate - $value) / [bound $value]}]]
             }
         }
     }
     return $found
 }
 
-proc ::twinpin::grid::arc_name {sense type} {
-    if {$type eq "combinational"} {
-        return $sense
+proc ::twinpin::grid::arc_name {sense type {condition {}}} {
+    set name $sense
+    if {$type ne "combinational"} {
+        append name " $type"
     }
-    return "$sense $type"
+    if {$condition ne ""} {
+        append name " when $condition"
+    }
+    return $name
 }
 
 proc ::twinpin::grid::largest {errors} {
@@ -258,11 +262,12 @@ proc ::twinpin::grid::refine {kit corner cell} {
     return $path
 }
 
-# {pin sense type edges} of every arc of a cell's jobs, with the output edges its jobs give
+# {pin sense type condition edges} of every arc of a cell's jobs, with the output edges its jobs give
 proc ::twinpin::grid::arc_edges {jobs} {
     set edges [dict create]
     foreach job $jobs {
-        set triple [list [dict get $job pin] [dict get $job sense] [::twinpin::timing::type_of $job]]
+        set triple [list [dict get $job pin] [dict get $job sense] [::twinpin::timing::type_of $job] \
+            [::twinpin::timing::condition $job]]
         foreach out [::twinpin::timing::out_edges $job] {
             if {![dict exists $edges $triple] || $out ni [dict get $edges $triple]} {
                 dict lappend edges $triple $out

@@ -6,6 +6,7 @@ namespace eval ::twinpin::paths {
     variable step 5e-12
     variable extensions 5
     variable sequential {ff latch ff_bank latch_bank statetable bus bundle}
+    variable analyses {max min}
     variable trees {}
 }
 
@@ -230,6 +231,106 @@ proc ::twinpin::paths::plan {cells} {
     ::twinpin::fail paths "no path inverts an odd number of times and no stage can be turned round"
 }
 
+# paths named in sta/paths.list, each a line of a name and keys: slews (ns), stages
+# (CELL:PIN or CELL:PIN:SENSE, where the pin switches the output in both senses), and optionally
+# end (CELL:PIN placed on the last net) and load (fF on the last net, 0 by default)
+proc ::twinpin::paths::named {file kit cells} {
+    set byname [dict create]
+    foreach cell $cells {
+        dict set byname [dict get $cell name] $cell
+    }
+    set paths {}
+    set number 0
+    foreach line [split [::twinpin::read_file $file] \n] {
+        incr number
+        set where $file:$number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $text} count] || $count % 2 != 1} {
+            ::twinpin::fail $where "expected a name and key value pairs"
+        }
+        set name [lindex $text 0]
+        set entry [dict create load 0 end {}]
+        foreach {key value} [lrange $text 1 end] {
+            if {$key ni {slews stages end load}} {
+                ::twinpin::fail $where "unknown key $key"
+            }
+            dict set entry $key $value
+        }
+        foreach key {slews stages} {
+            if {![dict exists $entry $key] || [llength [dict get $entry $key]] == 0} {
+                ::twinpin::fail $where "no $key"
+            }
+        }
+        set slews {}
+        set position 0
+        foreach value [dict get $entry slews] {
+            if {![string is double -strict $value] || $value <= 0.0} {
+                ::twinpin::fail $where "slew '$value' is not a positive number of ns"
+            }
+            lappend slews slew$position [expr {$value * 1e-9}]
+            incr position
+        }
+        set load [dict get $entry load]
+        if {![string is double -strict $load] || $load < 0.0} {
+            ::twinpin::fail $where "load '$load' is not a number of fF"
+        }
+        set stages {}
+        set position 0
+        foreach item [dict get $entry stages] {
+            lassign [split $item :] short pin sense
+            set cell [named_cell $where $kit $byname $short]
+            if {$sense ni {"" positive negative}} {
+                ::twinpin::fail $where "$item: sense '$sense' is neither positive nor negative"
+            }
+            set choices [pin_choices $where $cell $pin $sense]
+            set senses [lsort -unique [lmap choice $choices {dict get $choice sense}]]
+            if {[llength $senses] != 1} {
+                ::twinpin::fail $where "$item: [dict get $cell name] $pin switches [dict get $cell output] in [llength $senses] senses; name one as CELL:PIN:positive or CELL:PIN:negative"
+            }
+            lappend stages [dict create instance u$position cell [dict get $cell name] pin $pin \
+                output [dict get $cell output] side [dict get [lindex $choices 0] side] sense [lindex $senses 0]]
+            incr position
+        }
+        set path [dict create name $name stages $stages slews $slews load [expr {$load * 1e-15}] loads {}]
+        if {[dict get $entry end] ne ""} {
+            lassign [split [dict get $entry end] :] short pin
+            set cell [named_cell $where $kit $byname $short]
+            if {$pin ni [dict get $cell inputs]} {
+                ::twinpin::fail $where "end [dict get $entry end]: [dict get $cell name] has no input $pin"
+            }
+            dict set path loads [list [dict create instance uend cell [dict get $cell name] pin $pin \
+                output [dict get $cell output] inputs [dict get $cell inputs] function [dict get $cell function]]]
+        }
+        lappend paths $path
+    }
+    return $paths
+}
+
+proc ::twinpin::paths::named_cell {where kit byname short} {
+    set name ${kit}__$short
+    if {![dict exists $byname $name]} {
+        ::twinpin::fail $where "the library holds no $name that a path can pass"
+    }
+    return [dict get $byname $name]
+}
+
+# switching side vectors of a pin other than the cell's first input
+proc ::twinpin::paths::pin_choices {where cell pin sense} {
+    if {$pin ni [dict get $cell inputs]} {
+        ::twinpin::fail $where "[dict get $cell name] has no input $pin"
+    }
+    set choices {}
+    foreach choice [dict get [::twinpin::logic::sides [dict get $cell function] [dict get $cell inputs] $pin] switching] {
+        if {$sense eq "" || [dict get $choice sense] eq "${sense}_unate"} {
+            lappend choices $choice
+        }
+    }
+    return $choices
+}
+
 proc ::twinpin::paths::inversions {path} {
     set count 0
     foreach stage [dict get $path stages] {
@@ -287,6 +388,14 @@ proc ::twinpin::paths::side_port {stage pin} {
     return [dict get $stage instance]_$pin
 }
 
+# cells placed on the last net as its load, none for a planned path
+proc ::twinpin::paths::loads {path} {
+    if {[dict exists $path loads]} {
+        return [dict get $path loads]
+    }
+    return {}
+}
+
 # the OpenSTA side
 
 proc ::twinpin::paths::verilog {path} {
@@ -310,35 +419,67 @@ proc ::twinpin::paths::verilog {path} {
         }
         lappend instances "  [dict get $stage cell] [dict get $stage instance] ([join $connections {, }]);"
     }
+    foreach load [loads $path] {
+        set connections [list ".[dict get $load pin]([net $path $position])"]
+        foreach pin [dict get $load inputs] {
+            if {$pin ne [dict get $load pin]} {
+                set port [side_port $load $pin]
+                lappend ports $port
+                lappend declarations "  input $port;"
+                lappend connections ".$pin\($port\)"
+            }
+        }
+        set wire [dict get $load instance]_[dict get $load output]
+        lappend wires "  wire $wire;"
+        lappend connections ".[dict get $load output]($wire)"
+        lappend instances "  [dict get $load cell] [dict get $load instance] ([join $connections {, }]);"
+    }
     return "module [dict get $path name] ([join $ports {, }]);\n[join [concat $declarations $wires] \n]\n\n[join $instances \n]\nendmodule\n"
 }
 
-# slews are {label seconds ...}, the load is in farads
+# slews are {label seconds ...}, the load is in farads. Side inputs are left free, so that a
+# late path takes the slowest when condition of each arc and an early path the fastest; their
+# own arcs are disabled, because a side port's arrival would set the slew at the output, and the
+# edge at every stage output is named, which picks the sense of a stage that has both
 proc ::twinpin::paths::sta_script {path library verilog slews load} {
-    set cases {}
+    variable analyses
+    set disables {}
     set clock ""
-    set from {-${edge}_from [get_ports path_in]}
-    foreach stage [dict get $path stages] {
-        if {[dict exists $stage head]} {
-            set clock "create_clock -name clock -period 1000000 \[get_ports path_in\]\nset_propagated_clock \[all_clocks\]"
-            set from "-rise_from \[get_pins [dict get $stage instance]/[dict get $stage pin]\] -\${edge}_through \[get_pins [dict get $stage instance]/[dict get $stage output]\]"
-            continue
-        }
-        dict for {pin level} [dict get $stage side] {
-            lappend cases "set_case_analysis $level \[get_ports [side_port $stage $pin]\]"
+    set from {-$edge_from [get_ports path_in]}
+    set stages [dict get $path stages]
+    foreach stage [concat $stages [loads $path]] {
+        set instance [dict get $stage instance]
+        set pins [expr {[dict exists $stage inputs] ? [dict get $stage inputs] : [dict keys [dict get $stage side]]}]
+        foreach pin $pins {
+            if {$pin ne [dict get $stage pin]} {
+                lappend disables "set_disable_timing -from $pin -to [dict get $stage output] \[get_cells $instance\]"
+            }
         }
     }
-    set picoseconds {}
+    set head [lindex $stages 0]
+    if {[dict exists $head head]} {
+        set clock "create_clock -name clock -period 1000000 \[get_ports path_in\]\nset_propagated_clock \[all_clocks\]"
+        set from "-rise_from \[get_pins [dict get $head instance]/[dict get $head pin]\]"
+    }
+    set reports {}
     foreach {label seconds} $slews {
-        lappend picoseconds $label [::twinpin::deck::number [expr {$seconds * 1e12}]]
-    }
-    set edges {}
-    foreach edge {rise fall} {
-        lappend edges $edge [output_edge $path $edge]
+        lappend reports "set_input_transition [::twinpin::deck::number [expr {$seconds * 1e12}]] \[get_ports path_in\]"
+        foreach analysis $analyses {
+            foreach edge {rise fall} {
+                set route [string map [list {$edge} $edge] $from]
+                set outs [stage_edges $path $edge]
+                foreach stage [lrange $stages 0 end-1] out [lrange $outs 0 end-1] {
+                    append route " -${out}_through \[get_pins [dict get $stage instance]/[dict get $stage output]\]"
+                }
+                set out [lindex $outs end]
+                lappend reports "puts \"twinpin path [dict get $path name] $analysis $label $edge $out\"" \
+                    "report_checks -unconstrained -path_delay $analysis $route -${out}_to \[get_ports path_out\] -format full -fields {slew cap input_pins} -digits 4"
+            }
+        }
     }
     set map [list @LIBRARY@ $library @VERILOG@ $verilog @TOP@ [dict get $path name] \
-        @CASES@ [join $cases \n] @LOAD@ [::twinpin::deck::number [expr {$load * 1e15}]] \
-        @SLEWS@ $picoseconds @EDGES@ $edges @CLOCK@ $clock @FROM@ $from]
+        @DISABLES@ [join $disables \n] @CLOCK@ $clock @LOAD@ [::twinpin::deck::number [expr {$load * 1e15}]] \
+        @REPORTS@ [join $reports \n]]
     return [::twinpin::fill_template [file join $::twinpin::home sta paths.tcl] $map]
 }
 
@@ -400,9 +541,9 @@ proc ::twinpin::paths::parse_report {text source} {
             continue
         }
         check_line $source $number $line
-        if {[regexp {^twinpin path (\S+) (\S+) (rise|fall) (rise|fall)$} $line - top label edge out]} {
-            set report [parse_path $lines number $source]
-            lappend reports [dict merge [dict create top $top label $label edge $edge out $out line $number] $report]
+        if {[regexp {^twinpin path (\S+) (max|min) (\S+) (rise|fall) (rise|fall)$} $line - top analysis label edge out]} {
+            set report [parse_path $lines number $source $analysis]
+            lappend reports [dict merge [dict create top $top analysis $analysis label $label edge $edge out $out line $number] $report]
         } elseif {$line eq "twinpin units"} {
             set units [parse_units $lines number $source]
         } else {
@@ -455,14 +596,14 @@ proc ::twinpin::paths::expect {lines numberName source pattern what} {
     return $line
 }
 
-proc ::twinpin::paths::parse_path {lines numberName source} {
+proc ::twinpin::paths::parse_path {lines numberName source analysis} {
     upvar 1 $numberName number
     set line [expect $lines number $source {^Startpoint: \S+ \((input port|rising edge-triggered flip-flop clocked by \S+)\)$} "the start point"]
     regexp {^Startpoint: (\S+)} $line - start
     set line [expect $lines number $source {^Endpoint: \S+ \(output port\)$} "the end point"]
     regexp {^Endpoint: (\S+)} $line - end
     expect $lines number $source {^Path Group: unconstrained$} "the unconstrained path group"
-    expect $lines number $source {^Path Type: max$} "the max path type"
+    expect $lines number $source "^Path Type: $analysis\$" "the $analysis path type"
     expect $lines number $source {^\s*$} "a blank line"
     expect $lines number $source {^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$} "the column titles"
     expect $lines number $source {^-+$} "a rule"
@@ -599,8 +740,10 @@ proc ::twinpin::paths::tree {library} {
     return [dict get $trees $library]
 }
 
-# the written library's own table for one stage, in seconds
-proc ::twinpin::paths::table_delay {library stage slew load} {
+# the written library's own tables for one stage, in seconds: the largest of the groups of the
+# stage's sense for a late (max) path and the least for an early (min) one, as OpenSTA takes them
+# where the side inputs are free
+proc ::twinpin::paths::table_delay {library stage slew load {analysis max}} {
     set header [::twinpin::kit::header $library]
     set cell [::twinpin::liberty::child [tree $library] cell [dict get $stage cell]]
     set output [::twinpin::liberty::child $cell pin [dict get $stage output]]
@@ -613,23 +756,29 @@ proc ::twinpin::paths::table_delay {library stage slew load} {
         }
     }
     set where "$library [dict get $stage cell] [dict get $stage pin] to [dict get $stage output]"
-    if {[llength $found] != 1} {
-        ::twinpin::fail $where "expected one [dict get $stage sense] timing group, found [llength $found]"
+    if {[llength $found] == 0} {
+        ::twinpin::fail $where "no [dict get $stage sense] timing group"
     }
-    set table [lindex [::twinpin::liberty::children [lindex $found 0] cell_[dict get $stage out_edge]] 0]
-    if {$table eq ""} {
-        ::twinpin::fail $where "no cell_[dict get $stage out_edge] table"
-    }
-    set rows {}
-    foreach text [lindex [::twinpin::liberty::complexes $table values] 0] {
-        lappend rows [::twinpin::liberty::numbers $text]
-    }
-    set index_1 [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_1] 0 0]]
-    set index_2 [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_2] 0 0]]
     set time [dict get $header time_unit]
-    set value [::twinpin::num::interpolate $index_1 $index_2 $rows \
-        [expr {$slew / $time}] [expr {$load / [dict get $header capacitance_unit]}]]
-    return [expr {$value * $time}]
+    set values {}
+    foreach timing $found {
+        set table [lindex [::twinpin::liberty::children $timing cell_[dict get $stage out_edge]] 0]
+        if {$table eq ""} {
+            ::twinpin::fail $where "no cell_[dict get $stage out_edge] table"
+        }
+        set rows {}
+        foreach text [lindex [::twinpin::liberty::complexes $table values] 0] {
+            lappend rows [::twinpin::liberty::numbers $text]
+        }
+        set index_1 [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_1] 0 0]]
+        set index_2 [::twinpin::liberty::numbers [lindex [::twinpin::liberty::complexes $table index_2] 0 0]]
+        lappend values [::twinpin::num::interpolate $index_1 $index_2 $rows \
+            [expr {$slew / $time}] [expr {$load / [dict get $header capacitance_unit]}]]
+    }
+    if {$analysis ni {max min}} {
+        ::twinpin::fail $where "analysis $analysis is neither max nor min"
+    }
+    return [expr {[tcl::mathfunc::$analysis {*}$values] * $time}]
 }
 
 # the ngspice side
@@ -735,13 +884,53 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         lappend saves v([net $path $position])
     }
 
-    set vectors [::twinpin::deck::run_vectors $runs {run_start start run_end end run_ramp ramp}]
-    lappend vectors [::twinpin::deck::compose run_out_rise [lmap run $runs {expr {[dict get $run out] eq "rise"}}]]
+    # load cells on the last net, each side input at the level of the load's state
+    foreach cell_load [loads $path] {
+        set cell [dict get $cell_load cell]
+        set own [dict get $contexts $cell]
+        set include ".include \"[dict get $own netlist]\""
+        if {$include ni $includes} {
+            lappend includes $include
+        }
+        foreach line [split [::twinpin::deck::supplies [dict get $own info] $header] \n] {
+            set name [lindex $line 0]
+            if {[dict exists $supplies $name] && [dict get $supplies $name] ne $line} {
+                ::twinpin::fail [dict get $path name] "$cell needs '$line' but another cell has '[dict get $supplies $name]'"
+            }
+            dict set supplies $name $line
+        }
+        set nodes {}
+        foreach port [dict get $own ports] {
+            if {$port eq [dict get $cell_load pin]} {
+                lappend nodes [net $path $position]
+            } elseif {$port eq [dict get $cell_load output]} {
+                lappend nodes [dict get $cell_load instance]_$port
+            } elseif {[dict exists $own info pg_pins $port]} {
+                lappend nodes $port
+            } else {
+                if {![dict exists $cell_load side $port]} {
+                    ::twinpin::fail [dict get $path name] "load [dict get $cell_load instance] has no level for $port"
+                }
+                set node [side_port $cell_load $port]
+                lappend sides "vside_$node $node 0 dc [::twinpin::deck::number [expr {[dict get $cell_load side $port] * $vdd}]]"
+                lappend nodes $node
+            }
+        }
+        lappend instances "x[dict get $cell_load instance] [join $nodes { }] $cell"
+    }
+
+    # compose makes a scalar of a single value, which cannot be indexed, so one run is given twice
+    set padded $runs
+    if {[llength $runs] == 1} {
+        lappend padded [lindex $runs 0]
+    }
+    set vectors [::twinpin::deck::run_vectors $padded {run_start start run_end end run_ramp ramp}]
+    lappend vectors [::twinpin::deck::compose run_out_rise [lmap run $padded {expr {[dict get $run out] eq "rise"}}]]
 
     # a flip-flop at the head takes the preamble of its state on every input, path_in included
     if {[dict size $head_nodes]} {
         set pin [dict get [lindex [dict get $path stages] 0] pin]
-        lassign [::twinpin::sequential::sources $context $pin $runs $head_nodes] sources more waveforms
+        lassign [::twinpin::sequential::sources $context $pin $padded $head_nodes] sources more waveforms
         foreach line [split $sources \n] {
             if {[lindex $line 0] ne "vin"} {
                 lappend sides $line
@@ -781,6 +970,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         @EXTENSIONS@ $extensions \
         @OUT_HIGH@ [::twinpin::deck::number $high] \
         @OUT_LOW@ [::twinpin::deck::number $low] \
+        @RUNS@ [llength $runs] \
         @RAW@ path.raw]
     return [::twinpin::deck::fill path $map]
 }
@@ -849,7 +1039,8 @@ proc ::twinpin::paths::worst {rows} {
 }
 
 proc ::twinpin::paths::describe {row} {
-    return [format "%s %s at slew %.1f ps" [dict get $row path] [dict get $row edge] [expr {[dict get $row slew] * 1e12}]]
+    set analysis [expr {[dict exists $row analysis] ? " [dict get $row analysis]" : ""}]
+    return [format "%s%s %s at slew %.1f ps" [dict get $row path] $analysis [dict get $row edge] [expr {[dict get $row slew] * 1e12}]]
 }
 
 proc ::twinpin::paths::judge {rows {limit {}}} {
@@ -866,8 +1057,8 @@ proc ::twinpin::paths::judge {rows {limit {}}} {
 }
 
 proc ::twinpin::paths::line {row} {
-    return [format "%-8s %-4s slew %7.1f ps   sta %8.2f ps   ngspice %8.2f ps   error %+6.2f %%" \
-        [dict get $row path] [dict get $row edge] [expr {[dict get $row slew] * 1e12}] \
+    return [format "%-16s %-3s %-4s slew %7.1f ps   sta %8.2f ps   ngspice %8.2f ps   error %+6.2f %%" \
+        [dict get $row path] [dict get $row analysis] [dict get $row edge] [expr {[dict get $row slew] * 1e12}] \
         [expr {[dict get $row sta] * 1e12}] [expr {[dict get $row spice] * 1e12}] \
         [expr {100.0 * [dict get $row error]}]]
 }
@@ -875,15 +1066,17 @@ proc ::twinpin::paths::line {row} {
 proc ::twinpin::paths::markdown {kit corner library rows worst} {
     variable bound
     set lines [list "# Timed paths, $kit $corner" "" \
-        "Whole paths through the written library [file tail $library] are timed by OpenSTA and\
-        compared with a transistor-level ngspice simulation of the same chain of kit subcircuits.\
-        The error is (OpenSTA - ngspice) / ngspice, and its magnitude must not exceed\
-        [format %g [expr {100.0 * $bound}]] % on any path, edge and slew." "" \
-        "| Path | Cells | Input edge | Output edge | Input slew (ps) | OpenSTA (ps) | ngspice (ps) | Error (%) |" \
-        "|---|---|---|---|---:|---:|---:|---:|"]
+        "Whole paths through the written library [file tail $library] are timed by OpenSTA, late\
+        (max) and early (min), and compared with a transistor-level ngspice simulation of the same\
+        chain of kit subcircuits, every stage and load cell in its slowest side state for a late\
+        path and its fastest for an early one. The error is (OpenSTA - ngspice) / ngspice, and its\
+        magnitude must not exceed [format %g [expr {100.0 * $bound}]] % on any path, analysis, edge\
+        and slew." "" \
+        "| Path | Analysis | Cells | Input edge | Output edge | Input slew (ps) | OpenSTA (ps) | ngspice (ps) | Error (%) |" \
+        "|---|---|---|---|---|---:|---:|---:|---:|"]
     foreach row $rows {
-        lappend lines [format "| %s | %s | %s | %s | %.1f | %.2f | %.2f | %+.2f |" \
-            [dict get $row path] [dict get $row cells] [dict get $row edge] [dict get $row out] \
+        lappend lines [format "| %s | %s | %s | %s | %s | %.1f | %.2f | %.2f | %+.2f |" \
+            [dict get $row path] [dict get $row analysis] [dict get $row cells] [dict get $row edge] [dict get $row out] \
             [expr {[dict get $row slew] * 1e12}] [expr {[dict get $row sta] * 1e12}] \
             [expr {[dict get $row spice] * 1e12}] [expr {100.0 * [dict get $row error]}]]
     }
@@ -904,8 +1097,10 @@ proc ::twinpin::paths::stage_check {where instance delay expected} {
     }
 }
 
-# delays of one path from OpenSTA: {label edge} -> seconds, every stage held to the library table
+# delays of one path from OpenSTA: {analysis label edge} -> seconds, every stage held to the
+# library tables
 proc ::twinpin::paths::sta_delays {path library folder slews load {conditionsName {}}} {
+    variable analyses
     if {$conditionsName ne ""} {
         upvar 1 $conditionsName conditions
     }
@@ -918,7 +1113,7 @@ proc ::twinpin::paths::sta_delays {path library folder slews load {conditionsNam
     set delays [dict create]
     foreach report $reports {
         set where $log:[dict get $report line]
-        set key [list [dict get $report label] [dict get $report edge]]
+        set key [list [dict get $report analysis] [dict get $report label] [dict get $report edge]]
         if {[dict exists $delays $key] || [dict get $report top] ne [dict get $path name]
                 || [dict get $report out] ne [output_edge $path [dict get $report edge]]} {
             ::twinpin::fail $where "report of $key is not one the script asked for"
@@ -939,15 +1134,17 @@ proc ::twinpin::paths::sta_delays {path library folder slews load {conditionsNam
             }
             dict set stage out_edge $out
             stage_check $where [dict get $stage instance] [dict get $timed delay] \
-                [table_delay $library $stage [dict get $timed slew] [dict get $timed load]]
+                [table_delay $library $stage [dict get $timed slew] [dict get $timed load] [dict get $report analysis]]
             dict lappend conditions $key [dict create slew [dict get $timed slew] load [dict get $timed load] out_edge $out]
         }
         dict set delays $key [dict get $report delay]
     }
     foreach {label seconds} $slews {
-        foreach edge {rise fall} {
-            if {![dict exists $delays [list $label $edge]]} {
-                ::twinpin::fail $log "no report of the $label slew $edge edge"
+        foreach analysis $analyses {
+            foreach edge {rise fall} {
+                if {![dict exists $delays [list $analysis $label $edge]]} {
+                    ::twinpin::fail $log "no $analysis report of the $label slew $edge edge"
+                }
             }
         }
     }
@@ -980,9 +1177,32 @@ proc ::twinpin::paths::spice_delays {path contexts folder slews load {keys {}}} 
     return $delays
 }
 
+# one path simulation of check, from FOLDER/job.tcl to FOLDER/delays.tcl
+proc ::twinpin::paths::job {kit corner folder} {
+    set job [::twinpin::read_file [file join $folder job.tcl]]
+    foreach key {path slews load keys} {
+        if {[catch {dict exists $job $key} present] || !$present} {
+            ::twinpin::fail [file join $folder job.tcl] "no $key"
+        }
+    }
+    set path [dict get $job path]
+    set contexts [dict create]
+    foreach cell [concat [cell_names $path] [lmap load [loads $path] {dict get $load cell}]] {
+        if {![dict exists $contexts $cell]} {
+            dict set contexts $cell [::twinpin::deck::context $kit $corner $cell]
+        }
+    }
+    set delays [spice_delays $path $contexts [file join $folder run] [dict get $job slews] [dict get $job load] [dict get $job keys]]
+    ::twinpin::write_file [file join $folder delays.tcl] $delays\n
+}
+
 # input slews are the second and the second-to-last kit index_1 entries of the first cell,
-# the output load is the fourth kit index_2 entry of the last cell
+# the output load is the fourth kit index_2 entry of the last cell, where a named path does not
+# give its own
 proc ::twinpin::paths::stimulus {path contexts} {
+    if {[dict exists $path slews]} {
+        return [list [dict get $path slews] [dict get $path load]]
+    }
     set names [cell_names $path]
     set first [dict get $contexts [lindex $names 0]]
     set last [dict get $contexts [lindex $names end]]
@@ -999,7 +1219,12 @@ proc ::twinpin::paths::stimulus {path contexts} {
     return [list $slews [expr {[lindex $index_2 3] * [dict get $last capacitance_unit]}]]
 }
 
+proc ::twinpin::paths::named_file {} {
+    return [file join $::twinpin::home sta paths.list]
+}
+
 proc ::twinpin::paths::check {kit corner} {
+    variable analyses
     set written [::twinpin::write::library_path $kit $corner]
 
     # OpenSTA and the stage checks read one copy, since make lib can rewrite the library meanwhile
@@ -1007,7 +1232,7 @@ proc ::twinpin::paths::check {kit corner} {
     ::twinpin::write_file $library [::twinpin::read_file $written]
     set cells [cells [tree $library] left]
     set heads [heads [tree $library]]
-    set paths [concat [plan $cells] [head_paths $heads $cells]]
+    set paths [concat [plan $cells] [head_paths $heads $cells] [named [named_file] $kit $cells]]
     set heading [lmap head $heads {dict get $head name}]
     foreach entry $left {
         if {[lindex $entry 0] ni $heading} {
@@ -1016,7 +1241,7 @@ proc ::twinpin::paths::check {kit corner} {
     }
     set contexts [dict create]
     foreach path $paths {
-        foreach cell [cell_names $path] {
+        foreach cell [concat [cell_names $path] [lmap load [loads $path] {dict get $load cell}]] {
             if {![dict exists $contexts $cell]} {
                 dict set contexts $cell [::twinpin::deck::context $kit $corner $cell]
             }
@@ -1031,45 +1256,94 @@ proc ::twinpin::paths::check {kit corner} {
         set sta [sta_delays $path $library [file join [folder] $name] $slews $load conditions]
         dict set timed $name [list $sta $conditions]
     }
-    set choices [slowest_sides $kit $corner $paths $contexts $timed]
+    set choices [side_choices $kit $corner $paths $contexts $timed]
 
-    # ngspice with every stage in its slowest side state, one job a set of states
-    set jobs 0
-    set rows {}
+    # ngspice with every stage in its slowest side state for a late path and its fastest for an
+    # early one, each state of the load cells in turn, one job a set of states
+    set commands {}
+    set work {}
     foreach path $paths {
         set name [dict get $path name]
         lassign [stimulus $path $contexts] slews load
-        lassign [dict get $timed $name] sta
-        set spice [dict create]
         set number 0
         dict for {sides keys} [dict get $choices $name] {
             set stages {}
             foreach stage [dict get $path stages] side $sides {
                 lappend stages [dict replace $stage side $side]
             }
-            set folder [file join [folder] $name spice$number]
-            set spice [dict merge $spice [spice_delays [dict replace $path stages $stages] $contexts $folder $slews $load $keys]]
-            incr number
-            incr jobs
+            set wanted [lsort -unique [lmap key $keys {lrange $key 1 2}]]
+            foreach state [load_states $path] {
+                set folder [file join [folder] $name spice$number]
+                file delete -force $folder
+                ::twinpin::write_file [file join $folder job.tcl] [dict create \
+                    path [dict replace $path stages $stages loads $state] slews $slews load $load keys $wanted]\n
+                lappend commands [list [info nameofexecutable] [file join $::twinpin::home bin twinpin] path $kit $corner $folder]
+                lappend work $name $folder $keys
+                incr number
+            }
         }
-        foreach {label seconds} $slews {
-            foreach edge {rise fall} {
-                set key [list $label $edge]
-                set row [dict create path $name cells [join [cell_names $path] " "] edge $edge \
-                    out [output_edge $path $edge] slew $seconds sta [dict get $sta $key] spice [dict get $spice $key]]
-                dict set row error [relative_error [dict get $row sta] [dict get $row spice]]
-                lappend rows $row
-                puts [line $row]
+    }
+    puts "check-paths: [llength $commands] ngspice jobs for the paths"
+    ::twinpin::run::parallel $commands [::twinpin::run::workers]
+    set found [dict create]
+    foreach {name folder keys} $work {
+        set delays [::twinpin::read_file [file join $folder delays.tcl]]
+        foreach key $keys {
+            dict lappend found $name $key [dict get $delays [lrange $key 1 2]]
+        }
+    }
+
+    set rows {}
+    foreach path $paths {
+        set name [dict get $path name]
+        lassign [stimulus $path $contexts] slews load
+        lassign [dict get $timed $name] sta
+        set spice [dict create]
+        foreach {key delay} [dict get $found $name] {
+            dict lappend spice $key $delay
+        }
+        foreach analysis $analyses {
+            foreach {label seconds} $slews {
+                foreach edge {rise fall} {
+                    set key [list $analysis $label $edge]
+                    set row [dict create path $name analysis $analysis cells [join [cell_names $path] " "] edge $edge \
+                        out [output_edge $path $edge] slew $seconds sta [dict get $sta $key] \
+                        spice [tcl::mathfunc::$analysis {*}[dict get $spice $key]]]
+                    dict set row error [relative_error [dict get $row sta] [dict get $row spice]]
+                    lappend rows $row
+                    puts [line $row]
+                }
             }
         }
     }
 
-    puts "check-paths: [llength $paths] paths through [dict size $contexts] cells, $jobs ngspice jobs"
+    puts "check-paths: [llength $paths] paths through [dict size $contexts] cells, late and early"
     set worst [worst $rows]
     ::twinpin::write_file [file join [folder] report.md] [markdown $kit $corner $written $rows $worst]
     judge $rows
     puts [format "check-paths: worst %s, %+.2f %% on %s" [describe $worst] [expr {100.0 * [dict get $worst error]}] [dict get $worst cells]]
     puts "check-paths: pass"
+}
+
+# states of the load cells: every side vector of each load's pin, switching and held, and
+# every combination where there are several loads
+proc ::twinpin::paths::load_states {path} {
+    set states [list {}]
+    foreach load [loads $path] {
+        set sides [::twinpin::logic::sides [dict get $load function] [dict get $load inputs] [dict get $load pin]]
+        set vectors {}
+        foreach entry [concat [dict get $sides switching] [dict get $sides held]] {
+            lappend vectors [dict get $entry side]
+        }
+        set next {}
+        foreach state $states {
+            foreach side $vectors {
+                lappend next [concat $state [list [dict replace $load side $side]]]
+            }
+        }
+        set states $next
+    }
+    return $states
 }
 
 # switching side vectors of a stage's pin in the stage's sense
@@ -1086,11 +1360,12 @@ proc ::twinpin::paths::candidates {context stage} {
     return $found
 }
 
-# A table without a when condition holds the slowest side vector at every point, so a stage
-# with several vectors of its sense is timed in ngspice alone at the conditions OpenSTA gave
-# it, and the path is simulated in the slowest. Returns path -> sides of every stage -> the
-# {slew edge} keys simulated in that state.
-proc ::twinpin::paths::slowest_sides {kit corner paths contexts timed} {
+# OpenSTA takes the slowest when condition of an arc for a late path and the fastest for an
+# early one, so a stage with several side vectors of its sense is timed in ngspice alone in each
+# of them at the conditions OpenSTA gave it, and the path is simulated in the slowest or the
+# fastest. Returns path -> sides of every stage -> the {analysis slew edge} keys simulated in
+# that state.
+proc ::twinpin::paths::side_choices {kit corner paths contexts timed} {
     set base [file join [folder] sides]
     file delete -force $base
 
@@ -1125,7 +1400,7 @@ proc ::twinpin::paths::slowest_sides {kit corner paths contexts timed} {
         lappend commands [list [info nameofexecutable] [file join $::twinpin::home bin twinpin] points $kit $corner $cell $name $folder]
     }
     if {[llength $commands]} {
-        puts "check-paths: [llength $commands] ngspice jobs for the slowest side vectors"
+        puts "check-paths: [llength $commands] ngspice jobs for the slowest and fastest side vectors"
         ::twinpin::run::parallel $commands [::twinpin::run::workers]
     }
     set indices [dict create]
@@ -1140,6 +1415,7 @@ proc ::twinpin::paths::slowest_sides {kit corner paths contexts timed} {
         lassign [dict get $timed [dict get $path name]] sta conditions
         set sets [dict create]
         dict for {key stage_conditions} $conditions {
+            set analysis [lindex $key 0]
             set sides {}
             foreach stage [dict get $path stages] condition $stage_conditions {
                 set context [dict get $contexts [dict get $stage cell]]
@@ -1158,9 +1434,10 @@ proc ::twinpin::paths::slowest_sides {kit corner paths contexts timed} {
                 foreach arc $arcs {
                     set index [dict get $indices [list [dict get $stage cell] [dict get $arc job]]]
                     lappend timed_sides [dict get $arc side] [lindex [::twinpin::timing::lookup $index [dict get $stage pin] \
-                        [dict get $stage sense] [dict get $condition out_edge] $slew $load] 0]
+                        [dict get $stage sense] [dict get $condition out_edge] $slew $load combinational \
+                        [::twinpin::timing::condition $arc]] 0]
                 }
-                lappend sides [slowest $timed_sides]
+                lappend sides [pick $timed_sides $analysis]
             }
             dict lappend sets $sides $key
         }
@@ -1183,21 +1460,25 @@ proc ::twinpin::paths::head_side {arcs out} {
     return [lindex $found 0]
 }
 
-# side vector of the largest delay from a list of side and delay pairs; the first wins a tie
-proc ::twinpin::paths::slowest {timed_sides} {
+# side vector of the largest (max) or least (min) delay from a list of side and delay pairs;
+# the first wins a tie
+proc ::twinpin::paths::pick {timed_sides analysis} {
     if {[llength $timed_sides] == 0 || [llength $timed_sides] % 2} {
         ::twinpin::fail paths "no side vectors with their delays to choose from"
     }
-    set slowest {}
-    set longest {}
+    if {$analysis ni {max min}} {
+        ::twinpin::fail paths "analysis $analysis is neither max nor min"
+    }
+    set chosen {}
+    set kept {}
     foreach {side delay} $timed_sides {
         if {![string is double -strict $delay]} {
             ::twinpin::fail paths "delay '$delay' of side vector {$side} is not a number"
         }
-        if {$longest eq "" || $delay > $longest} {
-            set longest $delay
-            set slowest $side
+        if {$kept eq "" || ($analysis eq "max" ? $delay > $kept : $delay < $kept)} {
+            set kept $delay
+            set chosen $side
         }
     }
-    return $slowest
+    return $chosen
 }

@@ -146,6 +146,11 @@ proc ::twinpin::samples::timing_records {context path} {
         ::twinpin::fail $where "no cell [dict get $context cell]"
     }
     set time_unit [dict get $context time_unit]
+    set conditions [dict create]
+    foreach arc [::twinpin::timing::arcs $context] {
+        dict lappend conditions [list [dict get $arc pin] [dict get $arc sense] [::twinpin::timing::type_of $arc]] \
+            [::twinpin::timing::condition $arc]
+    }
     set records {}
     set index 0
     foreach pin [::twinpin::liberty::children $cell pin] {
@@ -160,6 +165,13 @@ proc ::twinpin::samples::timing_records {context path} {
             if {$type ni {combinational three_state_enable three_state_disable rising_edge clear}} {
                 ::twinpin::fail $where "$output from $related has timing_type $type, which the writer never writes"
             }
+            set condition [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing when {}]]
+            set arc [list $related $sense $type]
+            if {![dict exists $conditions $arc] || $condition ni [dict get $conditions $arc]} {
+                set wanted [expr {[dict exists $conditions $arc] ? [join [dict get $conditions $arc] {, }] : "none"}]
+                ::twinpin::fail $where "$output from $related ($sense) has when '$condition', where the cell's arcs give: $wanted"
+            }
+            set side [::twinpin::timing::side_of $condition $where]
 
             # a clear arc has only its falling tables, every other arc both
             set edges {}
@@ -181,7 +193,7 @@ proc ::twinpin::samples::timing_records {context path} {
                 set transition_rows [lindex $transitions 2]
                 foreach slew $slews delay_row $delay_rows transition_row $transition_rows {
                     foreach load $loads delay $delay_row transition $transition_row {
-                        set point [dict create pin $related output $output sense $sense timing_type $type \
+                        set point [dict create pin $related output $output sense $sense timing_type $type side $side \
                             output_edge $out table_slew $slew table_load $load run $path index $index unit s]
                         lappend records [dict merge $point [dict create quantity delay value [expr {$delay * $time_unit}]]]
                         lappend records [dict merge $point [dict create quantity transition value [expr {$transition * $time_unit}]]]

@@ -287,8 +287,19 @@ proc ::twinpin::timing::job_arc {context job} {
     ::twinpin::fail [dict get $context cell] "no timing job $job"
 }
 
-proc ::twinpin::timing::point_key {pin sense out slew load {type combinational}} {
-    return [list $pin $sense $out [format %.10g $slew] [format %.10g $load] $type]
+proc ::twinpin::timing::point_key {pin sense out slew load {type combinational} {condition {}}} {
+    return [list $pin $sense $out [format %.10g $slew] [format %.10g $load] $type $condition]
+}
+
+# output edges a job measures: its own list, the one edge of a three-state job, else both
+proc ::twinpin::timing::out_edges {job} {
+    if {[dict exists $job out_edges]} {
+        return [dict get $job out_edges]
+    }
+    if {[dict exists $job output_edge]} {
+        return [list [dict get $job output_edge]]
+    }
+    return {rise fall}
 }
 
 # timing type of an arc or a record; records made before types were kept are combinational
@@ -299,9 +310,47 @@ proc ::twinpin::timing::type_of {entry} {
     return combinational
 }
 
-# slowest side vector at every point: key -> {delay transition} of the run with the largest
-# delay; a record with transition_rule largest takes the largest transition of the point instead,
-# because the transition of the slowest state jumps where two states' delays cross
+# when condition of a combinational arc or record, its side vector as A&!B in input order;
+# other timing types, whose states are not all the side inputs' levels, have none
+proc ::twinpin::timing::condition {entry} {
+    if {[type_of $entry] ne "combinational" || ![dict exists $entry side]} {
+        return ""
+    }
+    set terms {}
+    dict for {pin level} [dict get $entry side] {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+proc ::twinpin::timing::sdf_condition {condition} {
+    set terms {}
+    dict for {pin level} [side_of $condition sdf_cond] {
+        lappend terms "$pin == 1'b$level"
+    }
+    return [join $terms " && "]
+}
+
+# side vector of a when condition as the writer prints it
+proc ::twinpin::timing::side_of {condition where} {
+    set side [dict create]
+    if {$condition eq ""} {
+        return $side
+    }
+    foreach term [split $condition &] {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term - bar pin] || [dict exists $side $pin]} {
+            ::twinpin::fail $where "when condition '$condition' is not a conjunction of distinct pins"
+        }
+        dict set side $pin [expr {$bar eq "" ? 1 : 0}]
+    }
+    return $side
+}
+
+# every point of every side vector: key -> {delay transition}, the key ending in the record's
+# when condition. Records without one (flip-flop and three-state arcs) keep the run with the
+# largest delay of the point; one with transition_rule largest takes the largest transition of
+# the point instead, because the transition of the slowest state jumps where two states' delays
+# cross
 proc ::twinpin::timing::index {records} {
     set transitions [dict create]
     foreach record $records {
@@ -315,7 +364,7 @@ proc ::twinpin::timing::index {records} {
             continue
         }
         set key [point_key [dict get $record pin] [dict get $record sense] [dict get $record output_edge] \
-            [dict get $record table_slew] [dict get $record table_load] [type_of $record]]
+            [dict get $record table_slew] [dict get $record table_load] [type_of $record] [condition $record]]
         set delay [dict get $record value]
         set largest [expr {[dict exists $record transition_rule] && [dict get $record transition_rule] eq "largest"}]
         if {!$largest && [dict exists $index $key] && [lindex [dict get $index $key] 0] >= $delay} {
@@ -336,17 +385,20 @@ proc ::twinpin::timing::index {records} {
     return $index
 }
 
-proc ::twinpin::timing::lookup {index pin sense out slew load {type combinational}} {
-    set key [point_key $pin $sense $out $slew $load $type]
+proc ::twinpin::timing::lookup {index pin sense out slew load {type combinational} {condition {}}} {
+    set key [point_key $pin $sense $out $slew $load $type $condition]
     if {![dict exists $index $key]} {
         set arc [expr {$type eq "combinational" ? $sense : "$sense $type"}]
+        if {$condition ne ""} {
+            append arc " when $condition"
+        }
         ::twinpin::fail timing "no $out delay of $pin ($arc) at slew $slew and load $load"
     }
     return [dict get $index $key]
 }
 
-# tables of one arc (pin, sense and type) for its output edges, slowest side vector at every point
-proc ::twinpin::timing::tables {records pin sense grid {index {}} {type combinational} {edges {rise fall}}} {
+# tables of one arc (pin, sense, type and when condition) for its output edges
+proc ::twinpin::timing::tables {records pin sense grid {index {}} {type combinational} {edges {rise fall}} {condition {}}} {
     if {$index eq ""} {
         set index [index [::twinpin::records::select $records pin $pin sense $sense]]
     }
@@ -358,7 +410,7 @@ proc ::twinpin::timing::tables {records pin sense grid {index {}} {type combinat
             set delay_row {}
             set transition_row {}
             foreach load [dict get $grid index_2] {
-                lassign [lookup $index $pin $sense $out $slew $load $type] delay transition
+                lassign [lookup $index $pin $sense $out $slew $load $type $condition] delay transition
                 lappend delay_row $delay
                 lappend transition_row $transition
             }

@@ -33,7 +33,7 @@ proc ::twinpin::unseen::third {low high} {
     return [::twinpin::write::number [expr {$low + ($high - $low) / 3.0}]]
 }
 
-# delay groups of one written cell: pin, sense, index and the tables of each output edge
+# delay groups of one written cell: pin, sense, when condition and the tables of each output edge
 # that has them, which for a clear arc is the falling edge alone; constraints are checked by
 # make check-constraints
 proc ::twinpin::unseen::arcs {cell} {
@@ -46,7 +46,8 @@ proc ::twinpin::unseen::arcs {cell} {
             set arc [dict create \
                 pin [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing related_pin]] \
                 sense [::twinpin::liberty::unquote [::twinpin::liberty::attribute $timing timing_sense]] \
-                timing_type [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing timing_type combinational]]]
+                timing_type [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing timing_type combinational]] \
+                condition [::twinpin::liberty::unquote [::twinpin::liberty::attribute_or $timing when {}]]]
             set types {}
             foreach out {rise fall} {
                 set present [lmap type [list cell_$out ${out}_transition] {llength [::twinpin::liberty::children $timing $type]}]
@@ -99,7 +100,8 @@ proc ::twinpin::unseen::check {kit corner} {
             set points {}
             foreach arc $arcs {
                 if {[dict get $arc pin] eq [dict get $job pin] && [dict get $arc sense] eq [dict get $job sense]
-                        && [::twinpin::timing::type_of $arc] eq [::twinpin::timing::type_of $job]} {
+                        && [::twinpin::timing::type_of $arc] eq [::twinpin::timing::type_of $job]
+                        && [dict get $arc condition] in [list "" [::twinpin::timing::condition $job]]} {
                     foreach point [arc_points $arc] {
                         if {$point ni $points} {
                             lappend points $point
@@ -125,7 +127,8 @@ proc ::twinpin::unseen::check {kit corner} {
         dict lappend records $name {*}$found
     }
 
-    # compare the tables as written with the slowest side vector simulated
+    # compare each table as written with its own side vector simulated, or with the slowest
+    # where it has no when condition
     set rows {}
     foreach cell [::twinpin::liberty::children $library cell] {
         set name [::twinpin::liberty::unquote [lindex [dict get $cell names] 0]]
@@ -160,11 +163,12 @@ proc ::twinpin::unseen::arc_rows {name arc index time_unit} {
         foreach point [points $first $second] {
             lassign $point slew load
             lassign [::twinpin::timing::lookup $index [dict get $arc pin] [dict get $arc sense] $out $slew $load \
-                [::twinpin::timing::type_of $arc]] delay transition
+                [::twinpin::timing::type_of $arc] [dict get $arc condition]] delay transition
             set value [expr {[string match cell_* $type] ? $delay : $transition}]
             set table [expr {[::twinpin::num::interpolate $first $second $values $slew $load] * $time_unit}]
             lappend rows [dict create cell $name pin [dict get $arc pin] sense [dict get $arc sense] \
-                timing_type [::twinpin::timing::type_of $arc] table_type $type slew $slew load $load table $table ngspice $value]
+                timing_type [::twinpin::timing::type_of $arc] condition [dict get $arc condition] \
+                table_type $type slew $slew load $load table $table ngspice $value]
         }
     }
     return $rows
@@ -188,6 +192,9 @@ proc ::twinpin::unseen::judge {rows} {
     set arc [dict get $worst sense]
     if {[dict exists $worst timing_type] && [dict get $worst timing_type] ne "combinational"} {
         append arc " [dict get $worst timing_type]"
+    }
+    if {[dict exists $worst condition] && [dict get $worst condition] ne ""} {
+        append arc " when [dict get $worst condition]"
     }
     set text [format "%s %s (%s) %s at slew %s, load %s: table %.4g ps, ngspice %.4g ps, %.0f %% of the bound" \
         [dict get $worst cell] [dict get $worst pin] $arc [dict get $worst table_type] \

@@ -160,13 +160,19 @@ proc ::twinpin::write::cell {context records grid area} {
             lappend pin_items {*}[::twinpin::constraints::pin_groups $context $records $pin]
         }
         if {[dict get $pinfo direction] eq "output"} {
+            set index [::twinpin::timing::index $records]
             foreach arc [arcs_of $records $pin] {
-                lassign $arc related sense timing_type edges
-                set tables [::twinpin::timing::tables $records $related $sense $grid {} $timing_type $edges]
+                lassign $arc related sense timing_type condition edges
+                set tables [::twinpin::timing::tables $records $related $sense $grid $index $timing_type $edges $condition]
                 set timing_items [list \
                     [::twinpin::liberty::simple related_pin [::twinpin::liberty::quote $related]] \
                     [::twinpin::liberty::simple timing_sense $sense] \
                     [::twinpin::liberty::simple timing_type $timing_type]]
+                if {$condition ne ""} {
+                    lappend timing_items \
+                        [::twinpin::liberty::simple when [::twinpin::liberty::quote $condition]] \
+                        [::twinpin::liberty::simple sdf_cond [::twinpin::liberty::quote [::twinpin::timing::sdf_condition $condition]]]
+                }
                 foreach out $edges {
                     foreach type [list cell_$out ${out}_transition] {
                         lappend timing_items [list group [table $type $template $grid [dict get $tables $type] $unit_time]]
@@ -192,8 +198,9 @@ proc ::twinpin::write::flip_flop {storage} {
         [::twinpin::liberty::quote [dict get $storage inverted]]] $items]
 }
 
-# arcs present in the records, in input order, negative sense first: related pin, sense,
-# timing type and the output edges that have tables
+# arcs present in the records, by pin name, negative sense first, then side vectors with the
+# first side input most significant: related pin, sense, timing type, when condition and the output edges that
+# have tables
 proc ::twinpin::write::arcs_of {records output} {
     set arcs {}
     set edges [dict create]
@@ -201,12 +208,19 @@ proc ::twinpin::write::arcs_of {records output} {
         if {![dict exists $record timing_type]} {
             ::twinpin::fail [dict get $record run] "delay record [dict get $record index] has no timing_type; the records are older than the writer, run make lib"
         }
-        set arc [list [dict get $record pin] [dict get $record sense] [dict get $record timing_type]]
+        set arc [list [dict get $record pin] [dict get $record sense] [dict get $record timing_type] \
+            [::twinpin::timing::condition $record]]
         if {$arc ni $arcs} {
             lappend arcs $arc
         }
         dict lappend edges $arc [dict get $record output_edge]
     }
+    set keyed {}
+    foreach arc $arcs {
+        set levels [join [dict values [::twinpin::timing::side_of [lindex $arc 3] $output]] ""]
+        lappend keyed [list $levels $arc]
+    }
+    set arcs [lmap entry [lsort -index 0 $keyed] {lindex $entry 1}]
     set found {}
     foreach arc [lsort -index 1 [lsort -index 0 $arcs]] {
         set kept {}

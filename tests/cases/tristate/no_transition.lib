@@ -8,6 +8,7 @@ library (case) {
                 related_pin : "A" ;
                 timing_sense : negative_unate ;
                 timing_type : combinational ;
+                when : "TE" ;
                 cell_rise (t) { index_1 ("0.01, 0.5") ; index_2 ("0.001, 0.01") ; values ("0.011, 0.012", "0.013, 0.014") ; }
                 rise_transition (t) { index_1 ("0.01, 0.5") ; index_2 ("0.001, 0.01") ; values ("0.021, 0.022", "0.023, 0.024") ; }
                 cell_fall (t) { index_1 ("0.01, 0.5") ; index_2 ("0.001, 0.01") ; values ("0.031, 0.032", "0.033, 0.034") ; }
