@@ -552,3 +552,47 @@ plan was changed as stated.
      - low
      - Measured in ``.ci/run`` on 2 cores (README, CI budget).
      - ``.ci/run`` step times
+
+Review of early paths and side-vector groups
+--------------------------------------------
+
+A timing group per side vector, capacitance ranges over circuit states and early paths in the
+path check were read by a reviewer who had only the request and that plan, with OpenSTA runs on
+the hdll kit's Liberty and ngspice runs of hd cells. The first two rows are the faults that
+led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - buf_1, a2bb2oi_1 A1_N, nand2_1 A at 0.05 ns, early: one group an arc held the slowest
+       vector, +15.1 % (hd).
+     - high
+     - A group per side vector with ``when``.
+     - ``make check-paths`` (sta/paths.list)
+   * - buf_1, inv_8, nand2_1 A early: range bottoms from source-held and 10 ps runs, -10.2 % (hd).
+     - high
+     - Ranges over circuit states at the written slew.
+     - ``make check-paths`` path1; capacitance-summary-3
+   * - OpenSTA takes an arc's delay from one ``when`` group and merges the output slew over every
+       group and input edge, so xnor2_1 Y rising early takes the slew of the other sense (129.5
+       against 290.4 ps, a 4 fF load, hdll kit tables).
+     - medium
+     - None in the library. The method states the merge, and the gate judges whole paths, which
+       include it.
+     - early rows of ``make check-paths`` through xnor2_1 and mux2i_1
+   * - A written slew chosen by its place in the grid would move where refinement adds a point.
+     - low
+     - The capacitance runs take the kit's own index_1, which refinement never changes; the
+       method names the value, 0.122474 ns.
+     - ``make check-capacitance``
+   * - The clear arc of dfrtp_1 keeps the slower clock level, which the hdll kit gives 2.7 %
+       apart in delay and 8.4 % in transition.
+     - low
+     - None yet. OpenSTA times clear arcs only with timing_enable_preset_clear_arcs, and the
+       project's records put the two levels within 2.5 %.
+     - not covered; named in the method

@@ -228,7 +228,9 @@ the cell named.
 Pin capacitance
 ---------------
 
-The pin is ramped with the output loaded by the cell's fourth index_2 value. The current of the
+The pin is ramped at each index_1 value of the kit's own grid, with the output loaded by the
+cell's fourth kit index_2 value. The written figures are taken at the fourth kit index_1 value,
+0.122474 ns in every cell of both kits, which grid refinement never moves. The current of the
 ramp source is integrated and divided by the swing over two windows:
 
 .. list-table::
@@ -1506,13 +1508,55 @@ on hd and 46 % on hdll, the worst of each on the clear arc's cell_fall at a RESE
 0.934 ns (484.7 ps in the table against 497.0 ps in ngspice on hd).
 
 The path check builds one path a cell (three at least) of three to six stages, so that every
-cell of the library is timed in a path. OpenSTA times each path first, and its stage report
-gives the input slew, the load and the output edge of every stage. A table without a ``when``
-condition holds the slowest side vector at every point, so a stage whose pin has several side
-vectors of its sense (a2bb2oi_1 A1_N has three, mux2i_1 A0 two) is simulated alone in each of
-them at those conditions, and the transistor-level path is run with every stage in its slowest.
-Timed through the fastest vector instead, a path through a2bb2oi_1 came out 17.4 % faster in
-ngspice than in OpenSTA (path4 of ``.ci/run`` on commit 21dc8b8, with B1 and B2 both low).
+cell of the library is timed in a path, and adds the paths named in ``sta/paths.list``. Each path
+is timed late and early, with ``-path_delay max`` and ``-path_delay min``. The side inputs of
+every stage are left free, so that OpenSTA chooses among the ``when`` groups itself, and their
+own arcs are disabled with ``set_disable_timing``, because a side port's arrival would otherwise
+set the slew at the stage output. The edge at every stage output is named (``-rise_through``,
+``-fall_through``), which picks the sense of a stage that can switch both ways.
+
+OpenSTA times each path first, and its stage report gives the input slew, the load and the
+output edge of every stage. Each stage delay must equal, within 0.5 %, the largest table of its
+sense at those conditions for a late path and the least for an early one. The slew at a stage
+output is merged apart from the delay, over every group and both input edges of the arcs into
+the output (the largest late, the least early), so it can come from another group than the delay
+(xnor2_1 Y rising early takes the slew of the positive arc where the negative arc gives the
+delay). A stage whose pin has several side vectors of its sense (a2bb2oi_1 A1_N has three,
+mux2i_1 A0 two) is simulated alone in each of them at OpenSTA's conditions, and the
+transistor-level path is run with every stage in its slowest vector for a late path and its
+fastest for an early one.
+
+A named path gives its input slews and its stages by short cell name, and its loads: a cell
+input on the last net (end), a cell input on every net between stages (fanout), and a
+capacitance on the last net (load, 0 unless given). A load cell is simulated in each state of
+its side inputs, switching and held, loads of one cell pin on nets that make the same edge
+taking the same state, and the path takes the largest delay of those states late and the least
+early.
+
+.. list-table:: Named paths (``sta/paths.list``)
+   :header-rows: 1
+
+   * - Path
+     - Stages
+     - Loads
+     - Input slews
+   * - buf_a2bb2oi
+     - buf_1 A, a2bb2oi_1 A1_N
+     - nand2_1 A
+     - 0.05, 0.5 ns
+   * - mux_nand_a2bb2oi
+     - mux2i_1 A0, nand2_1 A, a2bb2oi_1 A1_N
+     - nand2_1 A
+     - 0.05 ns
+   * - buf_inv_nand
+     - buf_1 A, inv_8 A
+     - nand2_1 A
+     - 0.05, 0.5 ns
+   * - chain11
+     - buf_1, inv_8, xnor2_1 (negative), a2bb2oi_1, mux2i_1, nand2_1, a2bb2oi_1, mux2i_1,
+       xnor2_1 (positive), inv_8, buf_1, each on its first input
+     - nand2_1 A on every net between stages, 0.5 fF at the end
+     - 0.01 ns
 
 A flip-flop heads a path of its own (``clock0`` for the first), from its clock pin through Q
 and three combinational stages, and never stands inside a chain. OpenSTA times it with a clock
@@ -1541,13 +1585,6 @@ by name with the reason, and is not timed.
      - -0.40 %, -0.35 %
      - +3.18 %, +2.68 %
      - +5.84 % (path5)
-
-rise_capacitance_range and fall_capacitance_range run from the least to the largest figure over
-the kit's slews and every switching vector, and OpenSTA takes the top of the range for a
-maximum delay. On the six-cell library of commit 67bb29e the worst path row was +5.99 % with the
-ranges and +5.23 % with them removed from a copy of the library (``tclsh bin/twinpin paths``
-on both). The ranges moved falling rows most, by up to 3.8 points (path1 falling at a 23.1 ps
-input slew, +3.13 % with the ranges and -0.71 % without).
 
 A cell that cannot carry a path is left out and printed with the reason, for example a cell
 with an ff group or one whose first input never switches its output. A three-state cell is

@@ -46,26 +46,34 @@ test capacitance-summary-2 {the same choice with the records in the other order}
     list [dict get $summary rise] [dict get $summary rise_side] [dict get $summary fall] [dict get $summary fall_side]
 } -result {3.2e-15 {B 1} 2.9e-15 {B 0}}
 
-test capacitance-summary-3 {a range runs over the switching vectors at the written slew, never over an output an ideal source holds} -body {
+test capacitance-summary-3 {a range runs over the switching vectors at the written slew, never over an output an ideal source holds or another slew} -body {
     set summary [::twinpin::capacitance::summary $records A 1e-10]
     list [dict get $summary rise_range] [dict get $summary fall_range]
-} -result {{3e-15 3.2e-15} {2.7e-15 2.9e-15}}
+} -result {{3.0e-15 3.2e-15} {2.7e-15 2.9e-15}}
 
-# nand2_1 A: B high switches the output, B low holds it
-set sided [concat \
-    [pair switching {B 1} rise 1.77e-15 2.1e-15] \
-    [pair held {B 0} rise 1.45e-15 1.46e-15 1e-10 side] \
-    [pair held {B 0} rise 1.43e-15 1.44e-15 1e-11 side] \
-    [pair switching {B 1} rise 1.64e-15 2.0e-15 1e-11] \
-    [pair switching {B 1} fall 1.76e-15 2.1e-15] \
-    [pair held {B 0} fall 1.81e-15 1.82e-15 1e-10 side]]
+# a2bb2oi_1 A1_N-like: three switching vectors, one side-held vector below them all
+set spread [concat \
+    [pair switching {B1 0} rise 2.01e-15 2.3e-15] \
+    [pair switching {B1 1} rise 1.80e-15 2.2e-15] \
+    [pair switching {B2 1} rise 1.95e-15 2.25e-15] \
+    [pair held {A2_N 1} rise 1.74e-15 1.75e-15 1e-10 side] \
+    [pair switching {B1 1} rise 1.70e-15 2.2e-15 1e-11] \
+    [pair switching {B1 0} fall 2.0e-15 2.3e-15] \
+    [pair held {A2_N 1} fall 1.8e-15 1.8e-15 1e-10 side]]
 
-test capacitance-summary-9 {a vector whose side inputs hold the output counts at either end, in either record order} -body {
-    lmap order [list $sided [lreverse $sided]] {
+test capacitance-summary-9 {a range spans the switching vectors at the written slew, in either record order} -body {
+    lmap order [list $spread [lreverse $spread]] {
         set summary [::twinpin::capacitance::summary $order A 1e-10]
         list [dict get $summary rise_range] [dict get $summary fall_range] [dict get $summary rise] [dict get $summary fall]
     }
-} -result [lrepeat 2 {{1.45e-15 1.77e-15} {1.76e-15 1.81e-15} 1.77e-15 1.76e-15}]
+} -result [lrepeat 2 {{1.80e-15 2.01e-15} {2e-15 2e-15} 2.01e-15 2.0e-15}]
+
+test capacitance-summary-11 {an edge that switches nothing spans its held states} -body {
+    set ruled [lmap record [lrange $spread 6 7] {dict replace $record rule largest_held}]
+    set below [dict replace [lindex $ruled 0] value 1.6e-15 side {A2_N 0}]
+    set summary [::twinpin::capacitance::summary [concat $ruled [list $below [dict replace $below window settled]] [lrange $spread 10 13]] A 1e-10]
+    list [dict get $summary rise_range] [dict get $summary rise] [dict get $summary rise_method]
+} -result {{1.6e-15 1.74e-15} 1.74e-15 largest_held}
 
 test capacitance-summary-10 {an edge written from a source-held run alone has no range and fails} -body {
     failure {::twinpin::capacitance::summary [list [dict replace [record held {} rise ramp 1e-15 1e-10 source] rule largest_held]] A 1e-10}

@@ -555,16 +555,24 @@ test paths-named-3 {the committed list names cells and pins that every kit's lib
         }
     }
     set found
-} -result {buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1 buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1}
+} -result [lrepeat 2 buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1 buf_inv_nand 2 1 chain11 11 10]
 
 set named_path [lindex [paths_named "chain slews {0.05} stages {inv_8:A xnor2_1:A:negative} end xnor2_1:B\n"] 0]
 
-test paths-loads-1 {a load cell takes each side vector of its pin, switching and held, and two loads every pair} -body {
-    set twice [dict replace $named_path loads [concat [dict get $named_path loads] \
-        [list [dict replace [lindex [dict get $named_path loads] 0] instance uend2]]]]
+test paths-loads-1 {a load cell takes each side vector of its pin, loads on nets of one edge together, of two edges every pair} -body {
+    set end [lindex [dict get $named_path loads] 0]
+    set same [dict replace $named_path loads [list $end [dict replace $end instance uend2]]]
+    set both [dict replace $named_path loads [list $end [dict replace $end instance ufan1 net 1]]]
     list [lmap state [::twinpin::paths::load_states $named_path] {lmap load $state {dict get $load side}}] \
-        [llength [::twinpin::paths::load_states $twice]] [::twinpin::paths::load_states $plan_first]
-} -result {{{{A 0}} {{A 1}}} 4 {{}}}
+        [lmap state [::twinpin::paths::load_states $same] {lmap load $state {dict get $load side}}] \
+        [llength [::twinpin::paths::load_states $both]] [::twinpin::paths::load_states $plan_first]
+} -result {{{{A 0}} {{A 1}}} {{{A 0} {A 0}} {{A 1} {A 1}}} 4 {{}}}
+
+test paths-named-4 {a fanout input sits on every net between stages, the end load on the last} -body {
+    set path [lindex [paths_named "chain slews {0.01} stages {inv_8:A inv_8:A xnor2_1:A:negative} fanout xnor2_1:B end xnor2_1:A load 0.5\n"] 0]
+    list [lmap load [dict get $path loads] {list [dict get $load instance] [dict get $load net] [dict get $load pin]}] \
+        [format %.3g [dict get $path load]] [llength [::twinpin::paths::load_states $path]]
+} -result {{{ufan1 1 B} {ufan2 2 B} {uend 3 A}} 5e-16 8}
 
 test paths-verilog-2 {the end load sits on the last net, its side inputs as ports and its output on a wire of its own} -body {
     regexp -all -inline -line {^  (?:input uend_\S+|wire uend_\S+|sky130_fd_sc_hd__xnor2_1 uend .*)$} [::twinpin::paths::verilog $named_path]

@@ -206,9 +206,9 @@ proc ::twinpin::capacitance::same_slew {a b} {
 
 # figures of one pin in farads: written rise and fall, ranges, miller part per edge; an edge
 # whose plan found no switching vector is written from its largest held figure and has no
-# miller part. A range runs over the states the pin takes in a circuit, at the written slew:
-# every switching vector and every vector whose side inputs hold the output, never a run whose
-# output an ideal source holds
+# miller part. A range runs over the switching vectors at the written slew, which are the states
+# of a pin that a timed path passes; an edge that switches nothing takes its held states, and a
+# run whose output an ideal source holds never counts
 proc ::twinpin::capacitance::summary {records pin slew} {
     set mine [::twinpin::records::select $records quantity capacitance pin $pin]
     if {[llength $mine] == 0} {
@@ -218,28 +218,30 @@ proc ::twinpin::capacitance::summary {records pin slew} {
     set methods {}
     foreach edge {rise fall} {
         set written {}
-        set low {}
-        set high {}
+        set switching_values {}
+        set held_values {}
         foreach record [::twinpin::records::select $mine edge $edge window ramp] {
             set value [dict get $record value]
             if {![same_slew [dict get $record slew] $slew]} {
                 continue
             }
-            if {[dict get $record method] ne "source"} {
-                set low [expr {$low eq "" ? $value : min($low, $value)}]
-                set high [expr {$high eq "" ? $value : max($high, $value)}]
-            }
-            if {[dict get $record kind] eq "switching" && ($written eq "" || $value > [dict get $written value])} {
-                set written $record
+            if {[dict get $record kind] eq "switching"} {
+                lappend switching_values $value
+                if {$written eq "" || $value > [dict get $written value]} {
+                    set written $record
+                }
+            } elseif {[dict get $record method] ne "source"} {
+                lappend held_values $value
             }
         }
         if {$written eq ""} {
             set written [largest_held $mine $pin $edge $slew]
         }
-        if {$low eq ""} {
+        set spread [expr {[llength $switching_values] ? $switching_values : $held_values}]
+        if {[llength $spread] == 0} {
             ::twinpin::fail $pin "no $edge capacitance at slew $slew s in a state the pin takes in a circuit"
         }
-        dict set figures ${edge}_range [list $low $high]
+        dict set figures ${edge}_range [list [tcl::mathfunc::min {*}$spread] [tcl::mathfunc::max {*}$spread]]
         if {[dict get $written kind] ne "switching"} {
             dict set figures $edge [dict get $written value]
             dict set figures ${edge}_side [dict get $written side]

@@ -233,7 +233,8 @@ proc ::twinpin::paths::plan {cells} {
 
 # paths named in sta/paths.list, each a line of a name and keys: slews (ns), stages
 # (CELL:PIN or CELL:PIN:SENSE, where the pin switches the output in both senses), and optionally
-# end (CELL:PIN placed on the last net) and load (fF on the last net, 0 by default)
+# end (CELL:PIN placed on the last net), fanout (CELL:PIN placed on every net between stages)
+# and load (fF on the last net, 0 by default)
 proc ::twinpin::paths::named {file kit cells} {
     set byname [dict create]
     foreach cell $cells {
@@ -252,9 +253,9 @@ proc ::twinpin::paths::named {file kit cells} {
             ::twinpin::fail $where "expected a name and key value pairs"
         }
         set name [lindex $text 0]
-        set entry [dict create load 0 end {}]
+        set entry [dict create load 0 end {} fanout {}]
         foreach {key value} [lrange $text 1 end] {
-            if {$key ni {slews stages end load}} {
+            if {$key ni {slews stages end fanout load}} {
                 ::twinpin::fail $where "unknown key $key"
             }
             dict set entry $key $value
@@ -294,19 +295,35 @@ proc ::twinpin::paths::named {file kit cells} {
                 output [dict get $cell output] side [dict get [lindex $choices 0] side] sense [lindex $senses 0]]
             incr position
         }
-        set path [dict create name $name stages $stages slews $slews load [expr {$load * 1e-15}] loads {}]
-        if {[dict get $entry end] ne ""} {
-            lassign [split [dict get $entry end] :] short pin
+        set loads {}
+        foreach key {fanout end} {
+            if {[dict get $entry $key] eq ""} {
+                continue
+            }
+            lassign [split [dict get $entry $key] :] short pin
             set cell [named_cell $where $kit $byname $short]
             if {$pin ni [dict get $cell inputs]} {
-                ::twinpin::fail $where "end [dict get $entry end]: [dict get $cell name] has no input $pin"
+                ::twinpin::fail $where "$key [dict get $entry $key]: [dict get $cell name] has no input $pin"
             }
-            dict set path loads [list [dict create instance uend cell [dict get $cell name] pin $pin \
-                output [dict get $cell output] inputs [dict get $cell inputs] function [dict get $cell function]]]
+            set nets [expr {$key eq "end" ? [list [llength $stages]] : [lrange [net_positions [llength $stages]] 0 end-1]}]
+            foreach net $nets {
+                lappend loads [dict create instance [expr {$key eq "end" ? "uend" : "ufan$net"}] net $net \
+                    cell [dict get $cell name] pin $pin output [dict get $cell output] \
+                    inputs [dict get $cell inputs] function [dict get $cell function]]
+            }
         }
-        lappend paths $path
+        lappend paths [dict create name $name stages $stages slews $slews load [expr {$load * 1e-15}] loads $loads]
     }
     return $paths
+}
+
+# positions of the nets after each stage, 1 to COUNT
+proc ::twinpin::paths::net_positions {count} {
+    set nets {}
+    for {set net 1} {$net <= $count} {incr net} {
+        lappend nets $net
+    }
+    return $nets
 }
 
 proc ::twinpin::paths::named_cell {where kit byname short} {
@@ -420,7 +437,7 @@ proc ::twinpin::paths::verilog {path} {
         lappend instances "  [dict get $stage cell] [dict get $stage instance] ([join $connections {, }]);"
     }
     foreach load [loads $path] {
-        set connections [list ".[dict get $load pin]([net $path $position])"]
+        set connections [list ".[dict get $load pin]([net $path [dict get $load net]])"]
         foreach pin [dict get $load inputs] {
             if {$pin ne [dict get $load pin]} {
                 set port [side_port $load $pin]
@@ -884,7 +901,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         lappend saves v([net $path $position])
     }
 
-    # load cells on the last net, each side input at the level of the load's state
+    # load cells on their nets, each side input at the level of the load's state
     foreach cell_load [loads $path] {
         set cell [dict get $cell_load cell]
         set own [dict get $contexts $cell]
@@ -902,7 +919,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         set nodes {}
         foreach port [dict get $own ports] {
             if {$port eq [dict get $cell_load pin]} {
-                lappend nodes [net $path $position]
+                lappend nodes [net $path [dict get $cell_load net]]
             } elseif {$port eq [dict get $cell_load output]} {
                 lappend nodes [dict get $cell_load instance]_$port
             } elseif {[dict exists $own info pg_pins $port]} {
@@ -1325,20 +1342,31 @@ proc ::twinpin::paths::check {kit corner} {
     puts "check-paths: pass"
 }
 
-# states of the load cells: every side vector of each load's pin, switching and held, and
-# every combination where there are several loads
+# states of the load cells: every side vector of a load's pin, switching and held. Loads of one
+# cell pin on nets that make the same edge take one state together, since the state that loads
+# such a net least or most is the same for each of them; groups of them take every combination
 proc ::twinpin::paths::load_states {path} {
+    set loads [loads $path]
+    if {[llength $loads] == 0} {
+        return [list {}]
+    }
+    set edges [stage_edges $path rise]
+    set groups [dict create]
+    foreach load $loads {
+        dict lappend groups [list [dict get $load cell] [dict get $load pin] [lindex $edges [dict get $load net]-1]] $load
+    }
     set states [list {}]
-    foreach load [loads $path] {
-        set sides [::twinpin::logic::sides [dict get $load function] [dict get $load inputs] [dict get $load pin]]
-        set vectors {}
-        foreach entry [concat [dict get $sides switching] [dict get $sides held]] {
-            lappend vectors [dict get $entry side]
-        }
+    dict for {group members} $groups {
+        set first [lindex $members 0]
+        set sides [::twinpin::logic::sides [dict get $first function] [dict get $first inputs] [dict get $first pin]]
         set next {}
         foreach state $states {
-            foreach side $vectors {
-                lappend next [concat $state [list [dict replace $load side $side]]]
+            foreach entry [concat [dict get $sides switching] [dict get $sides held]] {
+                set placed $state
+                foreach load $members {
+                    lappend placed [dict replace $load side [dict get $entry side]]
+                }
+                lappend next $placed
             }
         }
         set states $next
