@@ -574,10 +574,11 @@ led to the change.
      - high
      - A group per side vector with ``when``.
      - ``make check-paths`` (sta/paths.list)
-   * - buf_1, inv_8, nand2_1 A early: range bottoms from source-held and 10 ps runs, -10.2 % (hd).
+   * - buf_1, inv_8, nand2_1 A early at 0.05 ns: range bottoms from source-held runs and 0.01 ns
+       windows, -11.2 % (hd).
      - high
-     - Ranges over circuit states at the written slew.
-     - ``make check-paths`` path1; capacitance-summary-3
+     - Ranges over the switching vectors at the written slew.
+     - ``make check-paths`` (buf_inv_nand, chain11); capacitance-summary-3, -9
    * - OpenSTA takes an arc's delay from one ``when`` group and merges the output slew over every
        group and input edge, so xnor2_1 Y rising early takes the slew of the other sense (129.5
        against 290.4 ps, a 4 fF load, hdll kit tables).

@@ -266,19 +266,22 @@ and its held run uses the source. The report names the method of each pin.
    * - capacitance
      - mean of rise and fall
    * - rise_capacitance_range, fall_capacitance_range
-     - least and largest ramp-window figure at the same slew over the states the pin takes in a
-       circuit: every switching vector and every vector whose side inputs hold the output
+     - least and largest ramp-window figure of the switching vectors at the same slew, or of the
+       held vectors where the edge switches nothing
    * - Miller part (report only)
      - settled switching figure less settled held figure at the same slew, of the same side
        vector where a source holds the output and the largest one where side vectors hold it
 
 OpenSTA loads a net with the top of each range for a maximum delay and with the bottom for a
-minimum delay, so both ends must be states that occur. An output held by an ideal source never
-occurs on inv_8, xnor2_1 or buf_1, whose inputs always switch their output, and a ramp window at
-the fastest slew closes before the Miller charge has flowed. Both are therefore left out, and the
-range of such a pin spans its switching vectors alone (inv_8 A rise 16.43 fF at both ends, where
-the source-held run gave 13.93 fF). A nand2_1 A range runs from the held state with B low to the
-switching state with B high.
+minimum delay, on every path through the net, so both ends must be states that a pin takes in a
+circuit. A pin on a timed path switches its output. An output held by an ideal source never
+occurs on inv_8, xnor2_1 or buf_1, and a ramp window at the fastest slew closes before the
+Miller charge has flowed, so neither counts (inv_8 A rise is 16.43 fF at both ends, where the
+source-held run gave 13.93 fF and the 0.01 ns window 13.99 fF). A state held by the side inputs
+does occur on a pin that loads a net as fanout, but it would set the bottom for the pin of the
+path as well, which always switches. It is left out, so a held fanout pin is timed early with its
+switching figure (nand2_1 A rise 1.45 fF with B low against 1.77 fF with B high in hd). The
+named paths of the path check end on such a pin and simulate it in both states.
 
 The second simulation drives inv_8 A of each kit with a constant current I = C_mean x VDD / T_ramp
 after the pin is released from its start level. Its figure is I times the time the pin takes
@@ -838,6 +841,7 @@ with the bilinear estimate against the bound of 5 % or 2 ps, whichever is larger
 the one interval with the largest miss at or above 80 % of the bound gets its midpoint. A centre
 counts for the axis whose one-axis estimate misses more. Refinement stops when nothing reaches
 80 %, or when both axes hold 12 points, and the grid file records the worst remaining miss.
+Every ``when`` group of a cell is judged on its own side vector.
 
 .. list-table::
    :header-rows: 1
@@ -855,8 +859,14 @@ counts for the axis whose one-axis estimate misses more. Refinement stops when n
      - 9 x 7
      - 70 %
    * - sky130_fd_sc_hd__mux2i_1
-     - 9 x 7
-     - 68 %
+     - 10 x 8
+     - 77 %
+   * - sky130_fd_sc_hdll__a2bb2oi_1
+     - 7 x 7
+     - 79 %
+   * - sky130_fd_sc_hdll__mux2i_1
+     - 8 x 7
+     - 77 %
    * - sky130_fd_sc_hd__nand2_1
      - 11 x 10
      - 79 %
@@ -873,7 +883,10 @@ counts for the axis whose one-axis estimate misses more. Refinement stops when n
      - 7 x 7
      - 60 %
 
-The figures are those written by ``make grid`` into the committed grid files. On both einvp_1
+The figures are those written by ``make grid`` into the committed grid files. The a2bb2oi_1 and
+mux2i_1 grids of both kits were refined with a group per side vector (``make grid
+CELLS="a2bb2oi_1 mux2i_1"`` with the code of commit 82e8d1e), where the faster vectors of mux2i_1 A0 and A1
+asked for more points. On both einvp_1
 grids the worst point was a 0 to Z delay of the disable arc. hdll dfrtp_1
 keeps the kit's 7 x 7 grid, with a worst check point at 52 % of the bound, so neither kit's
 dfrtp_1 needed a point beyond the kit's. Each of the two took one iteration of about 13 minutes

@@ -555,7 +555,15 @@ test paths-named-3 {the committed list names cells and pins that every kit's lib
         }
     }
     set found
-} -result [lrepeat 2 buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1 buf_inv_nand 2 1 chain11 11 10]
+} -result [lrepeat 2 buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1 buf_inv_nand 2 1 chain11 11 10 chain9 9 8]
+
+test paths-named-5 {a path through a cell left out of the library is named and not timed; any other missing cell fails} -body {
+    set file [file join $::scratch named paths.list]
+    ::twinpin::write_file $file "kept slews {0.05} stages {inv_8:A}\ngone slews {0.05} stages {inv_8:A nand2_1:A} end buf_1:A\n"
+    set paths [::twinpin::paths::named $file sky130_fd_sc_hd $cells {nand2_1 buf_1} skipped]
+    list [lmap path $paths {dict get $path name}] $skipped \
+        [regsub {^.*/paths.list} [paths_failure {::twinpin::paths::named $file sky130_fd_sc_hd $cells {buf_1}}] paths.list]
+} -result {kept {{gone {sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__buf_1 left out of the written library}}} {paths.list:2: the library holds no sky130_fd_sc_hd__nand2_1 that a path can pass}}
 
 set named_path [lindex [paths_named "chain slews {0.05} stages {inv_8:A xnor2_1:A:negative} end xnor2_1:B\n"] 0]
 

@@ -235,7 +235,11 @@ proc ::twinpin::paths::plan {cells} {
 # (CELL:PIN or CELL:PIN:SENSE, where the pin switches the output in both senses), and optionally
 # end (CELL:PIN placed on the last net), fanout (CELL:PIN placed on every net between stages)
 # and load (fF on the last net, 0 by default)
-proc ::twinpin::paths::named {file kit cells} {
+proc ::twinpin::paths::named {file kit cells {left_out {}} {skippedName {}}} {
+    if {$skippedName ne ""} {
+        upvar 1 $skippedName skipped
+    }
+    set skipped {}
     set byname [dict create]
     foreach cell $cells {
         dict set byname [dict get $cell name] $cell
@@ -253,6 +257,30 @@ proc ::twinpin::paths::named {file kit cells} {
             ::twinpin::fail $where "expected a name and key value pairs"
         }
         set name [lindex $text 0]
+
+        # a path through a cell left out of the library is named and not timed, unless another
+        # of its cells is missing too, which fails below
+        set absent {}
+        set unknown 0
+        foreach {key value} [lrange $text 1 end] {
+            if {$key ni {stages end fanout}} {
+                continue
+            }
+            foreach part $value {
+                set short [lindex [split $part :] 0]
+                if {![dict exists $byname ${kit}__$short]} {
+                    if {$short ni $left_out} {
+                        set unknown 1
+                    } elseif {$short ni $absent} {
+                        lappend absent $short
+                    }
+                }
+            }
+        }
+        if {[llength $absent] && !$unknown} {
+            lappend skipped [list $name "[join [lmap short $absent {string cat ${kit}__ $short}] {, }] left out of the written library"]
+            continue
+        }
         set entry [dict create load 0 end {} fanout {}]
         foreach {key value} [lrange $text 1 end] {
             if {$key ni {slews stages end fanout load}} {
@@ -1240,7 +1268,7 @@ proc ::twinpin::paths::named_file {} {
     return [file join $::twinpin::home sta paths.list]
 }
 
-proc ::twinpin::paths::check {kit corner} {
+proc ::twinpin::paths::check {kit corner {left_out {}}} {
     variable analyses
     set written [::twinpin::write::library_path $kit $corner]
 
@@ -1249,12 +1277,15 @@ proc ::twinpin::paths::check {kit corner} {
     ::twinpin::write_file $library [::twinpin::read_file $written]
     set cells [cells [tree $library] left]
     set heads [heads [tree $library]]
-    set paths [concat [plan $cells] [head_paths $heads $cells] [named [named_file] $kit $cells]]
+    set paths [concat [plan $cells] [head_paths $heads $cells] [named [named_file] $kit $cells $left_out skipped]]
     set heading [lmap head $heads {dict get $head name}]
     foreach entry $left {
         if {[lindex $entry 0] ni $heading} {
             puts "check-paths: [lindex $entry 0] is left out of the paths: [lindex $entry 1]"
         }
+    }
+    foreach entry $skipped {
+        puts "check-paths: named path [lindex $entry 0] is not timed: [lindex $entry 1]"
     }
     set contexts [dict create]
     foreach path $paths {

@@ -19,7 +19,7 @@ The two commands are:
 
     make -j8 lib KIT=sky130_fd_sc_hdll
 
-which writes build/lib/sky130_fd_sc_hdll/tt/twinpin_sky130_fd_sc_hdll_tt.lib with the hdll header's units, thresholds and slew derate of 0.75. A shorter cell list is given as
+which writes build/lib/sky130_fd_sc_hdll/tt/twinpin_sky130_fd_sc_hdll_tt.lib with the hdll header's units, thresholds and slew derate of 0.75. hdll xnor2_1 is left out of that library too, because OpenSTA times an early path through it 10.07 % fast (signoff/pending). A shorter cell list is given as
 
     make -j8 lib KIT=sky130_fd_sc_hd CORNER=tt CELLS="inv_8 xnor2_1"
 
@@ -27,7 +27,7 @@ Every ngspice session is single-threaded, so give `-j` the number of cores. The 
 
 `make lib` simulates the timing tables of hd inv_8, xnor2_1 and einvp_1, or of hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints (REBUILT in the Makefile, chosen so that every deck and the hdll derate run in CI), and measures the capacitance of every cell. The other cells take their timing tables from the committed samples in liberty/KIT/tt/, which pass through the current writer with the fresh capacitance. `make lib FULL=1` simulates every cell. A change to a netlist, the kit header, a deck, the code of a simulating stage or a grid makes the samples stale, and CI then fails with the input named until `make samples` has simulated every cell again and rewritten liberty/.
 
-signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of the request in each kit, and both written libraries hold seven of them, einvp_1 standing in signoff/pending until it can be merged. Sign-off simulates hdll dfrtp_1 on the netlist that Twinpin converts (a `[[cell]]` entry in signoff/twinpin_hdll.toml), because ngspice finds no model for the 0.36 um nfet_01v8 devices of the kit's CDL, which Twinpin writes on special_nfet_01v8 as the hd SPICE netlist does for the same devices.
+signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of the request in each kit. The hd library holds seven of them and the hdll library six, and every cell left out stands in signoff/pending until it can be merged. Sign-off simulates hdll dfrtp_1 on the netlist that Twinpin converts (a `[[cell]]` entry in signoff/twinpin_hdll.toml), because ngspice finds no model for the 0.36 um nfet_01v8 devices of the kit's CDL, which Twinpin writes on special_nfet_01v8 as the hd SPICE netlist does for the same devices.
 
 `tclsh bin/twinpin help` lists the commands behind the make targets (single capacitance and timing jobs, the writer, `lib merge`, `lib compare`, `lib roundtrip`, the checks and the report). An error prints one line, `twinpin: WHERE: WHAT`, and exits 1. `TWINPIN_DEBUG=1` adds the Tcl traceback.
 
