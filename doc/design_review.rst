@@ -584,8 +584,10 @@ led to the change.
        against 290.4 ps, a 4 fF load, hdll kit tables).
      - medium
      - None in the library. The method states the merge, and the gate judges whole paths, which
-       include it.
-     - early rows of ``make check-paths`` through xnor2_1 and mux2i_1
+       include it. hdll path2 came out -10.07 % early through xnor2_1, so hdll xnor2_1 is left
+       out of the library and listed.
+     - early rows of ``make check-paths`` through xnor2_1 and mux2i_1;
+       ``twinpin_hdll:liberty:sky130_fd_sc_hdll__xnor2_1/tt/present``
    * - A written slew chosen by its place in the grid would move where refinement adds a point.
      - low
      - The capacitance runs take the kit's own index_1, which refinement never changes; the

@@ -281,7 +281,7 @@ source-held run gave 13.93 fF and the 0.01 ns window 13.99 fF). A state held by 
 does occur on a pin that loads a net as fanout, but it would set the bottom for the pin of the
 path as well, which always switches. It is left out, so a held fanout pin is timed early with its
 switching figure (nand2_1 A rise 1.45 fF with B low against 1.77 fF with B high in hd). The
-named paths of the path check end on such a pin and simulate it in both states.
+named paths of the path check end on such a pin and hold it in its lighter state early.
 
 The second simulation drives inv_8 A of each kit with a constant current I = C_mean x VDD / T_ramp
 after the pin is released from its start level. Its figure is I times the time the pin takes
@@ -1541,10 +1541,12 @@ fastest for an early one.
 
 A named path gives its input slews and its stages by short cell name, and its loads: a cell
 input on the last net (end), a cell input on every net between stages (fanout), and a
-capacitance on the last net (load, 0 unless given). A load cell is simulated in each state of
-its side inputs, switching and held, loads of one cell pin on nets that make the same edge
-taking the same state, and the path takes the largest delay of those states late and the least
-early.
+capacitance on the last net (load, 0 unless given). Each load cell is held in one state of its
+side inputs, of its pin's switching vectors and the vectors whose side inputs hold its output:
+the one whose settled charge for the edge of its net, at the written slew of its capacitance
+records, is largest for a late path and least for an early one. hd nand2_1 A is thus held with
+B low early (1.42 fF rising, 1.46 fF falling) and with B high late (2.06 fF).
+Every state of a path runs in one ngspice session, the side levels set for each run.
 
 .. list-table:: Named paths (``sta/paths.list``)
    :header-rows: 1
@@ -1581,27 +1583,37 @@ and the path runs from path_in's 50 % point after t0. Its inputs other than the 
 by the preamble and never held by case analysis. Any other cell that no path can pass is printed
 by name with the reason, and is not timed.
 
-.. list-table:: clock0 through a2bb2oi_1, buf_1 and inv_8, OpenSTA against ngspice
-   (``make check-paths FULL=1 CELLS="inv_8 xnor2_1 a2bb2oi_1 mux2i_1 nand2_1 buf_1 dfrtp_1"``
-   on each kit at commit 1f9bc26)
+.. list-table:: Path check, OpenSTA against ngspice (``.ci/run`` on commit 6f1707f)
    :header-rows: 1
 
    * - Kit
-     - Q rising, 23.1 ps and 650.7 ps
-     - Q falling, 23.1 ps and 650.7 ps
-     - Worst row of the seven paths
+     - Late rows, least and largest
+     - Early rows, least and largest
+     - buf_a2bb2oi early, rising, 0.05 ns
+     - buf_inv_nand early, rising, 0.05 ns
    * - hd
-     - +0.42 %, +0.36 %
-     - +2.57 %, +2.17 %
-     - +5.99 % (path5)
+     - -4.74 % (chain9), +5.58 % (path3)
+     - -8.03 % (path2), +3.41 % (buf_inv_nand)
+     - -0.88 % (135.08 against 136.28 ps)
+     - -0.43 % (214.15 against 215.08 ps)
    * - hdll
-     - -0.40 %, -0.35 %
-     - +3.18 %, +2.68 %
-     - +5.84 % (path5)
+     - -5.48 % (chain9), +3.02 % (buf_inv_nand)
+     - -7.63 % (path1), +3.08 % (buf_inv_nand)
+     - -1.88 % (143.04 against 145.77 ps)
+     - -1.45 % (233.59 against 237.02 ps)
+
+Early rows come out fast wherever a stage feeds a slew-sensitive one, because of the slew merge
+above. On hdll path2 (inv_8, mux2i_1, nand2_1, xnor2_1 with B low, a2bb2oi_1) the early rise
+came out -10.07 % with hdll xnor2_1 in the library (OpenSTA 355.67 ps, ngspice 395.49 ps). xnor2_1
+Y rose with a slew of 43.5 ps in OpenSTA, taken from the arc with B high, and 113.6 ps in
+ngspice. With that one slew set to ngspice's the path came out -5.57 %, and with the slew of
+mux2i_1 Y set too, -3.70 % (``sta::set_annotated_slew`` on a copy of the check's script, commit
+f865267). hdll xnor2_1 is therefore left out of the hdll library and listed, chain11 is not timed
+in hdll, and chain9 carries the fanout path there.
 
 A cell that cannot carry a path is left out and printed with the reason, for example a cell
 with an ff group or one whose first input never switches its output. A three-state cell is
-timed with its driver on, so an einvp_1 stage is driven through A with TE tied high. A cell with
+timed with its driver on, so an einvp_1 stage is driven through A with TE high in ngspice. A cell with
 a capacitance written on its output is nevertheless left out, because OpenSTA adds that
 capacitance to the load of the output's own arcs, while the tables were simulated with it
 inside the cell. einvp_1 carries its driver-off capacitance on Z, so it is left out. Its three

@@ -567,20 +567,45 @@ test paths-named-5 {a path through a cell left out of the library is named and n
 
 set named_path [lindex [paths_named "chain slews {0.05} stages {inv_8:A xnor2_1:A:negative} end xnor2_1:B\n"] 0]
 
-test paths-loads-1 {a load cell takes each side vector of its pin, loads on nets of one edge together, of two edges every pair} -body {
-    set end [lindex [dict get $named_path loads] 0]
-    set same [dict replace $named_path loads [list $end [dict replace $end instance uend2]]]
-    set both [dict replace $named_path loads [list $end [dict replace $end instance ufan1 net 1]]]
-    list [lmap state [::twinpin::paths::load_states $named_path] {lmap load $state {dict get $load side}}] \
-        [lmap state [::twinpin::paths::load_states $same] {lmap load $state {dict get $load side}}] \
-        [llength [::twinpin::paths::load_states $both]] [::twinpin::paths::load_states $plan_first]
-} -result {{{{A 0}} {{A 1}}} {{{A 0} {A 0}} {{A 1} {A 1}}} 4 {{}}}
+# settled charge of nand2_1-like A: B high switches the output, B low holds it
+proc paths_load_records {} {
+    set records {}
+    foreach {kind method side edge value slew} {
+        switching output {B 1} rise 2.05e-15 1.22474e-10
+        held side {B 0} rise 1.46e-15 1.22474e-10
+        switching output {B 1} fall 1.70e-15 1.22474e-10
+        held side {B 0} fall 1.81e-15 1.22474e-10
+        held side {B 0} rise 1.20e-15 1e-11
+        held source {B 1} rise 1.10e-15 1.22474e-10
+    } {
+        lappend records [dict create quantity capacitance pin A kind $kind method $method side $side edge $edge \
+            window settled slew $slew value $value unit F run case index 0]
+    }
+    return $records
+}
+
+test paths-loads-1 {a load takes its least settled state early and its largest late, for the edge of its net, in either order} -body {
+    set records [paths_load_records]
+    set found {}
+    foreach order [list $records [lreverse $records]] {
+        foreach edge {rise fall} {
+            foreach analysis {min max} {
+                lappend found [::twinpin::paths::load_state $order $edge 1.22474e-10 $analysis case]
+            }
+        }
+    }
+    set found
+} -result [lrepeat 2 {B 0} {B 1} {B 1} {B 0}]
+
+test paths-loads-2 {a load with no settled figure of a circuit state at the slew fails} -body {
+    paths_failure {::twinpin::paths::load_state [lrange [paths_load_records] 4 5] rise 1.22474e-10 min case}
+} -result {case: no settled rise capacitance of a circuit state at slew 1.22474e-10 s}
 
 test paths-named-4 {a fanout input sits on every net between stages, the end load on the last} -body {
     set path [lindex [paths_named "chain slews {0.01} stages {inv_8:A inv_8:A xnor2_1:A:negative} fanout xnor2_1:B end xnor2_1:A load 0.5\n"] 0]
     list [lmap load [dict get $path loads] {list [dict get $load instance] [dict get $load net] [dict get $load pin]}] \
-        [format %.3g [dict get $path load]] [llength [::twinpin::paths::load_states $path]]
-} -result {{{ufan1 1 B} {ufan2 2 B} {uend 3 A}} 5e-16 8}
+        [format %.3g [dict get $path load]]
+} -result {{{ufan1 1 B} {ufan2 2 B} {uend 3 A}} 5e-16}
 
 test paths-verilog-2 {the end load sits on the last net, its side inputs as ports and its output on a wire of its own} -body {
     regexp -all -inline -line {^  (?:input uend_\S+|wire uend_\S+|sky130_fd_sc_hd__xnor2_1 uend .*)$} [::twinpin::paths::verilog $named_path]
@@ -598,18 +623,36 @@ test paths-deck-3 {the end load is placed in its state, its output left open} -b
     foreach cell {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xnor2_1} {
         dict set contexts $cell [::twinpin::deck::context sky130_fd_sc_hd tt $cell]
     }
-    set state [lindex [::twinpin::paths::load_states $named_path] 1]
+    set state [list [dict replace [lindex [dict get $named_path loads] 0] side {A 1}]]
     set runs [::twinpin::paths::runs [dict get $contexts sky130_fd_sc_hd__inv_8] {slew0 5e-11} {rise rise}]
     set text [::twinpin::paths::deck [dict replace $named_path loads $state] $contexts 0 $runs]
     list [regexp -all -inline -line {^(?:vside_uend_\S+|xuend) .*$} $text] [regexp -inline -line {^while k < .*$} $text] \
         [regexp -all {compose run_ramp values (\S+) \1\n} $text]
 } -result {{{vside_uend_A uend_A 0 dc 1.8} {xuend uend_A path_out VGND VNB VPB VPWR uend_Y sky130_fd_sc_hd__xnor2_1}} {{while k < 1}} 1}
 
-test paths-job-1 {a path job without its keys fails naming the job file} -body {
+test paths-job-1 {a path job without its states fails naming the job file} -body {
     set folder [file join $scratch job]
     ::twinpin::write_file [file join $folder job.tcl] [dict create path $named_path slews {slew0 5e-11} load 0]\n
     paths_failure {::twinpin::paths::job sky130_fd_sc_hd tt $folder}
-} -match glob -result {*/job/job.tcl: no keys}
+} -match glob -result {*/job/job.tcl: no variants}
+
+test paths-deck-4 {runs of several states set every side level of their own run} -body {
+    set contexts [dict create]
+    foreach cell {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xnor2_1} {
+        dict set contexts $cell [::twinpin::deck::context sky130_fd_sc_hd tt $cell]
+    }
+    set end [lindex [dict get $named_path loads] 0]
+    set states [list [list [dict replace $end side {A 0}]] [list [dict replace $end side {A 1}]]]
+    set runs {}
+    foreach state $states {
+        foreach run [::twinpin::paths::runs [dict get $contexts sky130_fd_sc_hd__inv_8] {slew0 5e-11} {rise rise}] {
+            lappend runs [dict replace $run levels [::twinpin::paths::levels [dict replace $named_path loads $state]]]
+        }
+    }
+    set text [::twinpin::paths::deck [dict replace $named_path loads [lindex $states 0]] $contexts 0 $runs]
+    list [::twinpin::paths::levels [dict replace $named_path loads [lindex $states 1]]] \
+        [regexp -all -inline -line {^compose run_level_\S+ .*$} $text] [regexp -all -inline -line {^\s+alter vside_.*$} $text]
+} -result {{u1_B 0 uend_A 1} {{compose run_level_u1_B values 0 0} {compose run_level_uend_A values 0 1.8}} {{  alter vside_u1_B dc = run_level_u1_B[k]} {  alter vside_uend_A dc = run_level_uend_A[k]}}}
 
 file delete -force $scratch
 cleanupTests

@@ -891,17 +891,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
     foreach stage [dict get $path stages] {
         set cell [dict get $stage cell]
         set own [dict get $contexts $cell]
-        set include ".include \"[dict get $own netlist]\""
-        if {$include ni $includes} {
-            lappend includes $include
-        }
-        foreach line [split [::twinpin::deck::supplies [dict get $own info] $header] \n] {
-            set name [lindex $line 0]
-            if {[dict exists $supplies $name] && [dict get $supplies $name] ne $line} {
-                ::twinpin::fail [dict get $path name] "$cell needs '$line' but another cell has '[dict get $supplies $name]'"
-            }
-            dict set supplies $name $line
-        }
+        place_cell $path $own $header includes supplies
         set nodes {}
         foreach port [dict get $own ports] {
             if {$port eq [dict get $stage pin]} {
@@ -933,17 +923,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
     foreach cell_load [loads $path] {
         set cell [dict get $cell_load cell]
         set own [dict get $contexts $cell]
-        set include ".include \"[dict get $own netlist]\""
-        if {$include ni $includes} {
-            lappend includes $include
-        }
-        foreach line [split [::twinpin::deck::supplies [dict get $own info] $header] \n] {
-            set name [lindex $line 0]
-            if {[dict exists $supplies $name] && [dict get $supplies $name] ne $line} {
-                ::twinpin::fail [dict get $path name] "$cell needs '$line' but another cell has '[dict get $supplies $name]'"
-            }
-            dict set supplies $name $line
-        }
+        place_cell $path $own $header includes supplies
         set nodes {}
         foreach port [dict get $own ports] {
             if {$port eq [dict get $cell_load pin]} {
@@ -971,6 +951,15 @@ proc ::twinpin::paths::deck {path contexts load runs} {
     }
     set vectors [::twinpin::deck::run_vectors $padded {run_start start run_end end run_ramp ramp}]
     lappend vectors [::twinpin::deck::compose run_out_rise [lmap run $padded {expr {[dict get $run out] eq "rise"}}]]
+
+    # runs of several states set the side levels of each run
+    set alters {}
+    if {[dict exists [lindex $runs 0] levels]} {
+        foreach node [dict keys [dict get [lindex $runs 0] levels]] {
+            lappend vectors [::twinpin::deck::compose run_level_$node [lmap run $padded {expr {[dict get $run levels $node] * $vdd}}]]
+            lappend alters "  alter vside_$node dc = run_level_$node\[k\]"
+        }
+    }
 
     # a flip-flop at the head takes the preamble of its state on every input, path_in included
     if {[dict size $head_nodes]} {
@@ -1009,7 +998,7 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         @LOAD@ [::twinpin::deck::number $load] \
         @SAVES@ [join $saves " "] \
         @VECTORS@ [join $vectors \n] \
-        @WAVEFORMS@ $waveforms \
+        @WAVEFORMS@ [join [concat $alters [list $waveforms]] \n] \
         @TAIL@ [::twinpin::deck::number $tail] \
         @STEP@ [::twinpin::deck::number $step] \
         @EXTENSIONS@ $extensions \
@@ -1018,6 +1007,23 @@ proc ::twinpin::paths::deck {path contexts load runs} {
         @RUNS@ [llength $runs] \
         @RAW@ path.raw]
     return [::twinpin::deck::fill path $map]
+}
+
+# the netlist and supplies of one cell of a path deck, each included once; supplies of one
+# name must agree
+proc ::twinpin::paths::place_cell {path own header includesName suppliesName} {
+    upvar 1 $includesName includes $suppliesName supplies
+    set include ".include \"[dict get $own netlist]\""
+    if {$include ni $includes} {
+        lappend includes $include
+    }
+    foreach line [split [::twinpin::deck::supplies [dict get $own info] $header] \n] {
+        set name [lindex $line 0]
+        if {[dict exists $supplies $name] && [dict get $supplies $name] ne $line} {
+            ::twinpin::fail [dict get $path name] "[dict get $own cell] needs '$line' but another cell has '[dict get $supplies $name]'"
+        }
+        dict set supplies $name $line
+    }
 }
 
 proc ::twinpin::paths::measure {context folder index run plot} {
@@ -1196,36 +1202,68 @@ proc ::twinpin::paths::sta_delays {path library folder slews load {conditionsNam
     return $delays
 }
 
-proc ::twinpin::paths::spice_delays {path contexts folder slews load {keys {}}} {
+# side levels of one state of a path, node -> 0 or 1, for every side input of its stages and
+# load cells; a flip-flop at the head takes its preamble instead
+proc ::twinpin::paths::levels {path} {
+    set levels [dict create]
+    foreach stage [concat [dict get $path stages] [loads $path]] {
+        if {[dict exists $stage head]} {
+            continue
+        }
+        dict for {pin level} [dict get $stage side] {
+            dict set levels [side_port $stage $pin] $level
+        }
+    }
+    return $levels
+}
+
+# every state of a path in one ngspice session: VARIANTS is a list of {stages loads keys}, each
+# the stages and load cells with their sides and the {slew edge} keys wanted in that state;
+# returns one dict of key -> seconds a variant
+proc ::twinpin::paths::spice_delays {path contexts folder slews load variants} {
     set context [dict get $contexts [dict get [lindex [dict get $path stages] 0] cell]]
     set edges {}
     foreach edge {rise fall} {
         lappend edges $edge [output_edge $path $edge]
     }
-    set runs {}
     set planned [expr {[dict exists $path head] ? [head_runs $context $slews $edges] : [runs $context $slews $edges]}]
-    foreach run $planned {
-        if {![llength $keys] || [list [dict get $run label] [dict get $run edge]] in $keys} {
-            lappend runs $run
+    set runs {}
+    set number 0
+    foreach variant $variants {
+        lassign $variant stages state keys
+        set levels [levels [dict replace $path stages $stages loads $state]]
+        foreach run $planned {
+            if {[list [dict get $run label] [dict get $run edge]] in $keys} {
+                lappend runs [dict merge $run [dict create variant $number levels $levels]]
+            }
         }
+        incr number
     }
+    if {[llength $runs] == 0} {
+        ::twinpin::fail [dict get $path name] "no run is wanted"
+    }
+    lassign [lindex $variants 0] stages state
+    set first [dict replace $path stages $stages loads $state]
     set try [::twinpin::run::attempt $folder]
-    ::twinpin::run::ngspice $try [deck $path $contexts $load $runs]
+    ::twinpin::run::ngspice $try [deck $first $contexts $load $runs]
     set plots [::twinpin::run::plots $try path.raw [llength $runs]]
-    set delays [dict create]
+    set found [lrepeat [llength $variants] {}]
     set index 0
     foreach run $runs plot $plots {
+        set variant [dict get $run variant]
+        set delays [lindex $found $variant]
         dict set delays [list [dict get $run label] [dict get $run edge]] [measure $context $try $index $run $plot]
+        lset found $variant $delays
         incr index
     }
     ::twinpin::run::keep $try $folder
-    return $delays
+    return $found
 }
 
-# one path simulation of check, from FOLDER/job.tcl to FOLDER/delays.tcl
+# the path simulations of check, from FOLDER/job.tcl to FOLDER/delays.tcl
 proc ::twinpin::paths::job {kit corner folder} {
     set job [::twinpin::read_file [file join $folder job.tcl]]
-    foreach key {path slews load keys} {
+    foreach key {path slews load variants} {
         if {[catch {dict exists $job $key} present] || !$present} {
             ::twinpin::fail [file join $folder job.tcl] "no $key"
         }
@@ -1237,8 +1275,8 @@ proc ::twinpin::paths::job {kit corner folder} {
             dict set contexts $cell [::twinpin::deck::context $kit $corner $cell]
         }
     }
-    set delays [spice_delays $path $contexts [file join $folder run] [dict get $job slews] [dict get $job load] [dict get $job keys]]
-    ::twinpin::write_file [file join $folder delays.tcl] $delays\n
+    set found [spice_delays $path $contexts [file join $folder run] [dict get $job slews] [dict get $job load] [dict get $job variants]]
+    ::twinpin::write_file [file join $folder delays.tcl] $found\n
 }
 
 # input slews are the second and the second-to-last kit index_1 entries of the first cell,
@@ -1306,38 +1344,45 @@ proc ::twinpin::paths::check {kit corner {left_out {}}} {
     }
     set choices [side_choices $kit $corner $paths $contexts $timed]
 
-    # ngspice with every stage in its slowest side state for a late path and its fastest for an
-    # early one, each state of the load cells in turn, one job a set of states
+    # ngspice with every stage and load cell in its slowest side state for a late path and its
+    # fastest for an early one, one job a path
     set commands {}
     set work {}
     foreach path $paths {
         set name [dict get $path name]
         lassign [stimulus $path $contexts] slews load
-        set number 0
+        set grouped [dict create]
         dict for {sides keys} [dict get $choices $name] {
+            foreach key $keys {
+                lassign $key analysis label edge
+                dict lappend grouped [list $sides [load_choice $kit $corner $path $contexts $analysis $edge]] $key
+            }
+        }
+        set variants {}
+        set wanted {}
+        dict for {state keys} $grouped {
+            lassign $state sides loads
             set stages {}
             foreach stage [dict get $path stages] side $sides {
                 lappend stages [dict replace $stage side $side]
             }
-            set wanted [lsort -unique [lmap key $keys {lrange $key 1 2}]]
-            foreach state [load_states $path] {
-                set folder [file join [folder] $name spice$number]
-                file delete -force $folder
-                ::twinpin::write_file [file join $folder job.tcl] [dict create \
-                    path [dict replace $path stages $stages loads $state] slews $slews load $load keys $wanted]\n
-                lappend commands [list [info nameofexecutable] [file join $::twinpin::home bin twinpin] path $kit $corner $folder]
-                lappend work $name $folder $keys
-                incr number
-            }
+            lappend variants [list $stages $loads [lsort -unique [lmap key $keys {lrange $key 1 2}]]]
+            lappend wanted $keys
         }
+        set folder [file join [folder] $name spice]
+        file delete -force $folder
+        ::twinpin::write_file [file join $folder job.tcl] [dict create path $path slews $slews load $load variants $variants]\n
+        lappend commands [list [info nameofexecutable] [file join $::twinpin::home bin twinpin] path $kit $corner $folder]
+        lappend work $name $folder $wanted
     }
     puts "check-paths: [llength $commands] ngspice jobs for the paths"
     ::twinpin::run::parallel $commands [::twinpin::run::workers]
     set found [dict create]
-    foreach {name folder keys} $work {
-        set delays [::twinpin::read_file [file join $folder delays.tcl]]
-        foreach key $keys {
-            dict lappend found $name $key [dict get $delays [lrange $key 1 2]]
+    foreach {name folder wanted} $work {
+        foreach delays [::twinpin::read_file [file join $folder delays.tcl]] keys $wanted {
+            foreach key $keys {
+                dict lappend found $name $key [dict get $delays [lrange $key 1 2]]
+            }
         }
     }
 
@@ -1356,7 +1401,7 @@ proc ::twinpin::paths::check {kit corner {left_out {}}} {
                     set key [list $analysis $label $edge]
                     set row [dict create path $name analysis $analysis cells [join [cell_names $path] " "] edge $edge \
                         out [output_edge $path $edge] slew $seconds sta [dict get $sta $key] \
-                        spice [tcl::mathfunc::$analysis {*}[dict get $spice $key]]]
+                        spice [lindex [dict get $spice $key] 0]]
                     dict set row error [relative_error [dict get $row sta] [dict get $row spice]]
                     lappend rows $row
                     puts [line $row]
@@ -1373,36 +1418,38 @@ proc ::twinpin::paths::check {kit corner {left_out {}}} {
     puts "check-paths: pass"
 }
 
-# states of the load cells: every side vector of a load's pin, switching and held. Loads of one
-# cell pin on nets that make the same edge take one state together, since the state that loads
-# such a net least or most is the same for each of them; groups of them take every combination
-proc ::twinpin::paths::load_states {path} {
-    set loads [loads $path]
-    if {[llength $loads] == 0} {
-        return [list {}]
-    }
-    set edges [stage_edges $path rise]
-    set groups [dict create]
-    foreach load $loads {
-        dict lappend groups [list [dict get $load cell] [dict get $load pin] [lindex $edges [dict get $load net]-1]] $load
-    }
-    set states [list {}]
-    dict for {group members} $groups {
-        set first [lindex $members 0]
-        set sides [::twinpin::logic::sides [dict get $first function] [dict get $first inputs] [dict get $first pin]]
-        set next {}
-        foreach state $states {
-            foreach entry [concat [dict get $sides switching] [dict get $sides held]] {
-                set placed $state
-                foreach load $members {
-                    lappend placed [dict replace $load side [dict get $entry side]]
-                }
-                lappend next $placed
-            }
+# load cells of a path in their states for one analysis and input edge: each takes, of its pin's
+# switching vectors and the vectors whose side inputs hold its output, the one whose settled
+# charge for the edge its net makes is least for an early path and largest for a late one
+proc ::twinpin::paths::load_choice {kit corner path contexts analysis edge} {
+    set edges [stage_edges $path $edge]
+    set chosen {}
+    foreach load [loads $path] {
+        set cell [dict get $load cell]
+        set context [dict get $contexts $cell]
+        set file [::twinpin::records::path $kit $corner $cell capacitance_[dict get $load pin]]
+        if {![file exists $file]} {
+            ::twinpin::fail $file "no capacitance records of load [dict get $load instance]; run make lib"
         }
-        set states $next
+        set records [lindex [::twinpin::records::load $file] 1]
+        set slew [expr {[lindex [dict get $context info index_1] 3] * [dict get $context time_unit]}]
+        set side [load_state $records [lindex $edges [dict get $load net]-1] $slew $analysis $file]
+        lappend chosen [dict replace $load side $side]
     }
-    return $states
+    return $chosen
+}
+
+proc ::twinpin::paths::load_state {records edge slew analysis where} {
+    set candidates {}
+    foreach record [::twinpin::records::select $records quantity capacitance edge $edge window settled] {
+        if {[dict get $record method] in {output side} && [::twinpin::capacitance::same_slew [dict get $record slew] $slew]} {
+            lappend candidates [dict get $record side] [dict get $record value]
+        }
+    }
+    if {[llength $candidates] == 0} {
+        ::twinpin::fail $where "no settled $edge capacitance of a circuit state at slew $slew s"
+    }
+    return [pick $candidates $analysis]
 }
 
 # switching side vectors of a stage's pin in the stage's sense
