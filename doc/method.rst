@@ -1583,7 +1583,7 @@ and the path runs from path_in's 50 % point after t0. Its inputs other than the 
 by the preamble and never held by case analysis. Any other cell that no path can pass is printed
 by name with the reason, and is not timed.
 
-.. list-table:: Path check, OpenSTA against ngspice (``.ci/run`` on commit 6f1707f)
+.. list-table:: Path check, OpenSTA against ngspice (``.ci/run`` on commit 05eb987)
    :header-rows: 1
 
    * - Kit
@@ -1597,9 +1597,9 @@ by name with the reason, and is not timed.
      - -0.88 % (135.08 against 136.28 ps)
      - -0.43 % (214.15 against 215.08 ps)
    * - hdll
-     - -5.48 % (chain9), +3.02 % (buf_inv_nand)
-     - -7.63 % (path1), +3.08 % (buf_inv_nand)
-     - -1.88 % (143.04 against 145.77 ps)
+     - -5.48 % (chain9), +3.08 % (buf_inv_nand)
+     - -7.63 % (path1), +3.02 % (buf_inv_nand)
+     - -1.91 % (143.04 against 145.82 ps)
      - -1.45 % (233.59 against 237.02 ps)
 
 Early rows come out fast wherever a stage feeds a slew-sensitive one, because of the slew merge

@@ -66,24 +66,24 @@ Every check target takes KIT, and CI runs each on both kits. `make check-admitta
 
 ## CI budget
 
-.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on fresh clones of commit 7f114a4 with an empty HOME, run on 6 cores (`taskset -c 2-7`) and on 2 cores (`taskset -c 0,1`) of the same machine. The other 6 cores were busy for most of the 2-core run, with the 6-core run, then `make bench`, then a 6-core run of a later commit, so the runs slowed each other. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
+.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on a fresh clone of commit 05eb987 with an empty HOME, run on 2 cores (`taskset -c 0,1`) while nothing else ran on the machine, and on a fresh clone of commit 6f1707f run on 6 cores (`taskset -c 2-7`) while a 2-core run of the same commit used the other two. The two commits differ only in check-paths, which 6f1707f ran as one ngspice session a state and 05eb987 as one session a path. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
 
 | Step | hd, 6 cores | hdll, 6 cores | hd, 2 cores | hdll, 2 cores | Grows with |
 | --- | --- | --- | --- | --- | --- |
-| install, build, test, pending, check-roundtrip, check-fit | 247 s | | 253 s | | tests that run ngspice |
-| check-samples, check-count | 3 s | 11 s | 5 s | 9 s | cells |
-| lib | 201 s | 323 s | 462 s | 791 s | cells (capacitance), rebuilt cells (timing, constraints) |
-| check-capacitance | 93 s | 101 s | 94 s | 99 s | cells (one extracted pin a cell) |
-| check-admittance | 62 s | 73 s | 120 s | 88 s | cells and their states |
-| check-unseen | 77 s | 84 s | 205 s | 197 s | cells |
-| check-paths | 117 s | 119 s | 166 s | 136 s | cells (one path a cell) |
-| check-synth | 1 s | 1 s | 0 s | 1 s | nothing |
-| check-constraints | 30 s | 24 s | 27 s | 29 s | flip-flops |
+| install, build, test, pending, check-roundtrip, check-fit | 304 s | | 213 s | | tests that run ngspice |
+| check-samples, check-count | 4 s | 9 s | 4 s | 8 s | cells |
+| lib | 232 s | 339 s | 454 s | 607 s | cells (capacitance), rebuilt cells (timing, constraints) |
+| check-capacitance | 96 s | 110 s | 96 s | 68 s | cells (one extracted pin a cell) |
+| check-admittance | 57 s | 76 s | 81 s | 69 s | cells and their states |
+| check-unseen | 88 s | 83 s | 204 s | 142 s | cells |
+| check-paths | 228 s | 169 s | 171 s | 120 s | cells (one path a cell) and the named paths, late and early |
+| check-synth | 1 s | 1 s | 1 s | 1 s | nothing |
+| check-constraints | 24 s | 32 s | 37 s | 24 s | flip-flops |
 | report-kits | 5 s | | 5 s | | nothing |
-| signoff run | 317 s | 12 s | 573 s | 16 s | cells; the hd run also plants the eleven faults |
-| total | 1901 s (32 min) | | 3277 s (55 min) | | |
+| signoff run | 348 s | 12 s | 538 s | 13 s | cells and their timing groups; the hd run also plants the eleven faults |
+| total | 2218 s (37 min) | | 2856 s (48 min) | | |
 
-The 2-core run met the 60 minutes, and an earlier 2-core run of commit fbb8250 took 4030 s (67 min) while it shared the machine with a 6-core run for 40 minutes, so the margin depends on what else the machine runs. The plan gives tt on both kits 40 minutes of the 60, and the admittance work, the editing proofs and the peer 10 minutes together. The steps other than check-fit and check-admittance took 3066 s (51 min) on 2 cores, past those 40 minutes, and signoff/pending lists it (twinpin:ci-budget). check-fit and check-admittance took 211 s. The Miller-sign fault, which remakes the capacitance and admittance records of hd inside `signoff run`, is part of its 573 s and was not timed apart.
+The 2-core run met the 60 minutes. The 2-core run of commit 6f1707f, which shared the machine with the 6-core run for its first 37 minutes, took 4413 s (74 min), with check-paths at 710 s (hd) and 419 s (hdll), so the margin depends on what else the machine runs. The plan gives tt on both kits 40 minutes of the 60, and the admittance work, the editing proofs and the peer 10 minutes together. The steps other than check-fit and check-admittance took 2703 s (45 min) on 2 cores, past those 40 minutes, and signoff/pending lists it (twinpin:ci-budget). check-fit and check-admittance took 153 s. The Miller-sign fault, which remakes the capacitance and admittance records of hd inside `signoff run`, is part of its 538 s and was not timed apart.
 
 ## Benchmark
 
