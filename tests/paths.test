@@ -489,6 +489,24 @@ test paths-when-1 {a stage takes the slowest group of its sense for max and the 
         [paths_failure {::twinpin::paths::table_delay $when_library $stage 0.7e-9 0.06e-12 typ}]
 } -match glob -result {1 1 {* ao A to Y: analysis typ is neither max nor min}}
 
+test paths-when-3 {the same groups in the other order give the same least and largest} -body {
+    set text [::twinpin::read_file $when_library]
+    set start [string first "            timing () \{\n                related_pin : \"A\" ;\n                timing_sense : positive_unate ;\n                timing_type : combinational ;\n                when" $text]
+    set groups {}
+    set at $start
+    for {set i 0} {$i < 3} {incr i} {
+        set next [string first "            timing () \{" $text [expr {$at + 1}]]
+        lappend groups [string range $text $at [expr {$next - 1}]]
+        set at $next
+    }
+    set turned [file join $scratch when_turned.lib]
+    ::twinpin::write_file $turned "[string range $text 0 [expr {$start - 1}]][join [lreverse $groups] {}][string range $text $at end]"
+    set stage [dict create cell ao pin A output Y sense positive_unate out_edge fall]
+    lmap library [list $when_library $turned] {
+        lmap analysis {min max} {format %.6f [expr {[::twinpin::paths::table_delay $library $stage 0.3e-9 0.02e-12 $analysis] * 1e9}]}
+    }
+} -result [lrepeat 2 {0.207405 0.287405}]
+
 test paths-when-2 {OpenSTA, with the side inputs free, times the slowest state late and the fastest early} -body {
     set delays [::twinpin::paths::sta_delays $when_path $when_library [file join $scratch when0] {small 0.1e-9} 10e-15]
     list [format %.4f [expr {([dict get $delays {max small rise}] - [dict get $delays {min small rise}]) * 1e9}]] \
