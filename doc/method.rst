@@ -281,7 +281,9 @@ source-held run gave 13.93 fF and the 0.01 ns window 13.99 fF). A state held by 
 does occur on a pin that loads a net as fanout, but it would set the bottom for the pin of the
 path as well, which always switches. It is left out, so a held fanout pin is timed early with its
 switching figure (nand2_1 A rise 1.45 fF with B low against 1.77 fF with B high in hd). The
-named paths of the path check end on such a pin and hold it in its lighter state early.
+named paths of the path check end on such a pin and hold it in its lighter state early. The
+figures of this paragraph are from the capacitance records of ``make samples`` on commit
+f865267.
 
 The second simulation drives inv_8 A of each kit with a constant current I = C_mean x VDD / T_ramp
 after the pin is released from its start level. Its figure is I times the time the pin takes
@@ -1545,7 +1547,8 @@ capacitance on the last net (load, 0 unless given). Each load cell is held in on
 side inputs, of its pin's switching vectors and the vectors whose side inputs hold its output:
 the one whose settled charge for the edge of its net, at the written slew of its capacitance
 records, is largest for a late path and least for an early one. hd nand2_1 A is thus held with
-B low early (1.42 fF rising, 1.46 fF falling) and with B high late (2.06 fF).
+B low early (1.42 fF rising, 1.46 fF falling) and with B high late (2.06 fF), by the records of
+``make samples`` on commit f865267.
 Every state of a path runs in one ngspice session, the side levels set for each run.
 
 .. list-table:: Named paths (``sta/paths.list``)
