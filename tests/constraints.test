@@ -290,6 +290,34 @@ test constraints-26 {every kind plans searches within its range, the pulses from
     }
 } -result {{setup 18 1} {hold 18 1} {recovery 9 1} {removal 9 1} {pulse 9 1}}
 
+test constraints-33 {recovery and removal are tried from three histories, each starting cleared, with the clear at its fastest} -constraints kit -body {
+    set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
+    set result {}
+    foreach kind {removal recovery setup} {
+        set search [lindex [::twinpin::constraints::searches $context $kind] end]
+        lappend result $kind [lmap case [dict get $search cases] {
+            list [dict get $case state] [dict get $case levels clock] [dict get $case levels data] \
+                [dict get $case levels clear] [format %.4g [dict get $case edge clock]] [format %.4g [dict get $case edge clear]] \
+                [dict get $case stored]
+        }]
+    }
+    join $result \n
+} -result {removal
+{{RESET_B asserted while running} {0 0 0 0 0 0} {0 0 1 1 1 1} {0 1 1 0 0 0} 5e-11 1.667e-11 0} {{CLK pulse under RESET_B} {0 0 1 0 0 0} {1 1 1 1 1 1} {0 0 0 0 0 0} 5e-11 1.667e-11 0} {{long RESET_B} {0 0 0 0 0 0} {1 1 1 1 1 1} {0 0 0 0 0 0} 5e-11 1.667e-11 0}
+recovery
+{{CLK pulse under RESET_B} {0 0 1 0 0 0} {1 1 1 1 1 1} {0 0 0 0 0 0} 5e-11 1.667e-11 0} {{RESET_B asserted while running} {0 0 0 0 0 0} {0 0 1 1 1 1} {0 1 1 0 0 0} 5e-11 1.667e-11 0} {{long RESET_B} {0 0 0 0 0 0} {1 1 1 1 1 1} {0 0 0 0 0 0} 5e-11 1.667e-11 0}
+setup
+{{} {0 0 1 0 0 0} {1 1 1 1 1 1} {0 1 1 1 1 1} 5e-11 5e-11 1}}
+
+test constraints-34 {each preamble edge of the deck is as wide as its case asks} -constraints kit -body {
+    set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
+    set searches [lrange [::twinpin::constraints::searches $context removal] 0 0]
+    set deck [::twinpin::constraints::deck $context constraint_removal $searches]
+    list [regexp {compose clear_fast values 1.66666666666667e-11 1.66666666666667e-11 1.66666666666667e-11 1.66666666666667e-11\n} $deck] \
+        [regexp {compose data_fast values 5e-11 5e-11 5e-11 5e-11\n} $deck] \
+        [regexp -all {let c_pwl\[\d+\] = [0-9.e-]+ [-+] clear_fast\[j\] / 2\n} $deck]
+} -result {1 1 10}
+
 test constraints-29 {the check takes the middle point of every table} -constraints kit -body {
     set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
     set chosen {}

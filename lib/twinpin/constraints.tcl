@@ -184,12 +184,18 @@ proc ::twinpin::constraints::searches {context kind {committed {}}} {
             foreach related_slew [dict get $grid related] {
                 set search [dict create kind $kind timing_type $timing_type pin $pin related $related \
                     table $table constrained_slew $constrained_slew related_slew $related_slew \
-                    output [dict get $roles output] related_output_pin [dict get $grid output]]
+                    output [dict get $roles output] related_output_pin [dict get $grid output] \
+                    least [least $constrained]]
                 lappend searches [plan $context $roles $search $committed]
             }
         }
     }
     return $searches
+}
+
+proc ::twinpin::constraints::least {slews} {
+    set numbers [lsearch -all -inline -not -exact $slews {}]
+    return [expr {[llength $numbers] ? [lindex [lsort -real $numbers] 0] : ""}]
 }
 
 proc ::twinpin::constraints::point_key {timing_type pin related table constrained_slew related_slew} {
@@ -200,12 +206,27 @@ proc ::twinpin::constraints::point_key {timing_type pin related table constraine
     return $key
 }
 
-# the cases of a search: a pulse width must hold whatever the other pins store, so the clock
-# pulses are tried with D high and low and the clear pulse with CLK low and high, and a trial
-# passes only when every case passes
+# the cases of a search, as {state variant}: a trial passes only when every case passes. A pulse
+# width must hold whatever the other pins store, so the clock pulses are tried with D high and
+# low and the clear pulse with CLK low and high. Recovery and removal must hold whatever came
+# before the clear, so they are tried after the clear was asserted while the cell ran with the
+# clock low, after a clock pulse under the clear, and after a long clear, the case that most
+# often fails first leading.
 proc ::twinpin::constraints::cases {roles search} {
-    if {[dict get $search kind] ne "pulse"} {
-        return {{}}
+    set clear [dict get $roles clear]
+    set clock [dict get $roles clock]
+    switch -- [dict get $search kind] {
+        setup - hold {
+            return {{}}
+        }
+        removal {
+            return [list [list "$clear asserted while running" running] [list "$clock pulse under $clear" pulse] \
+                [list "long $clear" long]]
+        }
+        recovery {
+            return [list [list "$clock pulse under $clear" pulse] [list "$clear asserted while running" running] \
+                [list "long $clear" long]]
+        }
     }
     if {[dict get $search pin] eq [dict get $roles clock]} {
         return [list [list [dict get $roles data]=1 1] [list [dict get $roles data]=0 0]]
@@ -243,8 +264,14 @@ proc ::twinpin::constraints::plan {context roles search committed} {
         set low [expr {-$limit}]
     }
     set high $limit
+
+    # the fastest edge the constrained pin may have: the ramp of its least table slew
+    set fastest ""
+    if {[dict get $search least] ne ""} {
+        set fastest [::twinpin::deck::ramp $header [expr {[dict get $search least] * $time_unit}]]
+    }
     set shape [dict create anchor $anchor stop $stop pin_ramp $pin_ramp clock_ramp $clock_ramp \
-        tmax [expr {max(min($pin_ramp, $clock_ramp) / $ramp_steps, $step_floor)}]]
+        fastest $fastest tmax [expr {max(min($pin_ramp, $clock_ramp) / $ramp_steps, $step_floor)}]]
     set cases [lmap variant [cases $roles $search] {
         lassign $variant state level
         dict merge [dict create state $state] [case $roles $search $shape $level]
@@ -271,11 +298,13 @@ proc ::twinpin::constraints::plan {context roles search committed} {
 
 # levels and edges of one case. Levels are stored values (0 or 1); every source holds a level
 # at time 0, one after each preamble time and two after the event edges, each edge at a + b x
-# value, and an edge between equal levels is none. LEVEL is the data level of a clock pulse
-# or the clock level of a clear pulse.
+# value, and an edge between equal levels is none. LEVEL is the data level of a clock pulse,
+# the clock level of a clear pulse, or the history of a recovery or removal (long, running or
+# pulse).
 proc ::twinpin::constraints::case {roles search shape level} {
     variable settled
     variable lead
+    variable fast
     set kind [dict get $search kind]
     set rising [expr {[dict get $search table] eq "rise_constraint"}]
     set asserted [dict get $roles asserted]
@@ -292,6 +321,7 @@ proc ::twinpin::constraints::case {roles search shape level} {
     set clock_pulse 1
     set clock_before 0
     set clear_level $released
+    set edge [dict create clock $fast data $fast clear $fast]
     switch -- $kind {
         setup {
             set data_store [expr {!$rising}]
@@ -302,10 +332,17 @@ proc ::twinpin::constraints::case {roles search shape level} {
             set data_before [expr {!$rising}]
         }
         recovery - removal {
+            if {$level ni {long running pulse}} {
+                ::twinpin::fail constraints "unknown history '$level' of $kind, expected long, running or pulse"
+            }
             set data_store 1
             set data_before 1
-            set clock_pulse 0
+            set clock_pulse [expr {$level eq "pulse"}]
             set clear_level $asserted
+
+            # the clear moves in the preamble at the ramp of its least table slew: the faster
+            # it is asserted, the larger the removal that follows (method, Constraints)
+            dict set edge clear [dict get $shape fastest]
         }
         pulse {
             if {[dict get $search pin] eq [dict get $roles clock]} {
@@ -324,6 +361,13 @@ proc ::twinpin::constraints::case {roles search shape level} {
         clock [list 0 0 $clock_pulse 0 $clock_before $clock_before] \
         data [list $data_store $data_store $data_store $data_store $data_store $data_before] \
         clear [list $asserted $clear_level $clear_level $clear_level $clear_level $clear_level]]
+
+    # running: the clear released, D taken by the open master while the clock is low, and the
+    # clear asserted again
+    if {$kind in {recovery removal} && $level eq "running"} {
+        dict set levels clear [list $asserted $released $released $asserted $asserted $asserted]
+        dict set levels data [list 0 0 1 1 1 1]
+    }
 
     set edges [dict create]
     set later [expr {$stop + 1e-9}]
@@ -354,7 +398,7 @@ proc ::twinpin::constraints::case {roles search shape level} {
         }
     }
     set inverted [dict get $roles inverted]
-    return [dict create levels $levels edges $edges stored [expr {$stored ^ $inverted}] \
+    return [dict create levels $levels edges $edges edge $edge stored [expr {$stored ^ $inverted}] \
         final [expr {$final ^ $inverted}] held $held timed_a $anchor timed_b $timed_b \
         stop $stop tmax [dict get $shape tmax]]
 }
@@ -488,6 +532,7 @@ proc ::twinpin::constraints::vectors {searches vdd} {
             dict lappend columns q_final [expr {[dict get $case final] * $vdd}]
             dict lappend columns q_rise [expr {[dict get $case final] > [dict get $case stored]}]
             foreach source {clock data clear} {
+                dict lappend columns ${source}_fast [dict get $case edge $source]
                 set index 0
                 foreach level [dict get $case levels $source] {
                     dict lappend columns ${source}_l$index [expr {$level * $vdd}]
@@ -512,17 +557,17 @@ proc ::twinpin::constraints::vectors {searches vdd} {
     return $lines
 }
 
-# control lines that load one source's waveform of case j for the value c_tv
+# control lines that load one source's waveform of case j for the value c_tv, each preamble
+# edge as wide as the case's ${source}_fast
 proc ::twinpin::constraints::stimulus {source} {
     variable preamble
-    variable fast
     set lines {}
     lappend lines "      let c_pwl\[0\] = 0" "      let c_pwl\[1\] = ${source}_l0\[j\]"
     set index 2
     set level 0
     foreach time $preamble {
-        foreach {at which} [list [expr {$time - $fast / 2.0}] $level [expr {$time + $fast / 2.0}] [expr {$level + 1}]] {
-            lappend lines "      let c_pwl\[$index\] = [::twinpin::deck::number $at]" \
+        foreach {sign which} [list - $level + [expr {$level + 1}]] {
+            lappend lines "      let c_pwl\[$index\] = [::twinpin::deck::number $time] $sign ${source}_fast\[j\] / 2" \
                 "      let c_pwl\[[expr {$index + 1}]\] = ${source}_l$which\[j\]"
             incr index 2
         }
@@ -1164,10 +1209,19 @@ proc ::twinpin::constraints::check {kit corner {path {}} {report {}}} {
     if {!$checked} {
         ::twinpin::fail [::twinpin::jobs::relative $path] "holds no flip-flop, so no constraint can be checked"
     }
+    set histories 0
+    foreach result [::twinpin::history::check $kit $corner $library $path] {
+        lassign $result line failure
+        say $line
+        if {$failure ne ""} {
+            lappend failures $failure
+        }
+        incr histories
+    }
     if {[llength $failures]} {
         say "constraints: [llength $failures] failed"
     } else {
-        say "constraints: every written value of $checked flip-flop(s) passes and fails 2 % or 1 ps short"
+        say "constraints: every written value of $checked flip-flop(s) at the middle points and of $histories history row(s) passes and fails 2 % or 1 ps short"
     }
     if {$report ne ""} {
         report_file $kit $corner $path $report
@@ -1194,8 +1248,9 @@ proc ::twinpin::constraints::report_file {kit corner library path} {
         "" \
         "At the middle point of each constraint table of `[::twinpin::jobs::relative $library]`,\
          a fresh ngspice session tries the written value, which must pass, and a value 2 % or 1 ps\
-         short of it, whichever is larger, which must fail. Each line gives both trials and what\
-         decided them." \
+         short of it, whichever is larger, which must fail. Each row of `decks/histories.list` is\
+         simulated in the same way after its own preamble, with its own deck. Each line gives both\
+         trials and what decided them." \
         ""]
     foreach line $printed {
         lappend lines "- $line"

@@ -5,7 +5,7 @@ namespace eval ::twinpin {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {util records numeric fit raw liberty kit logic netlist deck run capacitance timing tristate sequential grid second extracted write report kits jobs progress samples unseen paths pending roundtrip arcs synth constraints selfcheck admittance} {
+foreach part {util records numeric fit raw liberty kit logic netlist deck run capacitance timing tristate sequential grid second extracted write report kits jobs progress samples unseen paths pending roundtrip arcs synth constraints history selfcheck admittance} {
     set path [file join $::twinpin::libdir $part.tcl]
     if {[file exists $path]} {
         source $path
