@@ -447,10 +447,10 @@ marked "reasoning" rest on the reviewer's reasoning and were not run.
      - medium
      - None yet; the 10 kOhm pull is the plan's definition, and the cell is left out.
      - open, with einvp_1 in signoff/pending
-   * - Recovery is bisected only from a long clear, although removal moved from 264 to 327 ps
-       with the history (reasoning).
-     - low
-     - None yet; the own constraint check passes at the written recovery on both kits.
+   * - Removal 10 ps short at 0.01 ns after RESET_B fell while running; recovery 21 ps short
+       after a CLK pulse under reset (long reset searched only).
+     - high
+     - Largest of three histories written; RESET_B asserted at its fastest slew.
      - ``make check-constraints``
    * - Two short to a negative hold might move toward passing.
      - low

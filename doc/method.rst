@@ -939,7 +939,9 @@ Trials
 
 Every trial is one transient from time 0 that first sets the stored state with a preamble of
 edges and then applies the event. No internal node is named, so one deck serves the hd netlist
-and the converted hdll netlist. Preamble edges are 50 ps rail to rail.
+and the converted hdll netlist. Preamble edges are 50 ps rail to rail, except that in recovery
+and removal RESET_B moves at the ramp of its least table slew, 0.01 ns (16.7 ps in hd, 12.5 ps
+in hdll).
 
 .. list-table::
    :header-rows: 1
@@ -947,12 +949,15 @@ and the converted hdll netlist. Preamble edges are 50 ps rail to rail.
    * - Time
      - Step
    * - 0
-     - operating point with RESET_B asserted, CLK low and D at the level to be stored
+     - operating point with RESET_B asserted, CLK low and D at the level to be stored (D low in
+       the running case of recovery and removal)
    * - 0.2 ns
      - RESET_B released, except for recovery and removal, where it stays asserted until the event
+       in all but the running case
    * - 0.6 ns, 1.2 ns
-     - CLK rises and falls, which stores D, except for recovery and removal, whose Q the
-       asserted RESET_B sets
+     - CLK rises and falls, which stores D. In recovery and removal CLK pulses only in the CLK
+       pulse case, under RESET_B, and in the running case D rises at 0.6 ns while CLK is low
+       and RESET_B is asserted again at 1.2 ns
    * - 1.4 ns
      - CLK moves to its level before the event (high before a low CLK pulse and in one case of
        the RESET_B pulse)
@@ -1021,10 +1026,46 @@ every case passes, and the first case that fails ends it. The written width is t
 larger of the two, and each case has its own reference delay. On hd at a 0.01 ns RESET_B slew
 the RESET_B pulse came out 118 ps with CLK low alone and 187 ps with both cases.
 
-Recovery and removal start from the operating point with RESET_B asserted, as after a long
-reset. With a clock pulse under reset in the preamble, removal in hd at 0.5 ns RESET_B and
-0.01 ns CLK slews came out 264 ps, where a trial from the operating point still failed at
-277 ps and the search from it gave 327 ps.
+Recovery and removal must hold whatever the flip-flop did before RESET_B was asserted, so they
+have three cases in the same way: RESET_B asserted while running (the running case above), a
+CLK pulse under RESET_B, and a long reset, the operating point with RESET_B asserted. The
+written value is the largest of the three. RESET_B falling while the cell runs leaves the
+floating nodes between the series nfets of the reset paths below ground. In a transient of hd
+with the running_reset history of ``decks/histories.list``, read at 5.9 ns, 3.5 ns after
+RESET_B fell, a_1462_47# was at -0.321 V and a_639_47# and a_805_47# at -0.187 V, against
+0.009 V and 0 V at the operating point. Removal is then larger, and a clock edge under RESET_B
+takes the difference away again. Recovery is largest after the CLK pulse instead.
+
+.. list-table:: hd at 0.01 ns on both axes, from each case alone
+   :header-rows: 1
+
+   * - Case
+     - Removal
+     - Recovery
+   * - RESET_B asserted while running
+     - 182.1 ps
+     - -98.5 ps
+   * - CLK pulse under RESET_B
+     - 119.7 ps
+     - -73.7 ps
+   * - long reset
+     - 171.3 ps
+     - -94.7 ps
+
+At the other eight points of hd the running case gave 11 to 20 ps more removal than the long
+reset, and the CLK pulse gave 0 to 23 ps more recovery, the most at the 0.01 ns RESET_B
+slew. The faster RESET_B is asserted, the larger the removal that follows: with assertion edges
+of 5, 20, 50, 300 and 1000 ps, removal in the running case came out 185.2, 181.6, 179.4, 177.0
+and 176.0 ps, so RESET_B is asserted at the fastest slew of its table. The edges of the CLK
+pulse (16.7 ps, 50 ps, 1 ns) left recovery at -73.73 ps, so CLK keeps 50 ps. Four more
+histories never gave more than 0.3 ps above the largest of the three: the running case followed
+by a CLK pulse (all nine removal points, five recovery points), the CLK pulse with D low until
+after it (nine removal points), Q stored high before RESET_B (removal at 0.01 ns, 181.5 against
+181.6 ps with 20 ps edges) and RESET_B asserted while CLK was high (three removal points). These
+figures are separate bisections of the hd netlist at commit 6b52f80 to 0.2 ps, with 5 ps
+steps, the clock edge at 5 or 6 ns and the preamble edges at 16.7 ps unless named, run by a
+script that is not part of the project. ``make check-constraints`` holds two of the histories
+edge by edge at 0.01 ns on both axes (section Search).
 
 The large margin L is 1.5 ns plus half of each event ramp (for a pulse, 1.5 ns plus the ramp),
 so that at L the two ramps are 1.5 ns apart. Values run from -L to L (pulse widths from 0 to
@@ -1074,45 +1115,81 @@ does, and a bracket exactly 0.5 ps wide then ended in one and was halved once mo
      - hdll, from the committed values
    * - setup
      - 18
-     - 300 transients, 214 s
-     - 300 transients, 221 s
-     - 54 transients, 45 s
+     - 300 transients, 208 s
+     - 300 transients, 224 s
+     - 54 transients, 41 s
    * - hold
      - 18
-     - 300 transients, 244 s
-     - 300 transients, 250 s
-     - 54 transients, 46 s
+     - 300 transients, 241 s
+     - 300 transients, 242 s
+     - 54 transients, 45 s
    * - recovery
      - 9
-     - 150 transients, 73 s
-     - 150 transients, 80 s
-     - 27 transients, 21 s
+     - 308 transients, 202 s
+     - 324 transients, 202 s
+     - 63 transients, 44 s
    * - removal
      - 9
-     - 150 transients, 81 s
-     - 150 transients, 79 s
-     - 27 transients, 22 s
+     - 320 transients, 203 s
+     - 310 transients, 213 s
+     - 63 transients, 43 s
    * - pulse
      - 9
-     - 241 transients, 151 s
-     - 235 transients, 163 s
-     - 48 transients, 40 s
+     - 241 transients, 169 s
+     - 235 transients, 158 s
+     - 48 transients, 38 s
 
-Seconds are those of the ngspice sessions, each job on its own core, all on commit ccf72a3.
-The runs from committed values started from a sample of the wide hdll values. Their five jobs
-took 109 s of wall time on two cores, and every point held its bracket at once (three
-transients, five or six for a pulse point with its two cases) and wrote its committed value
-again. On commit 6b6ff5d, with the fail end exactly 0.5 ps below v, one point (recovery at
-0.01 ns on both axes) passed at its fail end and moved by 0.25 ps, because near a shallow limit
-the delay varies by about 0.1 ps with the placement of the time points. A fresh recovery at
-0.5 ns on both axes in hd gave 0.2739 ns at its written value and 0.2742 ns 1.2 ps short of it,
-against a limit of 0.2739 ns, so the check's step is only a few times that variation there.
+Seconds are those of the ngspice sessions, all on commit 245b13c: the wide hd jobs in its
+``make samples``, the wide hdll jobs run again with the committed values ignored, and the runs
+from committed values in ``make check-constraints``, which ran them one after another after
+the sample was written. Every point held its bracket at once (three trials: three transients,
+five or six for a pulse point with its two cases, seven for a recovery or removal point with
+its three) and wrote its committed value again. On commit 6b6ff5d, with the fail end exactly
+0.5 ps below v, one point (recovery at 0.01 ns on both axes) passed at its fail end and moved
+by 0.25 ps, because near a shallow limit the delay varies by about 0.1 ps with the placement
+of the time points. In ``make check-constraints`` on commit 245b13c, recovery at 0.5 ns on
+both axes in hd gave a delay of 0.2739 ns at its written value and 0.2742 ns 1.1 ps short of
+it, against a limit of 0.2739 ns, so the check's step is only a few times that variation there.
+The hd recovery row of ``decks/histories.list`` is as close: 0.1792 ns at the written value
+against a limit of 0.1792 ns, and 0.1800 ns 1.5 ps short.
 
 ``make check-constraints`` simulates again, for each flip-flop of the written library, the
 middle point (0.5 ns on each axis) of every table. The written value must pass in every case,
 and a value 2 % or 1 ps short of it, whichever is larger, must fail in at least one. Each
 figure is printed, and a failure names the constraint, the point and both values. A written
 value twice too large or a setup table written as hold is caught there.
+
+The same target then holds recovery and removal to their written values from the histories of
+``decks/histories.list``, given edge by edge, with a deck of their own (``decks/history.sp``,
+``lib/twinpin/history.tcl``) that shares no stimulus code with the search. A row names the
+cell, the kind, the table point, the preamble edges and their width, the time of the clock
+edge and how long Q is watched after it. One ngspice session a row runs the written value and
+the value 2 % or 1 ps short of it (for recovery first the large margin, whose delay is the
+reference), each judged by the search's rules, and the written value must pass and the short
+one fail. The preamble must leave CLK low, RESET_B asserted and D high, and end 0.1 ns before
+the first event edge, where Q must lie within 10 % of VDD of its cleared level; a row that
+breaks one of these, names a pin that is not the clock, data or clear, or a point the library
+does not hold fails with its line.
+
+.. list-table:: Rows of ``decks/histories.list``, at 0.01 ns on both axes with 20 ps preamble edges
+   :header-rows: 1
+
+   * - Row
+     - Kind
+     - Preamble
+     - Clock edge, watch
+   * - running_reset
+     - removal
+     - RESET_B released at 0.3 ns, D rises at 2.2 ns with CLK low, RESET_B asserted at 2.4 ns
+     - 6.0 ns, 6 ns
+   * - clock_under_reset
+     - recovery
+     - D high, CLK pulse from 1.0 to 1.6 ns under RESET_B
+     - 6.0 ns, 6 ns
+
+On the libraries of commit 6b52f80, which searched from the long reset only, both rows failed
+in hd: written removal 0.1714 ns let Q rise to 1.800 V, and at written recovery -0.0948 ns Q
+rose 0.1977 ns after CLK against a limit of 0.1792 ns.
 
 Liberty
 -------

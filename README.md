@@ -57,7 +57,7 @@ signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of th
 | `make check-count` | the records of the CI build hold at most TRANSIENT_BUDGET transients (4000) |
 | `make check-fit` | every element of the spiral-inductor paper's Table I (single and double loop with both shunt circuits) recovered within 2 % from one ngspice run; the BiCMOS inductor paper's analytical extraction is printed beside and not gated |
 | `make check-admittance` | every state of a pin in the fitted set reproduces its AC admittance within 5 % at the frequencies held out of its fit; the AC charge of each held state, and of each switching state whose output the pin drives, within 0.2 fF or 3 % of its settled charge figure; each Miller part within 0.2 fF or 3 % of the settled switching figure less the held AC charge; every miss stands by name and figure in signoff/pending; the figures go to reports/admittance_KIT_tt.md |
-| `make check-constraints` | at the middle point of each flip-flop constraint table (setup, hold, recovery, removal, pulse width), a fresh simulation passes at the written value and fails 2 % or 1 ps short of it, whichever is larger; the figures go to reports/constraints_KIT_tt.md |
+| `make check-constraints` | at the middle point of each flip-flop constraint table (setup, hold, recovery, removal, pulse width), a fresh simulation passes at the written value and fails 2 % or 1 ps short of it, whichever is larger; so do recovery and removal after each history of decks/histories.list, which its own deck gives edge by edge; the figures go to reports/constraints_KIT_tt.md |
 | `make check-roundtrip` | the shipped hd and hdll tt Liberty files parse, write and parse again to an equal tree with equal token counts, OpenSTA reads the written copies without a warning, and a fixed sample of arcs and input pin loads reports the same delays, slews, constraints and pin capacitances in OpenSTA for the original and the copy at five points |
 
 `tclsh bin/twinpin lib compare A B` prints the first difference between two Liberty files with its path (for example `library(x)/cell(sky130_fd_sc_hd__inv_8)/pin(A)/rise_capacitance`) and exits with 1, or with 2 when a file cannot be read or does not hold exactly one library group. `tclsh bin/twinpin lib merge OUT IN...` checks every table of every input against its indices and template and names the input file in each error. Numbers compare as exact decimals. The shipped Liberty files are only read, and their written copies stay in build/roundtrip.
