@@ -309,6 +309,11 @@ recovery
 setup
 {{} {0 0 1 0 0 0} {1 1 1 1 1 1} {0 1 1 1 1 1} 5e-11 5e-11 1}}
 
+test constraints-35 {the least slew of an axis is found in either order, and a pulse axis has none} -body {
+    list [::twinpin::constraints::least {0.5 0.01 1.5}] [::twinpin::constraints::least {1.5 0.5 0.01}] \
+        [::twinpin::constraints::least {0.01 1.5 0.5}] [::twinpin::constraints::least {{}}]
+} -result {0.01 0.01 0.01 {}}
+
 test constraints-34 {each preamble edge of the deck is as wide as its case asks} -constraints kit -body {
     set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
     set searches [lrange [::twinpin::constraints::searches $context removal] 0 0]

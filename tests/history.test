@@ -175,6 +175,23 @@ test history-13 {a preamble that leaves nothing to check, or runs into the event
 *:1: the written value 0.2000 ns releases RESET_B after the watch ends
 *:1: *history_dfrtp_1.lib sky130_fd_sc_hd__dfrtp_1 has no removal_rising rise_constraint of RESET_B at RESET_B 0.02, CLK 0.01}
 
+test history-17 {the preamble may end just before the state check and the release just before the watch ends} -constraints kit -body {
+    set results {}
+    foreach {name end watch} {inside 5.88 6.0 outside 5.885 6.0 watch_inside 1.0 0.21 watch_outside 1.0 0.208} {
+        set row "$name cell dfrtp_1 kind removal point {0.01 0.01} edge 0.02 preamble {D 1 0  CLK 1 0.5  CLK 0 $end} clock 6.0 watch $watch"
+        set message [failure {plan_of $row 0.2}]
+        lappend results $name [expr {$message eq "no error" ? "planned" : [regsub {^.*:1: } $message {}]}]
+    }
+    join $results \n
+} -result {inside
+planned
+outside
+the first event edge starts at 5.9917 ns, less than 0.1000 ns after the preamble ends
+watch_inside
+planned
+watch_outside
+the written value 0.2000 ns releases RESET_B after the watch ends}
+
 test history-14 {the deck ramps the clock edge and alters the clear for each trial} -constraints kit -body {
     set context [::twinpin::deck::context sky130_fd_sc_hd tt dfrtp_1]
     set row [lindex [::twinpin::history::rows [one_line $running]] 0]
