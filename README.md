@@ -66,24 +66,24 @@ Every check target takes KIT, and CI runs each on both kits. `make check-admitta
 
 ## CI budget
 
-.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on a fresh clone of commit 05eb987 with an empty HOME, run on 2 cores (`taskset -c 0,1`) while nothing else ran on the machine, and on a fresh clone of commit 6f1707f run on 6 cores (`taskset -c 2-7`) while a 2-core run of the same commit used the other two. The two commits differ only in check-paths, which 6f1707f ran as one ngspice session a state and 05eb987 as one session a path. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile).
+.ci/run must end within 60 minutes on a machine of 2 cores. The table gives its step times on a fresh clone of commit 482fb0f with an empty HOME, run on 2 cores (`taskset -c 0,1`), and on a fresh clone of commit 6f1707f run on 6 cores (`taskset -c 2-7`) while a 2-core run of the same commit used the other two. Apart from the first 70 s, when the build step of a stopped run still ran on the same two cores, nothing else ran on the machine during the 2-core run. Since 6f1707f, check-paths runs one ngspice session a path instead of one a state, and recovery and removal are searched from three histories and checked after the rows of decks/histories.list. Each kit's `make lib` rebuilds the timing tables of its three REBUILT cells (hd inv_8, xnor2_1 and einvp_1, hdll xnor2_1, mux2i_1 and dfrtp_1 with its constraints) and the capacitance of all eight cells. `make check-count` fails when a kit's count passes 4000 transients (TRANSIENT_BUDGET in the Makefile); the 2-core run counted 2656 (hd) and 2732 (hdll).
 
 | Step | hd, 6 cores | hdll, 6 cores | hd, 2 cores | hdll, 2 cores | Grows with |
 | --- | --- | --- | --- | --- | --- |
-| install, build, test, pending, check-roundtrip, check-fit | 304 s | | 213 s | | tests that run ngspice |
-| check-samples, check-count | 4 s | 9 s | 4 s | 8 s | cells |
-| lib | 232 s | 339 s | 454 s | 607 s | cells (capacitance), rebuilt cells (timing, constraints) |
-| check-capacitance | 96 s | 110 s | 96 s | 68 s | cells (one extracted pin a cell) |
-| check-admittance | 57 s | 76 s | 81 s | 69 s | cells and their states |
-| check-unseen | 88 s | 83 s | 204 s | 142 s | cells |
-| check-paths | 228 s | 169 s | 171 s | 120 s | cells (one path a cell) and the named paths, late and early |
+| install, build, test, pending, check-roundtrip, check-fit | 304 s | | 248 s | | tests that run ngspice |
+| check-samples, check-count | 4 s | 9 s | 4 s | 9 s | cells |
+| lib | 232 s | 339 s | 509 s | 810 s | cells (capacitance), rebuilt cells (timing, constraints) |
+| check-capacitance | 96 s | 110 s | 92 s | 95 s | cells (one extracted pin a cell) |
+| check-admittance | 57 s | 76 s | 90 s | 101 s | cells and their states |
+| check-unseen | 88 s | 83 s | 207 s | 205 s | cells |
+| check-paths | 228 s | 169 s | 199 s | 148 s | cells (one path a cell) and the named paths, late and early |
 | check-synth | 1 s | 1 s | 1 s | 1 s | nothing |
-| check-constraints | 24 s | 32 s | 37 s | 24 s | flip-flops |
-| report-kits | 5 s | | 5 s | | nothing |
-| signoff run | 348 s | 12 s | 538 s | 13 s | cells and their timing groups; the hd run also plants the eleven faults |
-| total | 2218 s (37 min) | | 2856 s (48 min) | | |
+| check-constraints | 24 s | 32 s | 48 s | 51 s | flip-flops and the rows of decks/histories.list |
+| report-kits | 5 s | | 4 s | | nothing |
+| signoff run | 348 s | 12 s | 574 s | 14 s | cells and their timing groups; the hd run also plants the eleven faults |
+| total | 2218 s (37 min) | | 3410 s (57 min) | | |
 
-The 2-core run met the 60 minutes. The 2-core run of commit 6f1707f, which shared the machine with the 6-core run for its first 37 minutes, took 4413 s (74 min), with check-paths at 710 s (hd) and 419 s (hdll), so the margin depends on what else the machine runs. The plan gives tt on both kits 40 minutes of the 60, and the admittance work, the editing proofs and the peer 10 minutes together. The steps other than check-fit and check-admittance took 2703 s (45 min) on 2 cores, past those 40 minutes, and signoff/pending lists it (twinpin:ci-budget). check-fit and check-admittance took 153 s. The Miller-sign fault, which remakes the capacitance and admittance records of hd inside `signoff run`, is part of its 538 s and was not timed apart.
+The 2-core run met the 60 minutes, by 3 minutes. The 2-core run of commit 05eb987 took 2856 s (48 min). Against it, the steps that the later commits did not change took from 4 % less (check-capacitance hd) to 46 % more (check-admittance hdll), the hdll steps 23 to 46 % more, so part of the growth came from the machine. lib hdll grew from 607 to 810 s; its dfrtp_1 recovery and removal jobs now run 63 transients each from the committed values, against 27. The 2-core run of commit 6f1707f, which shared the machine with the 6-core run for its first 37 minutes, took 4413 s (74 min), so the margin depends on what else the machine runs. The plan gives tt on both kits 40 minutes of the 60, and the admittance work, the editing proofs and the peer 10 minutes together. The steps other than check-fit and check-admittance took 3215 s (54 min) on 2 cores, past those 40 minutes, and signoff/pending lists it (twinpin:ci-budget). check-fit and check-admittance took 195 s. The Miller-sign fault, which remakes the capacitance and admittance records of hd inside `signoff run`, is part of its 574 s and was not timed apart.
 
 ## Benchmark
 
