@@ -139,20 +139,18 @@ proc ::twinpin::history::pwl {values} {
 
 # the written value of the row's table point, in seconds
 proc ::twinpin::history::written {context library path row roles} {
-    set type [dict get $row kind]_rising
-    set table [expr {[dict get $roles asserted] ? "fall_constraint" : "rise_constraint"}]
-    lassign [dict get $row point] constrained related
+    lassign [lindex [::twinpin::constraints::tables $roles [dict get $row kind]] 0] type pin related table
+    lassign [dict get $row point] constrained_slew related_slew
+    set key [::twinpin::constraints::point_key $type $pin $related $table $constrained_slew $related_slew]
     foreach record [::twinpin::constraints::sample_records $context $library $path] {
-        if {[dict get $record timing_type] eq $type && [dict get $record pin] eq [dict get $roles clear]
-                && [dict get $record related] eq [dict get $roles clock] && [dict get $record table] eq $table
-                && [dict get $record constrained_slew] ne ""
-                && abs([dict get $record constrained_slew] - $constrained) <= 1e-9 * $constrained
-                && abs([dict get $record related_slew] - $related) <= 1e-9 * $related} {
+        if {[::twinpin::constraints::point_key [dict get $record timing_type] [dict get $record pin] \
+                [dict get $record related] [dict get $record table] [dict get $record constrained_slew] \
+                [dict get $record related_slew]] eq $key} {
             return [list [dict get $record value] $table]
         }
     }
     ::twinpin::fail [dict get $row where] "[::twinpin::jobs::relative $path] [dict get $context cell] has no $type\
-        $table of [dict get $roles clear] at [dict get $roles clear] $constrained, [dict get $roles clock] $related"
+        $table of $pin at $pin $constrained_slew, $related $related_slew"
 }
 
 # the row's plan in one kit: pins, values tried in order, and the times of each trial
@@ -303,21 +301,14 @@ proc ::twinpin::history::figures {times values plan vdd} {
         departure $departure cross $cross]
 }
 
-# verdict of one trial: {start_ok passed}; a recovery trial needs its reference delay
+# verdict of one trial by the search's own rule (constraints::judge): {start_ok passed}; a
+# recovery trial needs its reference delay, and a trial without a crossing has no delay
 proc ::twinpin::history::judge {kind figures plan vdd reference} {
-    set limit [expr {$::twinpin::constraints::band * $vdd}]
-    set start_ok [expr {abs([dict get $figures start] - [dict get $plan stored] * $vdd) <= $limit}]
-    set end_ok [expr {abs([dict get $figures end] - [dict get $plan final] * $vdd) <= $limit}]
-    if {$kind eq "removal"} {
-        return [list $start_ok [expr {$end_ok && [dict get $figures departure] <= $limit}]]
-    }
     set cross [dict get $figures cross]
-    if {$cross eq ""} {
-        return [list $start_ok 0]
-    }
-    set delay [expr {$cross - [dict get $plan at]}]
-    set passed [expr {$end_ok && $delay > 0.0 && ($reference eq "" || $delay <= $::twinpin::constraints::degrade * $reference)}]
-    return [list $start_ok $passed]
+    set trial [dict create start [dict get $figures start] end [dict get $figures end] \
+        deviation [dict get $figures departure] delay [expr {$cross eq "" ? 0.0 : $cross - [dict get $plan at]}]]
+    set case [dict create stored [dict get $plan stored] final [dict get $plan final] held [expr {$kind eq "removal"}]]
+    return [::twinpin::constraints::judge $trial $case $vdd $reference]
 }
 
 proc ::twinpin::history::describe {kind figures plan output reference} {
