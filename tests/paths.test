@@ -573,7 +573,7 @@ test paths-named-3 {the committed list names cells and pins that every kit's lib
         }
     }
     set found
-} -result [lrepeat 2 buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1 buf_inv_nand 2 1 chain11 11 10 chain9 9 8]
+} -result [lrepeat 2 buf_a2bb2oi 2 1 mux_nand_a2bb2oi 3 1 buf_inv_nand 2 1 chain11 11 10 chain9 9 8 buf_nand_fanout 2 17]
 
 test paths-named-5 {a path through a cell left out of the library is named and not timed; any other missing cell fails} -body {
     set file [file join $::scratch named paths.list]
@@ -624,6 +624,17 @@ test paths-named-4 {a fanout input sits on every net between stages, the end loa
     list [lmap load [dict get $path loads] {list [dict get $load instance] [dict get $load net] [dict get $load pin]}] \
         [format %.3g [dict get $path load]]
 } -result {{{ufan1 1 B} {ufan2 2 B} {uend 3 A}} 5e-16}
+
+test paths-named-6 {a fanout count places that many inputs on every net between stages} -body {
+    set path [lindex [paths_named "fan slews {0.05} stages {inv_8:A xnor2_1:A:negative} fanout {xnor2_1:B 3} end xnor2_1:B\n"] 0]
+    lmap load [dict get $path loads] {list [dict get $load instance] [dict get $load net]}
+} -result {{ufan1 1} {ufan1_1 1} {ufan1_2 1} {uend 2}}
+
+test paths-named-7 {a fanout count of 0, a count that is no whole number, or a third word fails naming the line} -body {
+    lmap value {{xnor2_1:B 0} {xnor2_1:B 1.5} {xnor2_1:B x} {xnor2_1:B 2 3}} {
+        regsub {^.*/paths.list} [paths_failure {paths_named "fan slews {0.05} stages {inv_8:A xnor2_1:A:negative} fanout {$value}\n"}] paths.list
+    }
+} -result {{paths.list:1: fanout xnor2_1:B 0: count '0' is not a whole number from 1} {paths.list:1: fanout xnor2_1:B 1.5: count '1.5' is not a whole number from 1} {paths.list:1: fanout xnor2_1:B x: count 'x' is not a whole number from 1} {paths.list:1: fanout xnor2_1:B 2 3: expected CELL:PIN and a count}}
 
 test paths-verilog-2 {the end load sits on the last net, its side inputs as ports and its output on a wire of its own} -body {
     regexp -all -inline -line {^  (?:input uend_\S+|wire uend_\S+|sky130_fd_sc_hd__xnor2_1 uend .*)$} [::twinpin::paths::verilog $named_path]

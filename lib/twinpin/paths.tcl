@@ -233,8 +233,9 @@ proc ::twinpin::paths::plan {cells} {
 
 # paths named in sta/paths.list, each a line of a name and keys: slews (ns), stages
 # (CELL:PIN or CELL:PIN:SENSE, where the pin switches the output in both senses), and optionally
-# end (CELL:PIN placed on the last net), fanout (CELL:PIN placed on every net between stages)
-# and load (fF on the last net, 0 by default)
+# end (CELL:PIN placed on the last net), fanout (CELL:PIN placed on every net between stages,
+# followed by a count of such inputs a net, 1 by default) and load (fF on the last net, 0 by
+# default)
 proc ::twinpin::paths::named {file kit cells {left_out {}} {skippedName {}}} {
     if {$skippedName ne ""} {
         upvar 1 $skippedName skipped
@@ -265,6 +266,9 @@ proc ::twinpin::paths::named {file kit cells {left_out {}} {skippedName {}}} {
         foreach {key value} [lrange $text 1 end] {
             if {$key ni {stages end fanout}} {
                 continue
+            }
+            if {$key eq "fanout"} {
+                set value [lrange $value 0 0]
             }
             foreach part $value {
                 set short [lindex [split $part :] 0]
@@ -328,16 +332,38 @@ proc ::twinpin::paths::named {file kit cells {left_out {}} {skippedName {}}} {
             if {[dict get $entry $key] eq ""} {
                 continue
             }
-            lassign [split [dict get $entry $key] :] short pin
+            set count 1
+            if {$key eq "fanout"} {
+                if {[llength [dict get $entry $key]] > 2} {
+                    ::twinpin::fail $where "fanout [dict get $entry $key]: expected CELL:PIN and a count"
+                }
+                lassign [dict get $entry $key] spec count
+                if {$count eq ""} {
+                    set count 1
+                }
+                if {![string is digit -strict $count] || $count < 1} {
+                    ::twinpin::fail $where "fanout [dict get $entry $key]: count '$count' is not a whole number from 1"
+                }
+                set count [scan $count %d]
+            } else {
+                set spec [dict get $entry $key]
+            }
+            lassign [split $spec :] short pin
             set cell [named_cell $where $kit $byname $short]
             if {$pin ni [dict get $cell inputs]} {
-                ::twinpin::fail $where "$key [dict get $entry $key]: [dict get $cell name] has no input $pin"
+                ::twinpin::fail $where "$key $spec: [dict get $cell name] has no input $pin"
             }
             set nets [expr {$key eq "end" ? [list [llength $stages]] : [lrange [net_positions [llength $stages]] 0 end-1]}]
             foreach net $nets {
-                lappend loads [dict create instance [expr {$key eq "end" ? "uend" : "ufan$net"}] net $net \
-                    cell [dict get $cell name] pin $pin output [dict get $cell output] \
-                    inputs [dict get $cell inputs] function [dict get $cell function]]
+                for {set copy 0} {$copy < $count} {incr copy} {
+                    set instance [expr {$key eq "end" ? "uend" : "ufan$net"}]
+                    if {$copy > 0} {
+                        append instance _$copy
+                    }
+                    lappend loads [dict create instance $instance net $net \
+                        cell [dict get $cell name] pin $pin output [dict get $cell output] \
+                        inputs [dict get $cell inputs] function [dict get $cell function]]
+                }
             }
         }
         lappend paths [dict create name $name stages $stages slews $slews load [expr {$load * 1e-15}] loads $loads]
