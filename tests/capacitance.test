@@ -20,8 +20,15 @@ proc record {kind side edge window value {slew 1e-10} {method output}} {
         window $window slew $slew value $value unit F run case index 0
 }
 
-proc pair {kind side edge ramp settled {slew 1e-10} {method output}} {
-    list [record $kind $side $edge ramp $ramp $slew $method] [record $kind $side $edge settled $settled $slew $method]
+# the four windows of one run: the delay and slew windows take the ramp figure unless given
+set run_index 0
+proc pair {kind side edge ramp settled {slew 1e-10} {method output} {delay {}} {last {}}} {
+    incr ::run_index
+    set windows [list ramp $ramp settled $settled delay [expr {$delay eq "" ? $ramp : $delay}] \
+        slew [expr {$last eq "" ? $ramp : $last}]]
+    lmap {window value} $windows {
+        dict replace [record $kind $side $edge $window $value $slew $method] index $::run_index
+    }
 }
 
 set records [concat \
@@ -46,10 +53,10 @@ test capacitance-summary-2 {the same choice with the records in the other order}
     list [dict get $summary rise] [dict get $summary rise_side] [dict get $summary fall] [dict get $summary fall_side]
 } -result {3.2e-15 {B 1} 2.9e-15 {B 0}}
 
-test capacitance-summary-3 {a range runs over the switching vectors at the written slew, never over an output an ideal source holds or another slew} -body {
+test capacitance-summary-3 {a range leaves out an output an ideal source holds, a faster slew and the slowest one} -body {
     set summary [::twinpin::capacitance::summary $records A 1e-10]
     list [dict get $summary rise_range] [dict get $summary fall_range]
-} -result {{3.0e-15 3.2e-15} {2.7e-15 2.9e-15}}
+} -result {{3e-15 3.2e-15} {2.7e-15 2.9e-15}}
 
 # a2bb2oi_1 A1_N-like: three switching vectors, one side-held vector below them all
 set spread [concat \
@@ -61,23 +68,62 @@ set spread [concat \
     [pair switching {B1 0} fall 2.0e-15 2.3e-15] \
     [pair held {A2_N 1} fall 1.8e-15 1.8e-15 1e-10 side]]
 
-test capacitance-summary-9 {a range spans the switching vectors at the written slew, in either record order} -body {
+test capacitance-summary-9 {a range spans the switching vectors and the side-held one, in either record order} -body {
     lmap order [list $spread [lreverse $spread]] {
         set summary [::twinpin::capacitance::summary $order A 1e-10]
         list [dict get $summary rise_range] [dict get $summary fall_range] [dict get $summary rise] [dict get $summary fall]
     }
-} -result [lrepeat 2 {{1.80e-15 2.01e-15} {2e-15 2e-15} 2.01e-15 2.0e-15}]
+} -result [lrepeat 2 {{1.74e-15 2.01e-15} {1.8e-15 2e-15} 2.01e-15 2.0e-15}]
+
+# nand2_1 A-like over five slews: a state's figure is the larger of its delay and slew windows
+set run_index 0
+set slewed [concat \
+    [pair switching {B 1} rise 1.77e-15 2.06e-15 1e-10 output 1.90e-15 1.81e-15] \
+    [pair held {B 0} rise 1.45e-15 1.42e-15 1e-10 side 1.78e-15 1.58e-15] \
+    [pair switching {B 1} rise 2.05e-15 2.06e-15 6e-10 output 1.97e-15 2.13e-15] \
+    [pair switching {B 1} rise 2.06e-15 2.06e-15 1.5e-9 output 2.01e-15 2.18e-15] \
+    [pair held {B 0} rise 1.48e-15 1.43e-15 9.99e-11 side 1.74e-15 1.59e-15] \
+    [pair held {B 0} rise 1.48e-15 1.43e-15 1e-11 side 1.70e-15 1.40e-15] \
+    [pair held {B 1} rise 1.30e-15 1.30e-15 6e-10 source 1.30e-15 1.30e-15] \
+    [pair switching {B 1} fall 1.76e-15 2.06e-15 1e-10 output 1.63e-15 1.73e-15] \
+    [pair held {B 0} fall 1.45e-15 1.46e-15 1e-10 side 1.13e-15 1.35e-15] \
+    [pair switching {B 1} fall 2.04e-15 2.06e-15 6e-10 output 1.65e-15 1.84e-15] \
+    [pair held {B 0} fall 1.46e-15 1.46e-15 1.5e-9 side 1.14e-15 1.30e-15]]
+
+test capacitance-summary-12 {a range takes the larger window of each state from the written slew to the second-to-last, in either order} -body {
+    lmap order [list $slewed [lreverse $slewed]] {
+        set summary [::twinpin::capacitance::summary $order A 1e-10]
+        list [dict get $summary rise_range] [dict get $summary fall_range]
+    }
+} -result [lrepeat 2 {{1.78e-15 2.13e-15} {1.35e-15 1.84e-15}}]
+
+test capacitance-summary-13 {a range of a pin measured at the written slew alone runs over that slew} -body {
+    set summary [::twinpin::capacitance::summary [lmap record $slewed {
+        expr {[dict get $record slew] == 1e-10 ? $record : [continue]}
+    }] A 1e-10]
+    list [dict get $summary rise_range] [dict get $summary fall_range]
+} -result {{1.78e-15 1.9e-15} {1.35e-15 1.73e-15}}
+
+test capacitance-summary-14 {a run without its slew window fails, naming the run} -body {
+    set broken [lsearch -all -inline -not -exact $slewed [lindex $slewed 3]]
+    failure {::twinpin::capacitance::summary $broken A 1e-10}
+} -result {A: run case (run 1) has no slew window for its rise edge}
+
+test capacitance-summary-15 {records without delay and slew windows fail and say how to remake them} -body {
+    set old [lmap record $slewed {expr {[dict get $record window] in {ramp settled} ? $record : [continue]}}]
+    failure {::twinpin::capacitance::summary $old A 1e-10}
+} -result {A: no rise delay or slew window at slew 1e-10 s or slower in a state the pin takes in a circuit; records made before these windows are remade by make lib}
 
 test capacitance-summary-11 {an edge that switches nothing spans its held states} -body {
-    set ruled [lmap record [lrange $spread 6 7] {dict replace $record rule largest_held}]
-    set below [dict replace [lindex $ruled 0] value 1.6e-15 side {A2_N 0}]
-    set summary [::twinpin::capacitance::summary [concat $ruled [list $below [dict replace $below window settled]] [lrange $spread 10 13]] A 1e-10]
+    set ruled [lmap record [lrange $spread 12 15] {dict replace $record rule largest_held}]
+    set below [lmap record $ruled {dict replace $record value 1.6e-15 side {A2_N 0} index 99}]
+    set summary [::twinpin::capacitance::summary [concat $ruled $below [lrange $spread 20 27]] A 1e-10]
     list [dict get $summary rise_range] [dict get $summary rise] [dict get $summary rise_method]
 } -result {{1.6e-15 1.74e-15} 1.74e-15 largest_held}
 
 test capacitance-summary-10 {an edge written from a source-held run alone has no range and fails} -body {
     failure {::twinpin::capacitance::summary [list [dict replace [record held {} rise ramp 1e-15 1e-10 source] rule largest_held]] A 1e-10}
-} -result {A: no rise capacitance at slew 1e-10 s in a state the pin takes in a circuit}
+} -result {A: no rise delay or slew window at slew 1e-10 s or slower in a state the pin takes in a circuit; records made before these windows are remade by make lib}
 
 test capacitance-summary-4 {miller part is settled switching less settled held of the same side vector} -body {
     set summary [::twinpin::capacitance::summary $records A 1e-10]
@@ -110,18 +156,45 @@ proc plot {capacitance {last 0.0}} {
 }
 
 set run [dict create pin A output Y kind switching method output side {} edge rise slew 6e-10 \
-    ramp 1e-9 load 2e-14 start 0.0 end 1.8 out_before 1 out_after 0]
+    ramp 1e-9 load 2e-14 start 0.0 end 1.8 out_before 1 out_after 0 delay_share 0.5 slew_share 0.8]
 
 # the ramp window holds 10 fF; the settled window adds the tail, 0.5 x 0.9 ns x 18 uA / 1.8 V = 4.5 fF
-test capacitance-measure-1 {charge over swing of a known current, both windows} -body {
+test capacitance-measure-1 {charge over swing of a known current, every window} -body {
     set found [::twinpin::capacitance::measure case 0 $run [plot 10e-15]]
-    lmap record $found {format %.4g [dict get $record value]}
-} -result {1e-14 1.45e-14}
+    lmap record $found {list [dict get $record window] [format %.4g [dict get $record value]]}
+} -result {{ramp 1e-14} {settled 1.45e-14} {delay 1e-14} {slew 1e-14}}
+
+# 20 uA into the pin over the first half of a 1 ns ramp and 10 uA over the second: the delay
+# window ends at 0.5 ns, 20 uA x 0.5 ns / 0.9 V = 11.11 fF; the slew window at 0.8 ns,
+# (20 uA x 0.5 ns + 10 uA x 0.3 ns) / 1.44 V = 9.028 fF; the ramp window 15 nC / 1.8 V = 8.333 fF
+test capacitance-measure-10 {the delay and slew windows end at their shares of the ramp} -body {
+    set halves [plot 10e-15]
+    dict set halves vectors time {0.0 1e-10 6e-10 6.00001e-10 1.1e-9 1.100001e-9 3e-9}
+    dict set halves vectors i(vpin) {0.0 -2e-5 -2e-5 -1e-5 -1e-5 0.0 0.0}
+    dict set halves vectors v(y) {1.8 1.8 1.2 1.2 0.9 0.0 0.0}
+    lmap record [::twinpin::capacitance::measure case 0 $run $halves] {format %.4g [dict get $record value]}
+} -result {8.333e-15 8.333e-15 1.111e-14 9.028e-15}
 
 test capacitance-measure-9 {each record keeps the output change over the ramp window} -body {
     set found [::twinpin::capacitance::measure case 0 $run [plot 10e-15]]
     lmap record $found {format %.4g [dict get $record ramp_output_change]}
-} -result {-0.9 -0.9}
+} -result {-0.9 -0.9 -0.9 -0.9}
+
+test capacitance-shares-1 {the delay share is the input threshold and the slew share the last slew threshold of the edge} -body {
+    set header {input_threshold_pct_rise 40.0 input_threshold_pct_fall 45.0 slew_upper_threshold_pct_rise 90.0
+        slew_lower_threshold_pct_fall 15.0}
+    list [::twinpin::capacitance::shares $header rise] [::twinpin::capacitance::shares $header fall]
+} -result {{delay_share 0.4 slew_share 0.9} {delay_share 0.55 slew_share 0.85}}
+
+test capacitance-shares-2 {a threshold missing, at 0 or 100 %, or garbled fails naming it} -body {
+    set header {input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 slew_upper_threshold_pct_rise 80.0
+        slew_lower_threshold_pct_fall 20.0}
+    list [failure {::twinpin::capacitance::shares [dict remove $header input_threshold_pct_fall] fall}] \
+        [failure {::twinpin::capacitance::shares [dict replace $header slew_upper_threshold_pct_rise 100.0] rise}] \
+        [failure {::twinpin::capacitance::shares [dict replace $header slew_lower_threshold_pct_fall 0.0] fall}] \
+        [failure {::twinpin::capacitance::shares [dict replace $header input_threshold_pct_rise 5O] rise}] \
+        [failure {::twinpin::capacitance::shares $header up}]
+} -result {{header: no input_threshold_pct_fall} {header: slew_upper_threshold_pct_rise 100.0 is not between 0 and 100} {header: slew_lower_threshold_pct_fall 0.0 is not between 0 and 100} {header: input_threshold_pct_rise 5O is not between 0 and 100} {capacitance: edge up is neither rise nor fall}}
 
 test capacitance-measure-2 {a figure above 1 pF is outside the physical range} -body {
     failure {::twinpin::capacitance::measure case 0 $run [plot 2e-12]}
@@ -148,7 +221,7 @@ test capacitance-measure-7 {a tail at 0.9e-3 of the peak has settled and one at 
 test capacitance-measure-8 {each record keeps the last pin current, positive into the pin} -body {
     set found [::twinpin::capacitance::measure case 0 $run [tail_plot 0.9e-3]]
     lmap record $found {format %.4g [dict get $record last_current]}
-} -result {1.62e-08 1.62e-08}
+} -result {1.62e-08 1.62e-08 1.62e-08 1.62e-08}
 
 test capacitance-measure-3 {an output that did not switch stops the job} -body {
     failure {::twinpin::capacitance::measure case 0 $run [plot 10e-15 1.8]}
@@ -174,7 +247,9 @@ proc plan_context {cell inputs output function {slews {0.01 0.02 0.05 0.1}}} {
     }
     dict create cell $cell inputs $inputs outputs [list $output] vdd 1.8 time_unit 1e-9 capacitance_unit 1e-12 \
         info [dict create kind combinational pins $pins index_1 $slews index_2 {0.0005 0.001 0.002 0.005}] \
-        header {slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 slew_derate_from_library 1.0}
+        header {slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 slew_derate_from_library 1.0
+            input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 slew_lower_threshold_pct_fall 20.0
+            slew_upper_threshold_pct_fall 80.0}
 }
 
 # kind, method, side and logic levels of the output before and after, a state and edge

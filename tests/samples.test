@@ -86,9 +86,10 @@ set grid {index_1 {0.01 0.5 1.5} index_2 {0.001 0.01} source case}
 set records {}
 foreach {kind method edge ramp settled} {switching output rise 16e-15 16.5e-15 switching output fall 15e-15 16.4e-15
         held source rise 13.9e-15 13.95e-15 held source fall 13.6e-15 13.6e-15} {
-    foreach window {ramp settled} value [list $ramp $settled] {
+    set run [llength $records]
+    foreach window {ramp settled delay slew} value [list $ramp $settled $ramp $ramp] {
         lappend records [dict create quantity capacitance pin A kind $kind method $method side {} \
-            edge $edge window $window slew $fourth value $value unit F run case index 0]
+            edge $edge window $window slew $fourth value $value unit F run case index $run]
     }
 }
 set timing {}

@@ -172,7 +172,8 @@ proc edge_plot {spike tail} {
         v(q) {0.0 0.0 0.0 0.0 0.0 0.0 0.0}]
 }
 set edge_run [dict create pin CLK output Q kind held method state side {D 0 RESET_B 1 IQ 0} edge rise \
-    slew 6e-10 ramp 1e-9 t0 2e-9 load 1e-14 start 0.0 end 1.8 out_before 0 out_after 0 phases {} times {}]
+    slew 6e-10 ramp 1e-9 t0 2e-9 load 1e-14 start 0.0 end 1.8 out_before 0 out_after 0 phases {} times {} \
+    delay_share 0.5 slew_share 0.8]
 
 test sequential-measure-1 {charge is taken from t0, so a preamble spike adds nothing} -body {
     set found [::twinpin::sequential::capacitance_measure $context case 0 $edge_run [edge_plot -1e-3 1e-4]]
@@ -238,19 +239,27 @@ test sequential-index-4 {every flip-flop run carries the rule} -body {
 
 # the largest held rule of RESET_B rising
 
+# each run of these records takes its own index, and its delay and slew windows the ramp figure
+set run_index 0
 proc held {side value {slew 1e-10} {rule largest_held}} {
     set common [dict create quantity capacitance pin RESET_B kind held method state rule $rule side $side \
-        edge rise slew $slew unit F run case index 0]
+        edge rise slew $slew unit F run case index [incr ::run_index]]
     list [dict merge $common [dict create window ramp value $value]] \
-        [dict merge $common [dict create window settled value [expr {$value * 1.01}]]]
+        [dict merge $common [dict create window settled value [expr {$value * 1.01}]]] \
+        [dict merge $common [dict create window delay value $value]] \
+        [dict merge $common [dict create window slew value $value]]
 }
 proc switching_fall {side value} {
     set common [dict create quantity capacitance pin RESET_B kind switching method state rule switching side $side \
-        edge fall slew 1e-10 unit F run case index 0]
-    list [dict merge $common [dict create window ramp value $value]] \
-        [dict merge $common [dict create window settled value $value]] \
-        [dict merge $common [dict create kind held window ramp value [expr {$value * 0.9}]]] \
-        [dict merge $common [dict create kind held window settled value [expr {$value * 0.9}]]]
+        edge fall slew 1e-10 unit F run case index [incr ::run_index]]
+    set held [dict merge $common [dict create kind held index [incr ::run_index]]]
+    set records {}
+    foreach {record factor} [list $common 1.0 $held 0.9] {
+        foreach window {ramp settled delay slew} {
+            lappend records [dict merge $record [dict create window $window value [expr {$value * $factor}]]]
+        }
+    }
+    return $records
 }
 set fall [switching_fall {CLK 0 D 0 IQ 1} 1.9e-15]
 
@@ -281,10 +290,11 @@ proc flop_records {} {
     set records {}
     foreach pin {CLK D RESET_B} {
         foreach edge {rise fall} {
-            foreach window {ramp settled} {
+            foreach window {ramp settled delay slew} {
                 foreach kind {switching held} {
                     lappend records [dict create quantity capacitance pin $pin kind $kind method state rule switching \
-                        side {} edge $edge window $window slew $::fourth value 2e-15 unit F run case index 0]
+                        side {} edge $edge window $window slew $::fourth value 2e-15 unit F run case \
+                        index [expr {$kind eq "held"}]]
                 }
             }
         }

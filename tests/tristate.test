@@ -21,7 +21,9 @@ proc tristate_context {function enable {inputs {A TE}}} {
     }
     dict create cell case inputs $inputs outputs Z vdd 1.8 time_unit 1e-9 capacitance_unit 1e-12 \
         info [dict create kind three_state pins $pins index_1 {0.01 0.02 0.05 0.1} index_2 {0.0005 0.001 0.002 0.005}] \
-        header {slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 slew_derate_from_library 1.0}
+        header {slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 slew_derate_from_library 1.0
+            input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 slew_lower_threshold_pct_fall 20.0
+            slew_upper_threshold_pct_fall 80.0}
 }
 
 proc arc_list {context} {
@@ -105,9 +107,16 @@ test tristate-plan-5 {the capacitance pins are the inputs and the three-state ou
 
 # written figures
 
-proc record {kind method side edge window value {slew 1e-10} {pin TE}} {
+proc record {kind method side edge window value {slew 1e-10} {pin TE} {index 0}} {
     dict create quantity capacitance pin $pin kind $kind method $method side $side edge $edge \
-        window $window slew $slew value $value unit F run case index 0
+        window $window slew $slew value $value unit F run case index $index
+}
+
+# the ramp, settled, delay and slew windows of one run, the last two at the ramp figure
+proc windows {kind method side edge ramp settled slew pin index} {
+    lmap {window value} [list ramp $ramp settled $settled delay $ramp slew $ramp] {
+        record $kind $method $side $edge $window $value $slew $pin $index
+    }
 }
 
 proc te_records {first second} {
@@ -119,7 +128,7 @@ proc te_records {first second} {
             held preset {A 1} rise 1.7e-15 1.75e-15 \
             held largest_held {A 0} fall $first 1.0e-15 \
             held largest_held {A 1} fall $second 1.0e-15] {
-        lappend records [record $kind $method $side $edge ramp $ramp] [record $kind $method $side $edge settled $settled]
+        lappend records {*}[windows $kind $method $side $edge $ramp $settled 1e-10 TE [llength $records]]
     }
     return $records
 }
@@ -301,9 +310,7 @@ proc einvp_records {} {
     set records {}
     foreach pin {A TE} {
         foreach {kind method side edge} {switching output {} rise switching output {} fall held disabled {} rise held disabled {} fall} {
-            foreach window {ramp settled} {
-                lappend records [record $kind $method $side $edge $window 2e-15 $::fourth $pin]
-            }
+            lappend records {*}[windows $kind $method $side $edge 2e-15 2e-15 $::fourth $pin [llength $records]]
         }
     }
     foreach edge {rise fall} value {1.5e-15 1.4e-15} {

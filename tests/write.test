@@ -22,9 +22,10 @@ foreach {kind method edge ramp settled slew} [list \
         switching output rise 14e-15 16.4e-15 1e-11 \
         held source rise 13.9e-15 13.95e-15 $fourth \
         held source fall 13.6e-15 13.6e-15 $fourth] {
-    foreach window {ramp settled} value [list $ramp $settled] {
+    set run [llength $records]
+    foreach window {ramp settled delay slew} value [list $ramp $settled $ramp $ramp] {
         lappend records [dict create quantity capacitance pin A kind $kind method $method side {} \
-            edge $edge window $window slew $slew value $value unit F run case index 0]
+            edge $edge window $window slew $slew value $value unit F run case index $run]
     }
 }
 
@@ -60,7 +61,7 @@ test write-2 {pin capacitance is written in pF: rise 16 fF, fall 15 fF, capacita
     lmap name {rise_capacitance fall_capacitance capacitance} {::twinpin::liberty::attribute $pin $name}
 } -result {0.016 0.015 0.0155}
 
-test write-3 {ranges run over the switching states at the fourth slew, leaving out the source-held runs and the 10 ps slew} -body {
+test write-3 {ranges leave out the source-held runs and the faster 10 ps slew} -body {
     list [::twinpin::liberty::complexes $pin rise_capacitance_range] [::twinpin::liberty::complexes $pin fall_capacitance_range]
 } -result {{{0.016 0.016}} {{0.015 0.015}}}
 
@@ -181,7 +182,7 @@ test write-15 {each group carries its own vector's tables under its when and sdf
     set a2bb2oi [::twinpin::deck::context sky130_fd_sc_hd tt a2bb2oi_1]
     set pins {}
     foreach pin {A1_N A2_N B1 B2} {
-        foreach record [lrange $records 0 9] {
+        foreach record [::twinpin::records::select $records quantity capacitance] {
             lappend pins [dict replace $record pin $pin]
         }
     }

@@ -53,7 +53,7 @@ proc ::twinpin::capacitance::plan {context pin} {
                     pin $pin output $output edge $edge slew $slew \
                     ramp [::twinpin::deck::ramp [dict get $context header] $slew] \
                     load $load start [expr {$start * $vdd}] end [expr {(1 - $start) * $vdd}] \
-                    out_before $before out_after $after]]
+                    out_before $before out_after $after] [shares [dict get $context header] $edge]]
             }
         }
     }
@@ -103,7 +103,7 @@ proc ::twinpin::capacitance::deck {context pin runs} {
     return [::twinpin::deck::fill capacitance $map]
 }
 
-# charge over swing of one run, in both windows
+# charge over swing of one run, in the ramp, settled, delay and slew windows
 proc ::twinpin::capacitance::measure {folder index run plot} {
     variable delay
     variable settle
@@ -143,7 +143,7 @@ proc ::twinpin::capacitance::measure {folder index run plot} {
     }
 
     set records {}
-    foreach {window value} [list ramp $ramp settled $whole] {
+    foreach {window value} [concat [list ramp $ramp settled $whole] [edge_windows $time $into $t0 $run]] {
         if {!($value > 0.0 && $value < 1e-12)} {
             ::twinpin::fail $where "$window capacitance $value F is outside 0 to 1 pF"
         }
@@ -153,6 +153,40 @@ proc ::twinpin::capacitance::measure {folder index run plot} {
             run $folder index $index]]
     }
     return $records
+}
+
+# shares of the swing at which an edge of the pin crosses the input delay threshold and its
+# last slew threshold (the upper one of a rising edge, the lower one of a falling edge)
+proc ::twinpin::capacitance::shares {header edge} {
+    if {$edge ni {rise fall}} {
+        ::twinpin::fail capacitance "edge $edge is neither rise nor fall"
+    }
+    set last [expr {$edge eq "rise" ? "slew_upper_threshold_pct_rise" : "slew_lower_threshold_pct_fall"}]
+    set shares {}
+    foreach {key name} [list delay_share input_threshold_pct_$edge slew_share $last] {
+        if {![dict exists $header $name]} {
+            ::twinpin::fail header "no $name"
+        }
+        set percent [dict get $header $name]
+        if {![::twinpin::finite $percent] || $percent <= 0.0 || $percent >= 100.0} {
+            ::twinpin::fail header "$name $percent is not between 0 and 100"
+        }
+        dict set shares $key [expr {$edge eq "rise" ? $percent / 100.0 : 1.0 - $percent / 100.0}]
+    }
+    return $shares
+}
+
+# charge over swing from the start of the ramp to the crossing of the input delay threshold
+# (window delay) and of the last slew threshold (window slew), the input being a straight ramp
+proc ::twinpin::capacitance::edge_windows {time into t0 run} {
+    set swing [expr {[dict get $run end] - [dict get $run start]}]
+    set windows {}
+    foreach {window key} {delay delay_share slew slew_share} {
+        set share [dict get $run $key]
+        set end [expr {$t0 + $share * [dict get $run ramp]}]
+        lappend windows $window [expr {[::twinpin::num::integrate $time $into $t0 $end] / ($share * $swing)}]
+    }
+    return $windows
 }
 
 proc ::twinpin::capacitance::job {kit corner cell pin} {
@@ -206,9 +240,7 @@ proc ::twinpin::capacitance::same_slew {a b} {
 
 # figures of one pin in farads: written rise and fall, ranges, miller part per edge; an edge
 # whose plan found no switching vector is written from its largest held figure and has no
-# miller part. A range runs over the switching vectors at the written slew, which are the states
-# of a pin that a timed path passes; an edge that switches nothing takes its held states, and a
-# run whose output an ideal source holds never counts
+# miller part. Each edge's range comes from range
 proc ::twinpin::capacitance::summary {records pin slew} {
     set mine [::twinpin::records::select $records quantity capacitance pin $pin]
     if {[llength $mine] == 0} {
@@ -218,30 +250,15 @@ proc ::twinpin::capacitance::summary {records pin slew} {
     set methods {}
     foreach edge {rise fall} {
         set written {}
-        set switching_values {}
-        set held_values {}
-        foreach record [::twinpin::records::select $mine edge $edge window ramp] {
-            set value [dict get $record value]
-            if {![same_slew [dict get $record slew] $slew]} {
-                continue
-            }
-            if {[dict get $record kind] eq "switching"} {
-                lappend switching_values $value
-                if {$written eq "" || $value > [dict get $written value]} {
-                    set written $record
-                }
-            } elseif {[dict get $record method] ne "source"} {
-                lappend held_values $value
+        foreach record [::twinpin::records::select $mine edge $edge window ramp kind switching] {
+            if {[same_slew [dict get $record slew] $slew] && ($written eq "" || [dict get $record value] > [dict get $written value])} {
+                set written $record
             }
         }
         if {$written eq ""} {
             set written [largest_held $mine $pin $edge $slew]
         }
-        set spread [expr {[llength $switching_values] ? $switching_values : $held_values}]
-        if {[llength $spread] == 0} {
-            ::twinpin::fail $pin "no $edge capacitance at slew $slew s in a state the pin takes in a circuit"
-        }
-        dict set figures ${edge}_range [list [tcl::mathfunc::min {*}$spread] [tcl::mathfunc::max {*}$spread]]
+        dict set figures ${edge}_range [range $mine $pin $edge $slew]
         if {[dict get $written kind] ne "switching"} {
             dict set figures $edge [dict get $written value]
             dict set figures ${edge}_side [dict get $written side]
@@ -285,6 +302,45 @@ proc ::twinpin::capacitance::summary {records pin slew} {
         dict set figures held_method "rise [dict get $methods rise], fall [dict get $methods fall]"
     }
     return $figures
+}
+
+# least and largest figure of an edge over every state the pin takes in a circuit: switching,
+# held by its side inputs, and a flip-flop's or a three-state pin's states as their plans give
+# them, never a run whose output an ideal source holds. The slews are the written one and the
+# slower ones of the records up to the second-to-last. A run's figure is the larger of its delay
+# and slew windows, the charge per volt that the pin draws until its edge crosses the input
+# delay threshold and until it crosses the last slew threshold
+proc ::twinpin::capacitance::range {records pin edge slew} {
+    set slews [lsort -real -unique [lmap record [::twinpin::records::select $records window ramp] {dict get $record slew}]]
+    if {[llength $slews] == 0} {
+        ::twinpin::fail $pin "no ramp-window records to give the slews of a range"
+    }
+    set upper [lindex $slews [expr {max(0, [llength $slews] - 2)}]]
+    set runs [dict create]
+    foreach record [::twinpin::records::select $records edge $edge] {
+        set window [dict get $record window]
+        set at [dict get $record slew]
+        if {$window ni {delay slew} || [dict get $record method] eq "source"} {
+            continue
+        }
+        if {![same_slew $at $slew] && ($at < $slew || ($at > $upper && ![same_slew $at $upper]))} {
+            continue
+        }
+        dict set runs [list [dict get $record run] [dict get $record index]] $window [dict get $record value]
+    }
+    if {[dict size $runs] == 0} {
+        ::twinpin::fail $pin "no $edge delay or slew window at slew $slew s or slower in a state the pin takes in a circuit; records made before these windows are remade by make lib"
+    }
+    set values {}
+    dict for {key windows} $runs {
+        foreach window {delay slew} {
+            if {![dict exists $windows $window]} {
+                ::twinpin::fail $pin "run [lindex $key 0] (run [lindex $key 1]) has no $window window for its $edge edge"
+            }
+        }
+        lappend values [expr {max([dict get $windows delay], [dict get $windows slew])}]
+    }
+    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
 # the largest held ramp figure of an edge at the slew, where the plan ruled that the edge is

@@ -210,7 +210,8 @@ proc ::twinpin::sequential::capacitance_plan {context pin} {
                     ramp [::twinpin::deck::ramp [dict get $context header] $slew] \
                     load $load start [expr {$start * $vdd}] end [expr {(1 - $start) * $vdd}] \
                     out_before [output_level $roles $stored] out_after [output_level $roles [dict get $state after]] \
-                    phases [dict get $preamble phases] times [dict get $preamble times] t0 [dict get $preamble t0]]
+                    phases [dict get $preamble phases] times [dict get $preamble times] t0 [dict get $preamble t0] \
+                    {*}[::twinpin::capacitance::shares [dict get $context header] $edge]]
             }
         }
     }
@@ -406,7 +407,7 @@ proc ::twinpin::sequential::timing_measure {context folder index run plot} {
     return [::twinpin::timing::measure $context $folder $index [dict remove $run phases times] $plot [dict get $run t0]]
 }
 
-# charge over swing of one run in both windows, from the run's own edge
+# charge over swing of one run in every window, from the run's own edge
 proc ::twinpin::sequential::capacitance_measure {context folder index run plot} {
     set settle $::twinpin::capacitance::settle
     set vdd [dict get $context vdd]
@@ -446,7 +447,7 @@ proc ::twinpin::sequential::capacitance_measure {context folder index run plot} 
     }
 
     set records {}
-    foreach {window value} [list ramp $ramp settled $whole] {
+    foreach {window value} [concat [list ramp $ramp settled $whole] [::twinpin::capacitance::edge_windows $time $into $t0 $run]] {
         if {!($value > 0.0 && $value < 1e-12)} {
             ::twinpin::fail $where "$window capacitance $value F is outside 0 to 1 pF"
         }

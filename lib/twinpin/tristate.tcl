@@ -179,7 +179,8 @@ proc ::twinpin::tristate::capacitance_plan {context pin} {
                 ramp [::twinpin::deck::ramp [dict get $context header] $slew] \
                 load $load start [expr {$start * $vdd}] end [expr {(1 - $start) * $vdd}] \
                 out_before $before out_after $after \
-                hold_before [lindex $hold 0] hold_after [lindex $hold 1] hold_level [expr {$before * $vdd}]]
+                hold_before [lindex $hold 0] hold_after [lindex $hold 1] hold_level [expr {$before * $vdd}] \
+                {*}[::twinpin::capacitance::shares [dict get $context header] $edge]]
         }
     }
     return $runs

@@ -9,3 +9,7 @@ record {kind switching method output side {} pin A output Y edge fall slew 5.313
 record {kind held method source side {} pin A output Y edge fall slew 1.22474e-10 quantity capacitance window ramp value 1.34e-14 unit F run hand}
 record {kind switching method output side {} pin A output Y edge fall slew 1.22474e-10 quantity capacitance window settled value 1.62e-14 unit F run hand}
 record {kind held method source side {} pin A output Y edge fall slew 1.22474e-10 quantity capacitance window settled value 1.40e-14 unit F run hand}
+record {kind switching method output side {} pin A output Y edge rise slew 1.22474e-10 quantity capacitance window delay value 1.60e-14 unit F run hand index 0}
+record {kind switching method output side {} pin A output Y edge fall slew 1.22474e-10 quantity capacitance window delay value 1.50e-14 unit F run hand index 1}
+record {kind switching method output side {} pin A output Y edge rise slew 1.22474e-10 quantity capacitance window slew value 1.60e-14 unit F run hand index 0}
+record {kind switching method output side {} pin A output Y edge fall slew 1.22474e-10 quantity capacitance window slew value 1.50e-14 unit F run hand index 1}
