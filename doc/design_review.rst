@@ -577,8 +577,8 @@ led to the change.
    * - buf_1, inv_8, nand2_1 A early at 0.05 ns: range bottoms from source-held runs and 0.01 ns
        windows, -11.2 % (hd).
      - high
-     - Ranges over the switching vectors at the written slew.
-     - ``make check-paths`` (buf_inv_nand, chain11); capacitance-summary-3, -9
+     - Source-held runs and slews below the written one left out of ranges.
+     - ``make check-paths`` (buf_inv_nand, chain11); capacitance-summary-3, -12
    * - OpenSTA takes an arc's delay from one ``when`` group and merges the output slew over every
        group and input edge, so xnor2_1 Y rising early takes the slew of the other sense (129.5
        against 290.4 ps, a 4 fF load, hdll kit tables).
@@ -599,3 +599,8 @@ led to the change.
      - None yet. OpenSTA times clear arcs only with timing_enable_preset_clear_arcs, and the
        project's records put the two levels within 2.5 %.
      - not covered; named in the method
+   * - buf_1 with 16 more nand2_1 A inputs, 0.05 ns: one-point ranges timed held fanout early
+       +17.3 % and slow-switching fanout late -15.7 % (hd).
+     - high
+     - Ranges over every circuit state by delay and slew windows.
+     - ``make check-paths`` (buf_nand_fanout); capacitance-summary-12

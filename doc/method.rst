@@ -231,7 +231,7 @@ Pin capacitance
 The pin is ramped at each index_1 value of the kit's own grid, with the output loaded by the
 cell's fourth kit index_2 value. The written figures are taken at the fourth kit index_1 value,
 0.122474 ns in every cell of both kits, which grid refinement never moves. The current of the
-ramp source is integrated and divided by the swing over two windows:
+ramp source is integrated and divided by the swing up to the window's end, over four windows:
 
 .. list-table::
    :header-rows: 1
@@ -243,11 +243,20 @@ ramp source is integrated and divided by the swing over two windows:
    * - ramp
      - ramp start
      - ramp end
-     - rise and fall figures, ranges
+     - rise and fall figures
    * - settled
      - ramp start
      - the pin current stays below 1e-3 of its peak
      - Miller part
+   * - delay
+     - ramp start
+     - the ramp crosses the input delay threshold (input_threshold_pct_rise or _fall)
+     - ranges
+   * - slew
+     - ramp start
+     - the ramp crosses the last slew threshold of its edge (slew_upper_threshold_pct_rise rising,
+       slew_lower_threshold_pct_fall falling)
+     - ranges
 
 Each side vector of the other inputs is either switching (the pin changes the output) or held.
 Where a side vector holds the output, as on nand2_1, a2bb2oi_1 and mux2i_1, every held vector
@@ -266,24 +275,35 @@ and its held run uses the source. The report names the method of each pin.
    * - capacitance
      - mean of rise and fall
    * - rise_capacitance_range, fall_capacitance_range
-     - least and largest ramp-window figure of the switching vectors at the same slew, or of the
-       held vectors where the edge switches nothing
+     - least and largest, over the states the pin takes in a circuit and over the written slew and
+       the slower kit slews up to the second-to-last, of the larger of a run's delay-window and
+       slew-window figures
    * - Miller part (report only)
      - settled switching figure less settled held figure at the same slew, of the same side
        vector where a source holds the output and the largest one where side vectors hold it
 
 OpenSTA loads a net with the top of each range for a maximum delay and with the bottom for a
-minimum delay, on every path through the net, so both ends must be states that a pin takes in a
-circuit. A pin on a timed path switches its output. An output held by an ideal source never
-occurs on inv_8, xnor2_1 or buf_1, and a ramp window at the fastest slew closes before the
-Miller charge has flowed, so neither counts (inv_8 A rise is 16.43 fF at both ends, where the
-source-held run gave 13.93 fF and the 0.01 ns window 13.99 fF). A state held by the side inputs
-does occur on a pin that loads a net as fanout, but it would set the bottom for the pin of the
-path as well, which always switches. It is left out, so a held fanout pin is timed early with its
-switching figure (nand2_1 A rise 1.45 fF with B low against 1.77 fF with B high in hd). The
-named paths of the path check end on such a pin and hold it in its lighter state early. The
-figures of this paragraph are from the capacitance records of ``make samples`` on commit
-f865267.
+minimum delay, on every path through the net, so the two ends are the lightest and the heaviest
+load that the pin presents in a circuit. Its states there are its switching vectors, the vectors
+whose side inputs hold its output, and the states that the plans of a flip-flop and a
+three-state pin give. An output held by an ideal source never occurs on inv_8, xnor2_1 or buf_1,
+and is left out. So are the kit slews below the written one, whose ramp windows close before the
+Miller charge has flowed (hd inv_8 A rising draws 14.68 fF per volt up to its last slew threshold
+at 0.023 ns, against 16.58 fF at the written slew), and the slowest kit slew, 1.5 ns, which is slower
+than the edges of the path check's nets (hdll inv_8 A falling draws 17.70 fF per volt up to its
+last slew threshold at 0.65 ns and 18.26 fF at 1.5 ns, and buf_1 drives it at 142 ps in
+OpenSTA's report of buf_inv_nand, ``make check-paths`` on commit 7494877).
+
+A pin's charge is not spread evenly over its swing. With B low, hd nand2_1 A draws 1.78 fF per
+volt up to the rising delay threshold, 1.58 fF up to the last slew threshold and 1.45 fF over the
+whole ramp; falling, 1.13 fF and 1.35 fF against 1.45 fF. OpenSTA gives the driving arc one
+capacitance for both its delay, read at the delay threshold, and its transition, read up to the
+last slew threshold, so each run counts with the larger of its delay and slew windows. The hd
+nand2_1 A ranges are thus 1.78 to 2.13 fF rising, from B low at the written slew to B high at
+0.65 ns, and 1.35 to 1.84 fF falling. The named path buf_nand_fanout of the path check loads a
+buf_1 with the path's own nand2_1 A and 16 more, held with B low early and switching with B high
+late, and times both. The capacitance figures of these two paragraphs are from the records of
+``make samples`` on commit 50b8ccf.
 
 The second simulation drives inv_8 A of each kit with a constant current I = C_mean x VDD / T_ramp
 after the pin is released from its start level. Its figure is I times the time the pin takes
@@ -1619,8 +1639,8 @@ transistor-level path is run with every stage in its slowest vector for a late p
 fastest for an early one.
 
 A named path gives its input slews and its stages by short cell name, and its loads: a cell
-input on the last net (end), a cell input on every net between stages (fanout), and a
-capacitance on the last net (load, 0 unless given). Each load cell is held in one state of its
+input on the last net (end), a count of cell inputs on every net between stages (fanout, one
+unless given), and a capacitance on the last net (load, 0 unless given). Each load cell is held in one state of its
 side inputs, of its pin's switching vectors and the vectors whose side inputs hold its output:
 the one whose settled charge for the edge of its net, at the written slew of its capacitance
 records, is largest for a late path and least for an early one. hd nand2_1 A is thus held with
@@ -1652,6 +1672,10 @@ Every state of a path runs in one ngspice session, the side levels set for each 
        xnor2_1 (positive), inv_8, buf_1, each on its first input
      - nand2_1 A on every net between stages, 0.5 fF at the end
      - 0.01 ns
+   * - buf_nand_fanout
+     - buf_1 A, nand2_1 A
+     - 16 nand2_1 A on the buffer's net, nand2_1 A at the end
+     - 0.05 ns
 
 A flip-flop heads a path of its own (``clock0`` for the first), from its clock pin through Q
 and three combinational stages, and never stands inside a chain. OpenSTA times it with a clock
@@ -1663,24 +1687,32 @@ and the path runs from path_in's 50 % point after t0. Its inputs other than the 
 by the preamble and never held by case analysis. Any other cell that no path can pass is printed
 by name with the reason, and is not timed.
 
-.. list-table:: Path check, OpenSTA against ngspice (``.ci/run`` on commit 05eb987)
+.. list-table:: Path check, OpenSTA against ngspice (``make check-paths`` of each kit on commit 7494877)
    :header-rows: 1
 
    * - Kit
      - Late rows, least and largest
      - Early rows, least and largest
-     - buf_a2bb2oi early, rising, 0.05 ns
-     - buf_inv_nand early, rising, 0.05 ns
+     - buf_nand_fanout late, rising and falling
+     - buf_nand_fanout early, rising and falling
    * - hd
-     - -4.74 % (chain9), +5.58 % (path3)
-     - -8.03 % (path2), +3.41 % (buf_inv_nand)
-     - -0.88 % (135.08 against 136.28 ps)
-     - -0.43 % (214.15 against 215.08 ps)
+     - -2.90 % (buf_nand_fanout), +8.51 % (path3)
+     - -9.00 % (mux_nand_a2bb2oi), +1.13 % (path0)
+     - -2.90 %, -2.29 %
+     - +0.41 %, +0.28 %
    * - hdll
-     - -5.48 % (chain9), +3.08 % (buf_inv_nand)
-     - -7.63 % (path1), +3.02 % (buf_inv_nand)
-     - -1.91 % (143.04 against 145.82 ps)
-     - -1.45 % (233.59 against 237.02 ps)
+     - -6.22 % (buf_nand_fanout), +8.43 % (buf_inv_nand)
+     - -9.10 % (mux_nand_a2bb2oi), +0.44 % (buf_nand_fanout)
+     - -6.22 %, -3.96 %
+     - +0.44 %, -0.24 %
+
+An early path loads every net with the bottom of each pin's range, which is a state held by the
+side inputs where the pin has one, while the pins of the path itself switch. This makes early
+rows faster: mux_nand_a2bb2oi rising came out -9.00 % in hd, against -5.76 % with ranges over the
+switching vectors at the written slew alone (``make check-paths`` on commit 6a7f37b), and the
+largest late rows grew in the same way from the tops. No check compares a range end with a
+second measurement of the same charge; buf_nand_fanout compares OpenSTA's timing on them with
+ngspice.
 
 Early rows come out fast wherever a stage feeds a slew-sensitive one, because of the slew merge
 above. On hdll path2 (inv_8, mux2i_1, nand2_1, xnor2_1 with B low, a2bb2oi_1) the early rise

@@ -817,7 +817,10 @@ proc ::twinpin::report::capacitance_file {kit corner} {
     lappend lines "## Method" "" \
         "Rise and fall are the charge into the pin over the input ramp, divided by the swing,\
         at the fourth kit slew and the fourth kit load. The largest figure over the side vectors\
-        that switch the output is written. The ranges span every slew and every switching or held run of the edge." "" \
+        that switch the output is written. The ranges run over every state the pin takes in a circuit,\
+        switching or held by its side inputs, at the fourth kit slew and the slower ones up to the\
+        second-to-last, each state by the larger of its charge per volt up to the input delay\
+        threshold and up to the last slew threshold." "" \
         "Settled figures integrate the pin current until it has died away.\
         They differ from the ramp figures only through the charge still outstanding when the ramp ends.\
         The Miller columns are the settled switching figure less the settled figure with the output held." "" \

@@ -51,7 +51,7 @@ signoff/twinpin_hd.toml and signoff/twinpin_hdll.toml name the eight cells of th
 | --- | --- |
 | `make check-capacitance` | median error of rise_capacitance, fall_capacitance and capacitance against the kit at most 25 % for each library; constant-current second simulation of inv_8 A within 5 % of the written rise and fall figures; the ramp of the capacitance run behind them, read at the slew thresholds over the derate, within 5 % of its table slew |
 | `make check-unseen` | worst delay and transition error at off-grid points within 5 % or 2 ps |
-| `make check-paths` | whole timed paths from OpenSTA, late (`-path_delay max`) and early (`-path_delay min`), within 10 % of transistor-level ngspice with every stage in its slowest side vector for a late path and its fastest for an early one; the paths of sta/paths.list end on a cell input, held in the state of its side inputs that draws the most charge (late) or the least (early) |
+| `make check-paths` | whole timed paths from OpenSTA, late (`-path_delay max`) and early (`-path_delay min`), within 10 % of transistor-level ngspice with every stage in its slowest side vector for a late path and its fastest for an early one; the paths of sta/paths.list end on a cell input, held in the state of its side inputs that draws the most charge (late) or the least (early), and buf_nand_fanout loads its buf_1 with 16 more nand2_1 A inputs held the same way |
 | `make check-synth` | Yosys maps a 4-bit adder with a bank of 2-to-1 multiplexers, and a 4-bit counter with asynchronous reset and three-state outputs, onto written cells only, with einvp_1 and dfrtp_1 placed in the counter. `check -assert` finds no problem, `equiv_status -assert` proves every adder output bit equal to the RTL, and `sat` proves the counter outputs equal to the RTL in 40 steps from reset with high impedance read as 0 and as 1. Until the written library holds einvp_1 and dfrtp_1, the check fails naming them |
 | `make check-samples` | every committed sample's stamp equals the digests of its current inputs |
 | `make check-count` | the records of the CI build hold at most TRANSIENT_BUDGET transients (4000) |
