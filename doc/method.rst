@@ -302,8 +302,10 @@ last slew threshold, so each run counts with the larger of its delay and slew wi
 nand2_1 A ranges are thus 1.78 to 2.13 fF rising, from B low at the written slew to B high at
 0.65 ns, and 1.35 to 1.84 fF falling. The named path buf_nand_fanout of the path check loads a
 buf_1 with the path's own nand2_1 A and 16 more, held with B low early and switching with B high
-late, and times both. The capacitance figures of these two paragraphs are from the records of
-``make samples`` on commit 50b8ccf.
+late, and times both. The written rise and fall figures are ramp windows and can lie outside
+their ranges: hd inv_8 A rise is written 16.43 fF with a range of 16.58 to 17.44 fF, and buf_1 A
+rise 1.64 fF with 1.72 to 1.74 fF. The capacitance figures of these two paragraphs are from the
+records of ``make samples`` on commit 50b8ccf.
 
 The second simulation drives inv_8 A of each kit with a constant current I = C_mean x VDD / T_ramp
 after the pin is released from its start level. Its figure is I times the time the pin takes
