@@ -39,11 +39,11 @@ test paths-judge-1 {9.9 % passes} -body {
 
 test paths-judge-2 {10.1 % fails and names the path} -body {
     paths_failure {::twinpin::paths::judge [list [paths_row path0 0.02] [paths_row path4 0.101]]}
-} -match glob -result {path4 rise at slew 23.1 ps: OpenSTA is off ngspice by +10.10 %, more than 10 %*}
+} -match glob -result {path4 rise at slew 23.1 ps: the library timed along the path is off ngspice by +10.10 %, more than 10 %*}
 
 test paths-judge-3 {-10.1 % fails as well} -body {
     paths_failure {::twinpin::paths::judge [list [paths_row path1 -0.101] [paths_row path2 0.05]]}
-} -match glob -result {path1 rise at slew 23.1 ps: OpenSTA is off ngspice by -10.10 %*}
+} -match glob -result {path1 rise at slew 23.1 ps: the library timed along the path is off ngspice by -10.10 %*}
 
 test paths-worst-1 {the largest magnitude wins, rows in one order} -body {
     dict get [::twinpin::paths::worst [list [paths_row path0 0.02] [paths_row path1 -0.07] [paths_row path2 0.05]]] path
@@ -64,7 +64,7 @@ test paths-error-1 {error is relative to ngspice} -body {
 
 test paths-error-2 {a zero ngspice delay cannot be compared} -body {
     paths_failure {::twinpin::paths::relative_error 1e-10 0.0}
-} -result {paths: cannot compare OpenSTA delay 1e-10 with ngspice delay 0.0}
+} -result {paths: cannot compare delay 1e-10 with ngspice delay 0.0}
 
 test paths-stage-1 {a stage 0.49 % off its table passes} -body {
     ::twinpin::paths::stage_check here u1 100.49e-12 100e-12
@@ -513,6 +513,107 @@ test paths-when-2 {OpenSTA, with the side inputs free, times the slowest state l
         [format %.4f [expr {([dict get $delays {max small fall}] - [dict get $delays {min small fall}]) * 1e9}]] \
         [format %.4f [expr {[dict get $delays {min small rise}] * 1e9}]]
 } -result {0.1000 0.0800 0.2622}
+
+# timing along the path, on a library of a buffer and a cell xo whose pin A has three groups of
+# one sense, the least delay with the largest transition, and one group of the other sense with
+# the least transition. Every table of xo.lib is b, b + 0.3 over the load axis and b + 0.2,
+# b + 0.7 at the slowest slew, so at fractions U and V of the two axes it is
+# b + 0.2 U + 0.3 V + 0.2 U V (ns, from a slew in ns and a load in pF)
+
+set xo_library [file join $cases xo.lib]
+set xo_path [dict create name xo0 stages [list \
+    [dict create instance u0 cell buf pin A output X side {} sense positive_unate] \
+    [dict create instance u1 cell xo pin A output Y side {B 0 C 0} sense positive_unate] \
+    [dict create instance u2 cell buf pin A output X side {} sense positive_unate]]]
+
+proc paths_xo {base slew load} {
+    set u [expr {($slew - 0.01) / 0.99}]
+    set v [expr {($load - 0.001) / 0.099}]
+    expr {$base + 0.2 * $u + 0.3 * $v + 0.2 * $u * $v}
+}
+
+# OpenSTA's conditions of the three stages: xo A and buf A are 2 fF, the end 10 fF
+proc paths_xo_conditions {edge} {
+    lmap load {2e-15 2e-15 10e-15} {dict create load $load out_edge $edge}
+}
+
+# hand calculation at an input slew of 0.1 ns: the buffer, xo in its group of the least (early)
+# or largest (late) delay, and the buffer again at that group's own transition
+proc paths_xo_hand {cell_buf transition_buf cell_xo transition_xo} {
+    set d0 [paths_xo $cell_buf 0.1 0.002]
+    set s1 [paths_xo $transition_buf 0.1 0.002]
+    set d1 [paths_xo $cell_xo $s1 0.002]
+    set s2 [paths_xo $transition_xo $s1 0.002]
+    expr {$d0 + $d1 + [paths_xo $cell_buf $s2 0.01]}
+}
+
+test paths-along-1 {a path timed along its own arcs takes each group's own transition, by hand, early and late, rising and falling} -body {
+    set found {}
+    foreach {analysis edge hand} [list \
+            min rise [paths_xo_hand 0.1 0.05 0.10 0.30] max rise [paths_xo_hand 0.1 0.05 0.20 0.05] \
+            min fall [paths_xo_hand 0.08 0.04 0.08 0.24] max fall [paths_xo_hand 0.08 0.04 0.16 0.04]] {
+        set value [::twinpin::paths::along $xo_library $xo_path $analysis 0.1e-9 [paths_xo_conditions $edge]]
+        lappend found [format %.4f $hand] [paths_near $value [expr {$hand * 1e-9}] 1e-9]
+    }
+    set found
+} -result {0.4316 1 0.4765 1 0.3559 1 0.3918 1}
+
+test paths-along-2 {the groups of xo in the other order give the same figures} -body {
+    set text [::twinpin::read_file $xo_library]
+    set start [string first "            timing () \{" $text [string first {cell ("xo")} $text]]
+    set end [string last "        \}\n    \}\n\}" $text]
+    set groups {}
+    set at $start
+    while {$at >= 0 && $at < $end} {
+        set next [string first "            timing () \{" $text [expr {$at + 1}]]
+        if {$next < 0 || $next > $end} {
+            set next $end
+        }
+        lappend groups [string range $text $at [expr {$next - 1}]]
+        set at $next
+    }
+    set turned [file join $scratch xo_turned.lib]
+    ::twinpin::write_file $turned "[string range $text 0 [expr {$start - 1}]][join [lreverse $groups] {}][string range $text $end end]"
+    list [llength $groups] {*}[lmap library [list $xo_library $turned] {
+        lmap analysis {min max} {
+            format %.6f [expr {[::twinpin::paths::along $library $xo_path $analysis 0.1e-9 [paths_xo_conditions rise]] * 1e9}]
+        }
+    }]
+} -result {4 {0.431568 0.476472} {0.431568 0.476472}}
+
+test paths-along-3 {OpenSTA times the stage after xo at the slew merged over both senses, so its early arrival lies below the figure along the path and its late one above} -body {
+    set delays [::twinpin::paths::sta_delays $xo_path $xo_library [file join $scratch xo0] {small 0.1e-9} 10e-15]
+    set s1 [paths_xo 0.05 0.1 0.002]
+    set s1_fall [paths_xo 0.04 0.1 0.002]
+    set least [expr {min([paths_xo 0.30 $s1 0.002], [paths_xo 0.05 $s1 0.002], [paths_xo 0.15 $s1 0.002], [paths_xo 0.02 $s1_fall 0.002])}]
+    set largest [expr {max([paths_xo 0.30 $s1 0.002], [paths_xo 0.05 $s1 0.002], [paths_xo 0.15 $s1 0.002], [paths_xo 0.02 $s1_fall 0.002])}]
+    set early [expr {[paths_xo 0.1 0.1 0.002] + [paths_xo 0.10 $s1 0.002] + [paths_xo 0.1 $least 0.01]}]
+    set late [expr {[paths_xo 0.1 0.1 0.002] + [paths_xo 0.20 $s1 0.002] + [paths_xo 0.1 $largest 0.01]}]
+    list [format %.4f $early] [paths_near [dict get $delays {min small rise}] [expr {$early * 1e-9}] 1e-3] \
+        [format %.4f $late] [paths_near [dict get $delays {max small rise}] [expr {$late * 1e-9}] 1e-3]
+} -result {0.3694 1 0.5316 1}
+
+test paths-along-4 {a group without its transition table, another analysis or too few conditions fail} -body {
+    set text [::twinpin::read_file $xo_library]
+    set at [string first "rise_transition" $text [string first {cell ("xo")} $text]]
+    set broken [file join $scratch xo_broken.lib]
+    ::twinpin::write_file $broken [string replace $text $at [expr {$at + 14}] "rise_transitio"]
+    list [paths_failure {::twinpin::paths::along $broken $xo_path min 0.1e-9 [paths_xo_conditions rise]}] \
+        [paths_failure {::twinpin::paths::along $xo_library $xo_path typ 0.1e-9 [paths_xo_conditions rise]}] \
+        [paths_failure {::twinpin::paths::along $xo_library $xo_path min 0.1e-9 [lrange [paths_xo_conditions rise] 0 1]}]
+} -match glob -result {{* xo A to Y: no rise_transition table} {* buf A to X: analysis typ is neither max nor min} {xo0: 2 stage conditions for 3 stages}}
+
+test paths-judge-4 {OpenSTA's own arrival is reported and not held: a row 5 % off along the path and -12.1 % in OpenSTA passes} -body {
+    dict get [::twinpin::paths::judge [list [dict replace [paths_row path2 0.05] sta_error -0.121]]] path
+} -result path2
+
+test paths-markdown-1 {the report gives both figures, and its last line the worst along the path and OpenSTA's worst} -body {
+    set rows [list [dict replace [paths_row path2 0.05] analysis min out rise along 1.05e-10 sta 0.879e-10 sta_error -0.121] \
+        [dict replace [paths_row path3 -0.07] analysis max out fall along 0.93e-10 sta 0.95e-10 sta_error -0.05]]
+    set text [::twinpin::paths::markdown nokit tt /x/lib.lib $rows [::twinpin::paths::worst $rows] {bin/twinpin paths nokit tt}]
+    set lines [split [string trim $text] \n]
+    list [lsearch -inline -glob $lines {| path2 *}] [lindex $lines end]
+} -result {{| path2 | min | a b c | rise | rise | 23.1 | 105.00 | 100.00 | +5.00 | 87.90 | -12.10 |} {The largest error along the path is -7.00 % (path3 max rise at slew 23.1 ps), so the check passes. OpenSTA's largest is -12.10 % (path2 min rise at slew 23.1 ps).}}
 
 # named paths
 
