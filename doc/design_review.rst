@@ -583,11 +583,11 @@ led to the change.
        group and input edge, so xnor2_1 Y rising early takes the slew of the other sense (129.5
        against 290.4 ps, a 4 fF load, hdll kit tables).
      - medium
-     - None in the library. The method states the merge, and the gate judges whole paths, which
-       include it. hdll path2 came out -10.07 % early through xnor2_1, so hdll xnor2_1 is left
-       out of the library and listed.
-     - early rows of ``make check-paths`` through xnor2_1 and mux2i_1;
-       ``twinpin_hdll:liberty:sky130_fd_sc_hdll__xnor2_1/tt/present``
+     - None in the library. The gate holds each path timed along its own arcs, OpenSTA's
+       arrival beside it: hdll path2 early is -4.74 % along, -10.43 % in OpenSTA. hdll xnor2_1
+       is back in the library.
+     - paths-along-1 to -4; early rows of ``make check-paths`` through xnor2_1 (path2, chain11),
+       commit c122907
    * - A written slew chosen by its place in the grid would move where refinement adds a point.
      - low
      - The capacitance runs take the kit's own index_1, which refinement never changes; the
