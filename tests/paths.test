@@ -53,6 +53,13 @@ test paths-worst-2 {the same rows in the other order} -body {
     dict get [::twinpin::paths::worst [list [paths_row path2 0.05] [paths_row path1 -0.07] [paths_row path0 0.02]]] path
 } -result path1
 
+test paths-worst-4 {OpenSTA's worst is the largest magnitude of its own error, whatever the error along the path, in both orders} -body {
+    set rows [list [dict replace [paths_row path0 -0.09] sta_error 0.02] [dict replace [paths_row path1 0.01] sta_error -0.12] \
+        [dict replace [paths_row path2 0.03] sta_error 0.05]]
+    list [dict get [::twinpin::paths::worst_sta $rows] path] [dict get [::twinpin::paths::worst_sta [lreverse $rows]] path] \
+        [paths_failure {::twinpin::paths::worst_sta [list [dict replace [paths_row path3 0.01] sta_error nan]]}]
+} -result {path1 path1 {paths: error of path3 is not a number: nan}}
+
 test paths-worst-3 {no rows is an error} -body {
     paths_failure {::twinpin::paths::worst {}}
 } -result {paths: no path was timed}

@@ -870,9 +870,9 @@ proc ::twinpin::paths::table_delay {library stage slew load {analysis max}} {
 
 # a path timed along its own arcs: every stage takes the group of stage_arc at the transition
 # that the previous stage's group gave, the first the input slew, on the net loads of OpenSTA's
-# report. OpenSTA itself merges the slew at an output over every arc into it, so where a stage
-# has arcs of both senses into one output edge its figure can differ from this one. CONDITIONS
-# are OpenSTA's stages of one report, each with its load and output edge. Returns seconds.
+# report. OpenSTA itself merges the slew at an output over every arc into it, so its figure
+# differs from this one wherever those arcs give different transitions. CONDITIONS are OpenSTA's
+# stages of one report, each with its load and output edge. Returns seconds.
 proc ::twinpin::paths::along {library path analysis slew conditions} {
     set stages [dict get $path stages]
     if {[llength $conditions] != [llength $stages]} {
@@ -1205,11 +1205,11 @@ proc ::twinpin::paths::markdown {kit corner library rows worst command} {
             [expr {[dict get $row sta] * 1e12}] [expr {100.0 * [dict get $row sta_error]}]]
     }
     set verdict [expr {abs([dict get $worst error]) > $bound ? "fails" : "passes"}]
-    set early [worst_sta $rows]
+    set timer [worst_sta $rows]
     lappend lines "" [format "The largest error along the path is %+.2f %% (%s), so the check %s.\
         OpenSTA's largest is %+.2f %% (%s)." \
         [expr {100.0 * [dict get $worst error]}] [describe $worst] $verdict \
-        [expr {100.0 * [dict get $early sta_error]}] [describe $early]]
+        [expr {100.0 * [dict get $timer sta_error]}] [describe $timer]]
     return [join $lines \n]\n
 }
 
@@ -1498,9 +1498,9 @@ proc ::twinpin::paths::check {kit corner {left_out {}}} {
     set report [markdown $kit $corner $written $rows $worst [join [concat bin/twinpin paths $kit $corner $left_out] " "]]
     ::twinpin::write_file [file join [folder] report.md] $report
     ::twinpin::write_file [file join $::twinpin::home reports paths_${kit}_$corner.md] $report
-    set early [worst_sta $rows]
+    set timer [worst_sta $rows]
     puts [format "check-paths: OpenSTA's own arrival, not held to the bound, is at worst %+.2f %% (%s)" \
-        [expr {100.0 * [dict get $early sta_error]}] [describe $early]]
+        [expr {100.0 * [dict get $timer sta_error]}] [describe $timer]]
     judge $rows
     puts [format "check-paths: worst along the path %s, %+.2f %% on %s" [describe $worst] [expr {100.0 * [dict get $worst error]}] [dict get $worst cells]]
     puts "check-paths: pass"

@@ -83,7 +83,7 @@ Every check target takes KIT, and CI runs each on both kits. `make check-admitta
 | signoff run | 348 s | 12 s | 574 s | 14 s | cells and their timing groups; the hd run also plants the eleven faults |
 | total | 2218 s (37 min) | | 3410 s (57 min) | | |
 
-The 2-core run met the 60 minutes, by 3 minutes. Later fresh-clone runs on 2 cores took 3093 s (52 min, commit cfdf74e), 3860 s (64 min, commit 5cb2e0b, green but past the 60 minutes, with every step slower, test at 168 s and signoff run on hd at 728 s) and 3368 s (56 min, commit 54f67fb, which adds the named path buf_nand_fanout and two charge windows a capacitance run; check-paths took 177 s on hd and 186 s on hdll, lib 434 s and 734 s, signoff run on hd 651 s), so the budget is not always met and signoff/pending lists it. During the first 12 minutes of the run of 54f67fb, check-capacitance and signoff runs of the same work used the machine's other cores, and for its first 4 minutes the check-capacitance runs were not kept off its two cores. The 2-core run of commit 05eb987 took 2856 s (48 min). Against it, the steps that the later commits did not change took from 4 % less (check-capacitance hd) to 46 % more (check-admittance hdll), the hdll steps 23 to 46 % more, so part of the growth came from the machine. lib hdll grew from 607 to 810 s; its dfrtp_1 recovery and removal jobs now run 63 transients each from the committed values, against 27. The 2-core run of commit 6f1707f, which shared the machine with the 6-core run for its first 37 minutes, took 4413 s (74 min), so the margin depends on what else the machine runs. The plan gives tt on both kits 40 minutes of the 60, and the admittance work, the editing proofs and the peer 10 minutes together. The steps other than check-fit and check-admittance took 3215 s (54 min) on 2 cores, past those 40 minutes, and signoff/pending lists it (twinpin:ci-budget). check-fit and check-admittance took 195 s. The Miller-sign fault, which remakes the capacitance and admittance records of hd inside `signoff run`, is part of its 574 s and was not timed apart.
+The 2-core run met the 60 minutes, by 3 minutes. Later fresh-clone runs on 2 cores took 3093 s (52 min, commit cfdf74e), 3860 s (64 min, commit 5cb2e0b, green but past the 60 minutes, with every step slower, test at 168 s and signoff run on hd at 728 s) and 3368 s (56 min, commit 54f67fb, which adds the named path buf_nand_fanout and two charge windows a capacitance run; check-paths took 177 s on hd and 186 s on hdll, lib 434 s and 734 s, signoff run on hd 651 s) and 2682 s (45 min, commit e3fa9bd, which puts hdll xnor2_1 back into the hdll library, so signoff judges 251 hdll arcs against 217, with every step of more than a minute faster than in the run of 54f67fb: lib hd 346 s, lib hdll 581 s, signoff run on hd 578 s, check-paths 147 s on hd and 165 s on hdll), so the budget is not always met and signoff/pending lists it. During the first 12 minutes of the run of 54f67fb, check-capacitance and signoff runs of the same work used the machine's other cores, and for its first 4 minutes the check-capacitance runs were not kept off its two cores. The 2-core run of commit 05eb987 took 2856 s (48 min). Against it, the steps that the later commits did not change took from 4 % less (check-capacitance hd) to 46 % more (check-admittance hdll), the hdll steps 23 to 46 % more, so part of the growth came from the machine. lib hdll grew from 607 to 810 s; its dfrtp_1 recovery and removal jobs now run 63 transients each from the committed values, against 27. The 2-core run of commit 6f1707f, which shared the machine with the 6-core run for its first 37 minutes, took 4413 s (74 min), so the margin depends on what else the machine runs. The plan gives tt on both kits 40 minutes of the 60, and the admittance work, the editing proofs and the peer 10 minutes together. The steps other than check-fit and check-admittance took 3215 s (54 min) on 2 cores, past those 40 minutes, and signoff/pending lists it (twinpin:ci-budget). check-fit and check-admittance took 195 s. The Miller-sign fault, which remakes the capacitance and admittance records of hd inside `signoff run`, is part of its 574 s and was not timed apart.
 
 ## Benchmark
 
