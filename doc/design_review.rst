@@ -470,12 +470,12 @@ Findings while building the admittance fit
      - Fix
      - Covered by
    * - Held pins behind an off series transistor (hd nand2_1 A with B low) carry a remainder
-       whose real part at the lowest frequencies is a few parts in 1e4 of |Z| and of either sign
+       whose real part at the lowest frequencies is a few parts in 1e4 of ``|Z|`` and of either sign
        (-3 pS), which outweighed the sections on plain rows: 373 of the 3069 hd fits found no
        order within 5 % (``bench/weights.tcl`` on commit 0da83cb).
      - high
-     - Rows weighted by 1/|Z| and reweighted by 1/|D| over 3 further solutions; 6 fits of the
-       3069 stay without an order (hdll: 354 and 4).
+     - Rows weighted by ``1/|Z|`` and reweighted by ``1/|D|`` over 3 further solutions; 6 fits
+       of the 3069 stay without an order (hdll: 354 and 4).
      - ``tests/fit.test`` fit-weights-1 and fit-weights-2 (the nand2_1 case)
    * - Simpson's rule on the planned 9 bias points missed the charge of hd xnor2_1 B (A high,
        output held at 1.8 V) by 0.21 fF, because C(V) peaks at 9.42 fF within 0.1 V of 0.79 V
@@ -604,3 +604,9 @@ led to the change.
      - high
      - Ranges over every circuit state by delay and slew windows.
      - ``make check-paths`` (buf_nand_fanout); capacitance-summary-12
+   * - buf_1 and three mux2i_1 A0, 0.01 ns, early: path pins switch but take the held bottom,
+       -18.46 % (hdll).
+     - medium
+     - None. OpenSTA loads each net once. A bottom at the mean of states times 16 held mux2i_1
+       A0 loads +32.27 %.
+     - not covered; ``make check-paths`` of 772c8f9 with the path added

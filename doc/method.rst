@@ -118,14 +118,14 @@ Netlists
 --------
 
 The hd cells are taken from the kit's SPICE netlist as written. The hdll kit ships only a CDL
-netlist, which is converted for ngspice. Each M line becomes an X line on the sky130_fd_pr__
+netlist, which is converted for ngspice. Each M line becomes an X line on the ``sky130_fd_pr__``
 model of the same name, and the instance parameters w, l, m, mult, sa, sb and sd are kept as
-written. Their values are in microns, which the combined models' ``.option scale=1.0u``
-expects. topography, area and perim are dropped, continuation lines are joined and comment
-lines are left out. Any other device, parameter or model stops the conversion with the CDL
-file and line named. Only the core devices nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt
-and pfet_01v8_lvt are accepted, so the kit's resistor cells such as conb_1 are refused. The
-written netlist says on its first line that it was converted.
+written. Their values are in microns, which the combined models' ``.option scale=1.0u`` expects.
+topography, area and perim are dropped, continuation lines are joined and comment lines are left
+out. Any other device, parameter or model stops the conversion with the CDL file and line named.
+Only the core devices nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt and pfet_01v8_lvt are
+accepted, so the kit's resistor cells such as conb_1 are refused. The written netlist says on its
+first line that it was converted.
 
 The combined models bin nfet_01v8 from a width of 0.42 um, and ngspice finds no model for a
 narrower one. The four pass devices of hdll dfrtp_1 are 0.36 um wide, so an nfet_01v8 narrower
@@ -199,7 +199,9 @@ the master is closed.
      - state
    * - measured edge (t0)
      - state + 0.55 ns
-     - the measured pin moves, the others stay
+     - moves if measured, else stays
+     - moves if measured, else stays
+     - moves if measured, else stays
 
 The load term gives Q about eight time constants to settle at the heaviest load. Q's rising
 output resistance is 7.6 kOhm on hd, from a rise_transition of 1842 ps at the 10 ps slew and
@@ -621,16 +623,16 @@ and takes the coefficient vector of unit norm as the right singular vector of th
 singular value (Eigen BDCSVD). Frequencies are normalised by their geometric mean and the data
 by its geometric-mean magnitude.
 
-The rows of each frequency are weighted by 1/|Z|, and 3 further solutions divide them by |D| of
-the solution before (the iteration of Sanathanan and Koerner), so that every row measures the
-relative error of the fitted impedance, as the held-out check does. Without weights the real
-part of the remainder at the lowest frequencies, a few parts in 1e4 of |Z| that the device
-models give with either sign (-3 pS on hd nand2_1 A with B low at 0.45 V, the case
-``tests/cases/admittance/nand2_1_held_b_low.tcl``), outweighed the sections at gigahertz and
-refused every order on held pins behind an off series transistor. Of the 3069 fits of each
-kit's states at 33 biases, plain rows left 373 (hd) and 354 (hdll) without an order within 5 %,
-1/|Z| rows 54 and 37, and 1/|Z| rows with 3 further solutions 7 and 4 (``tclsh bench/weights.tcl
-KIT tt`` on the runs of ``make check-admittance`` at commit 0da83cb).
+The rows of each frequency are weighted by ``1/|Z|``, and 3 further solutions divide them by ``|D|``
+of the solution before (the iteration of Sanathanan and Koerner), so that every row measures the
+relative error of the fitted impedance, as the held-out check does. Without weights the real part of
+the remainder at the lowest frequencies, a few parts in 1e4 of ``|Z|`` that the device models give
+with either sign (-3 pS on hd nand2_1 A with B low at 0.45 V, the case
+``tests/cases/admittance/nand2_1_held_b_low.tcl``), outweighed the sections at gigahertz and refused
+every order on held pins behind an off series transistor. Of the 3069 fits of each kit's states at
+33 biases, plain rows left 373 (hd) and 354 (hdll) without an order within 5 %, ``1/|Z|`` rows 54
+and 37, and ``1/|Z|`` rows with 3 further solutions 7 and 4 (``tclsh bench/weights.tcl KIT tt`` on
+the runs of ``make check-admittance`` at commit 0da83cb).
 
 Poles must be real and negative and residues positive. Orders 0 to 3 are tried in turn and the
 least order whose network reproduces the admittance within 5 % at every held-out frequency is
@@ -1727,6 +1729,19 @@ ranges over the switching vectors at the written slew alone (``make check-paths`
 6a7f37b), and the largest late rows grew in the same way from the tops. No check compares a
 range end with a second measurement of the same charge; buf_nand_fanout compares the timing on
 them with ngspice. chain11 passes xnor2_1 in both senses and is timed in both kits.
+
+Where each path pin is the only load of its net, the early error passes the bound. buf_1 and
+three mux2i_1 A0 stages at 0.01 ns, early and rising, come out at -17.39 % along the path in hd
+and at -18.46 % in hdll, and buf_1 and four nand2_1 A stages at -11.06 % and -10.89 %
+(``make check-paths`` of commit 772c8f9 with these paths added to sta/paths.list). They are not
+named paths, because no bottom serves both kinds of pin. OpenSTA computes one load a net for
+every path through it, and hdll mux2i_1 A0 rising draws 1.27 fF per volt held with A1 and S
+high, against 2.03 fF or more when it switches. With each bottom at the mean over the pin's
+states, the mux chain came out at -8.67 % and a buf_1 net with 16 held mux2i_1 A0 loads at
++32.27 %, slow enough to hide hold violations, against +2.55 % with the held bottom (the same
+run on a copy of the hdll library with those bottoms). With the held bottom, no early row of
+these runs is slow by more than 4.48 % (that net in hd), and the large errors are fast, on the
+side of hold pessimism.
 
 A cell that cannot carry a path is left out and printed with the reason, for example a cell
 with an ff group or one whose first input never switches its output. A three-state cell is
