@@ -135,6 +135,29 @@ test kit-cell-8 {a pin without its supply pins fails} -body {
     failure {::twinpin::kit::cell [file join $cases small.lib] sky130_fd_sc_hd__buf_1}
 } -result "[file join $cases small.lib]:96: pin A of sky130_fd_sc_hd__buf_1 has no related_power_pin"
 
+# subset
+
+test kit-subset-1 {a subset keeps the kit's header and the named cells in their order, by short or full name, as the kit writes them} -body {
+    set text [::twinpin::kit::subset [dict get $hdll liberty] {nand2_1 sky130_fd_sc_hdll__buf_1}]
+    set tree [lindex [::twinpin::liberty::parse_text $text subset] 0]
+    set full [::twinpin::kit::text [dict get $hdll liberty]]
+    lassign [::twinpin::kit::locate [dict get $hdll liberty] sky130_fd_sc_hdll__buf_1] start end
+    list [::twinpin::liberty::unquote [lindex [dict get $tree names] 0]] \
+        [::twinpin::liberty::attribute $tree slew_derate_from_library] \
+        [lmap cell [::twinpin::liberty::children $tree cell] {::twinpin::liberty::unquote [lindex [dict get $cell names] 0]}] \
+        [expr {[string first [string range $full $start $end] $text] > 0}]
+} -result {sky130_fd_sc_hdll__tt_025C_1v80 0.7500000000 {sky130_fd_sc_hdll__nand2_1 sky130_fd_sc_hdll__buf_1} 1}
+
+test kit-subset-2 {an unknown cell, a broken cell and a file without cells fail naming the file} -body {
+    set empty [file join $::twinpin::home build tests kit no_cells.lib]
+    ::twinpin::write_file $empty "library (\"nokit\") \{\n    time_unit : \"1ns\" ;\n\}\n"
+    list [failure {::twinpin::kit::subset [dict get $hd liberty] {buf_1 nokit}}] \
+        [failure {::twinpin::kit::subset [file join $cases kit_broken_cells.lib] {sky130_fd_sc_hd__conb_1}}] \
+        [failure {::twinpin::kit::subset $empty {buf_1}}]
+} -result [list "[dict get $hd liberty]: no cell sky130_fd_sc_hd__nokit in library sky130_fd_sc_hd__tt_025C_1v80" \
+    "[file join $cases kit_broken_cells.lib]:108: file ends inside the group that starts here" \
+    "[file join $::twinpin::home build tests kit no_cells.lib]: the library has no cell group"]
+
 # area
 
 test kit-area-1 {hd inv_8 area from the LEF} -body {

@@ -194,18 +194,8 @@ proc ::twinpin::kit::cell {path name} {
     if {[dict exists $cells $path $full]} {
         return [dict get $cells $path $full]
     }
-
-    # locate the cell group by name, then match its braces
     set text [text $path]
-    set start [string first "cell (\"$full\")" $text]
-    if {$start < 0} {
-        set pattern [string map [list NAME [regsub -all {\W} $full {\\&}]] {(?:^|[\s;{}])(cell\s*\(\s*"?NAME"?\s*\))}]
-        if {![regexp -indices $pattern $text - found]} {
-            ::twinpin::fail $path "no cell $full in library $library"
-        }
-        set start [lindex $found 0]
-    }
-    set end [group_end $path $text $start]
+    lassign [locate $path $full] start end
     set fragment [string range $text $start $end]
 
     # parse from line 1 and only count the real first line when the cell is broken
@@ -289,6 +279,39 @@ proc ::twinpin::kit::cell {path name} {
 
 # combinational, three_state or flip_flop, with the ff group's attributes; any other kind of
 # cell is refused at its group, before the logic evaluator meets a state variable it cannot set
+# offsets of the first and last character of a cell group of the library, found by the cell's
+# full name and closed by matching its braces
+proc ::twinpin::kit::locate {path full} {
+    set text [text $path]
+    set start [string first "cell (\"$full\")" $text]
+    if {$start < 0} {
+        set pattern [string map [list NAME [regsub -all {\W} $full {\\&}]] {(?:^|[\s;{}])(cell\s*\(\s*"?NAME"?\s*\))}]
+        if {![regexp -indices $pattern $text - found]} {
+            ::twinpin::fail $path "no cell $full in library [dict get [header $path] library]"
+        }
+        set start [lindex $found 0]
+    }
+    return [list $start [group_end $path $text $start]]
+}
+
+# library text that keeps the kit file's header and the named cells, in their order, each as the
+# file writes it, for tools that need only those cells; a name without the kit's prefix gets it
+proc ::twinpin::kit::subset {path names} {
+    set text [text $path]
+    if {![regexp -indices {\n[ \t]*cell[ \t]*\(} $text found]} {
+        ::twinpin::fail $path "the library has no cell group"
+    }
+    set library [dict get [header $path] library]
+    set prefix [expr {[string first __ $library] < 0 ? "" : [string range $library 0 [string first __ $library]+1]}]
+    set parts [list [string range $text 0 [lindex $found 0]]]
+    foreach name $names {
+        set full [expr {[string match $prefix* $name] ? $name : "$prefix$name"}]
+        lassign [locate $path $full] start end
+        lappend parts "[string range $text $start $end]\n"
+    }
+    return "[join $parts {}]\}\n"
+}
+
 proc ::twinpin::kit::kind {path text start fragment full tree pins} {
     set kind combinational
     set storage {}
