@@ -604,9 +604,9 @@ led to the change.
      - high
      - Ranges over every circuit state by delay and slew windows.
      - ``make check-paths`` (buf_nand_fanout); capacitance-summary-12
-   * - buf_1 and three mux2i_1 A0, 0.01 ns, early: path pins switch but take the held bottom,
-       -18.46 % (hdll).
+   * - buf_1 and five mux2i_1 A0, 0.01 ns, early: path pins take the held bottom, -20.83 %
+       (hdll).
      - medium
-     - None. OpenSTA loads each net once. A bottom at the mean of states times 16 held mux2i_1
-       A0 loads +32.27 %.
-     - not covered; ``make check-paths`` of 772c8f9 with the path added
+     - Class bound 20 %, kit's library measured. No bottom also keeps 16 held loads within
+       10 %; open.
+     - ``make check-paths`` (buf_mux5, buf_mux_fanout); paths-held-1 to -4

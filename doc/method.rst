@@ -286,7 +286,10 @@ and its held run uses the source. The report names the method of each pin.
 
 OpenSTA loads a net with the top of each range for a maximum delay and with the bottom for a
 minimum delay, on every path through the net, so the two ends are the lightest and the heaviest
-load that the pin presents in a circuit. Its states there are its switching vectors, the vectors
+load that the pin presents in a circuit. The bottom is the least figure over the pin's states, a
+rule that errs early paths fast: where side inputs can hold the output, it is that held state's
+charge, which OpenSTA also gives the pin where it switches on an early path. The path check holds
+such rows to its class bound (Path check). Its states there are its switching vectors, the vectors
 whose side inputs hold its output, and the states that the plans of a flip-flop and a
 three-state pin give. An output held by an ideal source never occurs on inv_8, xnor2_1 or buf_1,
 and is left out. So are the kit slews below the written one, whose ramp windows close before the
@@ -1695,6 +1698,30 @@ Every state of a path runs in one ngspice session, the side levels set for each 
      - buf_1 A, nand2_1 A
      - 16 nand2_1 A on the buffer's net, nand2_1 A at the end
      - 0.05 ns
+   * - buf_mux
+     - buf_1 A, mux2i_1 A0
+     - nand2_1 A
+     - 0.01, 0.05 ns
+   * - buf_mux3
+     - buf_1 A, three mux2i_1 A0
+     - nand2_1 A
+     - 0.01, 0.05 ns
+   * - buf_mux5
+     - buf_1 A, five mux2i_1 A0
+     - nand2_1 A
+     - 0.01 ns
+   * - buf_nand4
+     - buf_1 A, four nand2_1 A
+     - nand2_1 A
+     - 0.01 ns
+   * - buf_a2bb2oi_a2
+     - buf_1 A, a2bb2oi_1 A2_N
+     - nand2_1 A
+     - 0.01 ns
+   * - buf_mux_fanout
+     - buf_1 A, mux2i_1 A0
+     - 16 mux2i_1 A0 on the buffer's net, nand2_1 A at the end
+     - 0.05 ns
 
 A flip-flop heads a path of its own (``clock0`` for the first), from its clock pin through Q
 and three combinational stages, and never stands inside a chain. OpenSTA times it with a clock
@@ -1706,7 +1733,19 @@ and the path runs from path_in's 50 % point after t0. Its inputs other than the 
 by the preamble and never held by case analysis. Any other cell that no path can pass is printed
 by name with the reason, and is not timed.
 
-.. list-table:: Path check against ngspice (``make check-paths`` of each kit on commit c122907; every row is in ``reports/paths_KIT_tt.md``)
+The bound is 10 % on every row but one class. An early row that comes out fast and that
+switches, after the path's input, a pin whose range bottom lies more than 10 % below its written
+capacitance for that edge is held to 20 %. OpenSTA computes one load a net for every path
+through it, so on an early path it loads such a pin's net with the held bottom also where the
+pin switches and draws its switching charge; hdll mux2i_1 A0 rising draws 1.27 fF per volt held
+with A1 and S high, against 2.03 fF or more when it switches (records of ``make lib`` on commit
+411cb13). A slow row of the class, and every other row, stays at 10 %. The measured reason is the
+kit's own tt library, timed along the same paths in the same way: it misses 10 % on every early
+row of buf_mux, buf_mux3, buf_mux5, buf_nand4 and buf_a2bb2oi_a2, by +20.8 to +71.5 % in hd and
++20.3 to +38.4 % in hdll, and on 29 of the 29 rows of the class in hd and 28 of 30 in hdll, all of
+them slow (``make check-paths`` of each kit on commit ff608c8).
+
+.. list-table:: Path check against ngspice (``make check-paths`` of each kit on commit ff608c8; every row is in ``reports/paths_KIT_tt.md``)
    :header-rows: 1
 
    * - Kit
@@ -1714,34 +1753,27 @@ by name with the reason, and is not timed.
      - Early rows along the path, least and largest
      - OpenSTA's arrival, least and largest, not held to the bound
    * - hd
-     - -2.90 % (buf_nand_fanout), +8.41 % (buf_inv_nand)
-     - -7.91 % (mux_nand_a2bb2oi), +1.13 % (path0)
-     - -9.00 % (mux_nand_a2bb2oi early), +8.51 % (path3 late)
+     - -3.13 % (buf_mux_fanout), +8.41 % (buf_inv_nand)
+     - -19.64 % (buf_mux5, class), +4.48 % (buf_mux_fanout)
+     - -21.74 % (buf_mux5 early), +8.51 % (path3 late)
    * - hdll
      - -6.22 % (buf_nand_fanout), +8.43 % (buf_inv_nand)
-     - -8.88 % (mux_nand_a2bb2oi), +0.44 % (buf_nand_fanout)
-     - -10.43 % (path2 early), +8.43 % (buf_inv_nand late)
+     - -20.83 % (buf_mux5, class), +2.55 % (buf_mux_fanout)
+     - -23.73 % (buf_mux5 early), +8.43 % (buf_inv_nand late)
 
-An early path loads every net with the bottom of each pin's range, which is a state held by the
-side inputs where the pin has one, while the pins of the path itself switch. This makes early
-rows faster: mux_nand_a2bb2oi rising came out -9.00 % in OpenSTA in hd, against -5.76 % with
-ranges over the switching vectors at the written slew alone (``make check-paths`` on commit
-6a7f37b), and the largest late rows grew in the same way from the tops. No check compares a
-range end with a second measurement of the same charge; buf_nand_fanout compares the timing on
-them with ngspice. chain11 passes xnor2_1 in both senses and is timed in both kits.
+Early rows outside the class lie within -4.42 % and +4.48 %. The check fails on hdll: buf_mux5
+comes out at -20.83 % early and rising at 0.01 ns, past the class bound. Each mux2i_1 A0 stage
+that a chain adds is timed about 23 % fast in hd and 25 % fast in hdll, from five to nine stages
+(``make check-paths`` of each kit on the libraries of commit 411cb13, with a nine-stage chain added
+to the list), so longer chains lie further past 20 % in both kits. No bottom serves both kinds of pin: a bottom high enough to time a mux2i_1 A0 stage
+within 20 % times buf_mux_fanout, a buf_1 net with 16 held mux2i_1 A0 loads, more than 10 % slow
+early, where a slow error hides a hold violation (the same runs on copies of those libraries with
+every bottom moved part of the way to the pin's least switching figure). The bottom therefore stays the least figure
+over the pin's states, and this miss stays open.
 
-Where each path pin is the only load of its net, the early error passes the bound. buf_1 and
-three mux2i_1 A0 stages at 0.01 ns, early and rising, come out at -17.39 % along the path in hd
-and at -18.46 % in hdll, and buf_1 and four nand2_1 A stages at -11.06 % and -10.89 %
-(``make check-paths`` of commit 772c8f9 with these paths added to sta/paths.list). They are not
-named paths, because no bottom serves both kinds of pin. OpenSTA computes one load a net for
-every path through it, and hdll mux2i_1 A0 rising draws 1.27 fF per volt held with A1 and S
-high, against 2.03 fF or more when it switches. With each bottom at the mean over the pin's
-states, the mux chain came out at -8.67 % and a buf_1 net with 16 held mux2i_1 A0 loads at
-+32.27 %, slow enough to hide hold violations, against +2.55 % with the held bottom (the same
-run on a copy of the hdll library with those bottoms). With the held bottom, no early row of
-these runs is slow by more than 4.48 % (that net in hd), and the large errors are fast, on the
-side of hold pessimism.
+No check compares a range end with a second measurement of the same charge; buf_nand_fanout and
+buf_mux_fanout compare the timing on them with ngspice. chain11 passes xnor2_1 in both senses and
+is timed in both kits.
 
 A cell that cannot carry a path is left out and printed with the reason, for example a cell
 with an ff group or one whose first input never switches its output. A three-state cell is
