@@ -15,7 +15,11 @@ endif
 
 # cells built and checked against their samples but left out of the merged library, because
 # their model misses a gate; each stands in signoff/pending with its measured error
+ifeq ($(KIT),sky130_fd_sc_hdll)
+LEFT_OUT ?= einvp_1 mux2i_1
+else
 LEFT_OUT ?= einvp_1
+endif
 LEFT_OUT_FILES = $(foreach cell,$(LEFT_OUT),build/lib/$(KIT)/$(CORNER)/$(KIT)__$(cell).lib)
 
 # transients of the CI sample, stated in the README
