@@ -608,5 +608,5 @@ led to the change.
        (hdll).
      - medium
      - Class bound 20 %, kit's library measured. No bottom also keeps 16 held loads within
-       10 %; open.
-     - ``make check-paths`` (buf_mux5, buf_mux_fanout); paths-held-1 to -4
+       10 %; hdll mux2i_1 left out, open.
+     - ``make check-paths`` (buf_mux5, buf_mux_fanout in hd); paths-held-1 to -4

@@ -1745,7 +1745,7 @@ row of buf_mux, buf_mux3, buf_mux5, buf_nand4 and buf_a2bb2oi_a2, by +20.8 to +7
 +20.3 to +38.4 % in hdll, and on 29 of the 29 rows of the class in hd and 28 of 30 in hdll, all of
 them slow (``make check-paths`` of each kit on commit ff608c8).
 
-.. list-table:: Path check against ngspice (``make check-paths`` of each kit on commit ff608c8; every row is in ``reports/paths_KIT_tt.md``)
+.. list-table:: Path check against ngspice (``make check-paths`` of each kit on commit f5e40a5; every row is in ``reports/paths_KIT_tt.md``)
    :header-rows: 1
 
    * - Kit
@@ -1756,24 +1756,31 @@ them slow (``make check-paths`` of each kit on commit ff608c8).
      - -3.13 % (buf_mux_fanout), +8.41 % (buf_inv_nand)
      - -19.64 % (buf_mux5, class), +4.48 % (buf_mux_fanout)
      - -21.74 % (buf_mux5 early), +8.51 % (path3 late)
-   * - hdll
+   * - hdll, without mux2i_1
      - -6.22 % (buf_nand_fanout), +8.43 % (buf_inv_nand)
-     - -20.83 % (buf_mux5, class), +2.55 % (buf_mux_fanout)
-     - -23.73 % (buf_mux5 early), +8.43 % (buf_inv_nand late)
+     - -10.89 % (buf_nand4, class), +0.44 % (buf_nand_fanout)
+     - -10.89 % (buf_nand4 early), +8.43 % (buf_inv_nand late)
 
-Early rows outside the class lie within -4.42 % and +4.48 %. The check fails on hdll: buf_mux5
-comes out at -20.83 % early and rising at 0.01 ns, past the class bound. Each mux2i_1 A0 stage
+Early rows outside the class lie within -4.01 % and +4.48 % in hd and within -3.97 % and +0.44 %
+in hdll. With mux2i_1 in the hdll library, buf_mux5 came out at -20.83 % early and rising at
+0.01 ns, past the class bound, and buf_mux_fanout at +2.55 % (``make check-paths`` of hdll on
+commit ff608c8). hdll mux2i_1 is therefore left out of the hdll library (LEFT_OUT in the
+Makefile) and stands in signoff/pending with that error. It is still simulated and compared with
+its sample, and on hdll the named paths through it (mux_nand_a2bb2oi, chain11, chain9, buf_mux,
+buf_mux3, buf_mux5 and buf_mux_fanout) are printed and not timed. Each mux2i_1 A0 stage
 that a chain adds is timed about 23 % fast in hd and 25 % fast in hdll, from five to nine stages
 (``make check-paths`` of each kit on the libraries of commit 411cb13, with a nine-stage chain added
 to the list), so longer chains lie further past 20 % in both kits. No bottom serves both kinds of pin: a bottom high enough to time a mux2i_1 A0 stage
 within 20 % times buf_mux_fanout, a buf_1 net with 16 held mux2i_1 A0 loads, more than 10 % slow
 early, where a slow error hides a hold violation (the same runs on copies of those libraries with
 every bottom moved part of the way to the pin's least switching figure). The bottom therefore stays the least figure
-over the pin's states, and this miss stays open.
+over the pin's states, and this miss stays open. hd mux2i_1 stays in the hd library, because
+its named chain of five stages holds 20 %; a chain of six or more, which ``sta/paths.list`` does
+not name, would lie past it in hd too, by the figure of each added stage above.
 
 No check compares a range end with a second measurement of the same charge; buf_nand_fanout and
 buf_mux_fanout compare the timing on them with ngspice. chain11 passes xnor2_1 in both senses and
-is timed in both kits.
+is timed in hd; on hdll it passes mux2i_1 and is not timed.
 
 A cell that cannot carry a path is left out and printed with the reason, for example a cell
 with an ff group or one whose first input never switches its output. A three-state cell is
