@@ -1745,7 +1745,7 @@ row of buf_mux, buf_mux3, buf_mux5, buf_nand4 and buf_a2bb2oi_a2, by +20.8 to +7
 +20.3 to +38.4 % in hdll, and on 29 of the 29 rows of the class in hd and 28 of 30 in hdll, all of
 them slow (``make check-paths`` of each kit on commit ff608c8).
 
-.. list-table:: Path check against ngspice (``make check-paths`` of each kit on commit f5e40a5; every row is in ``reports/paths_KIT_tt.md``)
+.. list-table:: Path check against ngspice (``make check-paths`` of hd on commit f5e40a5 and of hdll on c19f96f, which changes documents alone; every row is in ``reports/paths_KIT_tt.md``)
    :header-rows: 1
 
    * - Kit
