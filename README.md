@@ -19,7 +19,7 @@ The two commands are:
 
     make -j8 lib KIT=sky130_fd_sc_hdll
 
-which writes build/lib/sky130_fd_sc_hdll/tt/twinpin_sky130_fd_sc_hdll_tt.lib with the hdll header's units, thresholds and slew derate of 0.75; einvp_1 is left out of it for the same reason as in hd, and so is mux2i_1, because an early path through five of its A0 inputs times 20.83 % fast, past the class bound of `make check-paths` (signoff/pending). A shorter cell list is given as
+which writes build/lib/sky130_fd_sc_hdll/tt/twinpin_sky130_fd_sc_hdll_tt.lib with the hdll header's units, thresholds and slew derate of 0.75; einvp_1 is left out of it for the same reason as in hd, and so is mux2i_1, because an early path through five of its A0 inputs times 20.83 % fast, past the class bound of `make check-paths` (`make check-paths KIT=sky130_fd_sc_hdll` on commit ff608c8; signoff/pending). A shorter cell list is given as
 
     make -j8 lib KIT=sky130_fd_sc_hd CORNER=tt CELLS="inv_8 xnor2_1"
 
