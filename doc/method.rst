@@ -1636,7 +1636,9 @@ set the slew at the stage output. The edge at every stage output is named (``-ri
 ``-fall_through``), which picks the sense of a stage that can switch both ways.
 
 OpenSTA times each path first, and its stage report gives the input slew, the load and the
-output edge of every stage. Each stage delay must equal, within 0.5 %, the largest table of its
+output edge of every stage. An OpenSTA run of the check that passes 120 s fails it, by name. Of
+the scripts that ``make check-paths`` of hdll wrote on commit c19f96f, each timed alone, the
+longest took 0.21 s (the kit's library on buf_nand_fanout). Each stage delay must equal, within 0.5 %, the largest table of its
 sense at those conditions for a late path and the least for an early one. The figure held to the
 bound is the path timed along its own arcs in the same tables: each stage takes, of the groups of
 its sense, the one of the largest delay for a late path and of the least for an early one, at

@@ -12,6 +12,10 @@ namespace eval ::twinpin::paths {
     variable sequential {ff latch ff_bank latch_bank statetable bus bundle}
     variable analyses {max min}
     variable trees {}
+
+    # seconds an OpenSTA run of the check may take, hundreds of times the longest measured
+    # (0.21 s, the kit's library on buf_nand_fanout, hdll)
+    variable sta_time_limit 120
 }
 
 proc ::twinpin::paths::folder {} {
@@ -568,9 +572,11 @@ proc ::twinpin::paths::run_sta {folder script} {
 }
 
 # runs every script of {FOLDER SCRIPT ...} in its folder at once and returns their logs;
-# the first failed run stops the check with its first error or warning line
+# the first failed run stops the check, a run past the time limit by name and any other with
+# its first error or warning line
 proc ::twinpin::paths::run_scripts {runs} {
-    set command [sta_command]
+    variable sta_time_limit
+    set command [concat timeout --kill-after=10 $sta_time_limit [sta_command]]
     set started {}
     foreach {folder script} $runs {
         set file [file join $folder sta.tcl]
@@ -580,13 +586,21 @@ proc ::twinpin::paths::run_scripts {runs} {
         lappend started $log [open |[list {*}$command -no_init -no_splash -exit $file >$log 2>@1] w]
     }
     set failed {}
+    set late {}
     foreach {log channel} $started {
-        if {[catch {close $channel}]} {
+        if {[catch {close $channel} message options]} {
             lappend failed $log
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] in {124 137}} {
+                lappend late $log
+            }
         }
     }
     set logs {}
     foreach {log channel} $started {
+        if {$log in $late} {
+            ::twinpin::fail $log "OpenSTA passed its time limit of $sta_time_limit s"
+        }
         if {$log in $failed} {
             set lines [split [string trim [::twinpin::read_file $log]] \n]
             set first [lsearch -inline -regexp $lines {^(Error|Warning)}]
